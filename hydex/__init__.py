@@ -1,0 +1,1 @@
+"""HYDEX bench and model support."""

@@ -1,0 +1,76 @@
+"""Run ngspice decks for the command benches."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+KIT_SPICEINIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ngspice prints these on a voided run while still exiting 0
+FATAL = re.compile(r"^\s*(Error|ERROR)\b|doAnalyses: |Timestep too small|simulation\(s\) aborted|"
+                   r"could not find a valid modelname|unknown subckt|Unable to find definition", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_paths():
+    """Header and cell netlist that signoff hands a command bench."""
+    try:
+        return pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
+def work_dir():
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def write_spiceinit(folder):
+    """Kit's .spiceinit with a single solver thread."""
+    text = KIT_SPICEINIT.read_text()
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + text)
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Run DECK (text) in FOLDER; return the log text. Raise on any ngspice failure."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on PATH")
+    try:
+        done = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, env=env, timeout=timeout,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired as late:
+        raise SimulationError(f"{deck_path} ran past {timeout} s") from late
+    log_path.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {deck_path}, see {log_path}")
+    bad = FATAL.search(done.stdout)
+    if bad:
+        raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' on {deck_path}, see {log_path}")
+    return done.stdout
+
+
+def header_and_cells():
+    """Lines that pull in the corner's models and the listed cells."""
+    header, cells = signoff_paths()
+    return f'.include "{header}"\n.include "{cells}"\n'
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt_1v20_27C"), float(os.environ.get("SIGNOFF_VDD", "1.2"))
