@@ -23,3 +23,10 @@ $(COSIM_DIR)/hydex_mash_cosim.so: $(COSIM_SOURCES)
 	ln -sf $(abspath benches/cosim/hydex_mash_cosim.sv) $(COSIM_DIR)/hydex_mash_cosim.v
 	cd $(COSIM_DIR) && ngspice -b /usr/local/share/ngspice/scripts/vlnggen \
 	  hydex_mash_cosim.v $(abspath rtl/hydex_mash.sv) -- -sv --top-module hydex_mash_cosim
+
+# Counting divider around the modulator, for the loop's settling run
+cosim: $(COSIM_DIR)/hydex_divmodel_cosim.vvp
+
+$(COSIM_DIR)/hydex_divmodel_cosim.vvp: benches/cosim/hydex_divmodel_cosim.sv rtl/hydex_mash.sv
+	@mkdir -p $(COSIM_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -s hydex_divmodel_cosim -o $@ $^
