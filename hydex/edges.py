@@ -1,5 +1,7 @@
 """Edge times from sampled waveforms."""
 
+import re
+
 import numpy as np
 
 
@@ -60,3 +62,57 @@ def crossings(time, value, level, rising=True):
     index = np.nonzero(hit)[0]
     share = before[index] / (before[index] - after[index])
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def vcd_rising_edges(path, name):
+    """Rising-edge times (s) of the one-bit signal NAME in a VCD file, as ngspice's eprvcd writes it."""
+    try:
+        text = open(path).read()
+    except OSError as bad:
+        raise WaveformError(f"cannot read {path}: {bad}") from None
+    scale = None
+    code = None
+    lines = iter(text.split("\n"))
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["$timescale"]:
+            match = re.match(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\b", line.strip())
+            if match is None:
+                raise WaveformError(f"{path}: unreadable timescale '{line.strip()}'")
+            scale = int(match.group(1)) * units[match.group(2)]
+        elif words[:2] == ["$var", "wire"] and len(words) >= 5 and words[4] == name:
+            code = words[3]
+        elif words[:1] == ["$enddefinitions"]:
+            break
+    if scale is None or code is None:
+        raise WaveformError(f"{path}: no timescale or no signal named {name}")
+    now = None
+    level = None
+    rising = []
+    ended = False
+    for line in lines:
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line.startswith("#"):
+            try:
+                stamp = int(line[1:])
+            except ValueError:
+                raise WaveformError(f"{path}: unreadable time '{line}'") from None
+            if now is not None and stamp < now:
+                raise WaveformError(f"{path}: time runs backwards at '{line}'")
+            now = stamp
+            ended = True
+            continue
+        if line[1:] != code:
+            continue
+        value = line[0]
+        if value not in "01xzXZ":
+            raise WaveformError(f"{path}: unreadable value '{line}'")
+        if value == "1" and level == "0" and now is not None:
+            rising.append(now * scale)
+        level = value
+    if not ended:
+        raise WaveformError(f"{path}: no time stamps")
+    return np.array(rising)
