@@ -1,0 +1,66 @@
+.subckt hydex_pfd vdd vss ref fb up upb dn dnb wide
+
+* PHASE DETECTOR CORE
+xff_up up_q up_qn ref vdd rst_b vdd vss sg13g2_dfrbp_1
+xff_dn dn_q dn_qn fb vdd rst_b vdd vss sg13g2_dfrbp_1
+xboth both_b up_q dn_q vdd vss sg13g2_nand2_1
+* The kit flip-flop releases Q before its reset is complete, so the reset is held
+* for one delay cell (about 130 ps) to give both outputs a full minimum pulse.
+xrdly rst_b both_b vdd vss sg13g2_dlygate4sd1_1
+
+* UP DRIVERS
+xup_inv up_a up_q vdd vss sg13g2_inv_1
+xup_tgn up_q vdd up_t vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u  ; matches the delay of up_inv
+xup_tgp up_q vss up_t vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xup_drv up up_a vdd vss sg13g2_inv_2
+xupb_drv upb up_t vdd vss sg13g2_inv_2
+xup_kn1 up upb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; weak latch pulls the crossings together
+xup_kp1 up upb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xup_kn2 upb up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xup_kp2 upb up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* DN DRIVERS
+xdn_inv dn_a dn_q vdd vss sg13g2_inv_1
+xdn_tgn dn_q vdd dn_t vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xdn_tgp dn_q vss dn_t vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xdn_drv dn dn_a vdd vss sg13g2_inv_2
+xdnb_drv dnb dn_t vdd vss sg13g2_inv_2
+xdn_kn1 dn dnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdn_kp1 dn dnb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdn_kn2 dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdn_kp2 dnb dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* WIDE PULSE DETECTOR
+* det rises when UP or DN has been high for the length of the delay line
+xany any up_q dn_q vdd vss sg13g2_or2_1
+xwd1 any_d1 any vdd vss sg13g2_dlygate4sd3_1
+xwd2 any_d2 any_d1 vdd vss sg13g2_dlygate4sd3_1
+xwd3 any_d3 any_d2 vdd vss sg13g2_dlygate4sd3_1
+xwd4 any_d4 any_d3 vdd vss sg13g2_dlygate4sd3_1
+xwd5 any_d5 any_d4 vdd vss sg13g2_dlygate4sd3_1
+xwd6 any_d6 any_d5 vdd vss sg13g2_dlygate4sd1_1
+xdet det any any_d6 vdd vss sg13g2_and2_1
+
+* WIDE FLAG
+* seen is set by det. The output register takes it about 0.85 ns after the ref edge,
+* once a DN pulse that ends at that edge has been judged, and seen is cleared just
+* after. det also feeds the register directly so that a pulse still running then (a
+* slipping cycle) keeps the flag up.
+xlate1 ref_l1 ref vdd vss sg13g2_dlygate4sd3_1
+xlate2 ref_l2 ref_l1 vdd vss sg13g2_dlygate4sd3_1
+xlate3 ref_late ref_l2 vdd vss sg13g2_dlygate4sd1_1
+xseen seen seen_n det vdd clr_b vdd vss sg13g2_dfrbp_1
+xwide_d wide_d seen det vdd vss sg13g2_or2_1
+xwide wide wide_n ref_late wide_d vdd vdd vss sg13g2_dfrbp_1
+xclr1 ref_d1 ref_late vdd vss sg13g2_dlygate4sd1_1
+xclr2 ref_d2 ref_d1 vdd vss sg13g2_dlygate4sd2_1
+xclr3 ref_d2b ref_d2 vdd vss sg13g2_inv_1
+xclr clr_b ref_d1 ref_d2b vdd vss sg13g2_nand2_1
+
+* WIRING
+xcw_up up vss cparasitic c=10f
+xcw_upb upb vss cparasitic c=10f
+xcw_dn dn vss cparasitic c=10f
+xcw_dnb dnb vss cparasitic c=10f
+xcw_rst rst_b vss cparasitic c=5f
+.ends hydex_pfd
