@@ -1,6 +1,5 @@
 import csv
 import json
-import math
 import os
 import pathlib
 import resource
@@ -9,14 +8,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from hydex import spice  # noqa: E402
+from hydex import bandsearch, spice  # noqa: E402
+from hydex.bandsearch import BANDS, BandSearchError  # noqa: E402
 from hydex.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 
-REFERENCE_HZ = 125e6
-SEARCH_RATIO = 16
-TARGET_RATIO = 24.9375  # spread centre, 3.1171875 GHz
-BIT_CYCLES = 128
-FINAL_CYCLES = 512
 SPAN_LOW_GHZ = 3.103
 SPAN_HIGH_GHZ = 3.125
 
@@ -25,7 +20,6 @@ STOP_S = 8e-9
 SETTLE_S = 4e-9
 KVCO_DELTA_V = 0.05
 COLD_C, HOT_C = -40.0, 105.0
-BANDS = 32
 
 
 # DECK
@@ -55,17 +49,18 @@ def bench_deck(vdd, points):
         "xcvc vctrl 0 cap_cmim w=24.4u l=24.4u",
         "",
         "* BIAS, UNUSED SINKS ON THEIR OWN SUPPLY",
-        "xbias vdd 0 en aux i_vco aux aux i_buf hydex_bias",
+        "xbias vdd 0 en aux i_vco i_cml1 aux i_buf hydex_bias",
         "",
         "* TANK AND LOADS",
-        "* The first divider cell is a 30 fF estimate a side until its schematic exists.",
         "xcoil tp tn 0 hydex_coil",
         "xvco vdd_vco 0 tp tn vctrl band0 band1 band2 band3 band4 i_vco en hydex_vco",
         "xobuf vdd_buf 0 tp tn bufp bufn i_buf hydex_obuf",
         "xclp bufp 0 cap_cmim w=8.1u l=8.1u",
         "xcln bufn 0 cap_cmim w=8.1u l=8.1u",
-        "xcdivp tp 0 cparasitic c=30f",
-        "xcdivn tn 0 cparasitic c=30f",
+        "* first divider cell dividing by 2, its output loaded as by the second cell",
+        "xdiv1 vdd 0 tp tn div1p div1n 0 vdd div1mp div1mn 0 0 i_cml1 hydex_div23_cml",
+        "xcdiv1p div1p 0 cparasitic c=26f",
+        "xcdiv1n div1n 0 cparasitic c=26f",
         "",
         "* A small differential start so the symmetric operating point can't hold",
         f".ic v(tp)={vdd / 2 + 0.1:.4f} v(tn)={vdd / 2 - 0.1:.4f}",
@@ -125,53 +120,6 @@ def run_points(points, vdd, folder, name):
     return [measure(folder / f"point{index}.dat") for index in range(len(points))]
 
 
-# BAND SEARCH
-
-def readings(true_count):
-    """Counts that a window can return when the phase is unknown."""
-    low = math.floor(true_count)
-    return {low} if low == true_count else {low, low + 1}
-
-
-def count(frequency, cycles):
-    return frequency / SEARCH_RATIO * cycles / REFERENCE_HZ
-
-
-def search_outcomes(mid_frequency, nearest=False):
-    """Every band the search can keep, given each band's frequency at vdd/2.
-
-    With nearest=True every count reads its nearest integer, which gives one band.
-    """
-    def read(frequency, cycles):
-        value = count(frequency, cycles)
-        return {round(value)} if nearest else readings(value)
-
-    bit_target = BIT_CYCLES * TARGET_RATIO / SEARCH_RATIO
-    final_target = FINAL_CYCLES * TARGET_RATIO / SEARCH_RATIO
-    codes = {0}
-    for bit in reversed(range(5)):
-        decided = set()
-        for code in codes:
-            trial = code | 1 << bit
-            for reading in read(mid_frequency[trial], BIT_CYCLES):
-                decided.add(trial if reading < bit_target else code)
-        codes = decided
-
-    kept = set()
-    for band in codes:
-        for own in read(mid_frequency[band], FINAL_CYCLES):
-            if own == final_target:
-                kept.add(band)
-                continue
-            neighbour = band + 1 if own < final_target else band - 1
-            if not 0 <= neighbour < BANDS:
-                kept.add(band)
-                continue
-            for other in read(mid_frequency[neighbour], FINAL_CYCLES):
-                kept.add(neighbour if abs(other - final_target) < abs(own - final_target) else band)
-    return sorted(kept)
-
-
 # MAIN
 
 def main():
@@ -188,18 +136,17 @@ def main():
         return table[(band, round(vctrl, 6))]["frequency"]
 
     mid_frequency = [frequency(band, mid) for band in range(BANDS)]
-    if np.any(np.diff(mid_frequency) <= 0):
-        raise WaveformError("frequency at vdd/2 does not rise with the band code")
 
     overlaps = []
     for band in range(BANDS - 1):
         step = frequency(band + 1, mid) - frequency(band, mid)
         overlaps.append((frequency(band, high) - frequency(band + 1, low)) / step)
 
-    kept = search_outcomes(mid_frequency)
-    nominal = search_outcomes(mid_frequency, nearest=True)[0]
-    span_low = max(frequency(band, low) for band in kept)
-    span_high = min(frequency(band, high) for band in kept)
+    # A search that can run off the table is a calibration failure, whatever the span.
+    kept = bandsearch.kept_bands(bandsearch.search(mid_frequency))
+    nominal = bandsearch.nominal_band(mid_frequency)
+    span_low, span_high = bandsearch.worst_span(
+        kept, [frequency(band, low) for band in range(BANDS)], [frequency(band, high) for band in range(BANDS)])
     step_near = 0.5 * (mid_frequency[min(nominal + 1, BANDS - 1)] - mid_frequency[max(nominal - 1, 0)])
 
     extra = [(nominal, mid - KVCO_DELTA_V, temp), (nominal, mid + KVCO_DELTA_V, temp),
@@ -245,6 +192,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, WaveformError, KeyError) as failure:
+    except (spice.SimulationError, WaveformError, BandSearchError, KeyError) as failure:
         print(f"vco bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,9 @@ import re
 import shutil
 import subprocess
 
-KIT_SPICEINIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # ngspice prints these on a voided run while still exiting 0
@@ -66,10 +68,18 @@ def run(deck, folder, name="run", timeout=None):
     return done.stdout
 
 
-def header_and_cells():
-    """Lines that pull in the corner's models and the listed cells."""
+def header_and_cells(kit_cells=False):
+    """Lines that pull in the corner's models and the listed cells.
+
+    signoff's netlist holds only the kit cells that the listed cells use, so a bench that drives
+    its own kit cells asks for the kit's library as well. ngspice keeps the first of two equal
+    definitions.
+    """
     header, cells = signoff_paths()
-    return f'.include "{header}"\n.include "{cells}"\n'
+    text = f'.include "{header}"\n.include "{cells}"\n'
+    if kit_cells:
+        text += f'.include "{KIT_CELLS}"\n'
+    return text
 
 
 def corner():

@@ -64,7 +64,9 @@ against 199.5 (ratio 24.9375), raising the bit when the count is lower. The chos
 is counted over 512 cycles, its neighbour on the other side of 798 is counted too,
 and the nearer is kept (a tie keeps the searched band). A count may read either integer
 around its true value, so the bench follows every branch, and span_low_ghz and
-span_high_ghz are the worst over all bands that can be kept. The tuning data goes to
+span_high_ghz are the worst over all bands that can be kept. A search that can run off
+either end of the table fails the bench, as the logic raises cal_fail there. The search
+itself is hydex/bandsearch.py, with its tests in tests/test_bandsearch.py. The tuning data goes to
 vco_tuning.csv and vco_summary.json in the run folder, and
 ``python3 benches/plot_vco.py RUN_FOLDER`` draws doc/plots/vco_tuning.png from them.
 
@@ -134,5 +136,4 @@ Not done
 - Only tt_1v20_27C was run as a bench, and 1.14 V only by the short hand run.
 - The first divider cell is an estimate, and the bench must instantiate it once its
   schematic exists. signoff sim refuses the bench until then.
-- The band search emulation in the bench has no unit test yet.
 - No phase noise, supply pushing or mismatch was simulated.
