@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CORNER ?= tt_1v20_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test signoff loop loop-full plots clean
+.PHONY: all build check test signoff loop loop-whole plots clean
 
 all: build
 
@@ -31,9 +31,18 @@ signoff: build
 
 check: test signoff
 
+# WHOLE TRANSISTOR LOOP
+# Hours of CPU a corner, so it stays out of CI. Its output is recorded in runs/, pass or fail.
+loop-whole: build
+	@mkdir -p runs
+	signoff sim signoff/hydex.toml loop_whole --corner $(CORNER) 2>&1 | tee runs/loop_whole_$(CORNER).txt
+
+# PLOTS
 plots: build
-	python3 benches/plot_vco.py
-	python3 benches/plot_loop.py
+	signoff sim signoff/hydex.toml vco --corner tt_1v20_27C
+	python3 benches/plot_vco.py build/signoff/hydex.sim.vco/spec/vco/tt_1v20_27C
+	signoff sim signoff/hydex.toml loop --corner tt_1v20_27C
+	python3 benches/plot_loop.py build/signoff/hydex.sim.loop/spec/loop/tt_1v20_27C
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ xiref ref_b ref_a vdd 0 sg13g2_inv_2
 xifbn fbn_b fbn_a vdd 0 sg13g2_inv_2
 xifbs fbs_b fbs_a vdd 0 sg13g2_inv_2
 xisel sel_b sel_a vdd 0 sg13g2_inv_1
-xmref ref ref_b ref_b 0 vdd 0 sg13g2_mux2_1
+xmref ref ref_b 0 0 vdd 0 sg13g2_mux2_1  ; A1 held low as on the fb side, so the edges match
 xmfb fb fbn_b fbs_b sel_b vdd 0 sg13g2_mux2_1
 
 * PUMP UNDER TEST, VCP HELD
@@ -125,6 +125,8 @@ echo "cp_idn_min_ua = $&cp_idn_min_ua"
 echo "cp_idn_max_ua = $&cp_idn_max_ua"
 echo "cp_q0_mid_fc = $&cp_q0_mid_fc"
 echo "cp_q0_max_fc = $&cp_q0_max_fc"
+let static_phase_ps = 1e12 * q0[2] / (0.5 * (iup[2] + idn[2]))
+echo "static_phase_ps = $&static_phase_ps"
 
 * HOLD LEAKAGE
 * PFD keeps running in step while hold is high

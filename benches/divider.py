@@ -9,8 +9,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from hydex import spice
 from hydex.edges import WaveformError, crossings, read_wrdata
 
-# Highest band's frequency: band 31 at the top of the control window measured 3.498 GHz
-F_IN = 3.5e9
+# Highest band's frequency at each corner (vco bench, band 31 at the top of the control window:
+# 3.501, 3.398 and 3.612 GHz), with 1% added
+HIGHEST_BAND_HZ = {"tt_1v20_27C": 3.54e9, "ss_1v14_105C": 3.43e9, "ff_1v26_m40C": 3.65e9}
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt_1v20_27C")
+if CORNER not in HIGHEST_BAND_HZ:
+    sys.exit(f"divider bench: no highest-band frequency for corner {CORNER}")
+F_IN = HIGHEST_BAND_HZ[CORNER]
 T_IN = 1 / F_IN
 STEP = T_IN / 50
 P_DELAY = 0.5e-9  # p moves this long after each fb rising edge

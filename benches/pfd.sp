@@ -21,7 +21,7 @@ xiref ref_b ref_a vdd 0 sg13g2_inv_2
 xifbn fbn_b fbn_a vdd 0 sg13g2_inv_2
 xifbs fbs_b fbs_a vdd 0 sg13g2_inv_2
 xisel sel_b sel_a vdd 0 sg13g2_inv_1
-xmref ref ref_b ref_b 0 vdd 0 sg13g2_mux2_1
+xmref ref ref_b 0 0 vdd 0 sg13g2_mux2_1  ; A1 held low as on the fb side, so the edges match
 xmfb fb fbn_b fbs_b sel_b vdd 0 sg13g2_mux2_1
 
 * DETECTOR UNDER TEST AND ITS LOADS

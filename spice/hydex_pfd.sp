@@ -5,13 +5,14 @@ xff_up up_q up_qn ref vdd rst_b vdd vss sg13g2_dfrbp_1
 xff_dn dn_q dn_qn fb vdd rst_b vdd vss sg13g2_dfrbp_1
 xboth both_b up_q dn_q vdd vss sg13g2_nand2_1
 * The kit flip-flop releases Q before its reset is complete, so the reset is held
-* for one delay cell (about 130 ps) to give both outputs a full minimum pulse.
-xrdly rst_b both_b vdd vss sg13g2_dlygate4sd1_1
+* for one buffer (about 30 ps) beyond the first Q to fall. The flip-flop's own
+* reset-to-Q time sets most of the minimum pulse.
+xrdly rst_b both_b vdd vss sg13g2_buf_1
 
 * UP DRIVERS
 xup_inv up_a up_q vdd vss sg13g2_inv_1
-xup_tgn up_q vdd up_t vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u  ; matches the delay of up_inv
-xup_tgp up_q vss up_t vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
+xup_tgn up_q vdd up_t vss sg13_lv_nmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u  ; matches up_inv into an inv_2
+xup_tgp up_q vss up_t vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
 xup_drv up up_a vdd vss sg13g2_inv_2
 xupb_drv upb up_t vdd vss sg13g2_inv_2
 xup_kn1 up upb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; weak latch pulls the crossings together
@@ -20,11 +21,15 @@ xup_kn2 upb up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 xup_kp2 upb up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * DN DRIVERS
+* The DN switches are 4 um NMOS against 12 um PMOS on the UP side, so these drivers
+* are about 0.4 of an inv_2. That brings the dn/dnb crossing within 5 ps of up/upb.
 xdn_inv dn_a dn_q vdd vss sg13g2_inv_1
 xdn_tgn dn_q vdd dn_t vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
 xdn_tgp dn_q vss dn_t vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u
-xdn_drv dn dn_a vdd vss sg13g2_inv_2
-xdnb_drv dnb dn_t vdd vss sg13g2_inv_2
+xdn_dp dn dn_a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+xdn_dn dn dn_a vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 ad=0.190p as=0.190p pd=1.80u ps=1.80u
+xdnb_dp dnb dn_t vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u
+xdnb_dn dnb dn_t vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 ad=0.190p as=0.190p pd=1.80u ps=1.80u
 xdn_kn1 dn dnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xdn_kp1 dn dnb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xdn_kn2 dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -97,15 +97,22 @@ Preset 00, 01, 10                               0.598, 0.844, 0.352 V
 CPU time of the bench                           about 15 min
 ==============================================  ===============
 
-The charge at zero phase error is the same as a static phase offset of about 34 ps
-in a loop at 78 uA. It comes from the edges of the steering pairs, not from the
-current mismatch, which contributes about 0.03 fC.
+These figures predate the present hydex_pfd. The charge at zero phase error was the
+same as a static phase offset of about 34 ps in a loop at 78 uA. Part of it came
+from the bench, whose ref multiplexer was slower than the fb one by about 19 ps, and
+part from the 50 ps step, which is too coarse for this figure (see the hydex_pfd
+note). The bench now matches the two multiplexers and prints static_phase_ps, the
+charge at zero phase error at 0.6 V over the mean of Iup and Idn.
 
 Not done
 --------
 
 - Corners, supply and temperature extremes, and mismatch samples have not been run.
 - The ladder taps are ratios of vdd, so the +-0.25 V steps scale with the supply.
+- The bench has not been rerun with the present hydex_pfd. Hand runs at a 20 ps step
+  gave between -0.85 fC and +0.07 fC at 0.6 V depending on the settling and the
+  input multiplexers, so the static phase is between about -11 ps and +1 ps and is
+  not settled yet.
 - The bench takes about 15 minutes, far over the 1 minute planned for it. The
   operating point of the full deck needs gmin and source stepping at most levels.
 - The loop stability of the replica amplifier has been seen only through the settled

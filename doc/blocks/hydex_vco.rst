@@ -48,8 +48,8 @@ Testbench
 
 The vco bench (``signoff sim signoff/hydex.toml vco``) runs benches/vco.py. The coil is
 across tp and tn, hydex_bias feeds ``i_vco``, hydex_obuf loads the tank with its 100 fF
-serializer load, and the first divider cell is a cparasitic estimate of 30 fF a side
-until its schematic exists. ``vctrl`` is driven through 5.9 kohm and 0.9 pF (the loop
+serializer load, and the first divider cell hydex_div23_cml divides by 2 on the tank
+with 26 fF a side standing for the second cell's input. ``vctrl`` is driven through 5.9 kohm and 0.9 pF (the loop
 filter's last pole), the band and enable inputs through 1 kohm.
 
 Every point is a transient of 8 ns with trap integration and at most 5.2 ps a step
@@ -73,30 +73,28 @@ vco_tuning.csv and vco_summary.json in the run folder, and
 Results
 -------
 
-Schematic, bench vco, tt_1v20_27C (run through benches/vco.py with the signoff
-environment set by hand, because signoff refuses the bench until the divider cell's
-file exists):
+Schematic, ``signoff sim signoff/hydex.toml vco --corner tt_1v20_27C``, with the first divider cell
+(dividing by 2) and the output buffer as the tank's loads:
 
 ======================= ============ ================================================
 Figure                  Value        Note
 ======================= ============ ================================================
-span_low_ghz            3.0754       limit 3.103 at most
-span_high_ghz           3.1567       limit 3.125 at least
+span_low_ghz            3.0764       limit 3.103 at most
+span_high_ghz           3.1581       limit 3.125 at least
 overlap_steps           2.75         limit 0.333 at least
 band                    16           the only band the quantised search can keep
-kvco_mhz_per_v          154          at vdd/2 on band 16
-step_mhz                20.2         around band 16
-f_min_ghz, f_max_ghz    2.812, 3.498 band 0 at 0.3 V, band 31 at 0.9 V
-drift_ppm_per_c         -61          band 16 at vdd/2, -40 C to 105 C
-swing_se_v              0.377        single-ended peak on band 16 at vdd/2
+kvco_mhz_per_v          153.9        at vdd/2 on band 16
+step_mhz                20.3         around band 16
+f_min_ghz, f_max_ghz    2.812, 3.501 band 0 at 0.3 V, band 31 at 0.9 V
+drift_ppm_per_c         -59          band 16 at vdd/2, -40 C to 105 C
+swing_se_v              0.374        single-ended peak on band 16 at vdd/2
 tank_cm_v               0.459        tank common mode
 power_mw                2.58         VCO supply with the 100 uA diode
-settle_mhz              1.3          largest change between the two halves of a window
+settle_mhz              1.2          largest change between the two halves of a window
 steps_per_cycle         55           fewest over all points
 ======================= ============ ================================================
 
-The bench took 588 s of CPU. The run printed power_mw with the wrong sign (the
-supply current was negated), which has since been corrected in the bench.
+The bench took 756 s of CPU.
 
 A short hand run at 1.14 V with the same process and 27 C put band 16 at 3.0785 GHz
 at 0.3 V and 3.1569 GHz at 0.84 V (78 MHz over the window), and band 15 at 0.84 V
@@ -134,6 +132,4 @@ Not done
 - The drift above is not covered. A gate bias that follows the NMOS threshold (a
   diode-referenced ladder) should cancel most of it, and has not been tried.
 - Only tt_1v20_27C was run as a bench, and 1.14 V only by the short hand run.
-- The first divider cell is an estimate, and the bench must instantiate it once its
-  schematic exists. signoff sim refuses the bench until then.
 - No phase noise, supply pushing or mismatch was simulated.

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Generates doc/plots/lock_transient.png from a loop bench's loop_trace.csv and loop.json."""
+
+import json
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: plot_loop.py RUN_FOLDER   (the loop bench's folder, holding loop_trace.csv)")
+    folder = pathlib.Path(sys.argv[1])
+    trace = np.genfromtxt(folder / "loop_trace.csv", delimiter=",", names=True)
+    summary = json.loads((folder / "loop.json").read_text())
+    time_us = trace["time_s"] * 1e6
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    upper.plot(time_us, trace["vctrl_v"], color="tab:blue")
+    upper.set_ylabel("vctrl (V)")
+    lower.plot(time_us, trace["offset_ps"], ".", markersize=3, color="tab:red", label="each cycle")
+    window = 32
+    means = np.convolve(np.nan_to_num(trace["offset_ps"]), np.ones(window) / window, mode="valid")
+    lower.plot(time_us[window - 1:], means, color="black", label="mean of 32 cycles")
+    lower.axhline(0, color="grey", linewidth=0.5)
+    lower.set_ylabel("fb - ref_d (ps)")
+    lower.set_xlabel("time (us)")
+    lower.legend(loc="upper right", fontsize=8)
+    source = "settling run: transistor PFD, pump, filter, bias, delay line, sampler; fitted VCO and divider" \
+        if summary["form"] == "two runs" else "whole transistor loop"
+    upper.set_title(f"HYDEX lock transient, {summary['corner']}, schematic\n{source}", fontsize=9)
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    out = ROOT / "doc/plots/lock_transient.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=100)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

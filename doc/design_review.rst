@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the specification and the plan, each
+working concrete cases through it with numbers and no circuit simulation. A second reading of the plan added six more cases (R2-1 to R2-6). The
+table keeps each finding that held, its severity, the fix now in the design, and the test or run that covers it.
+Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A 256-cycle count at ratio 25 aimed at the top of the spread keeps a band that bottoms out at 3.110 GHz, so
+       range_low fails in a quarter of landings at typical.
+     - Blocks the design
+     - Search at ratio 16 aimed at the spread centre, 128 reference cycles for every bit (R2-2), then keep the
+       nearer of the two bracketing bands after 512-cycle counts. Range 2.85 to 3.45 GHz in 32 bands.
+     - The vco bench picks the band with the search's own rule (``hydex/bandsearch.py``, unit-tested) and
+       evaluates every outcome that count quantisation allows. The model's band sweep is not built yet.
+   * - DR-2
+     - Bandwidth and peaking leave their window at crossed R and C corners with Icp·Kvco 11 to 15% low.
+     - Misses binding rows
+     - Re-centred loop (C1 93 pF, R1 11.7 kΩ, C2 1.2 pF, third pole at 30 MHz), Icp as a voltage over an rppd
+       matched to R1, gain step with a 3-bit pump trim at every start-up.
+     - The filter is built and the bias derives Icp over rppd. The model bench, its corner sweep and the gain-step
+       logic are not built yet.
+   * - DR-3
+     - Entered after spread, the MASH keeps its residues, fb edges cluster 320 ps apart and the monitor misreads by
+       up to 16.7 dB.
+     - Misses the monitor row
+     - With spread off at an integer ratio the MASH is bypassed, cleared and holds p.
+     - The bypass is in the modulator RTL. The model monitor run and the logic-bench assertion are not built yet.
+   * - DR-4
+     - A VCO railed 6 MHz short slips a cycle every 4.2 µs while a count-based lock flag stays high.
+     - Blocks the design
+     - Lock on 256 clean cycles (no slip, no PFD pulse over 2 ns, R2-5), the PFD's wide output, loss of lock on a
+       slip or four wide cycles.
+     - The PFD's wide output is built and checked in the pfd bench. The lock detector is not built yet.
+   * - DR-5
+     - With the reference stopped, registers, status and enable freeze on ref_d.
+     - Blocks the design
+     - Registers on pclk, lock gated by ref_lost, enable acting asynchronously.
+     - Not built yet (logic).
+   * - DR-6
+     - With the LSB dither on, two 32-cycle windows differ by about 10 ps rms, the size of the drift limit.
+     - Misses lock rows
+     - A mash_dither bit. The transistor loop clears the accumulators and turns dither off, so the sequence repeats
+       every 32 cycles.
+     - The loop bench runs with dither off from a cleared state. The lock measurement's unit test feeds the 15/16
+       sequence and requires zero drift.
+   * - DR-7
+     - Sampler offset of 20 to 25 ps uses up the dither's linear range.
+     - Misses the monitor row
+     - Offset nulled before each capture, delay-line LSB at least 1.5 ps. Note R2-1: the null must act in the
+       sampler's branch only.
+     - The sampler and delay-line benches measure offset and LSB at typical. Corners and the monitor row are not
+       built yet.
+   * - DR-8
+     - A 3 µs transistor loop needs 49 to 90 minutes a corner.
+     - Degrades margin
+     - Time a 20 ns slice first, run 2 µs from a 0.2 ns phase error, and use the specification's two-run form in CI
+       if the whole deck needs over 30 minutes.
+     - The loop bench prints the CPU time of every run, its 12 ns slice of the whole deck included. A 24 ns slice
+       at typical took 190 s (hand run of the loop bench's deck, schematic), so 2 µs would need about 4.4 hours.
+       CI runs the two-run form, and ``make loop-whole`` keeps the whole deck.
+   * - DR-9
+     - Kind models runs no DRC or LVS, so a drawn pump with a short would pass.
+     - Blocks the design
+     - The drawn pump gets signoff/hydex_cp.toml of kind analog.
+     - Not built yet (layout).
+   * - DR-10
+     - A reference returning at the worst phase needs 2.5 µs to settle, and a 1-bit crossing trips ref_lost
+       thousands of times a millisecond under spread.
+     - Misses relock_time
+     - Divider restart on the first returning reference edge, reference edges as a 2-bit Gray count.
+     - Not built yet (logic and model).
+   * - R2-1
+     - The loop follows ref_d, so moving the delay line's mean code moves fb by the same amount within a few
+       microseconds and the sampler offset returns. The search walks the code to its end and clips the tones.
+     - Misses the monitor row
+     - Null with a small trim delay in the sampler's branch only, after the PFD's tap, with range both ways, and
+       keep the delay line's mean code at mid-range.
+     - Not built yet: the trim and the monitor logic stand in ``signoff/pending``.
+   * - R2-2
+     - A 32-cycle first window at ratio 16 is worth 62.5 MHz a count, so a band two steps off can lose its top bit
+       and the neighbour check cannot repair it.
+     - Misses range rows
+     - Every bit is decided on 128 reference cycles (5.1 µs for five bits, within the 7 µs budget).
+     - The vco bench applies the 128-cycle rule with both quantisation outcomes. The search logic is not built yet.
+   * - R2-3
+     - The band is chosen once, and a span with 7 MHz a side cannot absorb the oscillator's drift from -40 to
+       105 °C with the code held.
+     - Misses range rows in use
+     - Measure the drift and carry it in the span budget.
+     - The vco bench prints the drift at typical process. A held-band row across temperature is not built yet.
+   * - R2-4
+     - A 2 µs reference gap during a search window reads a count eight times too high and leaves a band over
+       100 MHz low, with nothing restarting the search.
+     - Blocks lock
+     - If ref_lost rises before the loop is closed, drop the counts and restart calibration from the first bit when
+       the reference returns.
+     - Not built yet (logic bench case).
+   * - R2-5
+     - A loop stuck 5 MHz low slips 12.8 ps a cycle and shows 156 clean cycles after each slip, so a 64-cycle lock
+       flag rises and falls every 5 µs.
+     - Blocks the design
+     - Require 256 clean cycles, and after a loss of lock with the reference present keep lock low until a new band
+       search succeeds.
+     - Not built yet (logic bench case and lock_time).
+   * - R2-6
+     - The plan judged the spur on the schematic pump, so a layout coupling UP and DN unequally into vcp would pass.
+     - Misses reference_spur
+     - The pump and loop benches include the extracted pump and fail if it is missing, and reference_spur stays
+       pending until then.
+     - reference_spur stands in ``signoff/pending`` until the pump is drawn and extracted.
