@@ -93,7 +93,11 @@ Closed loop
 - **Transistor run stuck at ratio 24.** The ratio word reached the divider about 60 ps after fb's edge, inside the
   CML cells' swallow window, so every period ran at 24 and the pump pulled vctrl down by 190 mV in ten cycles. The
   divider takes a new word from 0.3 ns after fb on, so each bit now passes a kit delay cell (about 0.4 ns) before
-  its buffer, as the logic's output path will.
+  its buffer, as the logic's output path will. The second cell then took its bits, but the run still missed words.
+- **Divider missing ratio words at the lock frequency (open).** With the word moving 0.5 ns or 1.0 ns after fb, the
+  divider alone at 3.117 GHz counted 4 or 5 of 10 periods wrong, while its bench at 3.54 GHz counted every ratio.
+  The sampling instants of the ratio bits move with the input period. The divider bench must cover the lock
+  frequency as well as the highest band, and the cells' sampling windows need rework.
 
 - **Transistor loop far too slow for CI.** The kit's PSP devices cost about 10 µs a device and Newton iteration
   here, so 2 µs of the whole deck at 50 steps a VCO cycle needs hours of CPU. CI runs the specification's two-run

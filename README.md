@@ -37,8 +37,8 @@ Every figure below comes from the schematic, since no block is drawn yet. Each n
 | count_error | 0 cycles | at most 1 | tt_1v20_27C | loop bench, settling run |
 | phase_error_ps | 16.2 ps | at most 100 | tt_1v20_27C | loop bench, settling run |
 | phase_drift_ps | 4.19 ps | at most 10 | tt_1v20_27C | loop bench, settling run |
-| transistor run miscounts | TRANSISTOR_COUNT | 0 | tt_1v20_27C | loop bench, transistor run |
-| transistor run correction of vctrl | TRANSISTOR_CORRECTION | rising | tt_1v20_27C | loop bench, transistor run |
+| transistor run miscounts | 1 cycle (unmet) | 0 | tt_1v20_27C | loop bench, transistor run (hand run of its deck) |
+| transistor run correction of vctrl | falls 77 mV (unmet) | rising | tt_1v20_27C | loop bench, transistor run (hand run of its deck) |
 
 The vco and divider benches are `signoff sim signoff/hydex.toml vco` (or `divider`) at the corner named. The loop
 bench is `make loop`. It has two runs, because the whole transistor deck costs about 8 s of CPU for each
@@ -52,7 +52,9 @@ nanosecond here, so 2 µs would need over four hours a corner:
   count of VCO cycles in each fb period against the modulator's ratios, and that the pump moves vctrl the right
   way.
 
-Rows that are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
+The transistor run does not pass yet. The divider counts every ratio at the highest band's frequency, but at the
+lock frequency of 3.117 GHz it misses ratio words, so the fb periods run short and the pump lowers vctrl. Rows that
+are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
