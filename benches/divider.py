@@ -27,7 +27,6 @@ FIXED_PERIODS = 1
 SEQUENCE = [25, 21, 29, 21, 27, 23, 28, 24]
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COLUMNS = ["inp", "inn", "fb", "p0", "p1", "p2", "p3"]
 
 
@@ -56,8 +55,7 @@ def bit_sources(schedule, edges, vdd):
 
 def deck(schedule, edges, tstop, vdd):
     return f"""* HYDEX divider count
-{spice.header_and_cells()}.include "{STDCELLS}"
-.include "{ROOT / 'spice' / 'hydex_div.sp'}"
+{spice.header_and_cells(kit_cells=True)}.include "{ROOT / 'spice' / 'hydex_div.sp'}"
 
 * SUPPLIES
 vdd vdd 0 {vdd}

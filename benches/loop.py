@@ -256,8 +256,8 @@ def settling_deck(vctrl_points, frequencies, fb_latency, vctrl, ref_delay, t_hol
 def sequence_offset():
     """Mean lag of fb edges behind the first one from the modulator's pattern alone, in seconds.
 
-    The pattern from a cleared modulator starts early on its own mean, so a phase error is set
-    against the pattern's mean rather than against the first edge.
+    A phase error is set against the pattern's mean rather than against the first edge. For 15/16
+    from cleared accumulators the two coincide within femtoseconds; other fractions differ.
     """
     pattern = np.array(mash.sequence(RATIO_FRAC, 32)) - RATIO_FRAC / 2**20
     lag = np.concatenate([[0.0], np.cumsum(pattern)[:-1]]) / F_VCO
