@@ -94,10 +94,18 @@ Closed loop
   CML cells' swallow window, so every period ran at 24 and the pump pulled vctrl down by 190 mV in ten cycles. The
   divider takes a new word from 0.3 ns after fb on, so each bit now passes a kit delay cell (about 0.4 ns) before
   its buffer, as the logic's output path will. The second cell then took its bits, but the run still missed words.
-- **Divider missing ratio words at the lock frequency (open).** With the word moving 0.5 ns or 1.0 ns after fb, the
-  divider alone at 3.117 GHz counted 4 or 5 of 10 periods wrong, while its bench at 3.54 GHz counted every ratio.
-  The sampling instants of the ratio bits move with the input period. The divider bench must cover the lock
-  frequency as well as the highest band, and the cells' sampling windows need rework.
+- **Divider missing ratio words at the lock frequency.** The divider alone at 3.117 GHz counted 19 of 24 periods
+  wrong while it counted every ratio at 3.54 GHz. The ratio bits were not the cause. Cell 3's modulus reached
+  cell 2 about 0.67 ns after cell 2's output rose, through the converters, and cell 2 samples it two input
+  periods after that rise, 0.55 to 0.72 ns over the band, so near 3.1 GHz cell 2 lost the modulus and with it
+  the swallows of both CML cells. A flip-flop now takes the modulus on the falling edge of ck3, so cell 2 samples
+  it a whole output period later at every frequency. The divider bench now runs the lowest band, the lock
+  frequency and the highest band.
+- **Extra swallows at 3.54 GHz from the retimed bits.** Once the divider took the ratio bits on fb (see the
+  hydex_div note), cell 2 added a swallow in two periods at 3.54 GHz, both where its bit fell 0.36 ns after fb,
+  and the bench counted 6 of 23 periods wrong as its schedule slipped after them. The bit drives a 24 um switch
+  whose gate couples into the master latch's tail. 20 kohm of rppd in the CML bits stretches the edge to about
+  0.9 ns and removed the misses.
 
 - **Transistor loop far too slow for CI.** The kit's PSP devices cost about 10 µs a device and Newton iteration
   here, so 2 µs of the whole deck at 50 steps a VCO cycle needs hours of CPU. CI runs the specification's two-run

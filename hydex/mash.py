@@ -18,3 +18,12 @@ def sequence(ratio_frac, cycles):
         acc1, acc2, acc3 = sum1 % modulus, sum2 % modulus, sum3 % modulus
         carry2_d, carry3_dd, carry3_d = carry2, carry3_d, carry3
     return out
+
+
+def divider_ratios(ratio_int, ratio_frac, cycles):
+    """Ratios of the fb periods after a divider restart with the modulator cleared.
+
+    The divider retimes each word on the fb edge after it, so the first period divides by the
+    integer part that a cleared modulator presents, and the modulator's outputs follow one period late.
+    """
+    return [ratio_int] + [ratio_int + value for value in sequence(ratio_frac, cycles - 1)]

@@ -32,14 +32,17 @@ module hydex_mash (
 
   // NOISE CANCELLATION
   // Sum of c1, the first difference of c2 and the second difference of c3, so -3 to +4.
-  logic signed [3:0] offset;
-  logic        [4:0] offset_wide;
+  logic signed [3:0] offset, offset_q;
 
   assign offset = $signed({3'b000, carry1})
                 + $signed({3'b000, carry2}) - $signed({3'b000, carry2_d})
                 + $signed({3'b000, carry3}) - $signed({2'b00, carry3_d, 1'b0})
                 + $signed({3'b000, carry3_dd});
-  assign offset_wide = {offset[3], offset};
+
+  // OUTPUT
+  // The integer part is added after the register, so a cleared or bypassed modulator presents
+  // the integer ratio before its first fb edge. The divider retimes p on its next fb edge.
+  assign p = ratio_int - 5'd16 + {offset_q[3], offset_q};
 
   // REGISTERS
   always_ff @(posedge fb or negedge rst_n) begin
@@ -50,7 +53,7 @@ module hydex_mash (
       carry2_d  <= 1'b0;
       carry3_d  <= 1'b0;
       carry3_dd <= 1'b0;
-      p         <= 5'd0;
+      offset_q  <= '0;
     end else if (clear || bypass) begin
       acc1      <= '0;
       acc2      <= '0;
@@ -58,7 +61,7 @@ module hydex_mash (
       carry2_d  <= 1'b0;
       carry3_d  <= 1'b0;
       carry3_dd <= 1'b0;
-      p         <= ratio_int - 5'd16;
+      offset_q  <= '0;
     end else begin
       acc1      <= sum1[19:0];
       acc2      <= sum2[19:0];
@@ -66,7 +69,7 @@ module hydex_mash (
       carry2_d  <= carry2;
       carry3_d  <= carry3;
       carry3_dd <= carry3_d;
-      p         <= ratio_int - 5'd16 + offset_wide;
+      offset_q  <= offset;
     end
   end
 

@@ -16,3 +16,11 @@ def test_range_and_mean_for_spread_bottom():
 
 def test_zero_fraction_is_silent():
     assert mash.sequence(0, 50) == [0] * 50
+
+
+def test_divider_ratios_start_on_the_integer_part():
+    ratios = mash.divider_ratios(24, 983040, 33)
+    assert len(ratios) == 33
+    assert ratios[0] == 24
+    assert ratios[1:] == [24 + value for value in mash.sequence(983040, 32)]
+    assert ratios[1:5] == [24, 27, 24, 24]

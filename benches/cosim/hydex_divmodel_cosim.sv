@@ -10,7 +10,7 @@ module hydex_divmodel_cosim (
   localparam int          HIGH_CYCLES = 8;
 
   logic       vco, rst_n, fb;
-  logic [4:0] p;
+  logic [4:0] p, p_used;
   logic [5:0] count;
 
   assign vco = d_in[1];
@@ -29,14 +29,16 @@ module hydex_divmodel_cosim (
   );
 
   // DIVIDER
-  // p moves just after fb rises, so the cycle that fb opens ends on the new ratio.
+  // As in hydex_div, the word present at an fb rising edge divides the period that the edge opens.
   always_ff @(posedge vco or negedge rst_n) begin
     if (!rst_n) begin
-      count <= '0;
-      fb    <= 1'b0;
-    end else if (count == 6'd15 + {1'b0, p}) begin
-      count <= '0;
-      fb    <= 1'b1;
+      count  <= '0;
+      fb     <= 1'b0;
+      p_used <= p;
+    end else if (count == 6'd15 + {1'b0, p_used}) begin
+      count  <= '0;
+      fb     <= 1'b1;
+      p_used <= p;
     end else begin
       count <= count + 6'd1;
       if (count == HIGH_CYCLES - 1)

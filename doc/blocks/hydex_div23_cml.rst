@@ -24,7 +24,7 @@ ibias        in      50 uA sink from hydex_bias
 Timing of p
 -----------
 
-p is used only while modout is high, which in the chain falls late in the fb period. A logic-level model of the whole chain (these two cells and the two TSPC cells) counts correctly when p moves between 1 and 8 input periods after the fb rising edge, that is 0.3 to 2.3 ns at 3.5 GHz. The modulator's 0.5 to 0.6 ns sits inside that window.
+p is used only while modout is high, which in the chain falls in the last ck3 period of the fb period. hydex_div retimes p on fb and stretches its edge to about 0.9 ns, because a fast edge on the 24 um p switch added swallows at 3.54 GHz (see the hydex_div note).
 
 Results
 -------

@@ -8,21 +8,24 @@ hydex_mash (rtl/hydex_mash.sv) is a MASH 1-1-1 modulator with three 20-bit accum
 clocked by the rising edge of fb. The first accumulator adds ratio_frac, the second adds the
 first one's sum and the third adds the second one's sum. The carries are combined as
 c1 + (c2 - c2') + (c3 - 2c3' + c3''), where a prime is one fb cycle of delay, which gives an
-offset of -3 to +4 on the integer part. The sum of ratio_int, the offset and -16 is
-registered, so p[4:0] changes just after the fb edge that computed it. The carries of an edge
-reach p on that same edge, so the first p after a clear already carries the first offset.
+offset of -3 to +4 on the integer part. The offset is registered and ratio_int - 16 is added
+after the register, so p[4:0] changes just after the fb edge that computed it. The carries of an
+edge reach p on that same edge, so the first p after a clear already carries the first offset.
+The divider takes p on the fb edge after that (see the hydex_div note), so the word computed
+at one fb edge divides the period opened by the next.
 
 The dither adds one LSB to the first accumulator when dither_en is 1 and the output of a
 23-bit LFSR (x^23 + x^18 + 1) is 1. The LFSR steps only while the dither is in use.
 
 Special cases:
 
-- clear is synchronous. It empties the accumulators and the carry delays, and loads p with
-  ratio_int - 16.
+- clear is synchronous. It empties the accumulators, the carry delays and the offset, so p
+  becomes ratio_int - 16.
 - bypass (spread off at an integer ratio) does the same on every fb edge and stops the dither,
   so p holds ratio_int - 16.
-- rst_n is asynchronous. It also resets the LFSR, and p starts at 0 (ratio 16, the band-search
-  ratio) until the first fb edge.
+- rst_n is asynchronous. It also resets the LFSR, and p is ratio_int - 16 until the first fb
+  edge. After a divider restart the first period therefore divides by the integer part, and the
+  offsets follow from the second period on.
 
 At ratio 24.9375 (ratio_int 24, ratio_frac 983040), dither off and accumulators cleared, the
 offset repeats with period 32 and starts 0, 3, 0, 0, 2, 1, 0, 2, 0, 2, 0, 1, 1, 2, -1, 3. Its
@@ -41,7 +44,7 @@ bypass         in    clears, stops the dither and holds p at ratio_int - 16
 dither_en      in    LSB dither on the first accumulator
 ratio_int[4:0] in    integer part of the ratio
 ratio_frac     in    fraction of the ratio in units of 2^-20 (20 bits)
-p[4:0]         out   divider ratio less 16, registered on fb
+p[4:0]         out   divider ratio less 16, offset registered on fb
 ============== ===== ========================================================
 
 Co-simulation
@@ -177,4 +180,3 @@ Not done
 - The RTL was checked in a throwaway Icarus bench (sequence, period 32, every 64-cycle window,
   bypass, and a dithered mean of 0.9375 over 4096 cycles). That bench is not kept, so the
   logic's self-checking bench must cover the modulator.
-- The p inputs of the divider are estimated as 10 fF each until the divider cell exists.
