@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Closed loop at one corner: settling run and a transistor run, or the whole transistor deck."""
 
+import concurrent.futures
 import dataclasses
 import json
 import os
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -56,15 +56,8 @@ def rail(bit):
     return "vdd" if bit else "0"
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(folder, name, text):
-    before = cpu_seconds()
-    spice.run(text, folder, name=name)
-    return cpu_seconds() - before
+    return spice.run(text, folder, name=name)
 
 
 # DECK PIECES
@@ -115,8 +108,7 @@ def modulator():
         ".model dac_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
         "adac [d_p4 d_p3 d_p2 d_p1 d_p0] [pd4 pd3 pd2 pd1 pd0] dac_out",
     ]
-    # The divider takes a new word from 0.3 ns after fb's edge on, so each bit is held back by a
-    # kit delay cell, as the logic's output path will be.
+    # Each bit passes a kit delay cell and a buffer, as the logic's output path will.
     for index in range(5):
         lines += [f"xdlyp{index} pdly{index} pd{index} vdd 0 sg13g2_dlygate4sd3_1",
                   f"xbufp{index} p{index} pdly{index} vdd 0 sg13g2_buf_2"]
@@ -152,6 +144,7 @@ def transistor_loop(band, vctrl, ref_delay, t_hold_release, t_stop, data_path):
         "",
         ".control",
         "option method=trap",
+        "option klu",
         f"tran {1 / F_VCO / STEPS_PER_CYCLE:.4e} {t_stop:.4e} 0 {1 / F_VCO / STEPS_PER_CYCLE:.4e}",
         f"wrdata {data_path} v(ref_d) v(fb) v(xpll.tp) v(xpll.tn) v(vctrl)",
         ".endc",
@@ -192,6 +185,7 @@ def fit_deck(band, vctrl_points, data_path):
         ".ic v(tp)={vdd/2+0.1} v(tn)={vdd/2-0.1}",
         ".control",
         "option method=trap",
+        "option klu",
         f"tran {1 / F_VCO / STEPS_PER_CYCLE:.4e} {len(vctrl_points) * T_FIT_STEP:.4e} 0 "
         f"{1 / F_VCO / STEPS_PER_CYCLE:.4e}",
         f"wrdata {data_path} v(tp) v(tn) v(fb) v(vctrl)",
@@ -242,6 +236,7 @@ def settling_deck(vctrl_points, frequencies, fb_latency, vctrl, ref_delay, t_hol
         "",
         ".control",
         "option method=trap",
+        "option klu",
         f"tran {SETTLE_STEP:.4e} {t_stop:.4e} 0 {SETTLE_STEP:.4e}",
         f"wrdata {data_path} v(ref_d) v(fb) v(vctrl)",
         f"eprvcd d_vco > {data_path.with_suffix('.vcd')}",
@@ -254,13 +249,13 @@ def settling_deck(vctrl_points, frequencies, fb_latency, vctrl, ref_delay, t_hol
 # MEASUREMENTS
 
 def sequence_offset():
-    """Mean lag of fb edges behind the first one from the modulator's pattern alone, in seconds.
+    """Mean lag of fb edges behind the first one from the divider's ratios alone, in seconds.
 
-    A phase error is set against the pattern's mean rather than against the first edge. For 15/16
-    from cleared accumulators the two coincide within femtoseconds; other fractions differ.
+    A phase error is set against the mean over one modulator pattern after the first period, which
+    divides by the integer part alone, rather than against the first edge.
     """
-    pattern = np.array(mash.sequence(RATIO_FRAC, 32)) - RATIO_FRAC / 2**20
-    lag = np.concatenate([[0.0], np.cumsum(pattern)[:-1]]) / F_VCO
+    pattern = np.array(mash.divider_ratios(RATIO_INT, RATIO_FRAC, 32)) - RATIO
+    lag = np.cumsum(pattern) / F_VCO
     return float(lag.mean())
 
 
@@ -386,46 +381,61 @@ def two_runs(folder, preset, vdd, summary):
             f" over the fit, which misses {F_VCO / 1e9:.4f} GHz")
     vctrl_lock = float(np.interp(F_VCO, frequencies, vctrl_points))
 
-    # SETTLING RUN
-    settle_columns = ["ref_d", "fb", "vctrl"]
-    pre_data = folder / "settle_pre.data"
-    simulate(folder, "settle_pre", settling_deck(vctrl_points, frequencies, latency, vctrl_lock, 1e-9, 1.0,
-                                                 T_PRE_SETTLE, pre_data))
-    ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, settle_columns), vdd, PHASE_ERROR)
-    data = folder / "settle.data"
-    settle_cpu = simulate(folder, "settle", settling_deck(vctrl_points, frequencies, latency, vctrl_lock, ref_delay,
-                                                          first_fb + 0.5e-9, T_SETTLE, data))
-    wave = edges.read_wrdata(data, settle_columns)
-    figures, ref_edges, fb_edges = lock_from(wave, vdd, data.with_suffix(".vcd"))
-    print_lock(figures, 1)
-    write_trace(wave["time"], wave["vctrl"], ref_edges, fb_edges, folder / "loop_trace.csv")
-    vctrl_settled = float(wave["vctrl"][-1])
+    # The settling run and the transistor run are independent once the fit is known, so they run
+    # side by side, each as one single-threaded ngspice.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, folder, vctrl_points, frequencies, latency, vctrl_lock, vdd)
+        transistor = pool.submit(transistor_run, folder, preset["band"], vctrl_lock, vdd)
+        figures, vctrl_settled, settle_cpu = settling.result()
+        miscounts, counts, correction, pre_cpu, short_cpu = transistor.result()
 
-    # TRANSISTOR RUN, STARTED IN LOCK
-    columns = ["ref_d", "fb", "tp", "tn", "vctrl"]
-    pre_data = folder / "pre.data"
-    pre_cpu = simulate(folder, "pre", transistor_loop(preset["band"], vctrl_settled, 1e-9, 1.0, T_PRE, pre_data))
+    print_lock(figures, 1)
     print(f"slice_ns = {T_PRE * 1e9:.0f}")
     print(f"slice_cpu_s = {pre_cpu:.0f}")
-    ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, SHORT_PHASE_ERROR)
-    data = folder / "short.data"
-    t_stop = first_fb + (SHORT_CYCLES + 0.5) * T_REF
-    short_cpu = simulate(folder, "short", transistor_loop(preset["band"], vctrl_settled, ref_delay,
-                                                          first_fb + 0.5e-9, t_stop, data))
-    wave = edges.read_wrdata(data, columns)
-    miscounts, counts = count_check(wave, vdd)
-    release = np.searchsorted(wave["time"], first_fb + 0.5e-9)
-    correction = float(wave["vctrl"][-1] - wave["vctrl"][release])
     # fb starts late, so the pump must raise the control voltage to speed the oscillator up
     print(f"short_miscounts = {miscounts}")
     print(f"short_correction_mv = {correction * 1e3:.3f}")
     print(f"short_correction_right = {int(correction * np.sign(kvco) > 0)}")
+    print(f"settled_vctrl_offset_mv = {(vctrl_settled - vctrl_lock) * 1e3:.2f}")
     print(f"cpu_s = {fit_cpu + settle_cpu + pre_cpu + short_cpu:.0f}")
     summary.update(form="two runs", figures=dataclasses.asdict(figures), vctrl_lock=vctrl_lock,
                    vctrl_settled=vctrl_settled, fit_f=list(frequencies), fit_vctrl=vctrl_points,
                    fb_latency=latency, short_counts=[int(value) for value in counts],
                    short_correction_v=correction,
                    cpu_s={"fit": fit_cpu, "settle": settle_cpu, "pre": pre_cpu, "short": short_cpu})
+
+
+def settling_run(folder, vctrl_points, frequencies, latency, vctrl_lock, vdd):
+    """2 us from a 0.2 ns phase error on the fitted oscillator and divider."""
+    columns = ["ref_d", "fb", "vctrl"]
+    pre_data = folder / "settle_pre.data"
+    pre_cpu = simulate(folder, "settle_pre", settling_deck(vctrl_points, frequencies, latency, vctrl_lock, 1e-9, 1.0,
+                                                           T_PRE_SETTLE, pre_data))
+    ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, PHASE_ERROR)
+    data = folder / "settle.data"
+    cpu = simulate(folder, "settle", settling_deck(vctrl_points, frequencies, latency, vctrl_lock, ref_delay,
+                                                   first_fb + 0.5e-9, T_SETTLE, data))
+    wave = edges.read_wrdata(data, columns)
+    figures, ref_edges, fb_edges = lock_from(wave, vdd, data.with_suffix(".vcd"))
+    write_trace(wave["time"], wave["vctrl"], ref_edges, fb_edges, folder / "loop_trace.csv")
+    return figures, float(wave["vctrl"][-1]), pre_cpu + cpu
+
+
+def transistor_run(folder, band, vctrl_lock, vdd):
+    """Ten reference cycles of the whole transistor deck, started at the fit's lock voltage with fb late."""
+    columns = ["ref_d", "fb", "tp", "tn", "vctrl"]
+    pre_data = folder / "pre.data"
+    pre_cpu = simulate(folder, "pre", transistor_loop(band, vctrl_lock, 1e-9, 1.0, T_PRE, pre_data))
+    ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, SHORT_PHASE_ERROR)
+    data = folder / "short.data"
+    t_stop = first_fb + (SHORT_CYCLES + 0.5) * T_REF
+    short_cpu = simulate(folder, "short", transistor_loop(band, vctrl_lock, ref_delay, first_fb + 0.5e-9,
+                                                          t_stop, data))
+    wave = edges.read_wrdata(data, columns)
+    miscounts, counts = count_check(wave, vdd)
+    release = np.searchsorted(wave["time"], first_fb + 0.5e-9)
+    correction = float(wave["vctrl"][-1] - wave["vctrl"][release])
+    return miscounts, counts, correction, pre_cpu, short_cpu
 
 
 def main():

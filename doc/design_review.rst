@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by readers who had only the specification and the plan, each
-working concrete cases through it with numbers and no circuit simulation. A second reading of the plan added six more cases (R2-1 to R2-6). The
-table keeps each finding that held, its severity, the fix now in the design, and the test or run that covers it.
+working concrete cases through it with numbers and no circuit simulation. A second reading of the plan added six more cases (R2-1 to R2-6), and a
+review of the revised plan after the first loop added DR-11 to DR-16. The table keeps each finding that held, its severity, the fix now in the design, and the test or run that covers it.
 Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -119,3 +119,45 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
      - The pump and loop benches include the extracted pump and fail if it is missing, and reference_spur stays
        pending until then.
      - reference_spur stands in ``signoff/pending`` until the pump is drawn and extracted.
+   * - DR-11
+     - After a tap change the preset ladder reaches C1 through R1 (τ 1.7 µs), so the gain step reads Kvco 19 to
+       22% low and asks the trim for 1.51 times the current at ss.
+     - Misses lock_time
+     - A switch across R1 in hydex_lf while preset is high, a ladder of about 1.5 kΩ Thevenin, and 0.5 µs of
+       settling before each count.
+     - Not built yet: the switch, the ladder change and the gain-step logic stand in ``signoff/pending``.
+   * - DR-12
+     - A band chosen hot and cooled to -40 °C bottoms out above the spread's trough, and one chosen cold needs
+       49 MHz above its centre with 43 MHz available.
+     - Blocks the design
+     - Varactor biases that follow the threshold (drift within 20 ppm/°C) and a span budget for each side apart.
+     - Not built yet: the vco bench prints the drift (-59 ppm/°C at typical), and held_band stands in
+       ``signoff/pending`` as vco_drift.
+   * - DR-13
+     - The first CI took 60 minutes, the loop bench alone 59 at typical as one process.
+     - Degrades margin
+     - Start the transistor run from the fit's lock voltage beside the settling run, list the loop bench first, run
+       transient decks with KLU, and give the settling run an oscillator that does not place a time point at
+       every edge.
+     - The loop bench runs its two runs side by side with KLU and prints the CPU time of each. The settling run's
+       oscillator is still the fitted d_osc, so its CPU time is not cut yet.
+   * - DR-14
+     - During a 2 µs outage the held VCO keeps fb running, so the lock detector sees a slip when the reference
+       returns and forces a band search of about 29 µs.
+     - Misses relock_time
+     - Freeze the detector while ref_lost is set, re-base it at the divider restart, and requalify lock on 256
+       clean cycles with band and trim held.
+     - Not built yet (logic and model).
+   * - DR-15
+     - Entered at the triangle's trough, the phase error stays above 20 ps for 3.7 µs, so an immediate null runs
+       the trim to its rail.
+     - Misses the monitor row
+     - Wait 6 µs at ratio 25 before the null, and refuse a capture whose trim sits on a rail.
+     - Not built yet (monitor logic and model).
+   * - DR-16
+     - Band 16 rises 95 MHz/V around 0.53 V and 161 MHz/V around 0.73 V, so a lock point pushed to either end
+       leaves Icp·Kvco 25 to 35% off the gain step's mean.
+     - Misses bandwidth rows
+     - Flatten the varactor groups over the reachable window, and run bandwidth and peaking at the local slope at
+       both ends.
+     - Not built yet: the vco bench still samples three control voltages a band, and the model is not built.

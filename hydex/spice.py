@@ -41,8 +41,8 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n" + text)
 
 
-def run(deck, folder, name="run", timeout=None):
-    """Run DECK (text) in FOLDER; return the log text. Raise on any ngspice failure."""
+def run(deck, folder, name="run"):
+    """Run DECK (text) in FOLDER and return ngspice's CPU time in seconds. Raise on any ngspice failure."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -54,18 +54,20 @@ def run(deck, folder, name="run", timeout=None):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SimulationError("ngspice is not on PATH")
-    try:
-        done = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, env=env, timeout=timeout,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired as late:
-        raise SimulationError(f"{deck_path} ran past {timeout} s") from late
-    log_path.write_text(done.stdout)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} on {deck_path}, see {log_path}")
-    bad = FATAL.search(done.stdout)
+
+    # The child is reaped here, so its CPU time stays its own when benches run decks side by side.
+    with open(log_path, "w") as log:
+        child = subprocess.Popen([ngspice, "-b", deck_path.name], cwd=folder, env=env,
+                                 stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    if child.returncode != 0:
+        raise SimulationError(f"ngspice exited {child.returncode} on {deck_path}, see {log_path}")
+    bad = FATAL.search(text)
     if bad:
         raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' on {deck_path}, see {log_path}")
-    return done.stdout
+    return usage.ru_utime + usage.ru_stime
 
 
 def header_and_cells(kit_cells=False):

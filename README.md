@@ -32,30 +32,34 @@ Every figure below comes from the schematic, since no block is drawn yet. Each n
 | span_low_ghz / span_high_ghz, band 21 | 3.0700 / 3.1507 GHz | as above | ss_1v14_105C | vco bench |
 | span_low_ghz / span_high_ghz, band 10 | 3.0810 / 3.1656 GHz | as above | ff_1v26_m40C | vco bench |
 | Kvco at the lock point | 154 MHz/V | | tt_1v20_27C | vco bench |
-| divider miscounts, ratios 16 to 31 and 21 to 29 at 3.54 GHz | 0 of 24 periods | 0 | tt_1v20_27C | divider bench |
-| divider miscounts at 3.65 GHz | 19 of 24 periods (unmet) | 0 | ff_1v26_m40C | divider bench |
+| divider miscounts at 2.784, 3.117 and 3.54 GHz | 0 of 72 periods | 0 | tt_1v20_27C | divider bench |
+| divider miscounts at 2.898, 3.117 and 3.65 GHz | 0 of 72 periods | 0 | ff_1v26_m40C | divider bench |
+| divider miscounts at 2.67, 3.117 and 3.43 GHz | 20 of 52 periods (unmet) | 0 | ss_1v14_105C | divider bench |
 | count_error | 0 cycles | at most 1 | tt_1v20_27C | loop bench, settling run |
-| phase_error_ps | 16.2 ps | at most 100 | tt_1v20_27C | loop bench, settling run |
-| phase_drift_ps | 4.19 ps | at most 10 | tt_1v20_27C | loop bench, settling run |
-| transistor run miscounts | 1 cycle (unmet) | 0 | tt_1v20_27C | loop bench, transistor run |
-| transistor run correction of vctrl | falls 77 mV (unmet) | rising | tt_1v20_27C | loop bench, transistor run |
+| phase_error_ps | 16.4 ps | at most 100 | tt_1v20_27C | loop bench, settling run |
+| phase_drift_ps | 4.23 ps | at most 10 | tt_1v20_27C | loop bench, settling run |
+| short_miscounts | 0 cycles | 0 | tt_1v20_27C | loop bench, transistor run |
+| short_correction_mv, fb started 0.1 ns late | +17.4 mV | rising | tt_1v20_27C | loop bench, transistor run |
 
-The vco and divider benches are `signoff sim signoff/hydex.toml vco` (or `divider`) at the corner named, and the
-same figures came out of a whole `signoff run` in a clean clone. The loop bench is `make loop`, and took 3527 s of
-CPU at the typical corner. It has two runs, because the whole transistor deck costs about 8 s of CPU for each
-nanosecond here, so 2 µs would need over four hours a corner:
+The vco and divider benches are `signoff sim signoff/hydex.toml vco` (or `divider`) at the corner named. The loop
+bench is `make loop`, and took 3397 s of CPU at the typical corner: 149 s for the fit, 2226 s for the settling run
+and 1022 s for the transistor run, which runs beside the settling run, so the bench took 40 minutes. It has two
+runs, because the whole transistor deck costs about 10 s of CPU for each nanosecond here (its 12 ns slice took
+126 s), so 2 µs would need over five hours a corner:
 
 - The settling run has the transistor bias, delay line, sampler, PFD, charge pump and filter around an oscillator
   and a counting divider fitted at the same corner. It starts with fb 0.2 ns late and runs 2 µs. The lock figures
   come from this run. The lock transient is `doc/plots/lock_transient.png`.
-- The transistor run starts in lock at the settled control voltage with fb 0.1 ns late, and runs ten reference
-  cycles with every analog block as transistors, the coil and the modulator acting through d_cosim. It checks the
-  count of VCO cycles in each fb period against the modulator's ratios, and that the pump moves vctrl the right
-  way.
+- The transistor run starts at the fit's lock voltage with fb 0.1 ns late, and runs ten reference cycles with every
+  analog block as transistors, the coil and the modulator acting through d_cosim. It checks the count of VCO cycles
+  in each fb period against the modulator's ratios (24 27 24 24 26 25 24 26 24 counted), and that the pump moves
+  vctrl the way that removes the phase error.
 
-The transistor run does not pass yet. The divider counts every ratio at the highest band's frequency, but at the
-lock frequency of 3.117 GHz it misses ratio words, so the fb periods run short and the pump lowers vctrl. Rows that
-are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
+The divider takes its ratio word on the fb edge after the modulator presents it, and retimes the modulus between
+its TSPC and CML cells, so it counts every ratio from the lowest band to the highest at the typical and fast
+corners. At the slow corner the CML cells' modulus outputs reach only about 0.1 V of differential swing at
+3.117 GHz, so the CML swallows are lost there. Rows that are not met yet, and parts not built yet, stand in
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
