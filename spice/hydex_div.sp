@@ -13,9 +13,9 @@ xcell3 vdd vss ck3 out3 mod4 mod3 pr2 rst hydex_div23_tspc
 xcell4 vdd vss out3 fb vdd mod4 pr3 rst hydex_div23_tspc
 
 * MODULUS RETIMING
-* Cell 3 raises mod3 about 0.6 ns after cell 2's output rises, which is where cell 2 samples it
-* between 3.0 and 3.5 GHz. Taken on the falling edge of ck3, it reaches cell 2 a whole out2
-* period before the falling edge that samples it, at every input frequency.
+* Through the converters mod3 reached cell 2 about 0.67 ns after cell 2's output rose, and cell 2
+* samples it two input periods after that rise (0.55 to 0.72 ns over the band). Taken on the falling
+* edge of ck3 instead, it is sampled at cell 2's next falling output edge, a whole out2 period later.
 xrstb rstb rst vdd vss sg13g2_inv_1
 xck3b ck3b ck3 vdd vss sg13g2_inv_1
 xmod3r mod3r ck3b mod3 rstb vdd vss sg13g2_dfrbpq_1
