@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
-import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -115,14 +113,14 @@ def fb_edges(folder, vdd):
 
 
 def count_at(label, frequency, vdd, work):
-    """Miscounted periods and periods checked at one input frequency, with a line for each miss."""
+    """Miscounted periods, periods checked, notes on each miss and CPU seconds at one input frequency."""
     period_in = 1 / frequency
     notes = []
 
     # SETTLING RUN
     # Ratio 16 alone, to find where fb rises after reset. The main run repeats it exactly.
     settle_stop = RESET_END + (SETTLE_EDGES + 1) * 16 * period_in + 1e-9
-    spice.run(deck(frequency, [16], [], settle_stop, vdd), work / label / "settle", name="settle")
+    cpu = spice.run(deck(frequency, [16], [], settle_stop, vdd), work / label / "settle", name="settle")
     _, edges = fb_edges(work / label / "settle", vdd)
     edges = edges[edges > RESET_END]
     if edges.size < SETTLE_EDGES:
@@ -139,7 +137,7 @@ def count_at(label, frequency, vdd, work):
         delay = EARLY_DELAY if index % 2 == 0 else LATE_SHARE * ratio * period_in
         times.append(start + delay)
     tstop = starts[-1] + words[-1] * period_in + 2e-9
-    spice.run(deck(frequency, words, times[:-1], tstop, vdd), work / label / "main", name="main")
+    cpu += spice.run(deck(frequency, words, times[:-1], tstop, vdd), work / label / "main", name="main")
     waves, rises = fb_edges(work / label / "main", vdd)
     rises = rises[rises > RESET_END]
     if rises.size < 2:
@@ -166,7 +164,7 @@ def count_at(label, frequency, vdd, work):
     if missing or (21, 29) not in pairs or (29, 21) not in pairs:
         notes.append(f"{label}: coverage incomplete, ratios short {missing}, jumps seen {sorted(pairs)}")
         miscounts = max(miscounts, 1)
-    return miscounts, len(commanded_seen), notes
+    return miscounts, len(commanded_seen), notes, cpu
 
 
 def main():
@@ -181,16 +179,17 @@ def main():
 
     total = 0
     checked = 0
-    for label, (miscounts, periods, notes) in results.items():
+    cpu = 0.0
+    for label, (miscounts, periods, notes, run_cpu) in results.items():
         for note in notes:
             print(note, file=sys.stderr)
         print(f"miscounts_{label} = {miscounts}")
         total += miscounts
         checked += periods
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu += run_cpu
     print(f"miscounts = {total}")
     print(f"periods_checked = {checked}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
     return 0
 
 
