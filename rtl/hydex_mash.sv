@@ -12,64 +12,101 @@ module hydex_mash (
 
   // STATE
   logic [19:0] acc1, acc2, acc3;
-  logic        carry2_d, carry3_d, carry3_dd;
+  logic        top1_q;
+  logic [1:0]  top2_q, top3_q;
+  logic        carry2_qq, carry3_qq, carry3_qqq;
   logic [22:0] lfsr;
 
   // ACCUMULATOR CHAIN
+  // Each stage adds the previous stage's sum, so the stages hold the running totals
+  // acc1 + f, acc1 + acc2 + f and acc1 + acc2 + acc3 + f (f is the fraction plus the dither).
+  // The totals are formed side by side, each by carry-save reduction into one adder, so fb is
+  // not held up by three carry chains in a row. The dither enters as the free carry-in bit.
+  // A stage's carry is its total's overflow less the overflow of the total before it, so the
+  // overflows are registered and the carries taken after the register.
   logic        dither;
-  logic [20:0] sum1, sum2, sum3;
-  logic        carry1, carry2, carry3;
+  logic [21:0] acc1_wide, acc2_wide, acc3_wide, frac_wide;
+  logic [20:0] save1, keep1, total1;
+  logic [21:0] save2, keep2, save12, keep12, save3, keep3, total2, total3;
+  logic        carry1_q, carry2_q, carry3_q;
 
   assign dither = dither_en & ~bypass & lfsr[0];
 
-  assign sum1 = {1'b0, acc1} + {1'b0, ratio_frac} + {20'd0, dither};
-  assign sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
-  assign sum3 = {1'b0, acc3} + {1'b0, sum2[19:0]};
+  assign acc1_wide = {2'b00, acc1};
+  assign acc2_wide = {2'b00, acc2};
+  assign acc3_wide = {2'b00, acc3};
+  assign frac_wide = {2'b00, ratio_frac};
 
-  assign carry1 = sum1[20];
-  assign carry2 = sum2[20];
-  assign carry3 = sum3[20];
+  assign save1 = acc1_wide[20:0] ^ frac_wide[20:0];
+  assign keep1 = {acc1_wide[19:0] & frac_wide[19:0], dither};
+
+  assign save2 = acc1_wide ^ acc2_wide ^ frac_wide;
+  assign keep2 = {(acc1_wide[20:0] & acc2_wide[20:0]) | (acc1_wide[20:0] & frac_wide[20:0])
+                   | (acc2_wide[20:0] & frac_wide[20:0]), dither};
+
+  assign save12 = acc1_wide ^ acc2_wide ^ acc3_wide;
+  assign keep12 = {(acc1_wide[20:0] & acc2_wide[20:0]) | (acc1_wide[20:0] & acc3_wide[20:0])
+                    | (acc2_wide[20:0] & acc3_wide[20:0]), 1'b0};
+  assign save3 = save12 ^ keep12 ^ frac_wide;
+  assign keep3 = {(save12[20:0] & keep12[20:0]) | (save12[20:0] & frac_wide[20:0])
+                   | (keep12[20:0] & frac_wide[20:0]), dither};
+
+  assign total1 = save1 + keep1;
+  assign total2 = save2 + keep2;
+  assign total3 = save3 + keep3;
+
+  assign carry1_q = top1_q;
+  assign carry2_q = top2_q != {1'b0, top1_q};
+  assign carry3_q = top3_q != top2_q;
 
   // NOISE CANCELLATION
   // Sum of c1, the first difference of c2 and the second difference of c3, so -3 to +4.
-  logic signed [3:0] offset, offset_q;
+  // The carries are combined after the register, which keeps the adders alone on the fb
+  // cycle. p still moves only just after the fb edge.
+  logic signed [3:0] offset;
 
-  assign offset = $signed({3'b000, carry1})
-                + $signed({3'b000, carry2}) - $signed({3'b000, carry2_d})
-                + $signed({3'b000, carry3}) - $signed({2'b00, carry3_d, 1'b0})
-                + $signed({3'b000, carry3_dd});
+  assign offset = $signed({3'b000, carry1_q})
+                + $signed({3'b000, carry2_q}) - $signed({3'b000, carry2_qq})
+                + $signed({3'b000, carry3_q}) - $signed({2'b00, carry3_qq, 1'b0})
+                + $signed({3'b000, carry3_qqq});
 
   // OUTPUT
   // The integer part is added after the register, so a cleared or bypassed modulator presents
   // the integer ratio before its first fb edge. The divider retimes p on its next fb edge.
-  assign p = ratio_int - 5'd16 + {offset_q[3], offset_q};
+  assign p = ratio_int - 5'd16 + {offset[3], offset};
 
   // REGISTERS
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
-      acc1      <= '0;
-      acc2      <= '0;
-      acc3      <= '0;
-      carry2_d  <= 1'b0;
-      carry3_d  <= 1'b0;
-      carry3_dd <= 1'b0;
-      offset_q  <= '0;
+      acc1       <= '0;
+      acc2       <= '0;
+      acc3       <= '0;
+      top1_q     <= 1'b0;
+      top2_q     <= '0;
+      top3_q     <= '0;
+      carry2_qq  <= 1'b0;
+      carry3_qq  <= 1'b0;
+      carry3_qqq <= 1'b0;
     end else if (clear || bypass) begin
-      acc1      <= '0;
-      acc2      <= '0;
-      acc3      <= '0;
-      carry2_d  <= 1'b0;
-      carry3_d  <= 1'b0;
-      carry3_dd <= 1'b0;
-      offset_q  <= '0;
+      acc1       <= '0;
+      acc2       <= '0;
+      acc3       <= '0;
+      top1_q     <= 1'b0;
+      top2_q     <= '0;
+      top3_q     <= '0;
+      carry2_qq  <= 1'b0;
+      carry3_qq  <= 1'b0;
+      carry3_qqq <= 1'b0;
     end else begin
-      acc1      <= sum1[19:0];
-      acc2      <= sum2[19:0];
-      acc3      <= sum3[19:0];
-      carry2_d  <= carry2;
-      carry3_d  <= carry3;
-      carry3_dd <= carry3_d;
-      offset_q  <= offset;
+      acc1       <= total1[19:0];
+      acc2       <= total2[19:0];
+      acc3       <= total3[19:0];
+      top1_q     <= total1[20];
+      top2_q     <= total2[21:20];
+      top3_q     <= total3[21:20];
+      carry2_qq  <= carry2_q;
+      carry3_qq  <= carry3_q;
+      carry3_qqq <= carry3_qq;
     end
   end
 
@@ -78,9 +115,9 @@ module hydex_mash (
   // sequence restarts from the same state when the dither is turned back on.
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n)
-      lfsr <= 23'd1;
+      lfsr       <= 23'd1;
     else if (dither_en && !bypass)
-      lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+      lfsr       <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
   end
 
 endmodule
