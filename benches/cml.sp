@@ -34,7 +34,7 @@ xmodin vdd 0 vdd modinp modinn hydex_cmos2cml
 * CELL AND ITS LOAD
 * The second cell of the chain loads the output, as in the divider.
 xdut vcell 0 tp tn outp outn modinp modinn modoutp modoutn p rst i_cml1 hydex_div23_cml
-xnext vdd 0 outp outn out2p out2n modinp modinn mod2p mod2n 0 rst i_cml2 hydex_div23_cml
+xnext vdd 0 outp outn out2p out2n modinp modinn mod2p mod2n 0 rst i_cml2 hydex_div23_cml load_length=9.25u
 xcw_outp outp 0 cparasitic c=8f
 xcw_outn outn 0 cparasitic c=8f
 xcw_modoutp modoutp 0 cparasitic c=2f

@@ -1,4 +1,4 @@
-* hydex_cp testbench: currents over the control window, charge per cycle, hold leakage, presets
+* hydex_cp testbench: currents over the control window, charge per cycle, hold leakage, presets and tap settling
 
 * SUPPLY AND BIAS SINK
 vdd vdd 0 {vdd}
@@ -40,10 +40,16 @@ vicp2 icp2 0 0
 
 * PUMP WITH FILTER, PRESETS
 xcp2 vdd 0 icp2 0 vdd 0 vdd vcp2 0 pre tap0 tap1 icp0 icp1 icp2 hydex_cp
-xlf vcp2 vctrl2 0 hydex_lf
-vpre pre 0 {vdd}
-vtap0 tap0 0 0
-vtap1 tap1 0 0
+xlf vdd 0 vcp2 vctrl2 pre hydex_lf
+vpre pre 0 dc {vdd} pwl(0 {vdd} 1.8u {vdd} 1.80005u 0)
+
+* TAP SELECT FROM LOGIC DRIVERS
+* The DC values serve the operating points. The transient steps mid, high, low as the
+* gain step does.
+vtap0 tap0src 0 dc 0 pwl(0 0 100n 0 100.05n {vdd} 1.1u {vdd} 1.10005u 0)
+vtap1 tap1src 0 dc 0 pwl(0 0 1.1u 0 1.10005u {vdd})
+xtap0 tap0 tap0src vdd 0 sg13g2_buf_1
+xtap1 tap1 tap1src vdd 0 sg13g2_buf_1
 
 .csparam supply = {vdd}
 
@@ -53,7 +59,7 @@ vtap1 tap1 0 0
 .control
 set num_threads=1
 option method=trap
-save i(vhold) v(vctrl2) v(xcp.dummy) v(xcp.vgp)
+save i(vhold) i(vdd) v(vctrl2) v(xcp.dummy) v(xcp.vgp)
 
 * PRESET TAPS
 op
@@ -63,12 +69,60 @@ alter vtap0 dc = $&supply
 op
 let preset_high_v = v(vctrl2)
 echo "preset_high_v = $&preset_high_v"
+set preset_high = "$&preset_high_v"
 alter vtap0 dc = 0
 alter vtap1 dc = $&supply
 op
 let preset_low_v = v(vctrl2)
 echo "preset_low_v = $&preset_low_v"
-alter vpre dc = 0
+set preset_low = "$&preset_low_v"
+alter vtap1 dc = 0
+destroy all
+
+* TAP SETTLING INTO THE FILTER
+* Clocks rest, so that only the preset moves. Each tap must come within the tolerance of
+* its operating point. The gain step reads Kvco between the taps, so 2 mV on each is
+* 0.8% of the 0.5 V span. Preset falls at the end while C1 holds vcp, so the step in
+* supply current is the ladder's own.
+setplot const
+let tolerance = 0.002
+let preset_high_v = $preset_high
+let preset_low_v = $preset_low
+let high_bound = preset_high_v - tolerance
+let low_bound = preset_low_v + tolerance
+alter @vref[pulse] = [ $&supply 0 10u 60p 60p 3.94n 8n ]
+alter @vfbn[pulse] = [ $&supply 0 10u 60p 60p 3.94n 8n ]
+alter @vfbs[pulse] = [ $&supply 0 10u 60p 60p 3.94n 8n ]
+alter @vsel[pulse] = [ $&supply 0 10u 60p 60p 7.88n 200n ]
+tran 1n 1.9u 0 5n
+meas tran high_cross when v(vctrl2)=$&high_bound rise=last
+meas tran low_cross when v(vctrl2)=$&low_bound fall=last
+meas tran high_end find v(vctrl2) at=1.1u
+meas tran low_end find v(vctrl2) at=1.8u
+meas tran supply_on avg i(vdd) from=1.7u to=1.79u
+meas tran supply_off avg i(vdd) from=1.85u to=1.9u
+let cp_preset_ladder_ua = 1e6 * (supply_off - supply_on)
+echo "cp_preset_ladder_ua = $&cp_preset_ladder_ua"
+if abs(high_end - preset_high_v) gt tolerance
+  echo "error: the high tap ends $&high_end V, away from its operating point $&preset_high_v V"
+  quit 1
+end
+if abs(low_end - preset_low_v) gt tolerance
+  echo "error: the low tap ends $&low_end V, away from its operating point $&preset_low_v V"
+  quit 1
+end
+let tap_settle_high_us = 1e6 * (high_cross - 100n)
+let tap_settle_low_us = 1e6 * (low_cross - 1.1u)
+let tap_settle_us = tap_settle_high_us
+if tap_settle_low_us gt tap_settle_us
+  let tap_settle_us = tap_settle_low_us
+end
+echo "tap_settle_high_us = $&tap_settle_high_us"
+echo "tap_settle_low_us = $&tap_settle_low_us"
+echo "tap_settle_us = $&tap_settle_us"
+alter @vref[pulse] = [ $&supply 0 2n 60p 60p 3.94n 8n ]
+alter @vfbn[pulse] = [ $&supply 0 2n 60p 60p 3.94n 8n ]
+alter @vsel[pulse] = [ $&supply 0 47.5n 60p 60p 7.88n 200n ]
 destroy all
 
 * CURRENT SWEEP

@@ -22,18 +22,22 @@ RESET_END = 3e-9
 SETTLE_EDGES = 3
 
 # RATIO WORDS
-# Each word is presented during the period before the one it divides, alternately early (as the
-# modulator's own output path) and late (just before half the period), so both ends of the logic's
-# output delay are exercised.
-EARLY_DELAY = 0.5e-9
-LATE_SHARE = 0.45
+# The words reach the divider as the modulator presents them: kit flip-flops clocked by fb through
+# the modulator's clock buffer. Each bit then takes either a short path or a kit delay chain, chosen
+# period by period, so the word lands early (clock to output) or late (near the middle of the
+# shortest period) after fb. The chain is as long as that corner needs to land between 40% and 50%
+# of the shortest period (ratio 16 at the highest frequency).
+LATE_CELLS = {"tt_1v20_27C": 4, "ss_1v14_105C": 3, "ff_1v26_m40C": 6}
 FIXED = list(range(16, 32))
 # Modulator-like walk over 21..29, with both full-range jumps
 SEQUENCE = [25, 21, 29, 21, 27, 23, 28, 24]
 READ_BEFORE_EDGE = 0.1e-9
+# The path select and the flip-flops' inputs move where both paths already hold the same word.
+SELECT_SHARE = 0.75
+DATA_SHARE = 0.5
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-COLUMNS = ["inp", "inn", "fb", "p0", "p1", "p2", "p3"]
+COLUMNS = ["inp", "inn", "fb", "p0", "p1", "p2", "p3", "late"]
 
 
 def pwl(points, vdd):
@@ -41,24 +45,34 @@ def pwl(points, vdd):
     return f"pwl({text})"
 
 
-def bit_sources(words, times, vdd):
-    """One PWL a bit: word k is applied at times[k - 1], word 0 from the start."""
-    lines = []
+def level_source(name, node, levels, times, vdd):
+    """PWL source behind 200 ohm and a kit buffer: levels[k] from times[k - 1], levels[0] from the start."""
+    points = [(0, levels[0])]
+    for start, (old, new) in zip(times, zip(levels, levels[1:])):
+        if new != old:
+            points += [(start - 50e-12, old), (start, new)]
+    return (f"v{name} {name}_source 0 {pwl(points, vdd)}\n"
+            f"r{name} {name}_source {name}_r 200\n"
+            f"x{name}buf {node} {name}_r vdd 0 sg13g2_buf_1")
+
+
+def word_path(words, data_times, select_levels, select_times, late_cells, vdd):
+    """The modulator's output flip-flops, each bit's short and late paths, and the wire to the divider."""
+    lines = [level_source("late", "late", select_levels, select_times, vdd)]
     for bit in range(4):
-        level = (words[0] - 16) >> bit & 1
-        points = [(0, level)]
-        for start, ratio in zip(times, words[1:]):
-            new = (ratio - 16) >> bit & 1
-            if new != level:
-                points += [(start - 50e-12, level), (start, new)]
-                level = new
-        lines.append(f"vp{bit} p{bit}_source 0 {pwl(points, vdd)}")
-        lines.append(f"rp{bit} p{bit}_source p{bit}_r 200")
-        lines.append(f"xpbuf{bit} p{bit} p{bit}_r vdd 0 sg13g2_buf_1")
+        levels = [(ratio - 16) >> bit & 1 for ratio in words]
+        lines.append(level_source(f"d{bit}", f"d{bit}", levels, data_times, vdd))
+        lines.append(f"xword{bit} q{bit} mash_clk d{bit} rst_n vdd 0 sg13g2_dfrbpq_1")
+        node = f"q{bit}"
+        for cell in range(late_cells):
+            lines.append(f"xlate{bit}_{cell} q{bit}_{cell} {node} vdd 0 sg13g2_dlygate4sd3_1")
+            node = f"q{bit}_{cell}"
+        lines.append(f"xpath{bit} p{bit} q{bit} {node} late vdd 0 sg13g2_mux2_1")
+        lines.append(f"xcw_p{bit} p{bit} 0 cparasitic c=20f")
     return "\n".join(lines)
 
 
-def deck(frequency, words, times, tstop, vdd):
+def deck(frequency, path, tstop, vdd):
     step = 1 / frequency / STEPS_PER_CYCLE
     return f"""* HYDEX divider count
 {spice.header_and_cells(kit_cells=True)}.include "{ROOT / 'spice' / 'hydex_div.sp'}"
@@ -78,17 +92,21 @@ rtn tn_source inn 100
 xcw_inp inp 0 cparasitic c=12f
 xcw_inn inn 0 cparasitic c=12f
 
-* RESET AND RATIO BITS
+* RESET
 vrst rst_source 0 pwl(0 {vdd} {RESET_END - 0.1e-9:.4e} {vdd} {RESET_END:.4e} 0)
 rrst rst_source rst_r 200
 xrstbuf rst rst_r vdd 0 sg13g2_buf_1
-{bit_sources(words, times, vdd)}
+xrstinv rst_n rst vdd 0 sg13g2_inv_1
+
+* RATIO WORD
+* 20 fF a bit for the route from the logic
+{path}
 
 * DIVIDER
 xdiv vdd 0 inp inn fb p0 p1 p2 p3 rst i_cml1 i_cml2 hydex_div
 
 * FB LOADS
-* two PFD flops, the modulator's input as a kit buffer, the sampler input and wire as estimates
+* two PFD flops, the modulator's clock buffer, the sampler input and wire as estimates
 xpfd_ref up upb fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xpfd_fb dn dnb fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xmash mash_clk fb vdd 0 sg13g2_buf_1
@@ -99,9 +117,9 @@ xcw_fb fb 0 cparasitic c=8f
 set num_threads=1
 option method=trap
 option klu
-save v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3)
+save v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
-wrdata waves.dat v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3)
+wrdata waves.dat v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
 .endc
 .end
 """
@@ -112,32 +130,52 @@ def fb_edges(folder, vdd):
     return waves, crossings(waves["time"], waves["fb"], vdd / 2)
 
 
-def count_at(label, frequency, vdd, work):
-    """Miscounted periods, periods checked, notes on each miss and CPU seconds at one input frequency."""
+def word_delays(waves, rises, vdd):
+    """Delay from each fb rise to the first ratio bit that moves before the next rise, and the path it took."""
+    moves = []
+    for bit in range(4):
+        for rising in (True, False):
+            moves.append(crossings(waves["time"], waves[f"p{bit}"], vdd / 2, rising=rising))
+    moves = np.sort(np.concatenate(moves))
+    delays = {"early": [], "late": []}
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = moves[(moves > start) & (moves < stop)]
+        if inside.size:
+            at = np.searchsorted(waves["time"], inside[0])
+            path = "late" if waves["late"][at] > vdd / 2 else "early"
+            delays[path].append((inside[0] - start, stop - start))
+    return delays
+
+
+def count_at(label, frequency, late_cells, vdd, work):
+    """Miscounted periods, periods checked, word delays, notes on each miss and CPU seconds at one input frequency."""
     period_in = 1 / frequency
     notes = []
 
     # SETTLING RUN
     # Ratio 16 alone, to find where fb rises after reset. The main run repeats it exactly.
     settle_stop = RESET_END + (SETTLE_EDGES + 1) * 16 * period_in + 1e-9
-    cpu = spice.run(deck(frequency, [16], [], settle_stop, vdd), work / label / "settle", name="settle")
+    path = word_path([16], [], [0], [], late_cells, vdd)
+    cpu = spice.run(deck(frequency, path, settle_stop, vdd), work / label / "settle", name="settle")
     _, edges = fb_edges(work / label / "settle", vdd)
     edges = edges[edges > RESET_END]
     if edges.size < SETTLE_EDGES:
         raise spice.SimulationError(f"{label}: fb rose {edges.size} times after reset in the settling run")
 
     # MAIN RUN
-    # words[k] divides the period opened by fb edge k, and is presented during period k - 1.
+    # words[k] divides the period opened by fb edge k. The flip-flops take it at edge k - 1 and
+    # present it during period k - 1, early in even periods and late in odd ones.
     words = [16] * SETTLE_EDGES + FIXED + SEQUENCE
     starts = list(edges[:SETTLE_EDGES])
     for ratio in words[SETTLE_EDGES - 1:-1]:
         starts.append(starts[-1] + ratio * period_in)
-    times = []
-    for index, (start, ratio) in enumerate(zip(starts, words)):
-        delay = EARLY_DELAY if index % 2 == 0 else LATE_SHARE * ratio * period_in
-        times.append(start + delay)
+    data_times = [starts[0] - DATA_SHARE * 16 * period_in]
+    data_times += [start + DATA_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-2])]
+    select_levels = [index % 2 for index in range(len(words))]
+    select_times = [start + SELECT_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-1])]
+    path = word_path(words, data_times, select_levels, select_times, late_cells, vdd)
     tstop = starts[-1] + words[-1] * period_in + 2e-9
-    cpu += spice.run(deck(frequency, words, times[:-1], tstop, vdd), work / label / "main", name="main")
+    cpu += spice.run(deck(frequency, path, tstop, vdd), work / label / "main", name="main")
     waves, rises = fb_edges(work / label / "main", vdd)
     rises = rises[rises > RESET_END]
     if rises.size < 2:
@@ -158,13 +196,24 @@ def count_at(label, frequency, vdd, work):
             notes.append(f"{label}: period at {start * 1e9:.3f} ns: {counted} input cycles, commanded {commanded}")
 
     # COVERAGE
-    # A schedule that drifted off the fb edges would test less than it claims.
+    # A schedule that drifted off the fb edges, or a late path that missed the first half of the
+    # period or never ran, would test less than it claims.
     missing = [ratio for ratio in FIXED if ratio not in commanded_seen]
     pairs = set(zip(commanded_seen, commanded_seen[1:]))
     if missing or (21, 29) not in pairs or (29, 21) not in pairs:
         notes.append(f"{label}: coverage incomplete, ratios short {missing}, jumps seen {sorted(pairs)}")
         miscounts = max(miscounts, 1)
-    return miscounts, len(commanded_seen), notes, cpu
+    delays = word_delays(waves, rises, vdd)
+    if not delays["early"] or not delays["late"]:
+        notes.append(f"{label}: words arrived on the early path {len(delays['early'])} times "
+                     f"and on the late path {len(delays['late'])} times")
+        miscounts = max(miscounts, 1)
+    over = [(delay, period) for delay, period in delays["early"] + delays["late"] if delay > period / 2]
+    if over:
+        notes.append(f"{label}: {len(over)} words arrived after half the period, first "
+                     f"{over[0][0] * 1e9:.3f} ns into {over[0][1] * 1e9:.3f} ns")
+        miscounts = max(miscounts, 1)
+    return miscounts, len(commanded_seen), delays, notes, cpu
 
 
 def main():
@@ -174,16 +223,22 @@ def main():
     work = spice.work_dir()
     points = FREQUENCIES_HZ[corner]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(points)) as pool:
-        jobs = {label: pool.submit(count_at, label, frequency, vdd, work) for label, frequency in points.items()}
+        jobs = {label: pool.submit(count_at, label, frequency, LATE_CELLS[corner], vdd, work)
+                for label, frequency in points.items()}
         results = {label: job.result() for label, job in jobs.items()}
 
     total = 0
     checked = 0
     cpu = 0.0
-    for label, (miscounts, periods, notes, run_cpu) in results.items():
+    for label, (miscounts, periods, delays, notes, run_cpu) in results.items():
         for note in notes:
             print(note, file=sys.stderr)
         print(f"miscounts_{label} = {miscounts}")
+        for path, pairs in delays.items():
+            if pairs:
+                print(f"word_delay_{path}_{label}_ns = {max(delay for delay, _ in pairs) * 1e9:.3f}")
+        if delays["late"]:
+            print(f"word_delay_late_share_{label} = {max(delay / period for delay, period in delays['late']):.3f}")
         total += miscounts
         checked += periods
         cpu += run_cpu

@@ -38,7 +38,7 @@ xdut vdline 0 ref ref_d code0 code1 code2 code3 code4 code5 hydex_dline
 * LOADS: PFD CLOCK PIN AND SAMPLER STROBE
 xpfd_ff pfd_q pfd_qn ref_d 0 vdd vdd 0 sg13g2_dfrbp_1
 xdpdrv fb vdd vdd 0 sg13g2_inv_1
-xsampler vdd 0 ref_d fb vmid samp_q samp_qb hydex_sampler
+xsampler vdd 0 ref_d fb vmid samp_q samp_qb 0 0 0 0 vdd hydex_sampler
 
 .control
 set num_threads=1

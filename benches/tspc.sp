@@ -48,7 +48,7 @@ xcw_mod3n mod3n 0 cparasitic c=8f
 * FB LOADS
 * ref_d stays low, so the PFD holds DN and fb sees its clock pin, and the sampler stays in precharge
 xpfd vdd 0 0 fb pfd_up pfd_upb pfd_dn pfd_dnb pfd_wide hydex_pfd
-xsampler vdd 0 0 fb sampler_ref sample sampleb hydex_sampler
+xsampler vdd 0 0 fb sampler_ref sample sampleb 0 0 0 0 vdd hydex_sampler
 xcw_fb fb 0 cparasitic c=8f  ; as in hydex_pll
 
 * RATIO COUNTER

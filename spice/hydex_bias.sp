@@ -36,10 +36,10 @@ xmcb vcas vcas vss vss sg13_lv_nmos w=0.4u l=1u ad=0.14p as=0.14p pd=1.48u ps=1.
 * SINK OUTPUTS
 xmvco nvco ngm vss vss sg13_lv_nmos w=40u l=1u ng=10 ad=13.6p as=13.6p pd=87u ps=87u  ; ten units
 xmvcoc i_vco vcas nvco vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=13.6p as=13.6p pd=87u ps=87u
-xmcml1 ncml1 ngm vss vss sg13_lv_nmos w=20u l=1u ng=5 ad=6.8p as=6.8p pd=44u ps=44u  ; five units
-xmcml1c i_cml1 vcas ncml1 vss sg13_lv_nmos w=20u l=0.5u ng=5 ad=6.8p as=6.8p pd=44u ps=44u
-xmcml2 ncml2 ngm vss vss sg13_lv_nmos w=20u l=1u ng=5 ad=6.8p as=6.8p pd=44u ps=44u
-xmcml2c i_cml2 vcas ncml2 vss sg13_lv_nmos w=20u l=0.5u ng=5 ad=6.8p as=6.8p pd=44u ps=44u
+xmcml1 ncml1 ngm vss vss sg13_lv_nmos w=24u l=1u ng=6 ad=8.16p as=8.16p pd=52.8u ps=52.8u  ; six units
+xmcml1c i_cml1 vcas ncml1 vss sg13_lv_nmos w=24u l=0.5u ng=6 ad=8.16p as=8.16p pd=52.8u ps=52.8u
+xmcml2 ncml2 ngm vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=5.44p as=5.44p pd=35.2u ps=35.2u  ; four units, the second cell runs at half the rate
+xmcml2c i_cml2 vcas ncml2 vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=35.2u ps=35.2u
 xmbuf nbuf ngm vss vss sg13_lv_nmos w=20u l=1u ng=5 ad=6.8p as=6.8p pd=44u ps=44u
 xmbufc i_buf vcas nbuf vss sg13_lv_nmos w=20u l=0.5u ng=5 ad=6.8p as=6.8p pd=44u ps=44u
 

@@ -2,7 +2,7 @@
 
 * CML CELLS
 xcell1 vdd vss inp inn out1p out1n mod2p mod2n mod1p mod1n pr0 rst i_cml1 hydex_div23_cml
-xcell2 vdd vss out1p out1n out2p out2n mod3p mod3n mod2p mod2n pr1 rst i_cml2 hydex_div23_cml
+xcell2 vdd vss out1p out1n out2p out2n mod3p mod3n mod2p mod2n pr1 rst i_cml2 hydex_div23_cml load_length=9.25u
 
 * CONVERTERS
 xtocmos vdd vss out2p out2n ck3 hydex_cml2cmos

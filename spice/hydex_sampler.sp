@@ -1,4 +1,4 @@
-.subckt hydex_sampler vdd vss clk dp dn q qb
+.subckt hydex_sampler vdd vss clk dp dn q qb trim0 trim1 trim2 trim3 trim4
 
 * MID-RAIL REFERENCE
 * dn is made here and left open by the parent. Half the decoupling goes to each rail
@@ -9,16 +9,32 @@ xcdn_vss dn vss cap_cmim w=8u l=8u  ; absorbs the kickback of the input pair
 xcdn_vdd dn vdd cap_cmim w=8u l=8u
 
 * FEEDBACK EDGE BUFFER
-* Four inverters square fb and delay it by about 115 ps, which matches the time the comparator
-* takes after the strobe's mid-rail crossing to commit. Resize them together with the comparator.
-xmbuf1_n fb_1 dp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmbuf1_p fb_1 dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-xmbuf2_n fb_2 fb_1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmbuf2_p fb_2 fb_1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-xmbuf3_n fb_3 fb_2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-xmbuf3_p fb_3 fb_2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u
-xmbuf4_n fb_i fb_3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-xmbuf4_p fb_i fb_3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u
+* fb reaches the comparator through an inverter, an rppd and a second inverter. The rppd sets most
+* of the trim step, so the step spreads less over the corners than one set by an inverter alone.
+* At code 16 the path delays fb by about 105 ps, close to the comparator's commit time after the
+* strobe's mid-rail crossing. Resize it together with the comparator.
+xmbuf1_n fb_1 dp vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u
+xmbuf1_p fb_1 dp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=1.02p as=1.02p pd=10.1u ps=10.1u
+xrtrim fb_1 fb_trim vss rppd w=0.5u l=2u b=0  ; 1.2 kohm
+xmbuf2_n fb_i fb_trim vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small, to keep the fixed load on fb_trim low
+xmbuf2_p fb_i fb_trim vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u
+
+* TRIM LOADS
+* Bit k is 2^k PMOS fingers with source and drain on fb_trim. A set bit pulls the gate low, so a
+* channel forms above about 0.4 V and delays the rising fb edge. A clear bit holds the gate at vdd,
+* where no channel forms. Long narrow fingers keep the off-state junction and overlap small.
+* The two upper bits have stronger gate drivers, because the falling edge pulls their gates
+* along through the channel, and with an inv_1 bit 4 gave a negative step at ff_1v26_m40C.
+xtrim0 trimb0 trim0 vdd vss sg13g2_inv_1
+xtrim1 trimb1 trim1 vdd vss sg13g2_inv_1
+xtrim2 trimb2 trim2 vdd vss sg13g2_inv_1
+xtrim3 trimb3 trim3 vdd vss sg13g2_inv_2
+xtrim4 trimb4 trim4 vdd vss sg13g2_inv_4
+xmt0 fb_trim trimb0 fb_trim vdd sg13_lv_pmos w=0.15u l=0.72u ng=1 ad=0.026p as=0.026p pd=0.83u ps=0.83u  ; unit, about 1.5 ps
+xmt1 fb_trim trimb1 fb_trim vdd sg13_lv_pmos w=0.3u l=0.72u ng=2 ad=0.052p as=0.052p pd=1.66u ps=1.66u
+xmt2 fb_trim trimb2 fb_trim vdd sg13_lv_pmos w=0.6u l=0.72u ng=4 ad=0.104p as=0.104p pd=3.32u ps=3.32u
+xmt3 fb_trim trimb3 fb_trim vdd sg13_lv_pmos w=1.2u l=0.72u ng=8 ad=0.208p as=0.208p pd=6.64u ps=6.64u
+xmt4 fb_trim trimb4 fb_trim vdd sg13_lv_pmos w=2.4u l=0.72u ng=16 ad=0.416p as=0.416p pd=13.3u ps=13.3u
 
 * STRONGARM
 xmtail tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=6 ad=1.02p as=1.36p pd=8.04u ps=10.72u
@@ -43,6 +59,7 @@ xnand_qb qb sense_n q vdd vss sg13g2_nand2_1
 * WIRING
 xcw_clk clk vss cparasitic c=5f
 xcw_dp dp vss cparasitic c=5f
+xcw_fb_trim fb_trim vss cparasitic c=3f
 xcw_q q vss cparasitic c=5f
 xcw_qb qb vss cparasitic c=5f
 .ends hydex_sampler

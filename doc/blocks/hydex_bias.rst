@@ -8,8 +8,10 @@ The bias is a constant-gm core. A diode NMOS (m1, 3u/1u) and a four times wider 
 (m2) with an 8.9 kΩ rppd in its source sit under a 1:1 PMOS mirror, which sets about 10 µA
 a branch with a gm that follows 1/R. A PMOS copy of the core current feeds a cascoded
 NMOS reference (wide-swing cascode, mirror devices near 0.17 V of Vds). The outputs are
-NMOS mirror and cascode pairs built from repeated units (ten units for i_vco, five for
-each 50 µA port), and they sink current from the receiving block's diode PMOS.
+NMOS mirror and cascode pairs built from repeated units of 10 µA (ten units for i_vco, six for
+i_cml1, four for i_cml2 and five for i_buf), and they sink current from the receiving block's
+diode PMOS. The first CML cell takes more current than the second, which runs at half its rate
+(see the hydex_div23_cml note).
 
 i_cp is made differently, so that the pump current times the loop filter's R1 does not
 follow the rppd spread. A PMOS-input amplifier holds the top of a 2 µm wide rppd (rref,
@@ -36,8 +38,8 @@ vss    in    ground
 en     in    CMOS enable, low turns every output off
 i_cp   out   20 µA sink, V(ng) over a 2 µm rppd, for the charge pump
 i_vco  out   100 µA sink for the VCO
-i_cml1 out   50 µA sink for the first CML divider cell
-i_cml2 out   50 µA sink for the second CML divider cell
+i_cml1 out   60 µA sink for the first CML divider cell
+i_cml2 out   40 µA sink for the second CML divider cell
 i_buf  out   50 µA sink for the output buffer
 ====== ===== =====================================================================
 
@@ -51,7 +53,7 @@ Results
 Testbench bias (benches/bias.sp), corner tt_1v20_27C, schematic. The supply ramps from
 0 to 1.2 V in 1 µs through 2 Ω with en following it, en goes low at 4 µs and returns at
 7 µs, and the supply then steps to 1.14 V and 1.26 V. Every output drives a diode PMOS. At i_cp and i_vco it has the size of the diode in
-hydex_cp and hydex_vco, at the 50 µA ports it is an estimate (10u/0.5u).
+hydex_cp and hydex_vco, at the CML and buffer ports it is an estimate (10u/0.5u).
 The run takes about 6 s of CPU.
 
 ==================================== ===========
@@ -59,12 +61,14 @@ Figure                               Value
 ==================================== ===========
 i_cp                                 20.00 µA
 i_vco                                100.0 µA
-i_cml1, i_cml2, i_buf                50.07 µA
+i_cml1                               60.04 µA
+i_cml2                               40.09 µA
+i_buf                                50.07 µA
 Own supply current                   40.8 µA
 Power with the output currents       0.373 mW
 Start-up, 90% of i_vco from t = 0    0.85 µs
 Restart after en rises               17 ns
-Output currents with en low          2.5 to 6.1 nA
+Output currents with en low          2.1 to 6.1 nA
 Own supply current with en low       4.8 nA
 i_cp, i_vco, i_buf at 1.14 V         19.83, 96.7, 48.4 µA
 i_cp, i_vco, i_buf at 1.26 V         20.15, 103.2, 51.7 µA

@@ -30,9 +30,24 @@ Every switch path has two devices in series (the hold switch, or an always-on ma
 on the dummy side), so a source sees the same drop whichever way it is steered.
 
 hold opens the series switches to vcp and closes a parallel path to the dummy, so both
-currents go to the dummy and vcp only holds. preset connects vcp through a
-transmission gate to one tap of a 24 kOhm rppd ladder (7:5:5:7 units of 1 kOhm). The
-ladder's top switch is open outside preset, so it draws nothing and rests at vss.
+currents go to the dummy and vcp only holds.
+
+Preset
+------
+
+preset connects vcp through a transmission gate to one tap of a 2.4 kOhm rppd ladder
+(7:5:5:7 units of 100 Ohm), and hydex_lf shorts R1 at the same time. C1 therefore sees
+the tap through about 0.5 kOhm of ladder (0.6 kOhm at vdd/2) and two switches, and a tap
+change settles within 0.5 us. The gain step reads Kvco between the high and the low tap,
+so we hold each tap to 2 mV of its final value, which is 0.8% of the 0.5 V span and a
+tenth of one pump trim step. The largest step is the 0.5 V from the high to the low tap.
+
+The ladder takes 0.4 mA to 0.6 mA while preset is high, so its top switch (64 um PMOS) opens
+outside preset and the idle ladder rests at vss through the bottom switch (32 um NMOS),
+which is always on. The end switches are wide because they sit in series with the
+ladder and shrink the span between the taps. Each tap switch is wide on the side that
+conducts at its own tap: a 48 um PMOS at the high tap, a 32 um NMOS at the low tap, and
+8 um with 16 um at vdd/2, where neither side has much overdrive.
 
 Trim code
 ---------
@@ -78,47 +93,52 @@ icp0-2   input      trim code, icp2 is the MSB
 Results
 -------
 
-From the schematic, bench cp, corner tt_1v20_27C, trim code 3, pump driven by
+From the schematic, testbench ``cp`` (signoff sim), trim code 3, pump driven by
 hydex_pfd. Up and down currents come from the extra charge of one cycle shifted by
-1 ns, with vcp held by a source behind 200 Ohm of rppd. The preset voltages are taken
-at vctrl with hydex_lf as the load.
+1 ns, with vcp held by a source behind 200 Ohm of rppd. A second pump drives a
+hydex_lf with preset high. The preset voltages are its operating points at vctrl,
+and the tap run steps the select through kit buffers from vdd/2 to the high tap at
+0.1 us and to the low tap at 1.1 us, with the clocks at rest. The settling time is
+the last crossing of the operating point less 2 mV (high) or plus 2 mV (low).
 
-==============================================  ===============
-Figure                                          Value
-==============================================  ===============
-Mismatch, worst over 0.3 V to vdd - 0.3 V       0.85%
-Iup, Idn at vcp = 0.6 V                         78.5 uA, 78.6 uA
-Iup over the window                             71.1 to 79.4 uA
-Idn over the window                             71.7 to 79.6 uA
-Charge per cycle at zero phase error, 0.6 V     -2.66 fC
-Charge per cycle at zero phase error, worst     3.25 fC
-Leakage into vcp in hold, worst of 3 levels     1.75 nA
-Preset 00, 01, 10                               0.598, 0.844, 0.352 V
-CPU time of the bench                           about 15 min
-==============================================  ===============
+==========================================  ====================  ====================  ====================
+Figure                                      tt_1v20_27C           ss_1v14_105C          ff_1v26_m40C
+==========================================  ====================  ====================  ====================
+Tap settling, vdd/2 to high (0.25 V)        0.326 us              0.428 us              0.248 us
+Tap settling, high to low (0.5 V)           0.353 us              0.457 us              0.275 us
+Preset 00, 01, 10 (V)                       0.597, 0.842, 0.353   0.567, 0.798, 0.336   0.629, 0.886, 0.371
+Span between the taps over vdd              0.4077                0.4059                0.4092
+Ladder current while preset is high         left out              425 uA                572 uA
+Mismatch, worst over 0.3 V to vdd - 0.3 V   1.27%                 1.64%                 2.97%
+Iup, Idn at vcp = 0.6 V                     78.7, 79.3 uA         60.3, 60.8 uA         104.4, 103.6 uA
+Iup over the window                         71.3 to 79.2 uA       55.5 to 60.5 uA       93.3 to 106.2 uA
+Idn over the window                         71.8 to 79.3 uA       56.4 to 60.8 uA       92.3 to 104.9 uA
+Charge at zero phase error, 0.6 V           -1.30 fC              -1.83 fC              -0.78 fC
+static_phase_ps                             -16.5 ps              -30.3 ps              -7.5 ps
+Leakage into vcp in hold, worst of 3        0.31 nA               1.42 nA               3.28 nA
+CPU time of the testbench                   12 min 46 s           13 min 53 s           12 min 22 s
+==========================================  ====================  ====================  ====================
 
-These figures predate the present hydex_pfd. The charge at zero phase error was the
-same as a static phase offset of about 34 ps in a loop at 78 uA. Part of it came
-from the bench, whose ref multiplexer was slower than the fb one by about 19 ps, and
-part from the 50 ps step, which is too coarse for this figure (see the hydex_pfd
-note). The bench now matches the two multiplexers and prints static_phase_ps, the
-charge at zero phase error at 0.6 V over the mean of Iup and Idn.
+The figures at the three corners come from three separate runs. The run at
+tt_1v20_27C came before C2 in hydex_lf was drawn 75 fF smaller, and with an earlier
+form of the testbench whose ladder current compared two operating points in which the
+floating vcp moved the pump as well, so that figure is left out.
 
 Not done
 --------
 
-- Corners, supply and temperature extremes, and mismatch samples have not been run.
-- The ladder taps are ratios of vdd, so the +-0.25 V steps scale with the supply.
-- The bench has not been rerun with the present hydex_pfd. Hand runs at a 20 ps step
-  gave between -0.85 fC and +0.07 fC at 0.6 V depending on the settling and the
-  input multiplexers, so the static phase is between about -11 ps and +1 ps and is
-  not settled yet.
-- The bench takes about 15 minutes, far over the 1 minute planned for it. The
+- Mismatch samples have not been run.
+- The ladder taps are ratios of vdd, so the +-0.25 V steps scale with the supply. The
+  end switches shrink the span between the taps by about 2% at every corner, so the
+  gain step must take the span from this testbench rather than from the unit count.
+- The static phase at 0.6 V is -16.5 ps at tt_1v20_27C and -30.3 ps at ss_1v14_105C, over
+  the specification's stretch row of 10 ps. It has not been traced yet.
+- The mismatch reaches 2.97% at ff_1v26_m40C, just inside the 3% of cp_mismatch.
+- The testbench takes 13 to 14 minutes, far over the 1 minute planned for it. The
   operating point of the full deck needs gmin and source stepping at most levels.
 - The loop stability of the replica amplifier has been seen only through the settled
   charge figures, with no step or AC check.
-- Power was not measured. The quiescent supply current of the pump alone was about
-  125 uA in a DC check.
+- The charge that preset's falling edge leaves on C1 has not been measured on its own.
 
 Failures met
 ------------
@@ -133,3 +153,8 @@ Failures met
   The switches are now 12 um wide.
 - The ladder left floating outside preset made the operating point singular. Its
   bottom switch is now always on.
+- Through a 24 kOhm ladder and R1 a tap crept in with a time constant of 1.7 us. R1 is
+  now shorted during preset. A first ladder of 100 Ohm units with 8/16 um tap switches
+  and a 16/32 um switch across R1 still took 0.57 us at ss_1v14_105C (hand run), because
+  the body effect leaves the NMOS weak above 0.3 V. Each switch is now wide on the side
+  that conducts at its tap.

@@ -14,7 +14,7 @@ inp, inn             in      VCO tank (AC-coupled in cell 1)
 fb                   out     divided clock, CMOS, about 125 MHz
 p0 .. p3             in      ratio bits, CMOS, taken on the next fb rising edge
 rst                  in      restarts every cell together, CMOS, active high
-i_cml1, i_cml2       in      50 uA sinks from hydex_bias
+i_cml1, i_cml2       in      60 uA and 40 uA sinks from hydex_bias
 ===================  ======  =============================================
 
 Modulus retiming
@@ -24,6 +24,8 @@ Cell 3 raises its modout about 0.22 ns after a rising edge of ck3, and ck3 follo
 
 A sg13g2_dfrbpq_1 now takes mod3 on the falling edge of ck3. Its output reaches cell 2 about 0.37 ns after that edge, so cell 2 samples it at the next falling edge of its output, a whole output period (at least four input periods) later. At 3.54 GHz that leaves about 0.46 ns of setup, and the modulus falls long before the following sample. The swallow of cell 2 moves one ck3 period later, which is still the last ck3 period of the fb cycle, so every swallow stays in the period it belongs to. rst clears the flip-flop.
 
+At the slow corner the path from the falling edge of ck3 to cell 2 takes about 0.49 ns, and at 3.43 GHz the modulus reaches cell 2 only 0.29 ns (one input period) before the edge where cell 2 samples it. hydex_cmos2cml therefore drives modinn rail to rail with a single inverter. Its source sits near 0.5 V, so the override device turns off early in the falling edge of modinn, and it is fully off at 0 V, where the former CML low level of about 0.76 V left it partly on against the 3 um data pair.
+
 Ratio retiming
 --------------
 
@@ -31,14 +33,14 @@ Each cell uses its bit in a window tied to its own modulus. Cell 3 samples p2 tw
 
 Four sg13g2_dfrbpq_1 clocked by fb through a kit buffer take p0 to p3 at that edge. The logic may therefore move p at any time in the first half of the period, and a word divides the period after the one in which it was presented. A cleared modulator presents its integer part before the first fb edge (see the hydex_mash note), so the first period after a restart divides by the integer part.
 
-The outputs for the CML cells pass 20 kohm of rppd. With fast edges, cell 2 added a swallow in two periods at 3.54 GHz, both where its bit fell 0.36 ns after fb. The bit drives a 24 um switch whose gate couples into the master latch's tail, so its edge is stretched to about 0.9 ns, and the bit still settles more than 2 ns before cell 1 or cell 2 uses it.
+The outputs for the CML cells pass 20 kohm of rppd. With fast edges, cell 2 added a swallow in two periods at 3.54 GHz, both where its bit fell 0.36 ns after fb. The bit drives the program switch (24 um at the time, 16 um now), whose gate couples into the master latch's tail, so its edge is stretched to about 0.9 ns, and the bit still settles more than 2 ns before cell 1 or cell 2 uses it.
 
 Converters
 ----------
 
 hydex_cml2cmos is an NMOS pair on a 50 uA self-biased tail with two PMOS mirrors at 1:2, one of them folded through an NMOS mirror, so the output node swings rail to rail. Two inverters follow. The output follows inp, so cell 3 clocks on the rising edge of cell 2's output.
 
-hydex_cmos2cml is two inverters, each driving a 10 kohm and 20 kohm rppd divider from vdd, so a low inverter output gives 0.8 V and a high one 1.2 V, the levels of a CML cell's output. It needs no bias and draws 40 uA.
+hydex_cmos2cml drives outn from the CMOS input through one inverter (2 um/4 um) and outp through two, so both outputs swing rail to rail. Only outn (modinn of cell 2) is used by the cell. It draws no static current.
 
 ========================  =========================================
 Port                      Function
@@ -46,35 +48,51 @@ Port                      Function
 inp, inn (cml2cmos)       CML input, about 1.0 V common mode
 out (cml2cmos)            CMOS output
 in (cmos2cml)             CMOS input
-outp, outn (cmos2cml)     CML levels, 6.7 kohm source
+outp, outn (cmos2cml)     CMOS levels, outn inverted from in
 ========================  =========================================
 
 Testbench
 ---------
 
-The divider testbench drives the divider at three frequencies at each corner: the lowest band's bottom less 1%, the lock frequency of 3.1171875 GHz, and the highest band's top plus 1% (vco bench, band 0 at 0.3 V and band 31 at vdd - 0.3 V). The input has tank levels, 0.38 V peak a side on 0.46 V, through 100 ohm. hydex_bias feeds i_cml1 and i_cml2. rst and p0..p3 come from PWL sources behind 200 ohm and sg13g2_buf_1. fb drives two sg13g2_dfrbp_1 clock pins, a sg13g2_buf_1 for the modulator, and 13 fF for the sampler input and wire.
+The divider testbench drives the divider at three frequencies at each corner: the lowest band's bottom less 1%, the lock frequency of 3.1171875 GHz, and the highest band's top plus 1% (vco bench, band 0 at 0.3 V and band 31 at vdd - 0.3 V). The input has tank levels, 0.38 V peak a side on 0.46 V, through 100 ohm. hydex_bias feeds i_cml1 and i_cml2. rst comes from a PWL source behind 200 ohm and sg13g2_buf_1. fb drives two sg13g2_dfrbp_1 clock pins, a sg13g2_buf_1 as the modulator's clock buffer, and 13 fF for the sampler input and wire.
 
-A short settling run at ratio 16 finds the fb edges after reset. The main run repeats it and presents each word during the period before the one it divides, alternately 0.5 ns after fb and at 45% of the period, so both ends of the logic's output delay are used. It runs one period each of 16 to 31, then 25, 21, 29, 21, 27, 23, 28, 24 with the jumps 21 to 29 and 29 to 21. Input cycles between fb rising edges are counted and compared with the word on p0..p3 just before the edge that opens the period. The testbench also fails when the schedule did not cover every ratio and both jumps. The three frequencies run side by side, each as one ngspice, with trap at 50 steps an input cycle.
+The ratio word arrives as the modulator presents it. Four sg13g2_dfrbpq_1, clocked by that buffer and cleared by rst through a kit inverter, take the next word from PWL sources (200 ohm and sg13g2_buf_1) at each fb edge. Each bit then passes a sg13g2_mux2_1 that selects either the flip-flop's output or the same output through a chain of sg13g2_dlygate4sd3_1, and it drives 20 fF of route before the divider's pin. The select changes at 75% of a period, where both paths hold the same word, so the word lands early in even periods and late in odd ones. The chain is 4 cells at tt_1v20_27C, 3 at ss_1v14_105C and 6 at ff_1v26_m40C, which puts the late word between 40% and 50% of the shortest period (ratio 16 at the highest frequency). The late words fall in odd periods, whose ratio is 17 or more.
+
+A short settling run at ratio 16 finds the fb edges after reset. The main run repeats it, and each word reaches the pins during the period before the one it divides. It runs one period each of 16 to 31, then 25, 21, 29, 21, 27, 23, 28, 24 with the jumps 21 to 29 and 29 to 21. Input cycles between fb rising edges are counted and compared with the word on p0..p3 just before the edge that opens the period. The testbench measures the delay from each fb edge to the first bit that moves, for each path, and prints the longest. It also fails when the schedule did not cover every ratio and both jumps, when either path carried no word, or when a word arrived after half its period. The three frequencies run side by side, each as one ngspice, with trap at 50 steps an input cycle.
 
 Results
 -------
 
-Schematic, bench divider. The counts are the periods whose input cycles differ from the commanded ratio.
+Schematic, bench divider. The counts are the periods whose input cycles differ from the commanded ratio. The word delays are the longest from an fb edge to the first moving bit at the divider's pins, on each path.
 
-=============  ==============  ===========  =============  ===============  ========
-Corner         lowest band     3.117 GHz    highest band   periods checked  CPU
-=============  ==============  ===========  =============  ===============  ========
-tt_1v20_27C    0 (2.784 GHz)   0            0 (3.54 GHz)   72               2029 s
-ss_1v14_105C   0 (2.67 GHz)    18 of 25     2 (3.43 GHz)   52               1963 s
-ff_1v26_m40C   0 (2.898 GHz)   0            0 (3.65 GHz)   72               2078 s
-=============  ==============  ===========  =============  ===============  ========
+=============  ==============  ===========  =============  ===============  ===========  ==========  ========
+Corner         lowest band     3.117 GHz    highest band   periods checked  early word   late word   CPU
+=============  ==============  ===========  =============  ===============  ===========  ==========  ========
+tt_1v20_27C    0 (2.784 GHz)   0            0 (3.54 GHz)   72               0.46 ns      1.89 ns     3355 s
+ss_1v14_105C   0 (2.67 GHz)    0            0 (3.43 GHz)   72               0.66 ns      2.18 ns     3180 s
+ff_1v26_m40C   0 (2.898 GHz)   0            0 (3.65 GHz)   72               0.32 ns      1.85 ns     3770 s
+=============  ==============  ===========  =============  ===============  ===========  ==========  ========
 
-At 3.43 GHz and the slow corner the schedule ran off after two wrong periods, so only those were checked.
+The late words reached up to 40% (tt_1v20_27C), 45% (ss_1v14_105C) and 41% (ff_1v26_m40C) of their period. The CPU time of a corner rose from about 2000 s to between 3180 s and 3770 s. The kit cells of the word path add to it, and the new cells ran slower in a short deck as well (see Power).
 
-Before the modulus retiming the same bench counted 19 of 24 periods wrong at 3.117 GHz. With the modulus retimed and the ratio bits retimed on fast edges it counted 6 of 23 wrong at 3.54 GHz (see Ratio retiming).
+Before the changes for the slow corner (cell currents, hydex_cmos2cml at CMOS levels, smaller modulus devices) the bench counted 20 of 52 periods wrong at ss_1v14_105C: 18 of 25 at 3.117 GHz, and 2 at 3.43 GHz before its schedule ran off. Before the modulus retiming it counted 19 of 24 periods wrong at 3.117 GHz at typical. With the modulus retimed and the ratio bits retimed on fast edges it counted 6 of 23 wrong at 3.54 GHz (see Ratio retiming).
+
+Power
+-----
+
+Schematic, tt_1v20_27C, 3.117 GHz at ratio 25, averaged from 10 to 28 ns in a short deck of the divider bench's form with the two CML cells and the two converters on their own supply branches. The run is not part of a bench.
+
+=========================  ==========  =============================
+Part                       Power       Before the slow-corner change
+=========================  ==========  =============================
+hydex_div23_cml, both      2.54 mW     2.54 mW
+Converters, both           0.26 mW     0.30 mW
+=========================  ==========  =============================
+
+The tails draw the same 1.6 mA in all, because the first cell's extra current is the second cell's saving, and hydex_cmos2cml no longer draws 40 uA through its dividers. The same short deck took 911 s of CPU against 306 s for the former design, which was not examined further.
 
 Not done
 --------
 
-- The slow corner misses. At 3.117 GHz the modulus output of cell 2 rises only 0.11 V above its complement and that of cell 1 never crosses, so neither CML cell swallows. The CML cells need more speed there, as ratio 3 of the first cell already fails from 4 GHz at typical (see the hydex_div23_cml note).
-- The converters' and flip-flops' power was not measured on their own.
+- The margins at the slow corner are small. In a short run at ratio 31 and 3.43 GHz (ss_1v14_105C, not part of the bench) mod3 crossed at cell 2 just as its master opened, 0.29 ns before the sampling edge, and the second cell's modout crossed about 60 ps before the first cell's master opened. A faster path from ck3 to cell 2 would widen the first.
+- The crossings that the specification's ranges allow (slow and cold, fast and hot at low supply) were not run.
