@@ -6,13 +6,17 @@ import dataclasses
 import json
 import os
 import pathlib
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
+from scipy import interpolate, optimize  # noqa: E402
 
-from hydex import edges, lockmeas, mash, spice  # noqa: E402
+from hydex import bandsearch, edges, lockmeas, mash, spice  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 
 ROOT = spice.ROOT
 F_REF = 125e6
@@ -23,29 +27,38 @@ RATIO = RATIO_INT + RATIO_FRAC / 2**20
 F_VCO = RATIO * F_REF
 STEPS_PER_CYCLE = 50
 
-# PRESET CODES
-# Band chosen by the vco bench's search rule at each corner, and a control voltage near
-# 3.117 GHz in that band. The settling run refines the voltage for the transistor run.
-PRESET = {
-    "tt_1v20_27C": {"band": 16, "vctrl": 0.63},
-}
 ICP_CODE = 3
 DLINE_CODE = 32
 
 PHASE_ERROR = 0.2e-9  # fb late on ref_d at the first active cycle
 SHORT_PHASE_ERROR = 0.1e-9
-T_DIV_RELEASE = 8e-9
+T_DIV_RELEASE = 8e-9  # the tank may take over 5 ns to start at the slow corner
 T_SETTLE = 2.0e-6
-T_PRE = 12e-9  # the transistor divider raises fb about 1 ns after its release
-T_PRE_SETTLE = 24e-9  # the counting divider first counts a whole period of 16
+T_PRE = T_DIV_RELEASE + 4e-9  # the transistor divider raises fb 1.3 ns after its release at tt, 2.5 ns at ss
 SHORT_CYCLES = 10
-FIT_STEPS = 4
-T_FIT_STEP = 10e-9
 # The settling run has no analog node at the oscillator's rate, so its steps follow the pump's edges
 SETTLE_STEP = 100e-12
 
-# Vctrl input load of the oscillator's varactors, standing in for the VCO in the settling run
-VCO_VCTRL_LOAD = "100f"
+# BAND TABLE AND FIT
+# The band is chosen by the logic's search from a table at vdd/2. A band's plates settle through
+# 20 kohm for tens of nanoseconds, so each band starts from its own operating point. The bands
+# near the choice are simulated and the rest follow from the tank's capacitance, which the
+# binary plates make linear in the code.
+# The varactor gates are biased through 20 kohm, so the curve is taken point by point from
+# operating points rather than from a ramp, which the gates would lag.
+WINDOW_MARGIN = 0.3  # control window vdd/2 +- (vdd/2 - 0.3), as the vco bench sweeps it
+FIRST_BANDS = (0, 8, 16, 24, 31)
+FIT_POINTS = 7
+POINT_STOP = 8e-9  # as the vco bench, because a band may not yet oscillate at 4 ns at the slow corner
+POINT_MEASURE = 2e-9
+GAIN_TEST_HZ = 1e6
+
+# FITTED OSCILLATOR AND DIVIDER
+DIVIDER_RATIOS = ROOT / "build/cosim/hydex_divmodel_ratios.vvp"
+TABLE_POINTS = 41  # control voltages of the fitted curve in the deck
+FB_EDGE_CYCLES = 0.2  # fb source ramp, about 64 ps ahead of its kit buffer
+GUARD_CYCLES = 0.06  # growth of the guard node towards each fb rising edge
+PHASE_SCALE = 1e-12  # farad of the phase node, so its current is this times the frequency
 
 
 def bits(value, width):
@@ -132,7 +145,7 @@ def transistor_loop(band, vctrl, ref_delay, t_hold_release, t_stop, data_path):
         + " ".join(rail(bit) for bit in bits(ICP_CODE, 3))
         + " hold 0 0 0 "
         + " ".join(rail(bit) for bit in bits(DLINE_CODE, 6))
-        + " p0 p1 p2 p3 div_rst ref_d fb wide sample sampleb vctrl hydex_pll",
+        + " p0 p1 p2 p3 div_rst ref_d fb wide sample sampleb vctrl 0 0 0 0 vdd hydex_pll",
         "",
         "* SERIALIZER INPUT",
         "xloadp outp 0 cap_cmim w=7.99u l=7.99u",
@@ -153,53 +166,157 @@ def transistor_loop(band, vctrl, ref_delay, t_hold_release, t_stop, data_path):
     return "\n".join(lines) + "\n"
 
 
-def fit_deck(band, vctrl_points, data_path):
-    """Oscillator with its coil, buffer and divider, control voltage stepped through VCTRL_POINTS."""
-    pwl = []
-    for index, level in enumerate(vctrl_points):
-        start = index * T_FIT_STEP
-        pwl.append(f"{start + (50e-12 if index else 0):.4e} {level:.4f} {start + T_FIT_STEP:.4e} {level:.4f}")
-    lines = head("HYDEX oscillator and divider fit for the settling run")
+
+def oscillator_deck(title, band_lines, vctrl, runs):
+    """Oscillator with its coil, output buffer and first divider cell, as hydex_pll loads the tank.
+
+    The cell's output carries the second cell's input load, as in the vco bench. The control
+    voltage comes through a kit resistor with the loop filter's last capacitor on it.
+    """
+    lines = head(title, levels=False)
     lines += [
+        "",
+        "* BIAS, PUMP SINK LOADED",
         "xbias vdd 0 vdd i_cp i_vco i_cml1 i_cml2 i_buf hydex_bias",
         "xcp_load vdd i_cp vdd vdd sg13_lv_pmos w=14u l=1u",
-        "xvco vdd 0 tp tn vctrl " + " ".join(rail(bit) for bit in bits(band, 5)) + " i_vco vdd hydex_vco",
+        "",
+        "* BAND BITS",
+    ] + band_lines + [
+        "",
+        "* CONTROL VOLTAGE",
+        f"vvctrl vctrlsrc 0 {vctrl:.4f}",
+        "xrvctrl vctrlsrc vctrl 0 rppd w=2u l=3u b=0",
+        "xcvctrl vctrl 0 cap_cmim w=24.4u l=24.4u",
+        "",
+        "* TANK AND LOADS",
+        instance("xvco", "hydex_vco", dict(VCO_NETS, vctrl="vctrl", **{f"band{bit}": f"band{bit}"
+                                                                     for bit in range(5)})),
         "xcoil tp tn 0 hydex_coil",
+        "xcw_tp tp 0 cparasitic c=12f",
+        "xcw_tn tn 0 cparasitic c=12f",
         "xobuf vdd 0 tp tn outp outn i_buf hydex_obuf",
         "xloadp outp 0 cap_cmim w=7.99u l=7.99u",
         "xloadn outn 0 cap_cmim w=7.99u l=7.99u",
-        "xdiv vdd 0 tp tn fb p0 p1 p2 p3 div_rst i_cml1 i_cml2 hydex_div",
-        "* ratio 25 held, p = 9",
-        "xp0 p0 vdd vdd 0 sg13g2_buf_1",
-        "xp1 p1 0 vdd 0 sg13g2_buf_1",
-        "xp2 p2 0 vdd 0 sg13g2_buf_1",
-        "xp3 p3 vdd vdd 0 sg13g2_buf_1",
-        "xfbload1 fbq1 fbqb1 fb vdd vdd vdd 0 sg13g2_dfrbp_1",
-        "xfbload2 fbq2 fbqb2 fb vdd vdd vdd 0 sg13g2_dfrbp_1",
-        "vctrlsrc vctrlsrc 0 pwl(" + " ".join(pwl) + ")",
-        "rvctrl vctrlsrc vctrl 1k",
-        "xcvctrl vctrl 0 cap_cmim w=20u l=20u",
-    ]
-    lines += step_input("div_rst", 4e-9)
-    lines += [
+        "xdiv1 vdd 0 tp tn div1p div1n 0 vdd div1mp div1mn 0 0 i_cml1 hydex_div23_cml",
+        "xcdiv1p div1p 0 cparasitic c=26f",
+        "xcdiv1n div1n 0 cparasitic c=26f",
+        "",
         ".ic v(tp)={vdd/2+0.1} v(tn)={vdd/2-0.1}",
         ".control",
         "option method=trap",
         "option klu",
-        f"tran {1 / F_VCO / STEPS_PER_CYCLE:.4e} {len(vctrl_points) * T_FIT_STEP:.4e} 0 "
-        f"{1 / F_VCO / STEPS_PER_CYCLE:.4e}",
-        f"wrdata {data_path} v(tp) v(tn) v(fb) v(vctrl)",
+    ] + runs + [
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def settling_deck(vctrl_points, frequencies, fb_latency, vctrl, ref_delay, t_hold_release, t_stop, data_path):
+def point_runs(name, alters):
+    """One transient from its own operating point for each list of alter lines, written to NAME{index}.data."""
+    step = 1 / F_VCO / STEPS_PER_CYCLE
+    runs = []
+    for index, lines in enumerate(alters):
+        runs += lines + [f"tran {step:.4e} {POINT_STOP:.4e} 0 {step:.4e}",
+                         f"wrdata {name}{index}.data v(tp) v(tn) v(vctrl)",
+                         "destroy all"]
+    return runs
+
+
+def band_lines(band=0):
+    lines = []
+    for bit, value in enumerate(bits(band, bandsearch.BITS)):
+        lines += [f"vband{bit} band{bit}src 0 {'{vdd}' if value else '0'}",
+                  f"xband{bit} band{bit} band{bit}src vdd 0 sg13g2_buf_1"]
+    return lines
+
+
+def band_deck(vdd, bands):
+    """Each band in BANDS at vdd/2, bits from kit buffers."""
+    alters = [[f"alter vband{bit} dc={vdd * value}" for bit, value in enumerate(bits(band, bandsearch.BITS))]
+              for band in bands]
+    return oscillator_deck("HYDEX band table for the loop's band choice", band_lines(), vdd / 2,
+                           point_runs("band", alters))
+
+
+def fit_deck(band, levels):
+    """The chosen band at each control voltage in LEVELS."""
+    alters = [[f"alter vvctrl dc={level:.4f}"] for level in levels]
+    return oscillator_deck("HYDEX oscillator fit for the settling run", band_lines(band), levels[0],
+                           point_runs("fit", alters))
+
+
+VCO_NETS = {"vdd": "vdd", "vss": "0", "tp": "tp", "tn": "tn", "i_vco": "i_vco", "en": "vdd"}
+PUMP_NETS = {"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+             "vcp": "vcp", "hold": "hold", "preset": "0", "tap0": "0", "tap1": "0"}
+
+
+def instance(name, cell, nets):
+    """Instance line of CELL with its ports taken in the order its subcircuit gives them."""
+    text = (ROOT / f"spice/{cell}.sp").read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", text, re.M | re.I)
+    if found is None:
+        raise spice.SimulationError(f"spice/{cell}.sp holds no subcircuit {cell}")
+    ports = found.group(1).replace("\n+", " ").split()
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise spice.SimulationError(f"{cell} has ports {', '.join(missing)} that the bench does not drive")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def gains_deck(band, vctrl, vdd):
+    """Pump current at the trim in use, filter values and the oscillator's load on vctrl."""
+    probe = vctrl - 0.05
+    lines = head("HYDEX loop gains for the model", levels=False)
+    lines += [
+        "",
+        "* PUMP AT THE TRIM IN USE, VCP HELD AT THE LOCK VOLTAGE, DN ON AFTER THE FIRST POINT",
+        "xbias vdd 0 vdd i_cp i_vco i_cml1 i_cml2 i_buf hydex_bias",
+        instance("xcp", "hydex_cp", dict(PUMP_NETS, **{f"icp{bit}": rail(value)
+                                                      for bit, value in enumerate(bits(ICP_CODE, 3))})),
+        "vup up 0 0",
+        "vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        "vhold hold 0 0",
+        f"vcp vcp 0 {vctrl:.4f}",
+        "",
+        "* FILTER, EVERY NODE HELD",
+        instance("xlf", "hydex_lf", {"vdd": "vdd", "vss": "0", "vcp": "lfa", "vctrl": "lfb", "preset": "0"}),
+        f"vlfa lfa 0 {vctrl:.4f}",
+        f"vlfb lfb 0 {probe:.4f}",
+        f"vlfc xlf.c1top 0 {probe:.4f}",
+        "",
+        "* OSCILLATOR, CONTROL HELD",
+        instance("xvco", "hydex_vco", dict(VCO_NETS, vctrl="vvco", **{f"band{bit}": rail(value)
+                                                                    for bit, value in enumerate(bits(band, 5))})),
+        "xcoil tp tn 0 hydex_coil",
+        f"vvco vvco 0 {vctrl:.4f}",
+        "",
+        "* The pump's replica loop needs a starting point to converge",
+        ".nodeset v(xcp.vgp)=0.67 v(xcp.ra)=0.67 v(xcp.vbn)=0.38",
+        ".control",
+        "op",
+        "print i(vcp) i(vlfb) i(vlfc) > gains_off.txt",
+        f"alter vdn dc={vdd}",
+        "alter vdnb dc=0",
+        "op",
+        "print i(vcp) > gains_dn.txt",
+    ]
+    for source in ("vlfa", "vlfb", "vlfc", "vvco"):
+        lines += [f"alter {source} acmag=1",
+                  f"ac lin 1 {GAIN_TEST_HZ:.4e} {GAIN_TEST_HZ:.4e}",
+                  f"print imag(i({source})) > gains_ac_{source}.txt",
+                  f"alter {source} acmag=0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, t_stop, data_path):
     """Transistor bias, delay line, sampler, PFD, pump and filter around a fitted oscillator and divider."""
-    vvp = ROOT / "build/cosim/hydex_divmodel_cosim.vvp"
-    cntl = " ".join(f"{level:.4f}" for level in vctrl_points)
-    freq = " ".join(f"{value:.6e}" for value in frequencies)
+    levels, frequencies = oscillator.table()
+    curve = ", ".join(f"{level:.4f},{value:.6e}" for level, value in zip(levels, frequencies))
+    fb_level, guard_distance = fb_edges_table
     lines = head("HYDEX settling run: transistor PFD, pump and filter with a fitted oscillator and divider",
                  levels=False)
     lines += reference(ref_delay)
@@ -211,39 +328,217 @@ def settling_deck(vctrl_points, frequencies, fb_latency, vctrl, ref_delay, t_hol
         "* TRANSISTOR BLOCKS",
         "xbias vdd 0 vdd i_cp i_vco i_cml1 i_cml2 i_buf hydex_bias",
         "xdline vdd 0 refin ref_d " + " ".join(rail(bit) for bit in bits(DLINE_CODE, 6)) + " hydex_dline",
-        "xsampler vdd 0 ref_d fb sampler_ref sample sampleb hydex_sampler",
+        "xsampler vdd 0 ref_d fb sampler_ref sample sampleb 0 0 0 0 vdd hydex_sampler",
         "xpfd vdd 0 ref_d fb up upb dn dnb wide hydex_pfd",
         "xcp vdd 0 i_cp up upb dn dnb vcp hold 0 0 0 "
         + " ".join(rail(bit) for bit in bits(ICP_CODE, 3)) + " hydex_cp",
-        "xlf vcp vctrl 0 hydex_lf",
-        f"xcw_vctrl_vco vctrl 0 cparasitic c={VCO_VCTRL_LOAD}",
+        "xlf vdd 0 vcp vctrl 0 hydex_lf",
+        f"xcw_vctrl_vco vctrl 0 cparasitic c={oscillator.vctrl_load:.4e}",
         "",
         "* FITTED OSCILLATOR AND COUNTING DIVIDER",
-        f".model vco_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0"
-        " rise_delay=1p fall_delay=1p)",
-        "avco vctrl d_vco vco_fit",
-        ".model adc_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "adivrst [div_rst_n] [d_div_rst_n] adc_in",
-        "xdivrstn div_rst_n div_rst vdd 0 sg13g2_inv_1",
-        f'.model div_fit d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={fb_latency:.4e}',
-        "adiv [d_vco d_div_rst_n] [d_fb] div_fit",
-        ".model dac_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p",
-        "adac [d_fb] [fbd] dac_out",
-        "xfbbuf fb fbd vdd 0 sg13g2_buf_4",
+        "* The phase, in oscillator cycles from the divider's release, is the charge on cphase. fb's source",
+        "* is high between the cycles at which the counting divider raises and drops fb.",
+        f"bphase 0 phase i={PHASE_SCALE:.1e}*u({{vdd}}/2-v(div_rst))*pwl(v(vctrl), {curve})",
+        f"cphase phase 0 {PHASE_SCALE:.1e}",
+    ]
+    lines += pwl_source("bfbsrc fbsrc 0 v={vdd}*pwl(v(phase),", fb_level)
+    lines += [
+        "xfbbuf fb fbsrc vdd 0 sg13g2_buf_4",
         "xcw_fb fb 0 cparasitic c=8f",
         "",
-        f".ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.c1top)={vctrl:.4f}",
+        "* The solver cannot see fb's source step coming, and the kit's devices hardly bound its time step.",
+        "* The guard is exp(-d / GUARD_CYCLES) with d the cycles to the end of the nearest rising ramp, so",
+        "* the truncation error of cguard shortens the time steps towards each rising edge.",
+    ]
+    lines += pwl_source("bguard guard 0 v=exp(-pwl(v(phase),", guard_distance, f")/{GUARD_CYCLES})")
+    lines += [
+        "cguard guard 0 1p",
+        "",
+        f".ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.c1top)={vctrl:.4f} v(phase)=0",
         "",
         ".control",
         "option method=trap",
         "option klu",
         f"tran {SETTLE_STEP:.4e} {t_stop:.4e} 0 {SETTLE_STEP:.4e}",
-        f"wrdata {data_path} v(ref_d) v(fb) v(vctrl)",
-        f"eprvcd d_vco > {data_path.with_suffix('.vcd')}",
+        f"wrdata {data_path} v(ref_d) v(fb) v(vctrl) v(phase)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def pwl_source(opening, corners, closing=")"):
+    """Lines of a B source whose value is a pwl() over CORNERS, eight corners a line."""
+    pairs = [f"{x:.4f},{y:.6g}" for x, y in corners]
+    lines = [opening]
+    for index in range(0, len(pairs), 8):
+        last = index + 8 >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[index:index + 8]) + (closing if last else ","))
+    return lines
+
+
+# OSCILLATOR FIT
+
+@dataclasses.dataclass(frozen=True)
+class Oscillator:
+    levels: tuple  # V, control voltages of the fit
+    frequencies: tuple  # Hz at each
+    vctrl_lock: float
+    kvco: float  # Hz/V at the lock voltage
+    vctrl_load: float  # F, the varactors' load on vctrl
+
+    def curve(self):
+        return interpolate.PchipInterpolator(self.levels, self.frequencies)
+
+    def frequency(self, vctrl):
+        return self.curve()(vctrl)
+
+    def table(self):
+        """Control voltages across the fit and the frequency at each."""
+        levels = np.linspace(self.levels[0], self.levels[-1], TABLE_POINTS)
+        return levels, self.frequency(levels)
+
+
+def point_frequency(path):
+    """Frequency over the end of one point's run."""
+    wave = edges.read_wrdata(path, ["tp", "tn", "vctrl"])
+    vco_edges = edges.crossings(wave["time"], wave["tp"] - wave["tn"], 0.0)
+    inside = vco_edges[vco_edges > POINT_STOP - POINT_MEASURE]
+    if inside.size < 3:
+        raise spice.SimulationError(f"{inside.size} oscillator edges at the end of {path}")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def band_table(measured):
+    """Frequency of every band from those in MEASURED, through 1 / f^2, which is linear in the code."""
+    bands = sorted(measured)
+    inverse_square = np.interp(np.arange(bandsearch.BANDS), bands, [measured[band] ** -2 for band in bands])
+    return [float(value) for value in inverse_square ** -0.5]
+
+
+def choose_band(folder, vdd):
+    """Band of the logic's search, with the chosen band and both neighbours simulated."""
+    measured = {}
+    cpu = 0.0
+    wanted = list(FIRST_BANDS)
+    for _ in range(4):
+        cpu += simulate(folder, f"bands{len(measured)}", band_deck(vdd, wanted))
+        measured.update({band: point_frequency(folder / f"band{index}.data") for index, band in enumerate(wanted)})
+        table = band_table(measured)
+        band = bandsearch.nominal_band(table)
+        wanted = [near for near in (band - 1, band, band + 1) if 0 <= near < bandsearch.BANDS and near not in measured]
+        if not wanted:
+            return band, table, sorted(measured), cpu
+    raise spice.SimulationError("band run: the search's choice did not settle")
+
+
+def fit_oscillator(levels, frequencies, vctrl_load):
+    """Shape-preserving curve through the fit's points, the lock voltage on it and its slope there."""
+    levels = tuple(float(value) for value in levels)
+    frequencies = tuple(float(value) for value in frequencies)
+    if any(np.diff(frequencies) <= 0):
+        raise spice.SimulationError("fit run: the frequency does not rise with vctrl across the window")
+    if not frequencies[0] < F_VCO < frequencies[-1]:
+        raise spice.SimulationError(
+            f"fit run: the band runs {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz over"
+            f" {levels[0]:.3f} to {levels[-1]:.3f} V, which misses {F_VCO / 1e9:.4f} GHz")
+    curve = interpolate.PchipInterpolator(levels, frequencies)
+    vctrl_lock = float(optimize.brentq(lambda level: curve(level) - F_VCO, levels[0], levels[-1], xtol=1e-7))
+    kvco = float(curve.derivative()(vctrl_lock))
+    return Oscillator(levels, frequencies, vctrl_lock, kvco, vctrl_load)
+
+
+def read_print(path):
+    """The one value that an ngspice print wrote to PATH."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as bad:
+        raise spice.SimulationError(f"cannot read {path}: {bad}") from None
+    values = re.findall(r"^\s*\S+\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if not values:
+        raise spice.SimulationError(f"{path} holds no value")
+    return [float(value) for value in values]
+
+
+def measure_gains(folder, band, vctrl, vdd):
+    """Pump current, filter values and the oscillator's control load, as the model takes them.
+
+    The pump's current is DN's. UP is matched to it by the replica loop only while both currents
+    share the dummy, which a static UP cannot show, and the pump bench holds that match.
+    """
+    cpu = spice.run(gains_deck(band, vctrl, vdd), folder, name="gains")
+    off_cp, off_r3, off_r1 = read_print(folder / "gains_off.txt")
+    down, = read_print(folder / "gains_dn.txt")
+    down -= off_cp
+    omega = 2 * np.pi * GAIN_TEST_HZ
+    capacitance = {source: abs(read_print(folder / f"gains_ac_{source}.txt")[0]) / omega
+                   for source in ("vlfa", "vlfb", "vlfc", "vvco")}
+    gains = {
+        "icp": abs(down),
+        "r1": 0.05 / abs(off_r1),
+        "c1": capacitance["vlfc"],
+        "c2": capacitance["vlfa"],
+        "r3": 0.05 / abs(off_r3),
+        "c3": capacitance["vlfb"],
+        "vctrl_load": capacitance["vvco"],
+    }
+    for name, value in gains.items():
+        if not np.isfinite(value) or value <= 0:
+            raise spice.SimulationError(f"gains run: {name} = {value}")
+    return gains, cpu
+
+
+# FITTED DIVIDER
+
+def divider_edges(periods):
+    """Cycles from the release at which the counting divider model raises and drops fb, from Icarus."""
+    if not DIVIDER_RATIOS.exists():
+        raise spice.SimulationError(f"{DIVIDER_RATIOS} is missing: run make build")
+    try:
+        done = subprocess.run(["vvp", "-n", str(DIVIDER_RATIOS), f"+periods={periods}"],
+                              capture_output=True, text=True, timeout=60, check=False)
+    except (OSError, subprocess.TimeoutExpired) as bad:
+        raise spice.SimulationError(f"divider model: {bad}") from None
+    if done.returncode != 0:
+        raise spice.SimulationError(f"divider model exited {done.returncode}: {done.stderr.strip()}")
+    rises = [int(value) for value in re.findall(r"^rise (\d+)$", done.stdout, re.M)]
+    falls = [int(value) for value in re.findall(r"^fall (\d+)$", done.stdout, re.M)]
+    if len(rises) < periods or len(falls) < periods - 1:
+        raise spice.SimulationError(f"divider model gave {len(rises)} rises and {len(falls)} falls")
+    # The lock and step measurements take the pattern from the Python model of the modulator.
+    expected = mash.divider_ratios(RATIO_INT, RATIO_FRAC, len(rises) - 1)
+    if list(np.diff(rises)) != expected:
+        raise spice.SimulationError("divider model: fb periods differ from the modulator's ratios")
+    return rises, falls
+
+
+def fb_table(rises, falls):
+    """fb's source level and the guard's distance against phase, each as (cycle, value) corners."""
+    half = FB_EDGE_CYCLES / 2
+    level = [(-1.0, 0)]
+    distance = [(-1.0, rises[0] + half + 1.0)]
+    previous = None
+    for rise, fall in zip(rises, falls):
+        if not rise < fall:
+            raise spice.SimulationError(f"divider model: fb falls at cycle {fall}, not after its rise at {rise}")
+        level += [(rise - half, 0), (rise + half, 1), (fall - half, 1), (fall + half, 0)]
+        end = rise + half
+        if previous is not None:
+            distance.append((0.5 * (previous + end), 0.5 * (end - previous)))
+        distance.append((end, 0.0))
+        previous = end
+    return level, distance
+
+
+def check_divider(wave, fb_edges, rises):
+    """Largest difference of the cycles between fb edges from the divider model's, on the phase node,
+    and the spread of fb's delay behind the phase reaching each rise, in seconds."""
+    if fb_edges.size > len(rises):
+        raise spice.SimulationError(f"settling run: {fb_edges.size} fb edges, the divider model has {len(rises)}")
+    cycles = np.diff(np.interp(fb_edges, wave["time"], wave["phase"]))
+    expected = np.diff(rises[:fb_edges.size])
+    delay = fb_edges - np.interp(np.asarray(rises[:fb_edges.size], dtype=float), wave["phase"], wave["time"])
+    return float(np.max(np.abs(cycles - expected))), float(np.ptp(delay))
 
 
 # MEASUREMENTS
@@ -273,28 +568,6 @@ def first_alignment(wave, vdd, phase_error):
     return ref_delay, first_fb
 
 
-def fit_oscillator(wave, vctrl_points, vdd):
-    """Frequency over the last half of each control step, and fb's latency after a VCO edge."""
-    time = wave["time"]
-    vco_edges = edges.crossings(time, wave["tp"] - wave["tn"], 0.0)
-    frequencies = []
-    for index in range(len(vctrl_points)):
-        start, end = (index + 0.5) * T_FIT_STEP, (index + 1) * T_FIT_STEP
-        inside = vco_edges[(vco_edges > start) & (vco_edges < end)]
-        if inside.size < 10:
-            raise spice.SimulationError(f"fit run: {inside.size} oscillator edges in step {index}")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    fb_edges = edges.crossings(time, wave["fb"], vdd / 2)
-    latency = []
-    for fb in fb_edges:
-        before = vco_edges[vco_edges < fb]
-        if before.size:
-            latency.append(fb - before[-1])
-    if not latency:
-        raise spice.SimulationError("fit run: fb never switched")
-    return np.array(frequencies), float(np.median(latency))
-
-
 def count_check(wave, vdd):
     """Largest difference of oscillator cycles between fb edges from the modulator's ratios."""
     time = wave["time"]
@@ -311,25 +584,49 @@ def count_check(wave, vdd):
     return int(best), counts
 
 
-def write_trace(time, vctrl, ref_edges, fb_edges, path):
-    """Per reference cycle: time, control voltage and fb-to-ref offset, for the lock plot."""
-    rows = ["time_s,vctrl_v,offset_ps"]
+def step_response(ref_edges, fb_edges, rises, t_start):
+    """Loop phase error at each reference edge from T_START on, the divider's own pattern taken out.
+
+    fb edge k comes RISES[k] oscillator cycles after the release, so against evenly spaced edges it
+    lags by (RISES[k] - RISES[0] - k N) cycles. That lag, less its mean over one pattern, is taken
+    from each fb - ref offset.
+    """
+    ref = ref_edges[(ref_edges >= t_start) & (ref_edges < fb_edges[-1] - T_REF / 2)]
+    offsets = lockmeas.cycle_offsets(ref, fb_edges)
+    index = np.searchsorted(fb_edges, ref + offsets - T_REF / 4)
+    rises = np.asarray(rises[:fb_edges.size], dtype=float)
+    lag = (rises - rises[0] - RATIO * np.arange(rises.size)) / F_VCO
+    pattern = lag[index] - lag[index[-32:]].mean()
+    return ref, offsets - pattern
+
+
+def write_trace(time, vctrl, ref_edges, fb_edges, path, response=None):
+    """Per reference cycle: time, control voltage and fb-to-ref offset, for the lock plot.
+
+    RESPONSE adds the loop's phase error without the modulator's pattern, with the model beside it.
+    """
+    rows = ["time_s,vctrl_v,offset_ps,loop_error_ps,model_error_ps"]
+    measured = {}
+    if response is not None:
+        measured = {float(t): (e, m) for t, e, m in zip(*response)}
     for ref in ref_edges:
         near = fb_edges[np.abs(fb_edges - ref) < T_REF / 2]
         offset = (near[0] - ref) * 1e12 if near.size == 1 else float("nan")
-        rows.append(f"{ref:.6e},{np.interp(ref, time, vctrl):.5f},{offset:.2f}")
+        error, model_error = measured.get(float(ref), (float("nan"), float("nan")))
+        rows.append(f"{ref:.6e},{np.interp(ref, time, vctrl):.5f},{offset:.2f},"
+                    f"{error * 1e12:.2f},{model_error * 1e12:.2f}")
     path.write_text("\n".join(rows) + "\n")
 
 
-def lock_from(wave, vdd, vcd=None):
-    """Lock figures, with the oscillator's edges from the tank or from the fitted oscillator's VCD."""
+def lock_from(wave, vdd):
+    """Lock figures, with the oscillator's edges from the tank or from the fitted oscillator's phase."""
     time = wave["time"]
     ref_edges = edges.crossings(time, wave["ref_d"], vdd / 2)
     fb_edges = edges.crossings(time, wave["fb"], vdd / 2)
-    if vcd is None:
-        vco_edges = edges.crossings(time, wave["tp"] - wave["tn"], 0.0)
+    if "phase" in wave:
+        vco_edges = edges.cycle_edges(time, wave["phase"])
     else:
-        vco_edges = edges.vcd_rising_edges(vcd, "d_vco")
+        vco_edges = edges.crossings(time, wave["tp"] - wave["tn"], 0.0)
     return lockmeas.lock_figures(ref_edges, fb_edges, vco_edges, RATIO), ref_edges, fb_edges
 
 
@@ -347,7 +644,7 @@ def whole(folder, preset, vdd, summary):
     columns = ["ref_d", "fb", "tp", "tn", "vctrl"]
     pre_data = folder / "pre.data"
     pre_cpu = simulate(folder, "pre", transistor_loop(preset["band"], preset["vctrl"], 1e-9, 1.0, T_PRE, pre_data))
-    print(f"slice_ns = {T_PRE * 1e9:.0f}")
+    print(f"slice_ns = {T_PRE * 1e9:.1f}")
     print(f"slice_cpu_s = {pre_cpu:.0f}")
     ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, PHASE_ERROR)
     data = folder / "loop.data"
@@ -361,100 +658,163 @@ def whole(folder, preset, vdd, summary):
     summary.update(form="whole", figures=dataclasses.asdict(figures), cpu_s=cpu, pre_cpu_s=pre_cpu)
 
 
-def two_runs(folder, preset, vdd, summary):
-    """Settling run on a fitted oscillator and divider, then ten reference cycles on transistors."""
-    # FIT
-    centre = preset["vctrl"]
-    vctrl_points = [centre + 0.3 * (index / (FIT_STEPS - 1) - 0.5) for index in range(FIT_STEPS)]
-    fit_data = folder / "fit.data"
-    fit_cpu = simulate(folder, "fit", fit_deck(preset["band"], vctrl_points, fit_data))
-    frequencies, latency = fit_oscillator(edges.read_wrdata(fit_data, ["tp", "tn", "fb", "vctrl"]),
-                                          vctrl_points, vdd)
-    kvco = np.polyfit(vctrl_points, frequencies, 1)[0]
-    for level, value in zip(vctrl_points, frequencies):
+def presets(folder, vdd):
+    """Band by the search's own rule, then the oscillator's fit in that band and the loop's gains."""
+    cpu = {}
+    band, table, simulated, cpu["bands"] = choose_band(folder, vdd)
+    print(f"band = {band}")
+    print(f"band_f_ghz = {table[band] / 1e9:.5f}")
+    print(f"bands_simulated = {len(simulated)}")
+
+    levels = np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, FIT_POINTS)
+    cpu["fit"] = simulate(folder, "fit", fit_deck(band, levels))
+    frequencies = [point_frequency(folder / f"fit{index}.data") for index in range(len(levels))]
+    oscillator = fit_oscillator(levels, frequencies, vctrl_load=0.0)
+    gains, cpu["gains"] = measure_gains(folder, band, oscillator.vctrl_lock, vdd)
+    oscillator = dataclasses.replace(oscillator, vctrl_load=gains["vctrl_load"])
+    for level, value in zip(levels, frequencies):
         print(f"fit_f_ghz_at_{level * 1000:.0f}mv = {value / 1e9:.5f}")
-    print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"fit_fb_latency_ps = {latency * 1e12:.1f}")
-    if not frequencies[0] < F_VCO < frequencies[-1]:
-        raise spice.SimulationError(
-            f"band {preset['band']} runs {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz"
-            f" over the fit, which misses {F_VCO / 1e9:.4f} GHz")
-    vctrl_lock = float(np.interp(F_VCO, frequencies, vctrl_points))
+    print(f"vctrl_lock_v = {oscillator.vctrl_lock:.4f}")
+    print(f"kvco_mhz_per_v = {oscillator.kvco / 1e6:.1f}")
+    print(f"icp_ua = {gains['icp'] * 1e6:.2f}")
+    print(f"vctrl_load_ff = {gains['vctrl_load'] * 1e15:.1f}")
+    for name in ("r1", "r3"):
+        print(f"{name}_kohm = {gains[name] / 1e3:.3f}")
+    for name in ("c1", "c2", "c3"):
+        print(f"{name}_pf = {gains[name] * 1e12:.3f}")
+    return band, table, oscillator, gains, cpu
+
+
+def two_runs(folder, vdd, summary):
+    """Settling run on a fitted oscillator and divider, then ten reference cycles on transistors."""
+    band, table, oscillator, gains, cpu = presets(folder, vdd)
+    periods = int(np.ceil((T_SETTLE + T_REF) * F_VCO / RATIO_INT)) + 8
+    rises, falls = divider_edges(periods)
+    table_fb = fb_table(rises, falls)
 
     # The settling run and the transistor run are independent once the fit is known, so they run
     # side by side, each as one single-threaded ngspice.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, folder, vctrl_points, frequencies, latency, vctrl_lock, vdd)
-        transistor = pool.submit(transistor_run, folder, preset["band"], vctrl_lock, vdd)
-        figures, vctrl_settled, settle_cpu = settling.result()
-        miscounts, counts, correction, pre_cpu, short_cpu = transistor.result()
+        settling = pool.submit(settling_run, folder, oscillator, table_fb, rises, vdd)
+        transistor = pool.submit(transistor_run, folder, band, oscillator, vdd)
+        figures, run, vctrl_settled, cpu["settle_pre"], cpu["settle"] = settling.result()
+        # A failed transistor run still leaves the settling run's figures printed.
+        try:
+            short = transistor.result()
+        except (spice.SimulationError, edges.WaveformError) as failure:
+            short = failure
+
+    # MODEL AGREEMENT
+    params = loop_model.LoopParameters(icp=gains["icp"], kvco=oscillator.kvco, r1=gains["r1"], c1=gains["c1"],
+                                       c2=gains["c2"], r3=gains["r3"], c3=gains["c3"] + gains["vctrl_load"],
+                                       ratio=RATIO)
+    # The loop still creeps at 2 us, so the static offset, which the linear model leaves out, is
+    # fitted to the whole response rather than read from its end.
+    times, measured = run["response"]
+    shape = loop_model.phase_step_response(params, times - times[0], 1.0)
+    settled = float(np.dot(measured - PHASE_ERROR * shape, 1 - shape) / np.dot(1 - shape, 1 - shape))
+    step = PHASE_ERROR - settled
+    predicted = step * shape
+    step_error = lockmeas.step_error(measured - settled, predicted, step)
+    wave = run["wave"]
+    write_trace(wave["time"], wave["vctrl"], run["ref_edges"], run["fb_edges"], folder / "loop_trace.csv",
+                (times, measured, predicted + settled))
 
     print_lock(figures, 1)
-    print(f"slice_ns = {T_PRE * 1e9:.0f}")
-    print(f"slice_cpu_s = {pre_cpu:.0f}")
-    # fb starts late, so the pump must raise the control voltage to speed the oscillator up
+    print(f"settled_vctrl_offset_mv = {(vctrl_settled - oscillator.vctrl_lock) * 1e3:.2f}")
+    print(f"settle_divider_error_cycles = {run['divider_error']:.4f}")
+    print(f"settle_fb_spread_ps = {run['fb_spread'] * 1e12:.1f}")
+    print(f"static_offset_ps = {settled * 1e12:.2f}")
+    print(f"step_error_pct = {step_error * 100:.2f}")
+    if isinstance(short, Exception):
+        raise short
+    miscounts, counts, correction, offset, vctrl_start, cpu["pre"], cpu["short"] = short
+    print(f"slice_ns = {T_PRE * 1e9:.1f}")
+    print(f"slice_cpu_s = {cpu['pre']:.0f}")
+    print(f"short_fit_offset_mhz = {offset / 1e6:.2f}")
+    print(f"short_vctrl_start_v = {vctrl_start:.4f}")
     print(f"short_miscounts = {miscounts}")
     print(f"short_correction_mv = {correction * 1e3:.3f}")
-    print(f"short_correction_right = {int(correction * np.sign(kvco) > 0)}")
-    print(f"settled_vctrl_offset_mv = {(vctrl_settled - vctrl_lock) * 1e3:.2f}")
-    print(f"cpu_s = {fit_cpu + settle_cpu + pre_cpu + short_cpu:.0f}")
-    summary.update(form="two runs", figures=dataclasses.asdict(figures), vctrl_lock=vctrl_lock,
-                   vctrl_settled=vctrl_settled, fit_f=list(frequencies), fit_vctrl=vctrl_points,
-                   fb_latency=latency, short_counts=[int(value) for value in counts],
-                   short_correction_v=correction,
-                   cpu_s={"fit": fit_cpu, "settle": settle_cpu, "pre": pre_cpu, "short": short_cpu})
+    # fb starts late, so the pump must raise the control voltage to speed the oscillator up
+    print(f"short_correction_right = {int(correction * np.sign(oscillator.kvco) > 0)}")
+    for name, value in cpu.items():
+        print(f"cpu_s_{name} = {value:.0f}")
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
+    summary.update(form="two runs", band=band, band_table=table, figures=dataclasses.asdict(figures),
+                   vctrl_lock=oscillator.vctrl_lock, vctrl_settled=vctrl_settled, kvco=oscillator.kvco,
+                   oscillator=dataclasses.asdict(oscillator), gains=gains, model=dataclasses.asdict(params),
+                   step_error=step_error, settled_error_s=settled, short_counts=[int(value) for value in counts],
+                   short_correction_v=correction, short_fit_offset_hz=offset, short_vctrl_start=vctrl_start,
+                   cpu_s=cpu)
 
 
-def settling_run(folder, vctrl_points, frequencies, latency, vctrl_lock, vdd):
+def settling_run(folder, oscillator, table_fb, rises, vdd):
     """2 us from a 0.2 ns phase error on the fitted oscillator and divider."""
-    columns = ["ref_d", "fb", "vctrl"]
+    columns = ["ref_d", "fb", "vctrl", "phase"]
+    vctrl = oscillator.vctrl_lock
     pre_data = folder / "settle_pre.data"
-    pre_cpu = simulate(folder, "settle_pre", settling_deck(vctrl_points, frequencies, latency, vctrl_lock, 1e-9, 1.0,
-                                                           T_PRE_SETTLE, pre_data))
+    t_pre = T_DIV_RELEASE + (rises[0] + 8) / F_VCO
+    pre_cpu = simulate(folder, "settle_pre", settling_deck(oscillator, table_fb, vctrl, 1e-9, 1.0, t_pre, pre_data))
     ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, PHASE_ERROR)
     data = folder / "settle.data"
-    cpu = simulate(folder, "settle", settling_deck(vctrl_points, frequencies, latency, vctrl_lock, ref_delay,
-                                                   first_fb + 0.5e-9, T_SETTLE, data))
+    t_hold_release = first_fb + 0.5e-9
+    cpu = simulate(folder, "settle", settling_deck(oscillator, table_fb, vctrl, ref_delay, t_hold_release,
+                                                   T_SETTLE, data))
     wave = edges.read_wrdata(data, columns)
-    figures, ref_edges, fb_edges = lock_from(wave, vdd, data.with_suffix(".vcd"))
-    write_trace(wave["time"], wave["vctrl"], ref_edges, fb_edges, folder / "loop_trace.csv")
-    return figures, float(wave["vctrl"][-1]), pre_cpu + cpu
+    figures, ref_edges, fb_edges = lock_from(wave, vdd)
+    divider_error, fb_spread = check_divider(wave, fb_edges, rises)
+    if divider_error > 0.5:
+        raise spice.SimulationError(f"settling run: an fb period is {divider_error:.3f} cycles off its ratio")
+    response = step_response(ref_edges, fb_edges, rises, t_hold_release)
+    run = {"wave": wave, "ref_edges": ref_edges, "fb_edges": fb_edges, "response": response,
+           "divider_error": divider_error, "fb_spread": fb_spread}
+    return figures, run, float(wave["vctrl"][-1]), pre_cpu, cpu
 
 
-def transistor_run(folder, band, vctrl_lock, vdd):
-    """Ten reference cycles of the whole transistor deck, started at the fit's lock voltage with fb late."""
+def transistor_run(folder, band, oscillator, vdd):
+    """Ten reference cycles of the whole transistor deck, started in lock with fb late.
+
+    The pre-run, held at the fit's lock voltage, also gives the whole deck's own frequency there, and
+    the run starts at the voltage that the fitted slope gives for the lock frequency.
+    """
     columns = ["ref_d", "fb", "tp", "tn", "vctrl"]
     pre_data = folder / "pre.data"
-    pre_cpu = simulate(folder, "pre", transistor_loop(band, vctrl_lock, 1e-9, 1.0, T_PRE, pre_data))
-    ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, SHORT_PHASE_ERROR)
+    pre_cpu = simulate(folder, "pre", transistor_loop(band, oscillator.vctrl_lock, 1e-9, 1.0, T_PRE, pre_data))
+    wave = edges.read_wrdata(pre_data, columns)
+    ref_delay, first_fb = first_alignment(wave, vdd, SHORT_PHASE_ERROR)
+    vco_edges = edges.crossings(wave["time"], wave["tp"] - wave["tn"], 0.0)
+    vco_edges = vco_edges[vco_edges > T_DIV_RELEASE]
+    if vco_edges.size < 5:
+        raise spice.SimulationError(f"pre-run: {vco_edges.size} oscillator edges after the divider's release")
+    offset = (vco_edges.size - 1) / (vco_edges[-1] - vco_edges[0]) - F_VCO
+    vctrl_start = oscillator.vctrl_lock - offset / oscillator.kvco
     data = folder / "short.data"
     t_stop = first_fb + (SHORT_CYCLES + 0.5) * T_REF
-    short_cpu = simulate(folder, "short", transistor_loop(band, vctrl_lock, ref_delay, first_fb + 0.5e-9,
+    short_cpu = simulate(folder, "short", transistor_loop(band, vctrl_start, ref_delay, first_fb + 0.5e-9,
                                                           t_stop, data))
     wave = edges.read_wrdata(data, columns)
     miscounts, counts = count_check(wave, vdd)
     release = np.searchsorted(wave["time"], first_fb + 0.5e-9)
     correction = float(wave["vctrl"][-1] - wave["vctrl"][release])
-    return miscounts, counts, correction, pre_cpu, short_cpu
+    return miscounts, counts, correction, offset, vctrl_start, pre_cpu, short_cpu
 
 
 def main():
     corner, vdd = spice.corner()
-    if corner not in PRESET:
-        raise spice.SimulationError(f"no preset band and control voltage for corner {corner}")
-    preset = PRESET[corner]
     folder = spice.work_dir()
-    summary = {"corner": corner, "band": preset["band"], "vctrl_preset": preset["vctrl"]}
+    summary = {"corner": corner}
     if os.environ.get("HYDEX_LOOP_FORM", "two runs") == "whole":
-        whole(folder, preset, vdd, summary)
+        band, _, oscillator, _, _ = presets(folder, vdd)
+        whole(folder, {"band": band, "vctrl": oscillator.vctrl_lock}, vdd, summary)
     else:
-        two_runs(folder, preset, vdd, summary)
+        two_runs(folder, vdd, summary)
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, edges.WaveformError, lockmeas.LockMeasurementError) as failure:
+    except (spice.SimulationError, edges.WaveformError, lockmeas.LockMeasurementError,
+            bandsearch.BandSearchError, loop_model.LoopModelError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

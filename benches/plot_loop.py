@@ -22,19 +22,31 @@ def main():
     summary = json.loads((folder / "loop.json").read_text())
     time_us = trace["time_s"] * 1e6
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True)
     upper.plot(time_us, trace["vctrl_v"], color="tab:blue")
     upper.set_ylabel("vctrl (V)")
-    lower.plot(time_us, trace["offset_ps"], ".", markersize=3, color="tab:red", label="each cycle")
-    window = 32
-    means = np.convolve(np.nan_to_num(trace["offset_ps"]), np.ones(window) / window, mode="valid")
-    lower.plot(time_us[window - 1:], means, color="black", label="mean of 32 cycles")
+
+    # PHASE ERROR
+    lower.plot(time_us, trace["offset_ps"], ".", markersize=2, color="0.7", label="fb - ref_d, each cycle")
+    if "loop_error_ps" in trace.dtype.names and np.isfinite(trace["loop_error_ps"]).any():
+        lower.plot(time_us, trace["loop_error_ps"], color="tab:red", linewidth=1,
+                   label="less the modulator's pattern")
+        lower.plot(time_us, trace["model_error_ps"], "--", color="black", linewidth=1,
+                   label=f"model, {summary['step_error'] * 100:.1f}% of the step apart at most")
+    else:
+        window = 32
+        means = np.convolve(np.nan_to_num(trace["offset_ps"]), np.ones(window) / window, mode="valid")
+        lower.plot(time_us[window - 1:], means, color="black", label="mean of 32 cycles")
     lower.axhline(0, color="grey", linewidth=0.5)
-    lower.set_ylabel("fb - ref_d (ps)")
+    lower.set_ylabel("phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)
-    source = "settling run: transistor PFD, pump, filter, bias, delay line, sampler; fitted VCO and divider" \
-        if summary["form"] == "two runs" else "whole transistor loop"
+
+    if summary["form"] == "two runs":
+        source = ("settling run: transistor bias, delay line, sampler, PFD, pump and filter;"
+                  f" oscillator and divider fitted in band {summary['band']}")
+    else:
+        source = "whole transistor loop"
     upper.set_title(f"HYDEX lock transient, {summary['corner']}, schematic\n{source}", fontsize=9)
     for axis in (upper, lower):
         axis.grid(alpha=0.3)

@@ -116,3 +116,27 @@ def vcd_rising_edges(path, name):
     if not ended:
         raise WaveformError(f"{path}: no time stamps")
     return np.array(rising)
+
+
+def cycle_edges(time, phase):
+    """Times where PHASE, a count of cycles that never falls, passes each whole number, interpolated.
+
+    A behavioural oscillator keeps its phase as a node, so its rising edges are these passes.
+    """
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.ndim != 1 or time.shape != phase.shape or time.size < 2:
+        raise WaveformError("time and phase must be equal-length arrays of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase))):
+        raise WaveformError("time and phase must be finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time must rise from sample to sample")
+    # Solver noise may move a held phase by far less than a cycle, so only a real fall is refused.
+    if np.any(np.diff(phase) < -1e-6):
+        raise WaveformError("phase falls")
+    phase = np.maximum.accumulate(phase)
+    whole = np.arange(np.floor(phase[0]) + 1, np.floor(phase[-1]) + 1)
+    after = np.searchsorted(phase, whole, "left")
+    before = after - 1
+    share = (whole - phase[before]) / (phase[after] - phase[before])
+    return time[before] + share * (time[after] - time[before])

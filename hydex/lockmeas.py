@@ -98,3 +98,25 @@ def lock_figures_from_wrdata(path, vdd, ratio=RATIO):
     fb = crossings(time, wave["fb"], vdd / 2)
     vco = crossings(time, wave["tp"] - wave["tn"], 0.0)
     return lock_figures(ref, fb, vco, ratio)
+
+
+def cycle_offsets(ref, fb):
+    """t_fb - t_ref for every reference edge, from the one fb edge within half a period of it."""
+    ref = _edges("reference", ref)
+    fb = _edges("fb", fb)
+    if ref.size < 2:
+        raise LockMeasurementError(f"{ref.size} reference edges, 2 needed")
+    return _paired_offsets(ref, fb, float(np.median(np.diff(ref))))
+
+
+def step_error(measured, predicted, step):
+    """Largest difference of two responses to a step, as a share of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.shape != predicted.shape or measured.size == 0:
+        raise LockMeasurementError("the responses must be one-dimensional, of equal length and not empty")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise LockMeasurementError("a response holds a non-finite value")
+    if not np.isfinite(step) or step == 0:
+        raise LockMeasurementError(f"step of {step}")
+    return float(np.max(np.abs(measured - predicted)) / abs(step))

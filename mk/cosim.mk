@@ -24,9 +24,9 @@ $(COSIM_DIR)/hydex_mash_cosim.so: $(COSIM_SOURCES)
 	cd $(COSIM_DIR) && ngspice -b /usr/local/share/ngspice/scripts/vlnggen \
 	  hydex_mash_cosim.v $(abspath rtl/hydex_mash.sv) -- -sv --top-module hydex_mash_cosim
 
-# Counting divider around the modulator, for the loop's settling run
-cosim: $(COSIM_DIR)/hydex_divmodel_cosim.vvp
+# Cycles at which the counting divider around the modulator moves fb, for the loop's settling run
+cosim: $(COSIM_DIR)/hydex_divmodel_ratios.vvp
 
-$(COSIM_DIR)/hydex_divmodel_cosim.vvp: benches/cosim/hydex_divmodel_cosim.sv rtl/hydex_mash.sv
+$(COSIM_DIR)/hydex_divmodel_ratios.vvp: benches/cosim/hydex_divmodel_ratios.sv benches/cosim/hydex_divmodel_cosim.sv rtl/hydex_mash.sv
 	@mkdir -p $(COSIM_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -s hydex_divmodel_cosim -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -s hydex_divmodel_ratios -o $@ $^

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from hydex.edges import WaveformError, crossings, read_wrdata
+from hydex.edges import WaveformError, crossings, cycle_edges, read_wrdata
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -81,3 +81,39 @@ def test_empty_file_raises(tmp_path):
     empty.write_text("")
     with pytest.raises(WaveformError):
         read_wrdata(empty, ["a", "b"])
+
+
+# CYCLE EDGES OF A PHASE NODE
+
+def test_cycle_edges_of_a_steady_phase():
+    time = np.linspace(0, 10e-9, 101)
+    phase = 3.1e9 * time
+    found = cycle_edges(time, phase)
+    assert found.size == 31
+    assert found == pytest.approx(np.arange(1, 32) / 3.1e9, abs=1e-18)
+
+
+def test_cycle_edges_wait_for_a_held_phase():
+    # Held at 0 until 2 ns, then one cycle a nanosecond, sampled unevenly
+    time = np.array([0, 1, 2, 2.5, 3.2, 4, 6, 7]) * 1e-9
+    phase = np.array([0, 0, 0, 0.5, 1.2, 2.0, 4.0, 5.0])
+    assert cycle_edges(time, phase) == pytest.approx(np.array([3, 4, 5, 6, 7]) * 1e-9, abs=1e-18)
+
+
+def test_cycle_edges_count_a_fast_stretch_fully():
+    time = np.array([0.0, 1e-9, 2e-9])
+    phase = np.array([0.0, 0.5, 3.5])
+    assert cycle_edges(time, phase) == pytest.approx([1e-9 + 0.5e-9 / 3, 1e-9 + 1.5e-9 / 3, 1e-9 + 2.5e-9 / 3],
+                                                     abs=1e-18)
+
+
+@pytest.mark.parametrize("time, phase", [
+    ([0.0, 1.0, 2.0], [0.0, 2.0, 1.0]),  # falls by a cycle
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0]),  # time stands still
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0]),
+    ([0.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0], [0.0]),
+])
+def test_cycle_edges_refuse_bad_samples(time, phase):
+    with pytest.raises(WaveformError):
+        cycle_edges(np.array(time), np.array(phase))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hydex.lockmeas import LockMeasurementError, lock_figures, lock_figures_from_wrdata
+from hydex.lockmeas import LockMeasurementError, cycle_offsets, lock_figures, lock_figures_from_wrdata, step_error
 
 TREF = 8e-9
 RATIO = 24.9375
@@ -217,3 +217,44 @@ def test_wrdata_unreadable_raises(tmp_path):
         lock_figures_from_wrdata(path, vdd=1.2)
     with pytest.raises(LockMeasurementError):
         lock_figures_from_wrdata(tmp_path / "absent.txt", vdd=1.2)
+
+
+# CYCLE OFFSETS AND STEP RESPONSE
+
+def test_cycle_offsets_keep_sign_and_order():
+    offsets = np.array([200.0, 150.0, -30.0, 10.0]) * 1e-12
+    ref = reference(4)
+    assert cycle_offsets(ref, ref + offsets) == pytest.approx(offsets, abs=1e-18)
+    assert cycle_offsets(ref + offsets, ref) == pytest.approx(-offsets, abs=1e-18)
+
+
+def test_cycle_offsets_refuse_a_missing_fb_edge():
+    ref = reference(6)
+    with pytest.raises(LockMeasurementError):
+        cycle_offsets(ref, np.delete(ref + 20e-12, 3))
+    with pytest.raises(LockMeasurementError):
+        cycle_offsets(ref[:1], ref[:1])
+
+
+@pytest.mark.parametrize("measured, predicted, share", [
+    ([1.0, 0.5, 0.1], [1.0, 0.4, 0.1], 0.1),
+    ([1.0, 0.4, 0.1], [1.0, 0.5, 0.1], 0.1),
+    ([1.0, 0.5, 0.0], [1.0, 0.5, -0.3], 0.3),
+    ([1.0, 0.5, 0.0], [2.0, 1.0, 0.0], 1.0),  # a model twice too large
+])
+def test_step_error_is_the_largest_difference_over_the_step(measured, predicted, share):
+    step = 0.2e-9
+    assert step_error(np.array(measured) * step, np.array(predicted) * step, step) == pytest.approx(share)
+    assert step_error(np.array(measured) * -step, np.array(predicted) * -step, -step) == pytest.approx(share)
+
+
+@pytest.mark.parametrize("measured, predicted, step", [
+    ([1.0, 0.5], [1.0], 1.0),
+    ([], [], 1.0),
+    ([1.0, np.nan], [1.0, 0.5], 1.0),
+    ([1.0, 0.5], [1.0, 0.5], 0.0),
+    ([1.0, 0.5], [1.0, 0.5], np.inf),
+])
+def test_step_error_refuses_bad_input(measured, predicted, step):
+    with pytest.raises(LockMeasurementError):
+        step_error(np.array(measured), np.array(predicted), step)
