@@ -660,7 +660,7 @@ def sampler_deck(vdd, ports):
     """Sampler strobed by ref_d from the delay line at code 32, fb from a kit inverter.
 
     The trim runs time fb through the sampler's own edge buffer to the comparator's input. The
-    bisection then finds the lead at which the decision flips at trim 16, and every run echoes its
+    bisection then finds the fb lead at which the decision flips at trim 16, and every run echoes its
     lead, decision, resolution and clock-to-q. The reference node's noise comes from .noise with
     the comparator precharged.
     """
@@ -793,7 +793,7 @@ def sampler_figures(values):
         raise BenchError(f"the sampler does not flip within {SAMPLER_LEAD_S * 1e12:.0f} ps of the strobe")
     ones, zeros = leads[decisions == 1], leads[decisions == 0]
     if ones.min() <= zeros.max():
-        raise BenchError("the sampler's decisions are not monotonic in the lead")
+        raise BenchError("the sampler's decisions are not monotonic in fb's lead")
     offset = (ones.min() + zeros.max()) / 2
 
     # Regeneration: the resolution time grows as tau ln(1 / distance) near the balance point. The

@@ -22,31 +22,36 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
      - Search at ratio 16 aimed at the spread centre, 128 reference cycles for every bit (R2-2), then keep the
        nearer of the two bracketing bands after 512-cycle counts. Range 2.85 to 3.45 GHz in 32 bands.
      - The vco bench picks the band with the search's own rule (``hydex/bandsearch.py``, unit-tested) and
-       evaluates every outcome that count quantisation allows. The model's band sweep is not built yet.
+       evaluates every outcome that count quantisation allows. The logic bench's band_edge case puts a band half a
+       count from a threshold. The model's sweep of the band across one step is not built yet.
    * - DR-2
      - Bandwidth and peaking leave their window at crossed R and C corners with Icp·Kvco 11 to 15% low.
      - Misses binding rows
      - Re-centred loop (C1 93 pF, R1 11.7 kΩ, C2 1.2 pF, third pole at 30 MHz), Icp as a voltage over an rppd
        matched to R1, gain step with a 3-bit pump trim at every start-up.
-     - The filter is built and the bias derives Icp over rppd. The model bench, its corner sweep and the gain-step
-       logic are not built yet.
+     - The model bench prints bandwidth and peaking at every corner, worst over the lock point's reach, and the
+       logic bench's gain_step_top_code and gain_step_bottom_code cases make the gain step pick each end code. The
+       make target that sweeps the loop model over the benches' extremes is not built yet.
    * - DR-3
      - Entered after spread, the MASH keeps its residues, fb edges cluster 320 ps apart and the monitor misreads by
        up to 16.7 dB.
      - Misses the monitor row
      - With spread off at an integer ratio the MASH is bypassed, cleared and holds p.
-     - The bypass is in the modulator RTL. The model monitor run and the logic-bench assertion are not built yet.
+     - The logic bench's monitor case enters the monitor from spread at the trough and checks that p stays constant
+       through the capture. The model bench runs the same entry at every corner.
    * - DR-4
      - A VCO railed 6 MHz short slips a cycle every 4.2 µs while a count-based lock flag stays high.
      - Blocks the design
      - Lock on 256 clean cycles (no slip, no PFD pulse over 2 ns, R2-5), the PFD's wide output, loss of lock on a
        slip or four wide cycles.
-     - The PFD's wide output is built and checked in the pfd bench. The lock detector is not built yet.
+     - The pfd bench checks the wide output. The logic bench's railed and railed_trough cases hold a band 0.2%
+       short at ratio 25 and at the spread's trough and require lock to stay low or drop at every slip.
    * - DR-5
      - With the reference stopped, registers, status and enable freeze on ref_d.
      - Blocks the design
      - Registers on pclk, lock gated by ref_lost, enable acting asynchronously.
-     - Not built yet (logic).
+     - The logic bench's ref_never case reads STATUS and writes enable low over APB while the reference is stopped,
+       and the lock_ungated fault (lock no longer gated by ref_lost) must make that bench fail.
    * - DR-6
      - With the LSB dither on, two 32-cycle windows differ by about 10 ps rms, the size of the drift limit.
      - Misses lock rows
@@ -59,8 +64,9 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
      - Misses the monitor row
      - Offset nulled before each capture, delay-line LSB at least 1.5 ps. Note R2-1: the null must act in the
        sampler's branch only.
-     - The sampler and delay-line benches measure offset and LSB at typical. Corners and the monitor row are not
-       built yet.
+     - The model bench measures the sampler offset and the delay-line LSB at every corner and runs the monitor.
+       At ss_1v14_105C the offset (-38.9 ps) is beyond the trim's reach, so the monitor row stands in
+       ``signoff/pending``.
    * - DR-8
      - A 3 µs transistor loop needs 49 to 90 minutes a corner.
      - Degrades margin
@@ -79,20 +85,24 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        thousands of times a millisecond under spread.
      - Misses relock_time
      - Divider restart on the first returning reference edge, reference edges as a 2-bit Gray count.
-     - Not built yet (logic and model).
+     - The model bench's relock_us is the worst of eight return phases at every corner, and the logic bench's
+       spread case runs a whole triangle and requires ref_lost never to set.
    * - R2-1
      - The loop follows ref_d, so moving the delay line's mean code moves fb by the same amount within a few
        microseconds and the sampler offset returns. The search walks the code to its end and clips the tones.
      - Misses the monitor row
      - Null with a small trim delay in the sampler's branch only, after the PFD's tap, with range both ways, and
        keep the delay line's mean code at mid-range.
-     - Not built yet: the trim and the monitor logic stand in ``signoff/pending``.
+     - hydex_sampler has trim[4:0] in its fb branch (sampler bench: 1.58 ps a step and about ±23 ps at tt and ff),
+       and the monitor nulls with it while the delay line rests at code 32 (logic bench, monitor case). The trim
+       does not reach the offset at ss, which stands in ``signoff/pending``.
    * - R2-2
      - A 32-cycle first window at ratio 16 is worth 62.5 MHz a count, so a band two steps off can lose its top bit
        and the neighbour check cannot repair it.
      - Misses range rows
      - Every bit is decided on 128 reference cycles (5.1 µs for five bits, within the 7 µs budget).
-     - The vco bench applies the 128-cycle rule with both quantisation outcomes. The search logic is not built yet.
+     - The vco bench applies the 128-cycle rule with both quantisation outcomes, and hydex_search counts 128
+       reference cycles for every bit (logic bench, startup cases).
    * - R2-3
      - The band is chosen once, and a span with 7 MHz a side cannot absorb the oscillator's drift from -40 to
        105 °C with the code held.
@@ -105,14 +115,16 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
      - Blocks lock
      - If ref_lost rises before the loop is closed, drop the counts and restart calibration from the first bit when
        the reference returns.
-     - Not built yet (logic bench case).
+     - The logic bench's ref_loss_search case stops the reference during the search and requires calibration to
+       restart from the first bit and end on the right band.
    * - R2-5
      - A loop stuck 5 MHz low slips 12.8 ps a cycle and shows 156 clean cycles after each slip, so a 64-cycle lock
        flag rises and falls every 5 µs.
      - Blocks the design
      - Require 256 clean cycles, and after a loss of lock with the reference present keep lock low until a new band
        search succeeds.
-     - Not built yet (logic bench case and lock_time).
+     - The logic bench's slip case forces a slip while locked and requires lock to drop, lock_lost to set and a new
+       band search to run. The model's lock_time requires the phase to have settled when the flag rises.
    * - R2-6
      - The plan judged the spur on the schematic pump, so a layout coupling UP and DN unequally into vcp would pass.
      - Misses reference_spur
@@ -125,39 +137,51 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
      - Misses lock_time
      - A switch across R1 in hydex_lf while preset is high, a ladder of about 1.5 kΩ Thevenin, and 0.5 µs of
        settling before each count.
-     - Not built yet: the switch, the ladder change and the gain-step logic stand in ``signoff/pending``.
+     - The cp bench measures a 0.5 V tap change settling to 2 mV in 0.35, 0.46 and 0.28 µs at tt, ss and ff (a
+       ladder of 2.4 kΩ in all, about 0.5 kΩ Thevenin at the taps, because 1.5 kΩ could not reach 2 mV in time).
+       The gain step waits 63 reference cycles after each tap, and the logic bench's gain_step cases and the model
+       bench's lock_us at every corner cover it.
    * - DR-12
      - A band chosen hot and cooled to -40 °C bottoms out above the spread's trough, and one chosen cold needs
        49 MHz above its centre with 43 MHz available.
      - Blocks the design
      - Varactor biases that follow the threshold (drift within 20 ppm/°C) and a span budget for each side apart.
-     - Not built yet: the vco bench prints the drift (-59 ppm/°C at typical), and held_band stands in
-       ``signoff/pending`` as vco_drift.
+     - Not met yet: the vco bench prints the drift (-59 ppm/°C at typical). A redesign with threshold-following
+       biases reached -3.7 and -5.5 ppm/°C at tt and ff but about +41 at ss, and is not in the netlist. vco_drift
+       and held_band stand in ``signoff/pending``.
    * - DR-13
      - The first CI took 60 minutes, the loop bench alone 59 at typical as one process.
      - Degrades margin
      - Start the transistor run from the fit's lock voltage beside the settling run, list the loop bench first, run
        transient decks with KLU, and give the settling run an oscillator that does not place a time point at
        every edge.
-     - The loop bench runs its two runs side by side with KLU and prints the CPU time of each. The settling run's
-       oscillator is still the fitted d_osc, so its CPU time is not cut yet.
+     - The settling run's oscillator is a phase node charged by a B source, so its CPU time fell from 2226 s to
+       about 1000 s at typical. Every bench prints its CPU time, and CI prints its wall time. The loop bench still
+       takes about 33 CPU minutes a corner, so ci_time stands in ``signoff/pending``.
    * - DR-14
      - During a 2 µs outage the held VCO keeps fb running, so the lock detector sees a slip when the reference
        returns and forces a band search of about 29 µs.
      - Misses relock_time
      - Freeze the detector while ref_lost is set, re-base it at the divider restart, and requalify lock on 256
        clean cycles with band and trim held.
-     - Not built yet (logic and model).
+     - The logic bench's ref_loss_locked case stops the reference for 2 µs while locked and requires the codes held,
+       no band search and relock within 5 µs, and its slip case forces the new search only after lock has
+       qualified. The model bench's relock_us covers every corner.
    * - DR-15
      - Entered at the triangle's trough, the phase error stays above 20 ps for 3.7 µs, so an immediate null runs
        the trim to its rail.
      - Misses the monitor row
      - Wait 6 µs at ratio 25 before the null, and refuse a capture whose trim sits on a rail.
-     - Not built yet (monitor logic and model).
+     - The logic bench's monitor case enters from spread at the trough and requires the trim off its rails, and its
+       monitor_rail case requires a capture to be refused when the null ends on a rail. The model bench's monitor
+       run at ss_1v14_105C is refused in exactly this way.
    * - DR-16
      - Band 16 rises 95 MHz/V around 0.53 V and 161 MHz/V around 0.73 V, so a lock point pushed to either end
        leaves Icp·Kvco 25 to 35% off the gain step's mean.
      - Misses bandwidth rows
      - Flatten the varactor groups over the reachable window, and run bandwidth and peaking at the local slope at
        both ends.
-     - Not built yet: the vco bench still samples three control voltages a band, and the model is not built.
+     - The model bench measures the chosen band at 13 control voltages and runs bandwidth and peaking at the local
+       slope over the lock point's reach (1.52, 1.59 and 1.48 MHz at tt, ss and ff). The slope still spans -12% to
+       +17% of the mean, and the vco bench still samples three control voltages a band, so kvco_flat stands in
+       ``signoff/pending``.

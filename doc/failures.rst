@@ -110,3 +110,144 @@ Closed loop
 - **Transistor loop far too slow for CI.** The kit's PSP devices cost about 10 µs a device and Newton iteration
   here, so 2 µs of the whole deck at 50 steps a VCO cycle needs hours of CPU. CI runs the specification's two-run
   form, and the whole deck is ``make loop-whole``, with its output kept in ``runs/``.
+
+Model bench
+-----------
+
+- **Bench hid the model package.** Run as a script, ``benches/model.py`` was found as ``model`` ahead of the
+  ``model/`` folder, so ``from model import loop`` failed. ``model/__init__.py`` makes the models a regular
+  package, which is found before a module of the same name later on the path.
+- **Pump gain through the PFD took minutes.** Two PFD and pump copies over 12 reference cycles needed about
+  7 minutes of CPU for each trim code. The pump is now driven with the PFD's pulse pattern from kit inverters
+  over 6 cycles, which takes 83 s for two codes.
+- **Filter fit 2% off in bandwidth.** The varactors load vctrl through their channels, so a five-element
+  network fitted up to 300 MHz gave 2.1% less bandwidth than the measured sweep. The network is now fitted up
+  to 20 MHz and must give the sweep's bandwidth within 2% and its peaking within 0.1 dB.
+
+Control logic
+-------------
+
+- **Every output unknown in the reset test.** presetn started low at time zero, so no falling edge reached the
+  asynchronous resets and every flip-flop stayed x. The testbench now drives presetn high and then low.
+- **Tone steps lost in Icarus.** An unpacked array parameter for the three phase steps drew only a "sorry" from
+  Icarus, which a filtered compile log hid. A function gives the steps, and compile logs are read whole.
+- **Loss of reference seen after every reset.** The ref_d pair that ref_lost clears also starts cleared, so the
+  sequencer saw a loss and restarted the divider two cycles after reset. A flag set once the pair has been
+  released qualifies the loss.
+- **Correlator path of 17 ns.** The cosine phase was formed by an adder ahead of the fold, the table, the
+  negation and the 32-bit accumulator, all in one ref_d cycle. Cosine phases now have counters of their own,
+  the table values are registered, and the accumulators are 26 bits, which meets 8 ns at the slow library.
+- **Modulator 2.7 ns over the 4.4 ns fb period.** Three 20-bit carry chains ran in series. The running totals
+  are now formed side by side by carry-save reduction, with the overflow bits registered and the carries taken
+  after the register, and p is unchanged over 2,000,000 random cycles. A rough check still finds the modulator
+  about 0.4 ns short at the slow library before placement.
+- **Top trim code out of reach at its own Kvco.** A Kvco that icp 7 matches exactly reads 14.8 counts, so half
+  the readings were 14 and raised cal_fail. Readings of 14 to 26 are now taken.
+- **Lock flag before the phase had settled.** The 256 clean cycles started at the loop-close restart, and the
+  phase stays under the 1.9 ns wide threshold long before it settles, so in the logic bench the flag rose
+  2.1 µs after the close with the phase still drifting 12 to 70 ps between 32-cycle windows. The count now
+  starts 5 µs after the close and 1.5 µs after a relock restart, as the plan's lock and relock budgets have it.
+
+Real-number model and logic testbench
+-------------------------------------
+
+- **Sampler trim acting the wrong way.** ``trim - 16`` was evaluated as an unsigned number, so every
+  trim below 16 moved fb by milliseconds and the monitor's null ran the trim to 0 and refused the
+  capture. The model takes ``int'(trim) - 16``, and a test checks the direction of the trim.
+- **Trough of the spread taken at the wrong time.** The testbench read the fb count in the same time
+  step as the process that raises it, so a 250-cycle block could read empty and the trough was found
+  at a block mean of 0. The block means are now read just after each fb edge.
+
+Noise bench
+-----------
+
+- **A constant phase step in every kick.** The first impulse-sensitivity fit gave every kick about -0.02 rad
+  whatever its phase. The varactor gates are AC-coupled through 20 kΩ and still settle tens of nanoseconds after
+  start-up, so the period drifted by 0.1% over the run, and one common period turned that drift into a step.
+  Each window between kicks now gets its own line, and the sensitivity became the expected curve through zero.
+- **Pump rails with both currents on.** With up and down both steered to vcp the dummy node takes nothing, and
+  the DC solution put the replica amplifier on its rail and 404 µA into vcp. The noise run with both currents
+  on holds vgp at the value that the amplifier sets with both currents off.
+- **Pushing twice too high.** Over the first 6 ns the oscillator moved -0.39 MHz/µA of i_vco at typical, and
+  -0.20 MHz/µA once the varactor gates had settled. The pushing runs last 40 ns.
+
+Model bench
+-----------
+
+- **Pump trim and mismatch from held currents.** The first parameter run took the trim and the mismatch from
+  operating points with one current held on, and read 150% of mismatch and a trim from 0.87 to 1.14 times,
+  against 0.77 to 1.30 pulsed. A held current puts the replica amplifier off its pulsed balance. Trim,
+  mismatch and the check at the window's ends now come from pulsed runs, and only the leakage from operating
+  points.
+- **Spread profile under ratio 16.** hydex_spread now resets its ratio to 16 and loads the ratio word only
+  with spread off, so the spread testbench, which held spread on from reset, printed a triangle below 16 and a
+  peak of 40%. It now holds spread off for four fb cycles first, as the sequencer does.
+- **Oscillator start cut short.** At ss_1v14_105C the tank's swing grows with a 2.9 ns time constant from the
+  start run's kick, so it had not settled within 15 ns. The start run is 30 ns long.
+
+Divider at the slow corner
+--------------------------
+
+- **Both CML swallows lost at the slow corner.** At ss_1v14_105C and 3.117 GHz the modout of cell 2 rose only
+  0.11 V above its complement and that of cell 1 never crossed, so 20 of 52 periods miscounted. The first
+  cell's output swung about 0.27 V peak to peak a side, too little to steer the second cell's clock pair with
+  its tails squeezed to about 0.12 V, and at 3.43 GHz the modulus from cell 3 reached cell 2 just as its master
+  opened. The first cell now runs at 240 µA a latch and the second at 160 µA on loads 1.25 times as long,
+  hydex_cmos2cml drives modinn rail to rail, and smaller modulus devices lighten modout. Raising the clock
+  common mode to give the tails room made it worse, because the small clock swing then left both clock
+  devices on.
+
+VCO temperature drift
+---------------------
+
+- **Drift blamed on the varactor threshold.** The first cut drifted -59 ppm/C at tt and -100 ppm/C at ff. With a
+  fixed 100 µA into ``i_vco`` it drifted about -22 ppm/C at both, and without varactors -71 ppm/C at tt, so the
+  cause was the constant-gm tail current rising about 46% over -40 to 105 °C, and the tank's frequency falling
+  with current. A redesign with a 0.3 µm NMOS pair, a wider 0.3 µm tail and gate biases from weak-inversion
+  diodes that fall faster than the varactor threshold gave -3.7 ppm/C at tt and -5.5 ppm/C at ff on its vco
+  bench, but about +41 ppm/C at ss from 40 ns decks. It is kept on the branch vco-threshold-bias and is not in
+  ``spice/hydex_vco.sp`` yet.
+- **Slow corner read from a start-up transient.** At ss, 1.14 V and -40 °C that redesign's tank settles to a
+  0.15 V swing over tens of nanoseconds, and a 4 ns window read it 17 MHz high. Its bench reran a point whose
+  half-windows differed by more than 1 MHz for 40 ns, which took the bench past 30 minutes at ss. The supply
+  current also creeps for tens of nanoseconds at every corner, which that test does not catch.
+
+Loop bench, second pass
+-----------------------
+
+- **Settling run tied to the oscillator's edges.** The fitted d_osc put a time point on every oscillator edge, so
+  the settling run took 2226 s of CPU at typical. The oscillator is now a phase node that a B source charges
+  with the fitted frequency, and fb's source is a piecewise-linear function of that phase, high between the
+  cycles at which the counting divider model raises and drops fb. The run took 988 s at typical on a loaded
+  machine.
+- **Oscillator fitted on a control ramp.** The varactor gates follow vctrl through their 20 kΩ bias, so a ramp
+  of 43 mV/ns put the fitted curve about 16 MHz under the oscillator's own near the lock voltage, and the whole
+  deck ran 17 MHz fast there. Each control voltage now starts from its own operating point, and the transistor
+  run's pre-run finds the deck within 0.6 MHz of the lock frequency.
+- **Band table read while the plates settled.** Bands stepped inside one run read up to 100 MHz high after
+  bits 3 and 4 changed, because the band plates settle through 20 kΩ for tens of nanoseconds. Each band now
+  starts from its own operating point, and a band may need more than 4 ns to start at the slow corner.
+- **Varactor load on vctrl.** The settling run stood in 100 fF for the oscillator's load on vctrl. The gains run
+  measures 0.72 to 0.81 pF over the corners, nearly C3 again, and the settling run and the model now take it.
+- **fb edges of the settling run on the solver's grid.** The kit's devices hardly bound the time step, so at some
+  cycles fb's source rose inside one 100 ps step and its edge came 30 to 45 ps early, at the same places in every
+  modulator pattern. The lock figures average these out, but they set the largest difference from the model
+  (16% at typical, 22% at fast, against about 10 ps on a five-cycle median). Open: a time point forced at each
+  fb edge.
+
+Sampler trim and preset path
+----------------------------
+
+- **Trim bank that moved the sampler's offset.** Binary NMOS gate loads on the third inverter of
+  the fb buffer gave 1.5 ps steps at typical, but 1.07 ps at ff_1v26_m40C, too small for ±20 ps,
+  and code 16 delayed fb by 49 ps more than the untrimmed buffer. Behind an rppd the step spread
+  less, but the bank's off-state junctions and overlaps still moved the offset at code 16 to
+  +25 ps. The buffer is now one inverter, a 1.2 kΩ rppd and a restoring inverter, and the loads
+  are PMOS channels on long narrow fingers, which brought the offset at typical back to -4.9 ps.
+- **Negative trim step at the fast corner.** With an sg13g2_inv_1 on every trim gate, the step
+  from code 15 to 16 was -0.7 ps at ff_1v26_m40C, because the falling fb_trim edge pulls the
+  16-finger gate along through its channel. Bits 3 and 4 now have an inv_2 and an inv_4.
+- **Preset taps slow at the slow corner.** A ladder of 7:5:5:7 units of 100 Ω with 8/16 µm tap
+  switches and a 16/32 µm switch across R1 took 0.57 µs at ss_1v14_105C to bring a 0.45 V tap
+  change within 2 mV, because the body effect leaves the NMOS weak above 0.3 V and a 94 pF C1
+  needs under 0.9 kΩ in all. Each switch is now wide on the side that conducts at its tap.

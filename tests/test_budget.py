@@ -1,5 +1,4 @@
 import math
-import pathlib
 
 import numpy as np
 import pytest
@@ -9,7 +8,6 @@ from model import budget, loop
 from model.budget import BudgetError
 from model.loop import LoopParameters
 
-CASES = pathlib.Path(__file__).parent / "cases"
 PLAN = dict(icp=75e-6, kvco=150e6, r1=11.7e3, c1=93e-12, c2=1.2e-12, r3=5.9e3, c3=0.9e-12, ratio=25)
 BAND = budget.grid()
 WIDTH = BAND[-1] - BAND[0]
@@ -219,9 +217,44 @@ def test_transfers_add_up():
 
 
 # NGSPICE FILES
+# A two-point noise spectrum in ngspice's ASCII raw format, written here so that no raw file is kept.
 
-def test_noise_raw_groups_by_device():
-    frequency, vectors = budget.read_noise_raw(CASES / "noise_raw_small.raw")
+NOISE_RAW = """Title: budget test
+Date: Mon Dec 21 00:00:00  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xa.xm1.nsg13_lv_nmos\tvoltage-density
+\t3\tonoise_n.xa.xm1.nsg13_lv_nmos_flicker\tvoltage-density
+\t4\tonoise_n.xb.xr1.nr1\tvoltage-density
+\t5\tonoise_n.xb.xr1.nr1_body thermal noise\tvoltage-density
+Values:
+ 0\t1.000000e+03
+\t1.0e-09
+\t3.0e-09
+\t2.9e-09
+\t1.0e-09
+\t1.0e-09
+ 1\t1.000000e+06
+\t1.0e-09
+\t2.0e-09
+\t1.0e-10
+\t1.0e-09
+\t1.0e-09
+"""
+
+
+def small_raw(folder):
+    path = folder / "small.raw"
+    path.write_text(NOISE_RAW)
+    return path
+
+def test_noise_raw_groups_by_device(tmp_path):
+    frequency, vectors = budget.read_noise_raw(small_raw(tmp_path))
     assert frequency == pytest.approx([1e3, 1e6])
     totals = budget.device_totals(vectors)
     assert sorted(totals) == ["n.xa.xm1.nsg13_lv_nmos", "n.xb.xr1.nr1"]
@@ -230,15 +263,15 @@ def test_noise_raw_groups_by_device():
 
 
 def test_noise_raw_truncated_is_refused(tmp_path):
-    text = (CASES / "noise_raw_small.raw").read_text()
+    text = NOISE_RAW
     path = tmp_path / "cut.raw"
     path.write_text(text[: text.rindex("\n", 0, len(text) - 2)])
     with pytest.raises(BudgetError):
         budget.read_noise_raw(path)
 
 
-def test_group_without_devices_is_refused():
-    _, vectors = budget.read_noise_raw(CASES / "noise_raw_small.raw")
+def test_group_without_devices_is_refused(tmp_path):
+    _, vectors = budget.read_noise_raw(small_raw(tmp_path))
     with pytest.raises(BudgetError):
         budget.group_density(vectors, ("xvco",))
 

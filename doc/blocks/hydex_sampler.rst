@@ -76,7 +76,7 @@ by ref_d.
 
 At code 16 the fb edge is swept from 30 ps after to 30 ps before the strobe in 2 ps steps, and
 ten bisection runs then find the 50 % point. Lead is the time by which fb crosses vdd/2 before
-``clk`` does, and the offset is the lead at the 50 % point. The delay from fb to the comparator's
+``clk`` does, and the offset is that lead at the 50 % point. The delay from fb to the comparator's
 input is then taken at all 32 codes, and two more bisections find the offset at codes 0 and 31,
 from a bracket around the point that the delays predict, widened in 16 ps steps where needed.
 

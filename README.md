@@ -10,55 +10,63 @@ a tone correlator and a Levenberg-Marquardt fit) lets production test check the 
            ▲ code[5:0]       │                 ▲ wide ▲ icp[2:0]              ▲ band[4:0] ║
            │                 └─► SAMPLER ◄─ fb ┤      │ hold, preset, tap     │  coil (pi) ║
            │                      │ decision   │      BIAS ───────────────────┘            ▼
-           │                      ▼            └───────── fb ◄── DIV (CML, CML, TSPC, TSPC) ◄══ tank
-      ┌────┴──────────────────────────────────────────────────────┐      ▲ p[4:0] from the MASH
-      │ LOGIC: MASH 1-1-1 (built); sequencer, search, lock, monitor (later) │
-      └────────────────────────────────────────────────────────────┘
+           │                      ▼ trim[4:0]  └───────── fb ◄── DIV (CML, CML, TSPC, TSPC) ◄══ tank
+      ┌────┴──────────────────────────────────────────────────────────────────┐  ▲ p[3:0], div_rst
+      │ LOGIC: sequencer, band and gain search, lock, watchdog, spread, MASH, monitor, registers │
+      └──────────────────────────────────────────────────────────────────────────┘
 ```
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices, one a file in `spice/`. The levels
 above them are `spice/hydex_div.sp` and `spice/hydex_pll.sp`, and the coil is a pi model in `spice/coil.lib`. The
-modulator is SystemVerilog in `rtl/`, and runs inside ngspice through d_cosim and Icarus.
+control logic, hydex_ctrl, is SystemVerilog in `rtl/` on three clocks (ref_d, fb and pclk). Its register map and
+programming sequence are in `doc/blocks/hydex_ctrl.rst`. `model/` holds a real-number SystemVerilog model of every
+analog block, which closes around the RTL in Icarus, and the Python loop equations, jitter budget, and the
+monitor's correlator and fit.
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. Each names the run that made it.
+No block is drawn yet, so every transistor figure comes from the schematic. Model figures come from the real-number
+model with its parameters measured on the schematic at the same corner. Each row names its bench, run with
+`signoff sim signoff/hydex.toml BENCH --corner CORNER` while the blocks were built. CI runs the same benches and
+prints its own figures.
 
-| Figure | Value | Limit | Corner | Run |
-|---|---|---|---|---|
-| span_low_ghz, band 16 chosen by the search | 3.0764 GHz | at most 3.103 | tt_1v20_27C | vco bench |
-| span_high_ghz, band 16 | 3.1581 GHz | at least 3.125 | tt_1v20_27C | vco bench |
-| overlap_steps | 2.75 | at least 0.333 | tt_1v20_27C | vco bench |
-| span_low_ghz / span_high_ghz, band 21 | 3.0700 / 3.1507 GHz | as above | ss_1v14_105C | vco bench |
-| span_low_ghz / span_high_ghz, band 10 | 3.0810 / 3.1656 GHz | as above | ff_1v26_m40C | vco bench |
-| Kvco at the lock point | 154 MHz/V | | tt_1v20_27C | vco bench |
-| divider miscounts at 2.784, 3.117 and 3.54 GHz | 0 of 72 periods | 0 | tt_1v20_27C | divider bench |
-| divider miscounts at 2.898, 3.117 and 3.65 GHz | 0 of 72 periods | 0 | ff_1v26_m40C | divider bench |
-| divider miscounts at 2.67, 3.117 and 3.43 GHz | 20 of 52 periods (unmet) | 0 | ss_1v14_105C | divider bench |
-| count_error | 0 cycles | at most 1 | tt_1v20_27C | loop bench, settling run |
-| phase_error_ps | 16.4 ps | at most 100 | tt_1v20_27C | loop bench, settling run |
-| phase_drift_ps | 4.23 ps | at most 10 | tt_1v20_27C | loop bench, settling run |
-| short_miscounts | 0 cycles | 0 | tt_1v20_27C | loop bench, transistor run |
-| short_correction_mv, fb started 0.1 ns late | +17.4 mV | rising | tt_1v20_27C | loop bench, transistor run |
+| Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
+|---|---|---|---|---|---|
+| span_low_ghz of the band chosen by the search | 3.0764 (band 16) | 3.0700 (band 21) | 3.0810 (band 10) | at most 3.103 | vco (schematic) |
+| span_high_ghz of that band | 3.1581 | 3.1507 | 3.1656 | at least 3.125 | vco (schematic) |
+| divider miscounts, every ratio and a MASH sequence at three frequencies | 0 of 72 | 0 of 72 | 0 of 72 | 0 | divider (schematic) |
+| jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.65 | 1.63 | 2.02 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
+| lock_us, enable to lock | 29.35 | 33.56 | 29.35 | at most 40 | model |
+| relock_us after 2 µs without reference, worst of 8 return phases | 3.60 | 3.60 | 3.60 | at most 5 | model |
+| bandwidth_mhz, worst over the lock point's reach | 1.52 | 1.59 | 1.48 | 0.8 to 1.6 | model |
+| peaking_db, worst over the reach | 1.18 | 0.97 | 1.54 | at most 2 | model |
+| monitor_error_db | 1.31 | capture refused (unmet) | 0.55 | at most 1.5 | model with the schematic sampler and delay line |
+| spread_peak_pct (stretch) | 0.502 | 0.502 | 0.503 | 0.45 to 0.55 | model |
+| count_error | 0 | 0 | 0 | at most 1 | loop, settling run |
+| phase_error_ps | 4.1 | 13.0 | 5.7 | at most 100 | loop, settling run |
+| phase_drift_ps | 1.2 | 1.2 | 0.9 | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 16.3 | 17.5 | 21.6 (unmet) | at most 20 | loop |
+| short_miscounts, ten cycles on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
+| short_correction_mv, fb started 0.1 ns late | +33.7 | +12.5 | +35.2 | rising | loop, transistor run |
+| logic_bench failures | 0 of 112 checks in 15 cases | | | 0 | logic (RTL with the model, no corner) |
+| reset_unknowns | 0 | | | 0 | reset (Icarus, no corner) |
 
-The vco and divider benches are `signoff sim signoff/hydex.toml vco` (or `divider`) at the corner named. The loop
-bench is `make loop`, and took 3397 s of CPU at the typical corner: 149 s for the fit, 2226 s for the settling run
-and 1022 s for the transistor run, which runs beside the settling run, so the bench took 40 minutes. It has two
-runs, because the whole transistor deck costs about 10 s of CPU for each nanosecond here (its 12 ns slice took
-126 s), so 2 µs would need over five hours a corner:
+The loop bench runs the specification's two-run form, because the whole transistor deck costs about 10 s of CPU
+for each nanosecond, so 2 µs would need over five hours a corner:
 
 - The settling run has the transistor bias, delay line, sampler, PFD, charge pump and filter around an oscillator
-  and a counting divider fitted at the same corner. It starts with fb 0.2 ns late and runs 2 µs. The lock figures
-  come from this run. The lock transient is `doc/plots/lock_transient.png`.
-- The transistor run starts at the fit's lock voltage with fb 0.1 ns late, and runs ten reference cycles with every
-  analog block as transistors, the coil and the modulator acting through d_cosim. It checks the count of VCO cycles
-  in each fb period against the modulator's ratios (24 27 24 24 26 25 24 26 24 counted), and that the pump moves
-  vctrl the way that removes the phase error.
+  whose phase is an integrated node and a counting divider, both fitted at the same corner. Its band and lock
+  voltage come from the bench's own fit. It starts with fb 0.2 ns late and runs 2 µs. The lock figures come from
+  this run, and the model's response to the same step is compared with it. The lock transient is
+  `doc/plots/lock_transient.png`.
+- The transistor run starts at the fit's lock voltage with fb 0.1 ns late, and runs ten reference cycles with
+  every analog block as transistors and the modulator acting through d_cosim. It checks the count of VCO cycles in
+  each fb period against the modulator's ratios, and that the pump moves vctrl the way that removes the phase
+  error.
 
-The divider takes its ratio word on the fb edge after the modulator presents it, and retimes the modulus between
-its TSPC and CML cells, so it counts every ratio from the lowest band to the highest at the typical and fast
-corners. At the slow corner the CML cells' modulus outputs reach only about 0.1 V of differential swing at
-3.117 GHz, so the CML swallows are lost there. Rows that are not met yet, and parts not built yet, stand in
+At typical the loop bench took 1972 s of CPU (settling run 988 s, transistor run 907 s beside it, fit runs 76 s)
+on a loaded machine. The model bench took 650 to 810 s a corner, the divider bench about 3400 s (three runs side
+by side), and the noise bench about 270 s. Rows that are not met yet, and parts not built yet, stand in
 `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -76,14 +84,16 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus and `signoff`
   pending list. CI runs `bash .ci/run`, which installs the Python packages first and then calls `make check`.
 
 `make loop-whole` runs the whole transistor deck for 2 µs. It needs hours of CPU a corner, so it stays out of CI.
-`make plots` remakes the tuning and lock plots in `doc/plots/`.
+`make plots` remakes the tuning and lock plots in `doc/plots/`, and `python3 benches/plot_noise.py` the phase noise by
+source from a noise run at typical.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | block subcircuits, the two levels above them, the coil model |
-| `rtl/` | synthesisable SystemVerilog |
+| `rtl/` | synthesisable SystemVerilog of the control logic, top hydex_ctrl |
+| `model/` | real-number SystemVerilog models of the analog blocks (top hydex_pll_model), the loop equations, the jitter budget, the monitor's correlator and fit |
 | `benches/` | ngspice decks and Python command benches, the co-simulation wrappers, plot generators |
 | `hydex/` | measurement code used by the benches (edge times, lock figures, modulator model) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
