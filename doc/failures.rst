@@ -251,3 +251,12 @@ Sampler trim and preset path
   switches and a 16/32 µm switch across R1 took 0.57 µs at ss_1v14_105C to bring a 0.45 V tap
   change within 2 mV, because the body effect leaves the NMOS weak above 0.3 V and a 94 pF C1
   needs under 0.9 kΩ in all. Each switch is now wide on the side that conducts at its tap.
+
+Settling run at the fast corner
+-------------------------------
+
+- **Time step too small at the reference driver.** After the divider and preset changes, the settling run at
+  ff_1v26_m40C stopped at 1.14 µs with "timestep too small" at refdrv, the node between the bench's 100 Ω
+  reference source and the first kit inverter. The same stop was seen once at ss_1v14_105C with a VCO that is not
+  in the netlist. A stiff node (100 Ω on a bare gate) next to the settling run's step guard is suspected. Open:
+  not mended yet, so the loop rows at ff stand in ``signoff/pending``.

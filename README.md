@@ -42,12 +42,12 @@ prints its own figures.
 | peaking_db, worst over the reach | 1.18 | 0.97 | 1.54 | at most 2 | model |
 | monitor_error_db | 1.31 | capture refused (unmet) | 0.55 | at most 1.5 | model with the schematic sampler and delay line |
 | spread_peak_pct (stretch) | 0.502 | 0.502 | 0.503 | 0.45 to 0.55 | model |
-| count_error | 0 | 0 | 0 | at most 1 | loop, settling run |
-| phase_error_ps | 4.1 | 13.0 | 5.7 | at most 100 | loop, settling run |
-| phase_drift_ps | 1.2 | 1.2 | 0.9 | at most 10 | loop, settling run |
-| step_error_pct, model against the settling run | 16.3 | 17.5 | 21.6 (unmet) | at most 20 | loop |
-| short_miscounts, ten cycles on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
-| short_correction_mv, fb started 0.1 ns late | +33.7 | +12.5 | +35.2 | rising | loop, transistor run |
+| count_error | 0 | 0 | no figure (unmet) | at most 1 | loop, settling run |
+| phase_error_ps | 4.1 | 13.0 | no figure (unmet) | at most 100 | loop, settling run |
+| phase_drift_ps | 1.2 | 1.2 | no figure (unmet) | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 16.3 | 17.5 | no figure (unmet; 21.6 in an earlier run) | at most 20 | loop |
+| short_miscounts, ten cycles on transistors | 0 | 0 | no figure (unmet) | 0 | loop, transistor run |
+| short_correction_mv, fb started 0.1 ns late | +33.7 | +12.5 | no figure (unmet) | rising | loop, transistor run |
 | logic_bench failures | 0 of 112 checks in 15 cases | | | 0 | logic (RTL with the model, no corner) |
 | reset_unknowns | 0 | | | 0 | reset (Icarus, no corner) |
 
@@ -64,7 +64,8 @@ for each nanosecond, so 2 µs would need over five hours a corner:
   each fb period against the modulator's ratios, and that the pump moves vctrl the way that removes the phase
   error.
 
-At typical the loop bench took 1972 s of CPU (settling run 988 s, transistor run 907 s beside it, fit runs 76 s)
+At ff_1v26_m40C the settling run now stops at 1.14 µs with a time step too small at the reference driver's input
+node, so the loop bench gives no figure there (`signoff/pending`). At typical the loop bench took 1972 s of CPU (settling run 988 s, transistor run 907 s beside it, fit runs 76 s)
 on a loaded machine. The model bench took 650 to 810 s a corner, the divider bench about 3400 s (three runs side
 by side), and the noise bench about 270 s. Rows that are not met yet, and parts not built yet, stand in
 `signoff/pending`, which CI prints.
