@@ -28,7 +28,7 @@ monitor's correlator and fit.
 No block is drawn yet, so every transistor figure comes from the schematic. Model figures come from the real-number
 model with its parameters measured on the schematic at the same corner. Each row names its bench, run with
 `signoff sim signoff/hydex.toml BENCH --corner CORNER` while the blocks were built. CI runs the same benches and
-prints its own figures.
+prints its own figures. The loop figures at tt_1v20_27C are from CI's run of that bench on 178b7ae.
 
 | Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
 |---|---|---|---|---|---|
@@ -43,9 +43,9 @@ prints its own figures.
 | monitor_error_db | 1.31 | capture refused (unmet) | 0.55 | at most 1.5 | model with the schematic sampler and delay line |
 | spread_peak_pct (stretch) | 0.502 | 0.502 | 0.503 | 0.45 to 0.55 | model |
 | count_error | 0 | 0 | no figure (unmet) | at most 1 | loop, settling run |
-| phase_error_ps | 4.1 | 13.0 | no figure (unmet) | at most 100 | loop, settling run |
-| phase_drift_ps | 1.2 | 1.2 | no figure (unmet) | at most 10 | loop, settling run |
-| step_error_pct, model against the settling run | 16.3 | 17.5 | no figure (unmet; 21.6 in an earlier run) | at most 20 | loop |
+| phase_error_ps | 1.0 | 13.0 | no figure (unmet) | at most 100 | loop, settling run |
+| phase_drift_ps | 0.9 | 1.2 | no figure (unmet) | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 23.0 (unmet) | 17.5 | no figure (unmet; 21.6 in an earlier run) | at most 20 | loop |
 | short_miscounts, ten cycles on transistors | 0 | 0 | no figure (unmet) | 0 | loop, transistor run |
 | short_correction_mv, fb started 0.1 ns late | +33.7 | +12.5 | no figure (unmet) | rising | loop, transistor run |
 | logic_bench failures | 0 of 112 checks in 15 cases | | | 0 | logic (RTL with the model, no corner) |
