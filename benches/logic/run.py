@@ -75,7 +75,7 @@ def compile_bench(work):
     sources += sorted((ROOT / "rtl").glob("*.sv"))
     sources += [ROOT / "benches" / "logic" / "hydex_logic_tb.sv"]
     image = work / "logic.vvp"
-    command = ["iverilog", "-g2012", "-s", "hydex_logic_tb", "-o", str(image)] + [str(s) for s in sources]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", "hydex_logic_tb", "-o", str(image)] + [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     (work / "compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not image.exists():
