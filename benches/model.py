@@ -15,7 +15,7 @@ import numpy as np
 from scipy import interpolate, optimize, signal
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from hydex import bandsearch, spice  # noqa: E402
+from hydex import bandsearch, pumpcurve, spice  # noqa: E402
 from hydex.bandsearch import BandSearchError  # noqa: E402
 from hydex.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import fit as monitor_fit  # noqa: E402
@@ -51,6 +51,9 @@ PUMP_START_S = 1e-9
 PUMP_CYCLES = 5
 PUMP_FIRST_CYCLE = 2
 PUMP_STEP_S = 10e-12
+CURVE_POINTS_S = (-1.3e-9, -0.3e-9, -0.1e-9, -0.03e-9, 0.0, 0.03e-9, 0.1e-9, 0.3e-9, 1.3e-9)
+CURVE_HOLD = 2
+CURVE_STEP_S = 20e-12
 
 # FILTER
 AC_START_HZ, AC_STOP_HZ = 10e3, 300e6
@@ -342,6 +345,57 @@ def pump_mismatch(path, leak):
     icp = (charge["late"] - charge["early"]) / (2 * PUMP_OFFSET_S)
     difference = (charge["early"] + charge["late"] - 2 * leak * T_REF) / (2 * PUMP_RESET_S + PUMP_OFFSET_S)
     return difference / icp
+
+
+def pump_curve_deck(vdd, vcp, code, ports):
+    """PFD and pump at the lock voltage with fb stepped through the curve's phases against ref."""
+    ref_pwl, fb_pwl, stop = pumpcurve.edge_sources(CURVE_POINTS_S, CURVE_HOLD, 2e-9, T_REF, level=f"{vdd}")
+    levels = {f"icp{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(3)}
+    lines = [
+        "hydex_pfd and hydex_cp charge against phase for the pump model",
+        spice.header_and_cells(kit_cells=True),
+        "vsup vdd 0 {vdd}",
+        f"vref ref_src 0 pwl({ref_pwl})",
+        "rref ref_src ref_a 100",
+        "xref1 ref_b ref_a vdd 0 sg13g2_inv_1",
+        "xref2 ref ref_b vdd 0 sg13g2_inv_2",
+        f"vfb fb_src 0 pwl({fb_pwl})",
+        "rfb fb_src fb_a 100",
+        "xfb1 fb_b fb_a vdd 0 sg13g2_inv_1",
+        "xfb2 fb fb_b vdd 0 sg13g2_inv_2",
+        instance("xpfd", "hydex_pfd", ports["hydex_pfd"],
+                 {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                  "dnb": "dnb", "wide": "wide"}),
+        "xbias vdd 0 vdd i_cp aux aux aux aux hydex_bias",
+        "vaux vdd aux 0",
+        instance("xcp", "hydex_cp", ports["hydex_cp"],
+                 dict({"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                       "vcp": "vcp", "hold": "0", "preset": "0", "tap0": "0", "tap1": "0"}, **levels)),
+        f"vvcp vcp 0 dc {vcp:.5f}",
+        "xcw_wide wide 0 cparasitic c=5f",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "save v(ref) i(vvcp)",
+        f"tran {CURVE_STEP_S} {stop:.6e} 0 {CURVE_STEP_S}",
+        "wrdata curve.dat v(ref) i(vvcp)",
+        "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def pump_curve(path, vdd):
+    """Charge in fC of a reference cycle at each phase in ps, ref ahead positive."""
+    wave = read_wrdata(path, ["ref", "icp"])
+    try:
+        charges = pumpcurve.cycle_charges(wave["time"], wave["ref"], wave["icp"], vdd, CURVE_POINTS_S, CURVE_HOLD,
+                                          T_REF)
+    except WaveformError as failure:
+        raise WaveformError(f"{path}: {failure}") from None
+    if np.any(np.diff(charges) <= 0):
+        raise BenchError(f"{path}: the pump's charge does not rise with the phase: {charges}")
+    return [point * 1e12 for point in CURVE_POINTS_S], [float(charge) * 1e15 for charge in charges]
 
 
 def trim_ratios(currents):
@@ -1233,10 +1287,13 @@ def model_parameters(vdd, blocks, parts, volts, table):
         "cp_leak_na": blocks["pump"]["leak"] * 1e9,
     })
     values.update({f"cp_tap_v_{index}": blocks["taps"][index] for index in sorted(PRESET_TAPS)})
+    values.update({f"cp_q_ps_{k}": float(phase) for k, phase in enumerate(blocks["pump"]["curve_ps"])})
+    values.update({f"cp_q_fc_{k}": float(charge) for k, charge in enumerate(blocks["pump"]["curve_fc"])})
     values.update({
         "cp_preset_kohm": blocks["ladder"] / 1e3,
         "cp_headroom_v": blocks["headroom"],
-        "cp_q_points": 0,
+        "cp_q_points": len(blocks["pump"]["curve_ps"]),
+        "cp_q_code": blocks["pump"]["curve_code"],
         "lf_r1_kohm": parts["r1"] / 1e3,
         "lf_c1_pf": parts["c1"] * 1e12,
         "lf_c2_pf": parts["c2"] * 1e12,
@@ -1381,6 +1438,9 @@ def measure_pump(vdd, vlock, code, ports, folder):
         cpu += simulate(pump_deck(vdd, vcp, [code], ports["hydex_cp"]), folder / f"pump_{name}", name="pump")
         ends[name] = pump_current(folder / f"pump_{name}" / f"pump{code}.dat")
     static["icp_low"], static["icp_high"] = ends["low"], ends["high"]
+    cpu += simulate(pump_curve_deck(vdd, vlock, code, ports), folder / "pump_curve", name="pump_curve")
+    static["curve_code"] = code
+    static["curve_ps"], static["curve_fc"] = pump_curve(folder / "pump_curve" / "curve.dat", vdd)
     static["headroom"] = headroom(icp[code], ends["low"], ends["high"])
     return icp, static, cpu
 
@@ -1461,7 +1521,7 @@ def main():
     write_parameters(params_path, values,
                      [f"{corner}, every value from this corner's transistor decks in the model bench",
                       f"band {band} measured at every control voltage, the other bands from the tank fit",
-                      "cp_q_points 0: the pump's own pulses, no charge curve"])
+                      f"pump charge curve at trim code {code} and {vlock:.3f} V, scaled by the trim ratio"])
 
     figures = {
         "band": band,

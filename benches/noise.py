@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from hydex import spice  # noqa: E402
+from hydex import pumpcurve, spice  # noqa: E402
 from hydex.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import budget, loop  # noqa: E402
 from model.budget import BudgetError  # noqa: E402
@@ -303,24 +303,9 @@ def drive(name, source, load_node):
             f"x{name}_inv2 {load_node} {name}_mid vdd 0 sg13g2_inv_4"]
 
 
-def curve_schedule():
-    """fb lateness of each reference cycle: two warm-up cycles at zero, then each point held."""
-    lateness = [0.0, 0.0]
-    for point in CURVE_POINTS:
-        lateness += [point] * CURVE_HOLD
-    return lateness
-
-
 def charge_curve_deck(vctrl, data_path):
     """PFD and pump with their bias, vcp forced at the lock voltage, fb stepped against ref."""
-    schedule = curve_schedule()
-    first = 2e-9
-    ref_pwl, fb_pwl = ["0 0"], ["0 0"]
-    for index, lateness in enumerate(schedule):
-        for pwl, edge in ((ref_pwl, first + index * T_REF), (fb_pwl, first + index * T_REF + lateness)):
-            pwl += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {{vdd}}",
-                    f"{edge + T_REF / 2:.6e} {{vdd}}", f"{edge + T_REF / 2 + 50e-12:.6e} 0"]
-    stop = first + len(schedule) * T_REF
+    ref_pwl, fb_pwl, stop = pumpcurve.edge_sources(CURVE_POINTS, CURVE_HOLD, 2e-9, T_REF)
     lines = head("HYDEX pump charge against phase", kit_cells=True)
     lines += [
         "xbias vdd 0 vdd i_cp aux_vco aux_cml1 aux_cml2 aux_buf hydex_bias",
@@ -328,8 +313,8 @@ def charge_curve_deck(vctrl, data_path):
         "vaux_cml1 vdd aux_cml1 0",
         "vaux_cml2 vdd aux_cml2 0",
         "vaux_buf vdd aux_buf 0",
-        "vref ref_src 0 pwl(" + " ".join(ref_pwl) + ")",
-        "vfb fb_src 0 pwl(" + " ".join(fb_pwl) + ")",
+        f"vref ref_src 0 pwl({ref_pwl})",
+        f"vfb fb_src 0 pwl({fb_pwl})",
     ]
     lines += drive("ref", "ref_src", "ref") + drive("fb", "fb_src", "fb")
     lines += [
@@ -355,21 +340,8 @@ def charge_curve(data_path, vdd):
     """Charge into vcp in the last cycle of each point, and the width of both pulses at zero."""
     wave = read_wrdata(data_path, ["ref", "fb", "up", "dn", "icp"])
     time = wave["time"]
+    charges = pumpcurve.cycle_charges(time, wave["ref"], wave["icp"], vdd, CURVE_POINTS, CURVE_HOLD, T_REF)
     ref_edges = crossings(time, wave["ref"], vdd / 2)
-    schedule = curve_schedule()
-    if ref_edges.size < len(schedule):
-        raise WaveformError(f"{data_path}: {ref_edges.size} reference edges, {len(schedule)} expected")
-    # i(vsense) flows from vcp into the forcing source, so it is the pump's output current
-    charge_so_far = np.concatenate([[0.0], np.cumsum(0.5 * (wave["icp"][1:] + wave["icp"][:-1]) * np.diff(time))])
-
-    def charge_between(start, end):
-        return float(np.interp(end, time, charge_so_far) - np.interp(start, time, charge_so_far))
-
-    charges = []
-    for point_index in range(len(CURVE_POINTS)):
-        cycle = 2 + point_index * CURVE_HOLD + CURVE_HOLD - 1
-        start = ref_edges[cycle] - 2e-9
-        charges.append(charge_between(start, start + T_REF))
 
     # pulse widths in the last warm-up cycle, both at zero lateness
     window = (ref_edges[1] - 1e-9, ref_edges[1] + 4e-9)
@@ -381,7 +353,7 @@ def charge_curve(data_path, vdd):
         if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
             raise WaveformError(f"{data_path}: no single {name} pulse at zero phase")
         widths.append(falls[0] - rises[0])
-    return np.array(CURVE_POINTS), np.array(charges), float(np.mean(widths))
+    return np.array(CURVE_POINTS), charges, float(np.mean(widths))
 
 
 # FILTER

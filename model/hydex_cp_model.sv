@@ -16,7 +16,7 @@ module hydex_cp_model (
   import hydex_param_pkg::*;
 
   real icp_ua, trim[8], mismatch, leak_a, tap_table[3], preset_kohm, vdd, headroom_v;
-  int  points;
+  int  points, curve_code;
   real curve_ns[$], curve_fc[$];
 
   initial begin
@@ -29,6 +29,7 @@ module hydex_cp_model (
     vdd = get("vdd");
     headroom_v = get("cp_headroom_v");
     points = $rtoi(get("cp_q_points"));
+    curve_code = (points > 0) ? $rtoi(get("cp_q_code")) : 3;
     for (int k = 0; k < points; k++) begin
       curve_ns.push_back(get1("cp_q_ps", k) * 1.0e-3);
       curve_fc.push_back(get1("cp_q_fc", k));
@@ -59,18 +60,21 @@ module hydex_cp_model (
 
   // CHARGE CURVE
   // The rectangular pulses give the pump's own charge. A measured charge-versus-phase curve,
-  // when given, is met exactly by a correction charge added at the PFD reset. Outside the
+  // when given, is met exactly by a correction charge added at the PFD reset. The curve is
+  // measured at one trim code and scaled by the trim ratio for the others. Outside the
   // measured range the correction of the nearer end point is kept.
   real up_rise = 0.0, dn_rise = 0.0;
   real correction_c = 0.0;
   wire pulse = up | dn;
 
   function real curve_fc_at(real phase_ns);
+    real scale;
+    scale = trim[icp] / trim[curve_code];
     for (int k = 1; k < points; k++)
       if (phase_ns <= curve_ns[k])
-        return curve_fc[k - 1] + (curve_fc[k] - curve_fc[k - 1]) *
-               (phase_ns - curve_ns[k - 1]) / (curve_ns[k] - curve_ns[k - 1]);
-    return curve_fc[points - 1];
+        return scale * (curve_fc[k - 1] + (curve_fc[k] - curve_fc[k - 1]) *
+                        (phase_ns - curve_ns[k - 1]) / (curve_ns[k] - curve_ns[k - 1]));
+    return scale * curve_fc[points - 1];
   endfunction
 
   // Charge in fC of a cycle at a phase (ref ahead positive) with both pulses overlap_ns long at least

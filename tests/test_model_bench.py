@@ -469,7 +469,8 @@ def full_parameters():
         "dline": {"delay0": 138e-12, "lsb": 2.33e-12, "inl_lsb": 0.1},
         "sampler": {"offset": -2.9e-12, "trim": 1.5e-12, "aperture": 1e-20, "sigma": 5e-15, "clk_q": 190e-12},
         "pfd": {"reset": 435e-12, "wide": 1.9e-9, "wide_sample": 0.85e-9},
-        "pump": {"trims": {code: (20 + 2 * code) / 26 for code in range(8)}, "mismatch_pct": 0.8, "leak": 1.7e-9},
+        "pump": {"trims": {code: (20 + 2 * code) / 26 for code in range(8)}, "mismatch_pct": 0.8, "leak": 1.7e-9,
+                 "curve_code": 5, "curve_ps": [-300.0, 0.0, 300.0], "curve_fc": [-24.0, 0.3, 25.0]},
         "taps": {0: 0.6, 1: 0.85, 2: 0.35},
         "divider": {"latency": 0.6e-9, "high": 1.6e-9},
     }
@@ -485,10 +486,11 @@ def test_parameters_hold_every_name_the_models_read(tmp_path):
     names, arrays = model_reads()
     assert names and arrays
     assert sorted(names - set(read)) == []
-    # the pump's charge curve is read only when cp_q_points is above 0
-    assert read["cp_q_points"] == 0
-    for array in arrays - {"vco_v", "cp_q_ps", "cp_q_fc"}:
+    for array in arrays - {"vco_v"}:
         assert any(name.startswith(array + "_") for name in read), array
+    assert read["cp_q_points"] == 3 and read["cp_q_code"] == 5
+    assert [read[f"cp_q_ps_{k}"] for k in range(3)] == [-300.0, 0.0, 300.0]
+    assert [read[f"cp_q_fc_{k}"] for k in range(3)] == [-24.0, 0.3, 25.0]
     points = int(read["vco_points"])
     assert all(f"vco_v_{k}" in read for k in range(points))
     assert all(f"vco_ghz_{band}_{k}" in read for band in range(32) for k in range(points))
