@@ -19,7 +19,11 @@ FREQUENCIES_HZ = {
 }
 STEPS_PER_CYCLE = 50
 RESET_END = 3e-9
+# fb still moves by tens of picoseconds against the input in the first two periods after reset,
+# which can put an edge on the other side of an input crossing, so three periods at 16 go unjudged.
 SETTLE_EDGES = 3
+# the first fb rise comes within a period of 16 and the divider's latency after reset
+FIRST_RISE_MARGIN = 2e-9
 
 # RATIO WORDS
 # The words reach the divider as the modulator presents them: kit flip-flops clocked by fb through
@@ -125,6 +129,21 @@ wrdata waves.dat v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
 """
 
 
+def schedule(first_rise, words, period_in):
+    """Expected fb rises for WORDS from FIRST_RISE on, the flip-flops' data times and the path select times."""
+    if not (np.isfinite(first_rise) and period_in > 0):
+        raise ValueError(f"no schedule from a first rise at {first_rise} s and an input period of {period_in} s")
+    if len(words) < 2 or not all(16 <= ratio <= 31 for ratio in words):
+        raise ValueError(f"words {words} are not two or more ratios from 16 to 31")
+    starts = [first_rise]
+    for ratio in words[:-1]:
+        starts.append(starts[-1] + ratio * period_in)
+    data_times = [starts[0] - DATA_SHARE * 16 * period_in]
+    data_times += [start + DATA_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-2])]
+    select_times = [start + SELECT_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-1])]
+    return starts, data_times, select_times
+
+
 def fb_edges(folder, vdd):
     waves = read_wrdata(folder / "waves.dat", COLUMNS)
     return waves, crossings(waves["time"], waves["fb"], vdd / 2)
@@ -153,26 +172,22 @@ def count_at(label, frequency, late_cells, vdd, work):
     notes = []
 
     # SETTLING RUN
-    # Ratio 16 alone, to find where fb rises after reset. The main run repeats it exactly.
-    settle_stop = RESET_END + (SETTLE_EDGES + 1) * 16 * period_in + 1e-9
+    # Ratio 16 alone, up to the first fb rise after reset, which the main run repeats exactly. Every
+    # nanosecond costs the same whatever switches, so the run stops there.
+    settle_stop = RESET_END + 16 * period_in + FIRST_RISE_MARGIN
     path = word_path([16], [], [0], [], late_cells, vdd)
     cpu = spice.run(deck(frequency, path, settle_stop, vdd), work / label / "settle", name="settle")
     _, edges = fb_edges(work / label / "settle", vdd)
     edges = edges[edges > RESET_END]
-    if edges.size < SETTLE_EDGES:
-        raise spice.SimulationError(f"{label}: fb rose {edges.size} times after reset in the settling run")
+    if edges.size < 1:
+        raise spice.SimulationError(f"{label}: fb never rose after reset in the settling run")
 
     # MAIN RUN
     # words[k] divides the period opened by fb edge k. The flip-flops take it at edge k - 1 and
     # present it during period k - 1, early in even periods and late in odd ones.
     words = [16] * SETTLE_EDGES + FIXED + SEQUENCE
-    starts = list(edges[:SETTLE_EDGES])
-    for ratio in words[SETTLE_EDGES - 1:-1]:
-        starts.append(starts[-1] + ratio * period_in)
-    data_times = [starts[0] - DATA_SHARE * 16 * period_in]
-    data_times += [start + DATA_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-2])]
+    starts, data_times, select_times = schedule(edges[0], words, period_in)
     select_levels = [index % 2 for index in range(len(words))]
-    select_times = [start + SELECT_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-1])]
     path = word_path(words, data_times, select_levels, select_times, late_cells, vdd)
     tstop = starts[-1] + words[-1] * period_in + 2e-9
     cpu += spice.run(deck(frequency, path, tstop, vdd), work / label / "main", name="main")

@@ -260,3 +260,26 @@ Settling run at the fast corner
   reference source and the first kit inverter. The same stop was seen once at ss_1v14_105C with a VCO that is not
   in the netlist. A stiff node (100 Ω on a bare gate) next to the settling run's step guard is suspected. Open:
   not mended yet, so the loop rows at ff stand in ``signoff/pending``.
+
+Divider bench run time
+----------------------
+
+- **CPU up about 1.7 times with the word path's kit cells.** A profile of the bench's run at 3.117 GHz and
+  tt_1v20_27C took every step at the 6.4 ps maximum, rejected none, needed about 3.1 Newton iterations a step
+  and spent 90% of its CPU evaluating devices, with KLU's factor and solve under 6%. Each PSP transistor costs
+  about 12 µs an iteration here whether it switches or not, so the CPU follows the transistor count. The word
+  path's flip-flops, delay chains and muxes, the fb loads and the bench's buffers put about 400 transistors
+  beside the divider's 446. A 12 ns slice took about 1.7 times as long as the same deck with the ratio bits
+  driven by buffers alone, and 1.9 times as long as the divider alone, with the same steps and iterations.
+  Nothing forced a shorter or rejected step, so no stiff node, small capacitance or source is to blame.
+- **Settling run longer than needed.** The word schedule needs only the first fb rise after reset, but the
+  settling run went on to the third. It now stops after the first, and the schedule follows the ratios from
+  there, which saves about 6% of the bench. The main run still leaves three periods at 16 unjudged, because
+  fb moved 29 ps and then 23 ps against the input in the first two periods after reset.
+- **Ten minutes a corner is out of reach at 50 steps a cycle.** The divider alone needs about half of the
+  bench's CPU, so a bench without any kit cells of its own would still take 20 minutes a corner or more. On a
+  30 ns slice at the lock frequency, 35 steps a cycle saved 23% and moved fb by 0.5 ps and the ratio bits by
+  1.4 ps, and 20 steps a cycle saved half and moved them by 2.5 ps and 7 ps. The bench keeps 50 steps a cycle.
+- **CPU seconds follow the machine's load.** At tt_1v20_27C the bench took 2398 s of CPU with a load average
+  near 7, and the former bench, whose runs simulate 6% more, took 3471 s near 8.8 with the same figures. CPU
+  figures of this bench compare only at the same load.
