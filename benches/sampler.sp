@@ -7,7 +7,6 @@ HYDEX sampler: offset, transition width, resolution time, power and trim
 .include ../spice/hydex_sampler.sp
 .param vdd=1.2
 .param fb_start=0.45n
-.temp 27
 
 * SUPPLIES
 vsup vdd 0 {vdd}

@@ -283,3 +283,17 @@ Divider bench run time
 - **CPU seconds follow the machine's load.** At tt_1v20_27C the bench took 2398 s of CPU with a load average
   near 7, and the former bench, whose runs simulate 6% more, took 3471 s near 8.8 with the same figures. CPU
   figures of this bench compare only at the same load.
+
+Sampler commit time over corners
+--------------------------------
+
+- **Offset beyond the trim's reach at the slow corner.** The comparator held fb against a
+  mid-rail reference and took its strobe straight from ref_d. At 1.14 V and 105 °C the reference
+  device had so little overdrive that a low fb committed late, and an fb edge 70 ps after the
+  strobe still won. The offset at code 16 ran from -6.4 ps at typical to +13.1 ps at
+  ff_1v26_m40C and -38.9 ps at ss_1v14_105C, so the monitor's null ended on the trim's rail at
+  ss. The reference now sits at 0.75 vdd, the strobe reaches the tail through a copy of the fb
+  path's inverter, rppd and code-16 load, and two more inverters in the fb path cancel the
+  commit time. The sampler testbench gives 0.5, -1.6 and 1.9 ps at tt, ss and ff.
+- **Corner temperature lost in the sampler testbench.** A ``.temp 27`` line overrode the
+  corner's temperature, so the earlier ff_1v26_m40C figures were taken at 27 °C. It is removed.

@@ -1,23 +1,25 @@
 .subckt hydex_sampler vdd vss clk dp dn q qb trim0 trim1 trim2 trim3 trim4
 
-* MID-RAIL REFERENCE
-* dn is made here and left open by the parent. Half the decoupling goes to each rail
-* so that dn follows the middle of a noisy supply.
-xrdiv_top vdd dn vss rppd w=0.5u l=46u b=0  ; 23.5 kohm, 26 uA through the pair
-xrdiv_bot dn vss vss rppd w=0.5u l=46u b=0
+* REFERENCE
+* dn is made here and left open by the parent. It sits at 0.75 vdd, because at mid-rail the
+* reference device had so little overdrive at ss_1v14_105C that the comparator committed late.
+xrdiv_top vdd dn vss rppd w=0.5u l=23u b=0  ; 11.8 kohm over 35.3 kohm, 26 uA
+xrdiv_bot dn vss vss rppd w=0.5u l=69u b=0
 xcdn_vss dn vss cap_cmim w=8u l=8u  ; absorbs the kickback of the input pair
 xcdn_vdd dn vdd cap_cmim w=8u l=8u
 
-* FEEDBACK EDGE BUFFER
-* fb reaches the comparator through an inverter, an rppd and a second inverter. The rppd sets most
-* of the trim step, so the step spreads less over the corners than one set by an inverter alone.
-* At code 16 the path delays fb by about 105 ps, close to the comparator's commit time after the
-* strobe's mid-rail crossing. Resize it together with the comparator.
+* FEEDBACK PATH
+* The strobe path copies the first inverter, the rppd and the code-16 load, so the two paths
+* track over the corners. The two extra inverters here cancel the comparator's commit time.
 xmbuf1_n fb_1 dp vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u
 xmbuf1_p fb_1 dp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=1.02p as=1.02p pd=10.1u ps=10.1u
-xrtrim fb_1 fb_trim vss rppd w=0.5u l=2u b=0  ; 1.2 kohm
-xmbuf2_n fb_i fb_trim vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small, to keep the fixed load on fb_trim low
-xmbuf2_p fb_i fb_trim vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u
+xrtrim fb_1 fb_trim vss rppd w=0.5u l=2u b=0  ; 1.2 kohm, sets most of the trim step
+xmbuf2_n fb_2 fb_trim vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; small, to keep the fixed load on fb_trim low
+xmbuf2_p fb_2 fb_trim vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u
+xmbuf3_n fb_3 fb_2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbuf3_p fb_3 fb_2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u
+xmbuf4_n fb_i fb_3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u
+xmbuf4_p fb_i fb_3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.68p as=0.68p pd=6.72u ps=6.72u
 
 * TRIM LOADS
 * Bit k is 2^k PMOS fingers with source and drain on fb_trim. A set bit pulls the gate low, so a
@@ -36,9 +38,20 @@ xmt2 fb_trim trimb2 fb_trim vdd sg13_lv_pmos w=0.6u l=0.72u ng=4 ad=0.104p as=0.
 xmt3 fb_trim trimb3 fb_trim vdd sg13_lv_pmos w=1.2u l=0.72u ng=8 ad=0.208p as=0.208p pd=6.64u ps=6.64u
 xmt4 fb_trim trimb4 fb_trim vdd sg13_lv_pmos w=2.4u l=0.72u ng=16 ad=0.416p as=0.416p pd=13.3u ps=13.3u
 
+* STROBE PATH
+* The last inverter is weak on purpose. Its delay into the tail and precharge gates sets the
+* offset at code 16, and 0.1/0.2 um more width moves it by about 8 ps at typical.
+xmclk1_n clk_1 clk vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ad=0.51p as=0.51p pd=5.04u ps=5.04u
+xmclk1_p clk_1 clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=1.02p as=1.02p pd=10.1u ps=10.1u
+xrclk clk_1 clk_trim vss rppd w=0.5u l=2u b=0
+xmrep_on clk_trim vss clk_trim vdd sg13_lv_pmos w=2.4u l=0.72u ng=16 ad=0.416p as=0.416p pd=13.3u ps=13.3u  ; bit 4 set
+xmrep_off clk_trim vdd clk_trim vdd sg13_lv_pmos w=2.25u l=0.72u ng=15 ad=0.39p as=0.39p pd=12.4u ps=12.4u  ; bits 0 to 3 clear
+xmclk2_n clk_i clk_trim vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.01u ps=1.01u
+xmclk2_p clk_i clk_trim vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.204p as=0.204p pd=2.02u ps=2.02u
+
 * STRONGARM
-xmtail tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=6 ad=1.02p as=1.36p pd=8.04u ps=10.72u
-xmin_p drain_p fb_i tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u  ; wide, because dn holds its gate at mid-rail
+xmtail tail clk_i vss vss sg13_lv_nmos w=6u l=0.13u ng=6 ad=1.02p as=1.36p pd=8.04u ps=10.72u
+xmin_p drain_p fb_i tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u
 xmin_n drain_n dn tail vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u
 xmlatn_p sense_p sense_n drain_p vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
 xmlatn_n sense_n sense_p drain_n vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
@@ -46,10 +59,10 @@ xmlatp_p sense_p sense_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=0.255p as=0
 xmlatp_n sense_n sense_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u
 
 * PRECHARGE
-xmpre_sp sense_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmpre_sn sense_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmpre_drp drain_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmpre_drn drain_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpre_sp sense_p clk_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpre_sn sense_n clk_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpre_drp drain_p clk_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpre_drn drain_n clk_i vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * SR LATCH
 * sense_p falls when dp wins and sets q. Both outputs sit high during precharge, so q holds.
@@ -58,8 +71,11 @@ xnand_qb qb sense_n q vdd vss sg13g2_nand2_1
 
 * WIRING
 xcw_clk clk vss cparasitic c=5f
+xcw_clk_trim clk_trim vss cparasitic c=3f
+xcw_clk_i clk_i vss cparasitic c=2f
 xcw_dp dp vss cparasitic c=5f
 xcw_fb_trim fb_trim vss cparasitic c=3f
+xcw_fb_i fb_i vss cparasitic c=2f
 xcw_q q vss cparasitic c=5f
 xcw_qb qb vss cparasitic c=5f
 .ends hydex_sampler

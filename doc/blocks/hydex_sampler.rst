@@ -5,20 +5,38 @@ Design
 ------
 
 The sampler decides at each rising edge of ``clk`` (ref_d) whether the feedback clock on ``dp``
-had already crossed mid-rail. It is a StrongARM sense amplifier followed by an SR latch of two
-sg13g2_nand2_1 cells. Both sense nodes sit high while ``clk`` is low, so the latch holds ``q``
-and ``qb`` until the next strobe. ``q`` = 1 means that fb rose before the strobe.
+had already risen. It is a StrongARM sense amplifier followed by an SR latch of two
+sg13g2_nand2_1 cells. Both sense nodes sit high while the comparator is precharged, so the latch
+holds ``q`` and ``qb`` until the next strobe. ``q`` = 1 means that fb rose before the strobe.
 
-We compare fb with a mid-rail reference rather than with its complement. A complement would
-need an inverter whose delay adds straight to the offset. The reference is made inside from two
-rppd resistors (23.5 kΩ each) and decoupled by two cap_cmim plates, one to each rail. It appears
-on port ``dn``, which the parent leaves unconnected.
+Neither input reaches the comparator directly. fb passes a feedback path and ``clk`` a strobe
+path, and the two paths are built from the same parts:
 
-A comparator whose reference gate sits at mid-rail is slow to decide, and it only commits about
-115 ps after the mid-rail crossing of ``clk``. The fb branch delays fb by about the same amount,
-so the 50 % point lands close to the strobe. It is an inverter (3/6 µm), a 1.2 kΩ rppd, the
-trim loads on the node behind the rppd (``fb_trim``) and a second inverter (1/2 µm) that restores
-the edge for the input pair.
+=====================  ================================  ================================
+Stage                  Feedback path                     Strobe path
+=====================  ================================  ================================
+input inverter         3/6 µm                            3/6 µm
+rppd                   1.2 kΩ                            1.2 kΩ
+load behind the rppd   trim bank at the chosen code      copy of the bank at code 16
+                       and 3 fF of wire                  and 3 fF of wire
+restoring stages       1/2, 1/2 and 2/4 µm inverters     one 0.6/1.2 µm inverter
+drives                 one input device (``fb_i``)       tail and precharge (``clk_i``)
+=====================  ================================  ================================
+
+The offset at code 16 is therefore the difference between the feedback path's two extra
+inverters and the comparator's own commit time after ``clk_i``. In hand runs the balance point
+sat 28 ps after ``clk_i`` at typical, 42 ps at ss_1v14_105C and 19 ps at ff_1v26_m40C, and the
+feedback path was longer than the strobe path by 29, 40 and 21 ps. Both delays are set by gates
+with full-swing inputs, so they scale together over the corners. The weak last inverter of the
+strobe path is the tuning point. Going from 0.5/1 µm to 0.6/1.2 µm moved the offset by 8 ps at
+typical.
+
+The comparator compares ``fb_i`` with a reference at three quarters of the supply. It is made
+inside from two rppd resistors (11.8 kΩ over 35.3 kΩ) and decoupled by two cap_cmim plates, one
+to each rail, and it appears on port ``dn``, which the parent leaves unconnected. With fb low
+the reference device alone discharges its side, with 0.86 V on its gate even at
+ss_1v14_105C. A reference at mid-rail left that device so little overdrive at 1.14 V and
+105 °C that an fb edge 70 ps after the strobe could still win.
 
 Trim
 ----
@@ -35,17 +53,10 @@ The falling edge pulls each gate along through its channel, so bits 3 and 4 have
 and an sg13g2_inv_4. With an inv_1 on bit 4, the step from code 15 to 16 was -0.7 ps at
 ff_1v26_m40C.
 
-Two choices keep the step between 1.4 ps and 1.8 ps at the typical and fast corners:
-
-- The step is set mostly by the rppd and the gate capacitance, and only partly by the first
-  inverter. In hand runs with gate loads on an inverter's output alone the step ran from 1.07 ps
-  at ff_1v26_m40C to 2.05 ps at ss_1v14_105C, too small at ff for ±20 ps.
-- The fingers are long and narrow. The junctions and overlaps of the 31 fingers load the node at
-  every code, and a first version with NMOS gate capacitors (0.3 µm by 0.29 µm, source and drain
-  switched to a rail) added about 30 ps of fixed delay in hand runs. That moved the offset at code 16 to +25 ps.
-
-The sampler's input on ``dp`` is larger than before the trim (9 µm of gate against 3 µm), so
-the fb rise time in the testbench grew from 78 ps to 107 ps.
+The step is set mostly by the rppd and the gate capacitance, and only partly by the first
+inverter, so it spreads less over the corners than a step on an inverter's output alone (1.07 ps
+at ff_1v26_m40C to 2.05 ps at ss_1v14_105C in early hand runs). The fingers are long and narrow
+because their junctions and overlaps load the node at every code.
 
 Ports
 -----
@@ -56,14 +67,15 @@ Port         Direction  Function
 vdd, vss     supply     1.2 V core supply
 clk          input      strobe, ref_d from hydex_dline, rising edge active
 dp           input      feedback clock fb, CMOS
-dn           output     mid-rail reference made inside; left unconnected by the parent
+dn           output     reference at 0.75 vdd made inside; left unconnected by the parent
 q            output     1 when fb had risen before the strobe, held until the next strobe
 qb           output     complement of q
 trim0..4     input      fb delay code, CMOS, trim0 is the LSB; 16 is the zero point and a
                         higher code delays fb
 ===========  =========  ==================================================================
 
-Driving ``dn`` from outside would move the decision level.
+Driving ``dn`` from outside would move the decision level. The loads on ``dp`` and ``clk`` are
+each one 3/6 µm inverter and 5 fF of wire.
 
 Results
 -------
@@ -80,68 +92,77 @@ ten bisection runs then find the 50 % point. Lead is the time by which fb crosse
 input is then taken at all 32 codes, and two more bisections find the offset at codes 0 and 31,
 from a bracket around the point that the delays predict, widened in 16 ps steps where needed.
 
-======================  ==============  ==============  ==============================================
-Figure                  tt_1v20_27C     ff_1v26_m40C    Note                                          
-======================  ==============  ==============  ==============================================
-offset_ps               -6.4 ps         29.6 ps         code 16
-trim_step_ps            1.58 ps         1.58 ps         (offset31 - offset0)/31
-trim_range_low_ps       26.0 ps         25.9 ps         offset16 - offset0
-trim_range_high_ps      23.0 ps         23.1 ps         offset31 - offset16
-trim_step_min_ps        1.47 ps         1.40 ps         smallest of 31 delay steps
-trim_step_max_ps        1.76 ps         1.65 ps         largest of 31 delay steps
-trim_monotonic          1               1
-transition_ps           2 ps            2 ps            bounded by the 2 ps sweep
-resolution_ps           591 ps          367 ps          strobe to sense nodes vdd/2 apart, worst case
-power_uw                42.9 µW         51.6 µW         one reference period
-fb_rise_ps              107 ps          82 ps           10 % to 90 % at ``dp``
-clk_rise_ps             139 ps          112 ps          10 % to 90 % at ``clk``
-CPU time                11 min 2 s      9 min 23 s
-======================  ==============  ==============  ==============================================
+======================  ==============  ==============  ==============  ====================================
+Figure                  tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C    Note
+======================  ==============  ==============  ==============  ====================================
+offset_ps               0.5 ps          -1.6 ps         1.9 ps          code 16
+trim_step_ps            1.57 ps         1.74 ps         1.54 ps         (offset31 - offset0)/31
+trim_range_low_ps       25.9 ps         28.8 ps         25.2 ps         offset16 - offset0
+trim_range_high_ps      22.9 ps         25.0 ps         22.5 ps         offset31 - offset16
+trim_step_min_ps        1.48 ps         1.61 ps         1.46 ps         smallest of 31 delay steps
+trim_step_max_ps        1.78 ps         1.96 ps         1.71 ps         largest of 31 delay steps
+trim_monotonic          1               1               1
+transition_ps           2 ps            2 ps            2 ps            bounded by the 2 ps sweep
+resolution_ps           544 ps          807 ps          395 ps          strobe to sense nodes vdd/2 apart,
+                                                                        worst case
+power_uw                57.0 µW         51.0 µW         67.6 µW         one reference period
+fb_rise_ps              107 ps          146 ps          77 ps           10 % to 90 % at ``dp``
+clk_rise_ps             146 ps          202 ps          107 ps          10 % to 90 % at ``clk``
+run time                10 min 23 s     10 min 28 s     9 min 23 s      one ngspice thread
+======================  ==============  ==============  ==============  ====================================
 
-At tt_1v20_27C and ff_1v26_m40C the range is over ±20 ps and every step is positive. After a
-null the residue is at most half of the largest step.
+The range is over ±20 ps at every corner, every step is positive, and the offset at code 16 sits
+within 2 ps of zero. After a null the residue is at most half of the largest step. Of the
+power, 30 µW is the reference divider.
 
-At ss_1v14_105C the testbench stops with an error, and prints no figures. Its bisection at
-code 16 converged on a lead of +29.8 ps (run log), but at code 0 the sampler still read 1 with
-fb 70 ps after the strobe. That run had inv_1 drivers on every trim bit. With fb low, the input
-pair sees 0 V against the mid-rail reference, which at 1.14 V and 105 °C leaves the reference
-device little overdrive, so the comparator takes a long time to commit. An fb edge that reaches
-the input pair before then still wins. The four-inverter buffer of the previous cell delayed fb by
-157 ps at this corner and kept the edge out of that window (offset -25.5 ps, hand run), and the
-trim's faster path at low codes does not. The comparator must commit faster at the slow corner
-before the trim's range can be shown there.
+The model bench measures the sampler again with its own deck (fb from an sg13g2_inv_2 behind
+200 Ω, trim through rppd) and then runs the monitor on the model:
 
-The offset at code 16 also moves with the corner, from -6.4 ps at typical to about +30 ps at the
-fast and slow corners, because the comparator's commit time and the fb path do not track each
-other. The previous cell gave -2.9 ps at typical (its testbench), and +8.0 ps at fast and
--25.5 ps at slow in hand runs of the same bisection. The trim moves the balance point by more than ±20 ps around code 16, but at
-ff_1v26_m40C that is between +3.6 ps and +52.7 ps of lead, which leaves out zero lead.
+======================  ==============  ==============  ==============
+Figure                  tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C
+======================  ==============  ==============  ==============
+sampler_offset_ps       1.0 ps          -1.0 ps         2.5 ps
+sampler_trim_ps         1.59 ps         1.77 ps         1.55 ps
+sampler_tau_ps          16.8 ps         30.1 ps         8.9 ps
+monitor_trim            16              15              15
+monitor_rail            0               0               0
+monitor_error_db        1.23 dB         1.37 dB         0.55 dB
+======================  ==============  ==============  ==============
 
-Decisions are monotonic over the whole sweep at code 16. A noiseless run cannot show a
-transition narrower than the sweep step.
+Resolution is timed from the mid-rail crossing of ``clk``, so it includes the strobe path (about
+133 ps at typical). The worst case is the bisection run closest to the balance point. Decisions
+are monotonic over the whole sweep at every corner. A noiseless run cannot show a transition
+narrower than the sweep step.
 
 Failures met
 ------------
 
 - Slow decision at a mid-rail gate. With fb straight on the input pair and 1.5 µm devices, a
-  low fb against the 0.6 V reference took over 200 ps to resolve. An fb edge up to 100 ps after
-  the strobe still turned the decision to 1. Wider input pair, tail and latch devices brought the
-  commit time to about 115 ps, and the fb buffer cancels it.
-- Fixed delay of the trim bank. Binary gate loads behind the four-inverter buffer added 49 ps at
-  code 16 (24 ps of trim and the rest from the bank's off-state loading). The buffer is now two
-  inverters with an rppd, and the loads are PMOS channels on long narrow fingers.
+  low fb against the 0.6 V reference took over 200 ps to resolve. Wider devices brought the
+  commit time to about 115 ps at typical, but at ss_1v14_105C an fb edge 70 ps after the strobe
+  still turned the decision to 1. The offset at code 16 was -6.4 ps at typical, +13.1 ps at
+  ff_1v26_m40C and -38.9 ps at ss_1v14_105C (the last from the model bench), so the trim could
+  not reach zero at the slow corner. The reference now sits at 0.75 vdd and the strobe reaches
+  the comparator through a copy of the feedback path.
+- Corner temperature overridden. The testbench carried ``.temp 27``, which overrides the
+  corner's temperature, and signoff sim refused an ss_1v14_105C run for it. The earlier
+  ff_1v26_m40C figures (offset +29.6 ps, resolution 367 ps, ``clk`` rise 112 ps) fit a run at
+  27 °C. The previous cell gave +13.1 ps, 401 ps and 103 ps at -40 °C. The line is gone.
+- Fixed delay of the trim bank. Binary gate loads behind a four-inverter buffer added 49 ps at
+  code 16 (24 ps of trim and the rest from the bank's off-state loading). The loads are now PMOS
+  channels on long narrow fingers behind an rppd.
+- Complement on the input pair. A version that fed the inverted fb to the input device, so that
+  a late fb met a device at full gate drive, resolved slowly near the balance point (960 ps at
+  typical in a hand run), because the weak mid-rail side had to finish the decision alone.
 
 Not done
 --------
 
-- The trim's range at ss_1v14_105C, where the comparator commits too late (see Results). The
-  fb delay step there averaged 1.67 ps to 1.78 ps over the two halves of the code range, in a
-  hand run of the fb path alone with inv_1 drivers on every bit.
-- The offset at code 16 is not centred at ss_1v14_105C and ff_1v26_m40C.
-- The commit time depends on the rise time of ``clk``, which changes with the delay-line code.
-  That code-dependent part of the offset has not been measured.
+- The offset's dependence on the delay-line code, through the rise time of ``clk``, is known
+  only from hand runs at tt_1v20_27C (+1.2 ps at code 0, +0.7 ps at code 32 and -0.4 ps at
+  code 63, to 0.2 ps). It has not been run at the other corners.
 - No mismatch run, no kickback figure on fb, and no noise estimate.
 - The latch always starts at ``q`` = 0 in the testbench. An offset that depends on the previous
   decision has not been measured.
 - The settling of the fb delay after a trim change close to an fb edge has not been simulated.
-- The wire load on ``fb_trim`` (3 fF) is an estimate.
+- The wire loads on ``fb_trim``, ``clk_trim``, ``fb_i`` and ``clk_i`` are estimates.
