@@ -51,9 +51,11 @@ PUMP_START_S = 1e-9
 PUMP_CYCLES = 5
 PUMP_FIRST_CYCLE = 2
 PUMP_STEP_S = 10e-12
-CURVE_POINTS_S = (-1.3e-9, -0.3e-9, -0.1e-9, -0.03e-9, 0.0, 0.03e-9, 0.1e-9, 0.3e-9, 1.3e-9)
+# The modulator moves fb by up to about four VCO periods (1.3 ns) in lock. A 20 ps step moved the
+# charge at zero phase by 1.2 fC, so the step is 10 ps.
+CURVE_POINTS_S = (-1.3e-9, -0.3e-9, -0.1e-9, 0.0, 0.1e-9, 0.3e-9, 1.3e-9)
 CURVE_HOLD = 2
-CURVE_STEP_S = 20e-12
+CURVE_STEP_S = 10e-12
 
 # FILTER
 AC_START_HZ, AC_STOP_HZ = 10e3, 300e6
@@ -371,7 +373,11 @@ def pump_curve_deck(vdd, vcp, code, ports):
         instance("xcp", "hydex_cp", ports["hydex_cp"],
                  dict({"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
                        "vcp": "vcp", "hold": "0", "preset": "0", "tap0": "0", "tap1": "0"}, **levels)),
-        f"vvcp vcp 0 dc {vcp:.5f}",
+        "* A bare source on the pump's output stopped the solver at ss_1v14_105C, so vcp is held",
+        "* through about 100 ohm with 0.3 pF on the node, which settles in 30 ps.",
+        "xrvcp vcp vcp_hold 0 rppd w=2u l=0.8u b=0",
+        "xcvcp vcp 0 cap_cmim w=14u l=14u",
+        f"vvcp vcp_hold 0 dc {vcp:.5f}",
         "xcw_wide wide 0 cparasitic c=5f",
         ".options method=trap",
         ".control",
