@@ -297,3 +297,34 @@ Sampler commit time over corners
   commit time. The sampler testbench gives 0.5, -1.6 and 1.9 ps at tt, ss and ff.
 - **Corner temperature lost in the sampler testbench.** A ``.temp 27`` line overrode the
   corner's temperature, so the earlier ff_1v26_m40C figures were taken at 27 °C. It is removed.
+
+VCO temperature drift, fourth attempt
+-------------------------------------
+
+- **Drift from the pairs, not the varactors.** With the tail current held flat, short decks put band 16's drift
+  at tt near -4 ppm/°C with a 24 µm by 0.13 µm NMOS pair, -27 ppm/°C at 40 µm by 0.3 µm and -75 ppm/°C at
+  60 µm by 0.5 µm. A wide pair near threshold has a gate capacitance that follows its inversion level. The
+  0.3 µm pair stays for headroom at ss, 1.14 V and -40 °C, and t0 now falls 1.4 mV/°C on two weak-inversion
+  diodes to cancel its drift.
+- **Slow corner drifting apart.** With the tail copied from the constant-gm current, the tail runs in triode at
+  ss, 1.14 V and -40 °C, and ss drifted about 17 ppm/°C above tt. The tail now adds a Vgs/R current that falls
+  with temperature, so it holds within a few percent and the corners drift alike (-6.3, +3.1 and -8.5 ppm/°C).
+- **Bias stack out of headroom.** Three weak-inversion diodes under t0 gave +27 ppm/°C at tt but +98 ppm/°C at
+  ss, because at 1.14 V and -40 °C the stack came within 0.1 V of vdd and its feed collapsed. Two diodes and a
+  1.8 kΩ drop stay under 1.0 V there.
+- **Wide single finger.** An sg13_lv_pmos of w=25.6u with ng=1 conducted 3.7 µA where one of w=6.4u conducted
+  8.4 µA at the same bias, so a current copy came out five times short. Every device in hydex_vco keeps its
+  fingers at 8 µm or less.
+- **Bench started from a forced operating point.** With the tank held 50 mV either side of its DC common mode
+  while the operating point was found, the AC-coupled varactor gates started up to 70 mV from where the running
+  tank keeps them, and points took 10 to 20 ns to come within 1 MHz. The bench now starts each point from a
+  pilot point's running common mode and amplitude. Most points still drift 0.1 to 0.4 MHz/ns over their first
+  5 ns and run again for 16 ns, so the bench took 2312 s of CPU at tt. Open.
+- **Weak low bands at the slow corner.** At ss, 1.14 V and 105 °C bands 0 to 5 swing under 50 mV single-ended in
+  the lower half of the window, where the first cut swung 0.11 V on band 0, and at -40 °C band 0 does not start.
+  The search picks band 21 there and does not visit them. Open: the bench fails at ss until they have more gain.
+- **Not taken into the netlist.** With this VCO the model bench at ss_1v14_105C put the bandwidth at the
+  bottom of the lock point's reach at 1.64 MHz (Kvco 181 MHz/V there against a gain-step mean of 161), past the
+  1.6 MHz limit, and its swing at ss fell to 0.15 V against 0.29 V for the first cut, which the divider has not
+  been run with. The netlist in use stays the first cut, and this attempt is kept on the branch
+  vco-drift-attempt4 with its bench.
