@@ -60,6 +60,13 @@ FB_EDGE_CYCLES = 0.2  # fb source ramp, about 64 ps ahead of its kit buffer
 GUARD_CYCLES = 0.06  # growth of the guard node towards each fb rising edge
 PHASE_SCALE = 1e-12  # farad of the phase node, so its current is this times the frequency
 
+# REFERENCE PIN
+# Estimated capacitance of the reference pin: an 80 um bond pad and its top-metal stack about 50 fF,
+# the primary ESD diodes of the kit's input pad cell about 150 fF at mid-rail, and about 500 um of
+# wire to the loop at 0.2 fF/um, so 300 fF. The diodes stand in as capacitance, because their series
+# resistance nodes stopped the whole transistor deck with a time step too small.
+REF_PIN_LOAD = 300e-15
+
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -88,9 +95,10 @@ def head(title, levels=True):
 
 def reference(ref_delay):
     return [
-        "* REFERENCE THROUGH A PAD DRIVER",
+        "* REFERENCE THROUGH A PAD DRIVER AND THE REFERENCE PIN",
         f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
         "rref refsrc refdrv 100",
+        f"xcw_refdrv refdrv 0 cparasitic c={REF_PIN_LOAD:.4e}",
         "xrefinv1 refmid refdrv vdd 0 sg13g2_inv_2",
         "xrefinv2 refin refmid vdd 0 sg13g2_inv_4",
     ]
@@ -158,6 +166,8 @@ def transistor_loop(band, vctrl, ref_delay, t_hold_release, t_stop, data_path):
         ".control",
         "option method=trap",
         "option klu",
+        "* ngspice cuts trtol to 1 for the modulator's bridges, and the step cap holds the accuracy",
+        "set xtrtol=7",
         f"tran {1 / F_VCO / STEPS_PER_CYCLE:.4e} {t_stop:.4e} 0 {1 / F_VCO / STEPS_PER_CYCLE:.4e}",
         f"wrdata {data_path} v(ref_d) v(fb) v(xpll.tp) v(xpll.tn) v(vctrl)",
         ".endc",
@@ -561,7 +571,9 @@ def first_alignment(wave, vdd, phase_error):
     if fb_edges.size == 0 or ref_edges.size == 0:
         raise spice.SimulationError("pre-run: the divider or the reference path never switched")
     first_fb = fb_edges[0]
-    nearest_ref = ref_edges[0] + T_REF * round((first_fb - ref_edges[0]) / T_REF)
+    # The reference path's first edge comes while the bias still settles, so the latest edge is taken
+    latest = ref_edges[np.argmin(np.abs(ref_edges - first_fb))]
+    nearest_ref = latest + T_REF * round((first_fb - latest) / T_REF)
     ref_delay = 1e-9 + (first_fb + sequence_offset() - phase_error) - nearest_ref
     while ref_delay < 0.5e-9:
         ref_delay += T_REF
@@ -585,7 +597,8 @@ def count_check(wave, vdd):
 
 
 def step_response(ref_edges, fb_edges, rises, t_start):
-    """Loop phase error at each reference edge from T_START on, the divider's own pattern taken out.
+    """Loop phase error at each reference edge from T_START on, the divider's own pattern taken out,
+    and the index of the fb edge that each was taken from.
 
     fb edge k comes RISES[k] oscillator cycles after the release, so against evenly spaced edges it
     lags by (RISES[k] - RISES[0] - k N) cycles. That lag, less its mean over one pattern, is taken
@@ -597,7 +610,7 @@ def step_response(ref_edges, fb_edges, rises, t_start):
     rises = np.asarray(rises[:fb_edges.size], dtype=float)
     lag = (rises - rises[0] - RATIO * np.arange(rises.size)) / F_VCO
     pattern = lag[index] - lag[index[-32:]].mean()
-    return ref, offsets - pattern
+    return ref, offsets - pattern, index
 
 
 def write_trace(time, vctrl, ref_edges, fb_edges, path, response=None):
@@ -708,23 +721,27 @@ def two_runs(folder, vdd, summary):
     params = loop_model.LoopParameters(icp=gains["icp"], kvco=oscillator.kvco, r1=gains["r1"], c1=gains["c1"],
                                        c2=gains["c2"], r3=gains["r3"], c3=gains["c3"] + gains["vctrl_load"],
                                        ratio=RATIO)
-    # The loop still creeps at 2 us, so the static offset, which the linear model leaves out, is
-    # fitted to the whole response rather than read from its end.
-    times, measured = run["response"]
+    times, measured, index = run["response"]
     shape = loop_model.phase_step_response(params, times - times[0], 1.0)
-    settled = float(np.dot(measured - PHASE_ERROR * shape, 1 - shape) / np.dot(1 - shape, 1 - shape))
-    step = PHASE_ERROR - settled
-    predicted = step * shape
-    step_error = lockmeas.step_error(measured - settled, predicted, step)
+    step_error, step, settled = lockmeas.step_agreement(measured, shape, index % lockmeas.WINDOW_CYCLES)
+    predicted = step * shape + settled[index % lockmeas.WINDOW_CYCLES]
+    # Agreement with a constant settled error fitted to the whole response, for comparison only
+    constant = float(np.dot(measured - PHASE_ERROR * shape, 1 - shape) / np.dot(1 - shape, 1 - shape))
+    constant_error = lockmeas.step_error(measured - constant, (PHASE_ERROR - constant) * shape,
+                                         PHASE_ERROR - constant)
     wave = run["wave"]
     write_trace(wave["time"], wave["vctrl"], run["ref_edges"], run["fb_edges"], folder / "loop_trace.csv",
-                (times, measured, predicted + settled))
+                (times, measured, predicted))
 
     print_lock(figures, 1)
     print(f"settled_vctrl_offset_mv = {(vctrl_settled - oscillator.vctrl_lock) * 1e3:.2f}")
     print(f"settle_divider_error_cycles = {run['divider_error']:.4f}")
     print(f"settle_fb_spread_ps = {run['fb_spread'] * 1e12:.1f}")
-    print(f"static_offset_ps = {settled * 1e12:.2f}")
+    print(f"initial_error_ps = {measured[0] * 1e12:.2f}")
+    print(f"step_ps = {step * 1e12:.2f}")
+    print(f"static_offset_ps = {settled.mean() * 1e12:.2f}")
+    print(f"settled_ripple_ps = {np.ptp(settled) * 1e12:.2f}")
+    print(f"step_error_constant_settled_pct = {constant_error * 100:.2f}")
     print(f"step_error_pct = {step_error * 100:.2f}")
     if isinstance(short, Exception):
         raise short
@@ -743,7 +760,8 @@ def two_runs(folder, vdd, summary):
     summary.update(form="two runs", band=band, band_table=table, figures=dataclasses.asdict(figures),
                    vctrl_lock=oscillator.vctrl_lock, vctrl_settled=vctrl_settled, kvco=oscillator.kvco,
                    oscillator=dataclasses.asdict(oscillator), gains=gains, model=dataclasses.asdict(params),
-                   step_error=step_error, settled_error_s=settled, short_counts=[int(value) for value in counts],
+                   step_error=step_error, step_s=step, settled_error_s=list(settled),
+                   short_counts=[int(value) for value in counts],
                    short_correction_v=correction, short_fit_offset_hz=offset, short_vctrl_start=vctrl_start,
                    cpu_s=cpu)
 

@@ -32,7 +32,7 @@ def main():
         lower.plot(time_us, trace["loop_error_ps"], color="tab:red", linewidth=1,
                    label="less the modulator's pattern")
         lower.plot(time_us, trace["model_error_ps"], "--", color="black", linewidth=1,
-                   label=f"model, {summary['step_error'] * 100:.1f}% of the step apart at most")
+                   label=f"model with the settled error, {summary['step_error'] * 100:.1f}% of the step apart at most")
     else:
         window = 32
         means = np.convolve(np.nan_to_num(trace["offset_ps"]), np.ones(window) / window, mode="valid")

@@ -328,3 +328,30 @@ VCO temperature drift, fourth attempt
   1.6 MHz limit, and its swing at ss fell to 0.15 V against 0.29 V for the first cut, which the divider has not
   been run with. The netlist in use stays the first cut, and this attempt is kept on the branch
   vco-drift-attempt4 with its bench.
+
+Loop bench, third pass
+----------------------
+
+- **Time step too small at the reference driver.** The log shows trap ringing undamped from step to step at refdrv,
+  100 Ω on a bare inv_2 gate (a time constant near 0.5 ps against 100 ps steps). Once a step was cut inside that
+  ringing, the truncation error estimate grew as the step shrank, down to 1e-22 s. The stop moves with any change of
+  the deck: with 1 ns steps it came at hold or refmid within 160 ns, and with the kit's primary ESD diodes on the pin
+  it came at tt_1v20_27C at 1.51 µs and, inside a diode's series-resistance node, at 5.5 ns of the whole transistor
+  deck at ss_1v14_105C. The pin now carries an estimated 300 fF of pad, ESD and wire as capacitance alone (a 30 ps
+  time constant).
+- **fb edges on the solver's grid.** ngspice scales a capacitor's error tolerance with its own current, so a step
+  that crosses a source-driven ramp whole passes the check, and neither the exponential guard nor a 1 nF guard on
+  a linear ramp stops it. A oneshot code model that sets breakpoints ahead of each ramp, and switches whose controls
+  reach their threshold on each ramp, both resolved the edges (fb's delay behind the phase spread 6 ps against 47 to
+  82 ps, and the model agreed within 5.1% at ff_1v26_m40C). With either, the run crawled in femtosecond steps when
+  an fb ramp came about 0.1 ns after the reference source's rising ramp, at 455 ns or 1.735 µs at tt_1v20_27C and
+  ss_1v14_105C, so neither is in the bench. Open: a way to place those time points that does not meet the source's
+  breakpoints.
+- **Code models cut trtol to 1.** ngspice drops trtol from 7 to 1 wherever an XSPICE instance stands, which held the
+  transistor run's steps under their 6.4 ps cap. That deck now sets xtrtol to 7, the value of every deck without a
+  code model, and its run took 630 s at ff_1v26_m40C instead of 820 to 1170 s.
+- **Step comparison not like for like.** The modulator leaves a settled error that repeats every 32 cycles, which a
+  constant settled error left in the difference, and the step was taken as the intended 0.2 ns while the run started
+  up to 25 ps away from it. The step is now the run's own first error less the settled error at its place, and the
+  settled error is taken at each place of the pattern from the last three patterns, less the model's own tail. The
+  alignment takes the reference edge nearest fb instead of the first one, which comes while the bias settles.

@@ -120,3 +120,48 @@ def step_error(measured, predicted, step):
     if not np.isfinite(step) or step == 0:
         raise LockMeasurementError(f"step of {step}")
     return float(np.max(np.abs(measured - predicted)) / abs(step))
+
+
+def step_agreement(measured, shape, positions, period=WINDOW_CYCLES, windows=3):
+    """Largest difference of a measured phase-step response from the model's, as a share of the step.
+
+    MEASURED is the loop's phase error at each reference edge and SHAPE the model's response to a
+    unit step at the same times, 1 at the first. POSITIONS gives each cycle's place in the
+    modulator's pattern, which repeats every PERIOD cycles. The modulator leaves a settled error that
+    repeats with the pattern and that the linear model does not hold, so it is taken at each place
+    from the last WINDOWS patterns, less the model's own tail there. The step is the first cycle's
+    error less the settled error at its place.
+
+    Returns the share, the step and the settled error at each place.
+    """
+    measured = np.asarray(measured, dtype=float)
+    shape = np.asarray(shape, dtype=float)
+    positions = np.asarray(positions)
+    if measured.ndim != 1 or measured.shape != shape.shape or measured.shape != positions.shape:
+        raise LockMeasurementError("the responses and positions must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(shape))):
+        raise LockMeasurementError("a response holds a non-finite value")
+    if positions.dtype.kind not in "iu" or np.any(positions < 0) or np.any(positions >= period):
+        raise LockMeasurementError(f"pattern positions must be whole numbers from 0 to {period - 1}")
+    if np.any(np.diff(positions) % period != 1):
+        raise LockMeasurementError("the pattern positions skip or repeat a cycle")
+    tail = windows * period
+    if measured.size < tail + period:
+        raise LockMeasurementError(f"{measured.size} cycles, {tail + period} needed")
+
+    # SETTLED ERROR AT EACH PLACE
+    ends = slice(measured.size - tail, None)
+    order = positions[ends]
+    level = np.bincount(order, measured[ends], period) / windows
+    residue = np.bincount(order, shape[ends], period) / windows
+
+    # STEP FROM THE FIRST CYCLE
+    first = positions[0]
+    if residue[first] > 0.5:
+        raise LockMeasurementError(f"the model keeps {residue[first]:.0%} of the step in the last patterns")
+    step = (measured[0] - level[first]) / (1 - residue[first])
+    if not np.isfinite(step) or abs(step) < 1e-15:
+        raise LockMeasurementError(f"step of {step} s")
+    settled = level - step * residue
+    share = float(np.max(np.abs(measured - step * shape - settled[positions])) / abs(step))
+    return share, float(step), settled

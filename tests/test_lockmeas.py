@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from hydex.lockmeas import LockMeasurementError, cycle_offsets, lock_figures, lock_figures_from_wrdata, step_error
+from hydex.lockmeas import (LockMeasurementError, cycle_offsets, lock_figures, lock_figures_from_wrdata, step_agreement,
+                            step_error)
 
 TREF = 8e-9
 RATIO = 24.9375
@@ -258,3 +259,85 @@ def test_step_error_is_the_largest_difference_over_the_step(measured, predicted,
 def test_step_error_refuses_bad_input(measured, predicted, step):
     with pytest.raises(LockMeasurementError):
         step_error(np.array(measured), np.array(predicted), step)
+
+
+# STEP AGREEMENT
+
+AGREEMENT_CYCLES = 200
+
+
+def decay(cycles=AGREEMENT_CYCLES, tau=30.0):
+    return np.exp(-np.arange(cycles) / tau)
+
+
+def ripple(cycles=AGREEMENT_CYCLES, start=5):
+    """A settled error that repeats every 32 cycles, with its mean, and each cycle's place."""
+    places = (start + np.arange(cycles)) % 32
+    return 12e-12 + 8e-12 * np.sin(2 * np.pi * np.arange(32) / 32 + 0.4)[places], places
+
+
+def test_agreement_with_the_model_and_a_rippling_settled_error():
+    settled, places = ripple()
+    shape = decay()
+    share, step, found = step_agreement(0.18e-9 * shape + settled, shape, places)
+    assert share == pytest.approx(0, abs=1e-9)
+    assert step == pytest.approx(0.18e-9, rel=1e-9)
+    assert found[places[:32]] == pytest.approx(settled[:32], abs=1e-18)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_reads_a_slower_loop_and_keeps_the_sign(sign):
+    cycles = 2 * AGREEMENT_CYCLES  # long enough for the slower loop to settle too
+    settled, places = ripple(cycles)
+    step = sign * 0.2e-9
+    measured = step * decay(cycles, tau=45.0) + settled
+    share, found, _ = step_agreement(measured, decay(cycles), places)
+    expected = np.max(np.abs(decay(cycles, tau=45.0) - decay(cycles)))
+    assert found == pytest.approx(step, rel=1e-2)
+    assert share == pytest.approx(expected, rel=1e-2)
+    assert 0.1 < share < 0.2
+
+
+def test_agreement_catches_one_late_cycle():
+    settled, places = ripple()
+    measured = 0.2e-9 * decay() + settled
+    measured[40] += 30e-12
+    share, _, _ = step_agreement(measured, decay(), places)
+    assert share == pytest.approx(0.15, rel=1e-6)
+
+
+def test_agreement_keeps_the_model_tail_out_of_the_settled_error():
+    # The model still holds 2% of the step at the end, as a type-2 loop that creeps back
+    shape = decay() - 0.02
+    shape[0] = 1.0
+    settled, places = ripple()
+    share, step, found = step_agreement(0.2e-9 * shape + settled, shape, places)
+    assert share == pytest.approx(0, abs=1e-9)
+    assert step == pytest.approx(0.2e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["short", "skip", "repeat", "nan", "range", "unsettled", "flat", "fraction"])
+def test_agreement_refuses_bad_input(change):
+    settled, places = ripple()
+    shape = decay()
+    measured = 0.2e-9 * shape + settled
+    if change == "short":
+        measured, shape, places = measured[:100], shape[:100], places[:100]
+    elif change == "skip":
+        places = places.copy()
+        places[50:] = (places[50:] + 1) % 32
+    elif change == "repeat":
+        places = places.copy()
+        places[50] = places[49]
+    elif change == "nan":
+        measured[10] = np.nan
+    elif change == "range":
+        places = places + 32
+    elif change == "unsettled":
+        shape = np.ones(AGREEMENT_CYCLES)
+    elif change == "flat":
+        measured = settled.copy()
+    elif change == "fraction":
+        places = places.astype(float)
+    with pytest.raises(LockMeasurementError):
+        step_agreement(measured, shape, places)
