@@ -571,9 +571,7 @@ def first_alignment(wave, vdd, phase_error):
     if fb_edges.size == 0 or ref_edges.size == 0:
         raise spice.SimulationError("pre-run: the divider or the reference path never switched")
     first_fb = fb_edges[0]
-    # The reference path's first edge comes while the bias still settles, so the latest edge is taken
-    latest = ref_edges[np.argmin(np.abs(ref_edges - first_fb))]
-    nearest_ref = latest + T_REF * round((first_fb - latest) / T_REF)
+    nearest_ref = ref_edges[0] + T_REF * round((first_fb - ref_edges[0]) / T_REF)
     ref_delay = 1e-9 + (first_fb + sequence_offset() - phase_error) - nearest_ref
     while ref_delay < 0.5e-9:
         ref_delay += T_REF

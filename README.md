@@ -28,26 +28,26 @@ monitor's correlator and fit.
 No block is drawn yet, so every transistor figure comes from the schematic. Model figures come from the real-number
 model with its parameters measured on the schematic at the same corner. Each row names its bench, run with
 `signoff sim signoff/hydex.toml BENCH --corner CORNER` while the blocks were built. CI runs the same benches and
-prints its own figures. The loop figures at tt_1v20_27C are from CI's run of that bench on 178b7ae.
+prints its own figures.
 
 | Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
 |---|---|---|---|---|---|
 | span_low_ghz of the band chosen by the search | 3.0764 (band 16) | 3.0700 (band 21) | 3.0810 (band 10) | at most 3.103 | vco (schematic) |
 | span_high_ghz of that band | 3.1581 | 3.1507 | 3.1656 | at least 3.125 | vco (schematic) |
 | divider miscounts, every ratio and a MASH sequence at three frequencies | 0 of 72 | 0 of 72 | 0 of 72 | 0 | divider (schematic) |
-| jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.65 | 1.63 | 2.02 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
+| jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.66 | 1.63 | 2.02 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
 | lock_us, enable to lock | 29.35 | 33.56 | 29.35 | at most 40 | model |
 | relock_us after 2 µs without reference, worst of 8 return phases | 3.60 | 3.60 | 3.60 | at most 5 | model |
 | bandwidth_mhz, worst over the lock point's reach | 1.52 | 1.59 | 1.48 | 0.8 to 1.6 | model |
 | peaking_db, worst over the reach | 1.18 | 0.97 | 1.54 | at most 2 | model |
-| monitor_error_db | 1.31 | capture refused (unmet) | 0.55 | at most 1.5 | model with the schematic sampler and delay line |
+| monitor_error_db | 1.38 | 0.62 | 0.29 | at most 1.5 | model with the schematic sampler, delay line and pump charge curve |
 | spread_peak_pct (stretch) | 0.502 | 0.502 | 0.503 | 0.45 to 0.55 | model |
-| count_error | 0 | 0 | no figure (unmet) | at most 1 | loop, settling run |
-| phase_error_ps | 1.0 | 13.0 | no figure (unmet) | at most 100 | loop, settling run |
-| phase_drift_ps | 0.9 | 1.2 | no figure (unmet) | at most 10 | loop, settling run |
-| step_error_pct, model against the settling run | 23.0 (unmet) | 17.5 | no figure (unmet; 21.6 in an earlier run) | at most 20 | loop |
-| short_miscounts, ten cycles on transistors | 0 | 0 | no figure (unmet) | 0 | loop, transistor run |
-| short_correction_mv, fb started 0.1 ns late | +33.7 | +12.5 | no figure (unmet) | rising | loop, transistor run |
+| count_error | 0 | 0 | 0 | at most 1 | loop, settling run |
+| phase_error_ps | 2.3 | 11.3 | 4.1 | at most 100 | loop, settling run |
+| phase_drift_ps | 3.4 | 1.0 | 2.1 | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 13.4 | 24.8 (unmet) | 21.6 (unmet) | at most 20 | loop |
+| short_miscounts, ten cycles on transistors | 10 (unmet) | 10 (unmet) | 10 (unmet) | 0 | loop, transistor run |
+| short_correction_mv, fb started 0.1 ns late | -410.8 (unmet) | -288.6 (unmet) | -429.0 (unmet) | rising | loop, transistor run |
 | logic_bench failures | 0 of 112 checks in 15 cases | | | 0 | logic (RTL with the model, no corner) |
 | reset_unknowns | 0 | | | 0 | reset (Icarus, no corner) |
 
@@ -64,10 +64,12 @@ for each nanosecond, so 2 µs would need over five hours a corner:
   each fb period against the modulator's ratios, and that the pump moves vctrl the way that removes the phase
   error.
 
-At ff_1v26_m40C the settling run now stops at 1.14 µs with a time step too small at the reference driver's input
-node, so the loop bench gives no figure there (`signoff/pending`). At typical the loop bench took 1972 s of CPU (settling run 988 s, transistor run 907 s beside it, fit runs 76 s)
-on a loaded machine. The model bench took 650 to 810 s a corner, the divider bench about 3400 s (three runs side
-by side), and the noise bench about 270 s. Rows that are not met yet, and parts not built yet, stand in
+The transistor run now counts every fb period wrong at every corner, with vctrl falling, where it met its rows
+before the sampler's strobe path, the reference pin's capacitance and the transistor deck's xtrtol changed; its
+cause is not found yet. At typical the loop bench took about 1900 s of CPU (settling run about 1000 s, transistor
+run about 600 s beside it) on a loaded machine. The model bench took about 1050 s a corner, the divider bench
+2398 to 3574 s (three runs side by side), and the noise bench about 230 s. Rows that are not met yet, and parts
+not built yet, stand in
 `signoff/pending`, which CI prints.
 
 ## Sign-off
