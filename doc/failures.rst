@@ -354,8 +354,9 @@ Loop bench, third pass
   constant settled error left in the difference, and the step was taken as the intended 0.2 ns while the run started
   up to 25 ps away from it. The step is now the run's own first error less the settled error at its place, and the
   settled error is taken at each place of the pattern from the last three patterns, less the model's own tail. Aligning
-  the pre-run to the reference edge nearest fb instead of the first one was tried and left out, because it did not
-  change the transistor run's figures at tt_1v20_27C.
-- **Transistor run lost.** With the sampler's new strobe path, the reference pin's 300 fF and xtrtol 7, the ten-cycle
-  transistor run counts every fb period wrong and vctrl falls 0.29 to 0.43 V at all three corners. Open: cause not
-  found, so lock_transistor_count and lock_transistor_correction stand in ``signoff/pending``.
+  the pre-run to the reference edge nearest fb instead of the first one was tried and left out, and the bench's three
+  corners were run with the first edge.
+- **Co-simulation image not found.** Runs of the loop bench in a scratch folder whose name held capitals counted
+  every fb period of the transistor run wrong, because ngspice lowercases the .model line and the modulator's
+  d_cosim image was not found, so p stayed at zero and the divider ran at 16. The deck ran on with only a warning.
+  ngspice's "Unable to open input file" and a mismatched co-simulator port count are now fatal in every bench.

@@ -12,8 +12,11 @@ KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # ngspice prints these on a voided run while still exiting 0
+# ngspice lowercases the .model line, so a co-simulation image under a path with capitals is not found,
+# and the deck runs on with its digital outputs stuck.
 FATAL = re.compile(r"^\s*(Error|ERROR)\b|doAnalyses: |Timestep too small|simulation\(s\) aborted|"
-                   r"could not find a valid modelname|unknown subckt|Unable to find definition", re.M)
+                   r"could not find a valid modelname|unknown subckt|Unable to find definition|"
+                   r"Unable to open input file|mismatched XSPICE/co-simulator", re.M)
 
 
 class SimulationError(RuntimeError):
