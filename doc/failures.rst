@@ -360,3 +360,11 @@ Loop bench, third pass
   every fb period of the transistor run wrong, because ngspice lowercases the .model line and the modulator's
   d_cosim image was not found, so p stayed at zero and the divider ran at 16. The deck ran on with only a warning.
   ngspice's "Unable to open input file" and a mismatched co-simulator port count are now fatal in every bench.
+
+Logic testbench parameter sets
+------------------------------
+
+- **Charge curve without its trim code.** Once the pump model scaled its charge curve by the trim ratio, it read
+  cp_q_code whenever a curve was given, and the logic testbench's parameter sets in ``tests/cases`` carried a curve
+  but no code, so every case stopped on a missing parameter in CI's run. Their generator now writes code 3, the
+  nominal trim code at which its curve is drawn, and the sets are written again.

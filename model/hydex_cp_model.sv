@@ -29,7 +29,8 @@ module hydex_cp_model (
     vdd = get("vdd");
     headroom_v = get("cp_headroom_v");
     points = $rtoi(get("cp_q_points"));
-    curve_code = (points > 0) ? $rtoi(get("cp_q_code")) : 3;
+    curve_code = 3;
+    if (points > 0) curve_code = $rtoi(get("cp_q_code"));
     for (int k = 0; k < points; k++) begin
       curve_ns.push_back(get1("cp_q_ps", k) * 1.0e-3);
       curve_fc.push_back(get1("cp_q_fc", k));

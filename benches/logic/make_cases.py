@@ -88,6 +88,7 @@ def parameter_set(title, vdd=1.2, kvco=150e6, icp=75.0, r=1.0, c=1.0, band16_hz=
     dn_a = icp * 1e-6 * (1 - mismatch / 200)
     phases_ps = [-2000.0, -500.0, -100.0, 0.0, 100.0, 500.0, 2000.0]
     add("cp_q_points", len(phases_ps))
+    add("cp_q_code", 3)  # icp is the current at the nominal trim code
     for k, phase in enumerate(phases_ps):
         overlap = 435e-12
         charge = up_a * (overlap + max(phase, 0) * 1e-12) - dn_a * (overlap + max(-phase, 0) * 1e-12)
