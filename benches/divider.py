@@ -19,19 +19,27 @@ FREQUENCIES_HZ = {
 }
 STEPS_PER_CYCLE = 50
 RESET_END = 3e-9
-# fb still moves by tens of picoseconds against the input in the first two periods after reset,
-# which can put an edge on the other side of an input crossing, so three periods at 16 go unjudged.
-SETTLE_EDGES = 3
+# At ss_1v14_105C and 3.43 GHz the first period after reset lasted 17.74 input periods and the
+# second was 0.23 of an input period off a whole count, so two periods at 16 go unjudged.
+SETTLE_EDGES = 2
 # the first fb rise comes within a period of 16 and the divider's latency after reset
 FIRST_RISE_MARGIN = 2e-9
+# The unjudged periods can run long (by 1.74 input periods at ss_1v14_105C and 3.43 GHz), which
+# moves every later rise, so the run goes on 2 ns past the last rise of the schedule. A run that
+# ends before that rise leaves a word unjudged, which the coverage check refuses.
+END_MARGIN = 2e-9
+# share of an input period by which a period may differ from a whole count before it is undecided
+OFFSET_LIMIT = 0.25
 
 # RATIO WORDS
 # The words reach the divider as the modulator presents them: kit flip-flops clocked by fb through
-# the modulator's clock buffer. Each bit then takes either a short path or a kit delay chain, chosen
-# period by period, so the word lands early (clock to output) or late (near the middle of the
-# shortest period) after fb. The chain is as long as that corner needs to land between 40% and 50%
-# of the shortest period (ratio 16 at the highest frequency).
-LATE_CELLS = {"tt_1v20_27C": 4, "ss_1v14_105C": 3, "ff_1v26_m40C": 6}
+# the modulator's clock buffer. Each bit then takes either a short path or a slow one, chosen period
+# by period, so the word lands early (clock to output) or late (near the middle of the shortest
+# period) after fb. The slow path is an rppd into a cap_cmim ahead of the bit's mux, which restores
+# the edge. A chain of kit delay cells would put a seventh of the bench's transistors into every
+# Newton iteration. The rppd's length lands the word between 40% and 50% of the shortest period
+# (ratio 16 at the highest frequency) at each corner.
+LATE_RESISTOR_UM = {"tt_1v20_27C": 21, "ss_1v14_105C": 12, "ff_1v26_m40C": 26}
 FIXED = list(range(16, 32))
 # Modulator-like walk over 21..29, with both full-range jumps
 SEQUENCE = [25, 21, 29, 21, 27, 23, 28, 24]
@@ -41,37 +49,46 @@ SELECT_SHARE = 0.75
 DATA_SHARE = 0.5
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-COLUMNS = ["inp", "inn", "fb", "p0", "p1", "p2", "p3", "late"]
+COLUMNS = ["fb", "p0", "p1", "p2", "p3", "late"]
 
 
-def pwl(points, vdd):
-    text = " ".join(f"{t:.6e} {v * vdd:.3f}" for t, v in points)
-    return f"pwl({text})"
+def source(name, points, vdd):
+    """Voltage source at node NAME_source that follows POINTS (time, share of vdd).
+
+    A behavioural source, because a PWL source places two breakpoints on every edge and the
+    solver restarts from a tenth of its step after each. The 50 ps edges still get eight steps.
+    """
+    text = ", ".join(f"{t:.6e}, {v * vdd:.3f}" for t, v in points)
+    return f"b{name} {name}_source 0 v=pwl(time, {text})"
 
 
-def level_source(name, node, levels, times, vdd):
-    """PWL source behind 200 ohm and a kit buffer: levels[k] from times[k - 1], levels[0] from the start."""
+def level_source(name, node, levels, times, vdd, buffered=True):
+    """Source behind 200 ohm, and a kit buffer if BUFFERED: levels[k] from times[k - 1], levels[0] from the start."""
     points = [(0, levels[0])]
     for start, (old, new) in zip(times, zip(levels, levels[1:])):
         if new != old:
             points += [(start - 50e-12, old), (start, new)]
-    return (f"v{name} {name}_source 0 {pwl(points, vdd)}\n"
+    # a single level still needs two points
+    points.append((points[-1][0] + 1.0, points[-1][1]))
+    if not buffered:
+        return (f"{source(name, points, vdd)}\n"
+                f"r{name} {name}_source {node} 200")
+    return (f"{source(name, points, vdd)}\n"
             f"r{name} {name}_source {name}_r 200\n"
             f"x{name}buf {node} {name}_r vdd 0 sg13g2_buf_1")
 
 
-def word_path(words, data_times, select_levels, select_times, late_cells, vdd):
+def word_path(words, data_times, select_levels, select_times, late_um, vdd):
     """The modulator's output flip-flops, each bit's short and late paths, and the wire to the divider."""
     lines = [level_source("late", "late", select_levels, select_times, vdd)]
     for bit in range(4):
         levels = [(ratio - 16) >> bit & 1 for ratio in words]
-        lines.append(level_source(f"d{bit}", f"d{bit}", levels, data_times, vdd))
+        # The flip-flops' data move in mid-period, away from any edge, so they need no buffer.
+        lines.append(level_source(f"d{bit}", f"d{bit}", levels, data_times, vdd, buffered=False))
         lines.append(f"xword{bit} q{bit} mash_clk d{bit} rst_n vdd 0 sg13g2_dfrbpq_1")
-        node = f"q{bit}"
-        for cell in range(late_cells):
-            lines.append(f"xlate{bit}_{cell} q{bit}_{cell} {node} vdd 0 sg13g2_dlygate4sd3_1")
-            node = f"q{bit}_{cell}"
-        lines.append(f"xpath{bit} p{bit} q{bit} {node} late vdd 0 sg13g2_mux2_1")
+        lines.append(f"xlate{bit} q{bit} q{bit}_late 0 rppd w=0.5u l={late_um}u b=0")
+        lines.append(f"xlate{bit}_c q{bit}_late 0 cap_cmim w=10u l=10u")
+        lines.append(f"xpath{bit} p{bit} q{bit} q{bit}_late late vdd 0 sg13g2_mux2_1")
         lines.append(f"xcw_p{bit} p{bit} 0 cparasitic c=20f")
     return "\n".join(lines)
 
@@ -97,7 +114,7 @@ xcw_inp inp 0 cparasitic c=12f
 xcw_inn inn 0 cparasitic c=12f
 
 * RESET
-vrst rst_source 0 pwl(0 {vdd} {RESET_END - 0.1e-9:.4e} {vdd} {RESET_END:.4e} 0)
+{source("rst", [(0, 1), (RESET_END - 0.1e-9, 1), (RESET_END, 0), (RESET_END + 1.0, 0)], vdd)}
 rrst rst_source rst_r 200
 xrstbuf rst rst_r vdd 0 sg13g2_buf_1
 xrstinv rst_n rst vdd 0 sg13g2_inv_1
@@ -110,20 +127,21 @@ xrstinv rst_n rst vdd 0 sg13g2_inv_1
 xdiv vdd 0 inp inn fb p0 p1 p2 p3 rst i_cml1 i_cml2 hydex_div
 
 * FB LOADS
-* two PFD flops, the modulator's clock buffer, the sampler input and wire as estimates
-xpfd_ref up upb fb vdd vdd vdd 0 sg13g2_dfrbp_1
+* the PFD's fb flip-flop, the monitor's sampler at trim code 16, the modulator's clock buffer and the wire
 xpfd_fb dn dnb fb vdd vdd vdd 0 sg13g2_dfrbp_1
+* The sampler's strobe (ref_d) is held low. fb drives only its first inverter, whose load does not
+* depend on the strobe, and a quiet strobe adds no time points.
+xsampler vdd 0 0 fb sampler_ref sample sampleb 0 0 0 0 vdd hydex_sampler
 xmash mash_clk fb vdd 0 sg13g2_buf_1
-xcw_sampler fb 0 cparasitic c=5f
 xcw_fb fb 0 cparasitic c=8f
 
 .control
 set num_threads=1
 option method=trap
 option klu
-save v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
+save v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
-wrdata waves.dat v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
+wrdata waves.dat v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
 .endc
 .end
 """
@@ -142,6 +160,26 @@ def schedule(first_rise, words, period_in):
     data_times += [start + DATA_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-2])]
     select_times = [start + SELECT_SHARE * ratio * period_in for start, ratio in zip(starts, words[:-1])]
     return starts, data_times, select_times
+
+
+def period_counts(rises, period_in):
+    """Input cycles in each fb period from the spacing of the rises, with each period's distance from a whole count."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 2 or not np.all(np.isfinite(rises)) or not period_in > 0:
+        raise WaveformError(f"no periods from {rises.size} fb rises and an input period of {period_in} s")
+    if np.any(np.diff(rises) <= 0):
+        raise WaveformError("fb rises out of order")
+    cycles = np.diff(rises) / period_in
+    counts = np.rint(cycles).astype(int)
+    return counts, cycles - counts
+
+
+def path_levels(count, first_judged):
+    """Path select for each period, late (1) in the first judged period and every second one after.
+
+    The first judged period runs at 16, the shortest, so the word from 16 to 17 arrives late in it.
+    """
+    return [1 - (index - first_judged) % 2 for index in range(count)]
 
 
 def fb_edges(folder, vdd):
@@ -166,57 +204,38 @@ def word_delays(waves, rises, vdd):
     return delays
 
 
-def count_at(label, frequency, late_cells, vdd, work):
-    """Miscounted periods, periods checked, word delays, notes on each miss and CPU seconds at one input frequency."""
-    period_in = 1 / frequency
+def judge(label, waves, rises, period_in, words, vdd):
+    """Miscounted periods, periods checked, largest offset from a whole count, word delays and notes.
+
+    rises are the fb rises from the first judged period on, and words[k] is meant to divide the
+    period that rise k opens.
+    """
     notes = []
 
-    # SETTLING RUN
-    # Ratio 16 alone, up to the first fb rise after reset, which the main run repeats exactly. Every
-    # nanosecond costs the same whatever switches, so the run stops there.
-    settle_stop = RESET_END + 16 * period_in + FIRST_RISE_MARGIN
-    path = word_path([16], [], [0], [], late_cells, vdd)
-    cpu = spice.run(deck(frequency, path, settle_stop, vdd), work / label / "settle", name="settle")
-    _, edges = fb_edges(work / label / "settle", vdd)
-    edges = edges[edges > RESET_END]
-    if edges.size < 1:
-        raise spice.SimulationError(f"{label}: fb never rose after reset in the settling run")
-
-    # MAIN RUN
-    # words[k] divides the period opened by fb edge k. The flip-flops take it at edge k - 1 and
-    # present it during period k - 1, early in even periods and late in odd ones.
-    words = [16] * SETTLE_EDGES + FIXED + SEQUENCE
-    starts, data_times, select_times = schedule(edges[0], words, period_in)
-    select_levels = [index % 2 for index in range(len(words))]
-    path = word_path(words, data_times, select_levels, select_times, late_cells, vdd)
-    tstop = starts[-1] + words[-1] * period_in + 2e-9
-    cpu += spice.run(deck(frequency, path, tstop, vdd), work / label / "main", name="main")
-    waves, rises = fb_edges(work / label / "main", vdd)
-    rises = rises[rises > RESET_END]
-    if rises.size < 2:
-        raise spice.SimulationError(f"{label}: fb never toggles")
-
     # COUNT
-    cycles = crossings(waves["time"], waves["inp"] - waves["inn"], 0.0)
+    # The input is a clean sine of known period, so a period's count is its length in input periods.
+    # fb's delay behind the input moves from period to period (up to 0.17 of an input period at the
+    # ratio jumps at ss_1v14_105C), which can carry an edge across an input crossing but not across
+    # half an input period.
+    counts, offsets = period_counts(rises, period_in)
     bits = [waves[f"p{bit}"] for bit in range(4)]
     miscounts = 0
     commanded_seen = []
-    for start, stop in zip(rises[SETTLE_EDGES:-1], rises[SETTLE_EDGES + 1:]):
+    for start, counted, offset in zip(rises[:-1], counts, offsets):
         at = np.searchsorted(waves["time"], start - READ_BEFORE_EDGE)
         commanded = 16 + sum(int(bits[bit][at] > vdd / 2) << bit for bit in range(4))
-        counted = int(np.count_nonzero((cycles >= start) & (cycles < stop)))
         commanded_seen.append(commanded)
-        if counted != commanded:
+        if counted != commanded or abs(offset) > OFFSET_LIMIT:
             miscounts += 1
-            notes.append(f"{label}: period at {start * 1e9:.3f} ns: {counted} input cycles, commanded {commanded}")
+            notes.append(f"{label}: period at {start * 1e9:.3f} ns: {counted + offset:.2f} input periods, "
+                         f"commanded {commanded}")
 
     # COVERAGE
-    # A schedule that drifted off the fb edges, or a late path that missed the first half of the
-    # period or never ran, would test less than it claims.
-    missing = [ratio for ratio in FIXED if ratio not in commanded_seen]
-    pairs = set(zip(commanded_seen, commanded_seen[1:]))
-    if missing or (21, 29) not in pairs or (29, 21) not in pairs:
-        notes.append(f"{label}: coverage incomplete, ratios short {missing}, jumps seen {sorted(pairs)}")
+    # Each word must divide its own period in order. A schedule that drifted off the fb edges, a late
+    # path that missed the first half of the period or never ran, or a run that ended early would test
+    # less than it claims.
+    if commanded_seen[:len(words)] != list(words):
+        notes.append(f"{label}: commanded {commanded_seen}, scheduled {list(words)}")
         miscounts = max(miscounts, 1)
     delays = word_delays(waves, rises, vdd)
     if not delays["early"] or not delays["late"]:
@@ -228,7 +247,45 @@ def count_at(label, frequency, late_cells, vdd, work):
         notes.append(f"{label}: {len(over)} words arrived after half the period, first "
                      f"{over[0][0] * 1e9:.3f} ns into {over[0][1] * 1e9:.3f} ns")
         miscounts = max(miscounts, 1)
-    return miscounts, len(commanded_seen), delays, notes, cpu
+    return miscounts, len(commanded_seen), float(np.max(np.abs(offsets))), delays, notes
+
+
+def count_at(label, frequency, late_um, vdd, work):
+    """judge()'s figures and the CPU seconds at one input frequency."""
+    period_in = 1 / frequency
+
+    # SETTLING RUN
+    # Ratio 16 alone, up to the first fb rise after reset, which the main run repeats exactly. The
+    # rise came 3 to 8 input periods after reset at tt_1v20_27C and ss_1v14_105C, so the first try
+    # stops 12 periods after reset, and only a run without a rise goes on to the full bound.
+    path = word_path([16], [], [1], [], late_um, vdd)
+    cpu = 0.0
+    for settle_stop in (RESET_END + 12 * period_in, RESET_END + 16 * period_in + FIRST_RISE_MARGIN):
+        cpu += spice.run(deck(frequency, path, settle_stop, vdd), work / label / "settle", name="settle")
+        _, edges = fb_edges(work / label / "settle", vdd)
+        edges = edges[edges > RESET_END]
+        if edges.size:
+            break
+    else:
+        raise spice.SimulationError(f"{label}: fb never rose after reset in the settling run")
+
+    # MAIN RUN
+    # words[k] divides the period opened by fb edge k. The flip-flops take it at edge k - 1 and
+    # present it during period k - 1. words[0] is 16, which they hold from reset.
+    words = [16] * SETTLE_EDGES + FIXED + SEQUENCE
+    starts, data_times, select_times = schedule(edges[0], words, period_in)
+    select_levels = path_levels(len(words), SETTLE_EDGES)
+    path = word_path(words, data_times, select_levels, select_times, late_um, vdd)
+    tstop = starts[-1] + words[-1] * period_in + END_MARGIN
+    cpu += spice.run(deck(frequency, path, tstop, vdd), work / label / "main", name="main")
+    waves, rises = fb_edges(work / label / "main", vdd)
+    rises = rises[rises > RESET_END]
+    if rises.size < SETTLE_EDGES + 2:
+        raise spice.SimulationError(f"{label}: fb never toggles")
+
+    judged = judge(label, waves, rises[SETTLE_EDGES:], period_in, words[SETTLE_EDGES:], vdd)
+    miscounts, periods, offset, delays, notes = judged
+    return miscounts, periods, offset, delays, notes, cpu
 
 
 def main():
@@ -238,17 +295,19 @@ def main():
     work = spice.work_dir()
     points = FREQUENCIES_HZ[corner]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(points)) as pool:
-        jobs = {label: pool.submit(count_at, label, frequency, LATE_CELLS[corner], vdd, work)
+        jobs = {label: pool.submit(count_at, label, frequency, LATE_RESISTOR_UM[corner], vdd, work)
                 for label, frequency in points.items()}
         results = {label: job.result() for label, job in jobs.items()}
 
     total = 0
     checked = 0
     cpu = 0.0
-    for label, (miscounts, periods, delays, notes, run_cpu) in results.items():
+    for label, (miscounts, periods, offset, delays, notes, run_cpu) in results.items():
         for note in notes:
             print(note, file=sys.stderr)
         print(f"miscounts_{label} = {miscounts}")
+        print(f"period_offset_{label} = {offset:.3f}")
+        print(f"cpu_s_{label} = {run_cpu:.0f}")
         for path, pairs in delays.items():
             if pairs:
                 print(f"word_delay_{path}_{label}_ns = {max(delay for delay, _ in pairs) * 1e9:.3f}")

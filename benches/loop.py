@@ -16,19 +16,11 @@ import numpy as np  # noqa: E402
 from scipy import interpolate, optimize  # noqa: E402
 
 from hydex import bandsearch, edges, lockmeas, mash, spice  # noqa: E402
+from hydex.lockpoint import DLINE_CODE, F_VCO, ICP_CODE, RATIO, RATIO_FRAC, RATIO_INT, T_REF  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 
 ROOT = spice.ROOT
-F_REF = 125e6
-T_REF = 1 / F_REF
-RATIO_INT = 24
-RATIO_FRAC = 983040  # 0.9375 of 2**20
-RATIO = RATIO_INT + RATIO_FRAC / 2**20
-F_VCO = RATIO * F_REF
 STEPS_PER_CYCLE = 50
-
-ICP_CODE = 3
-DLINE_CODE = 32
 
 PHASE_ERROR = 0.2e-9  # fb late on ref_d at the first active cycle
 SHORT_PHASE_ERROR = 0.1e-9

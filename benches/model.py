@@ -9,6 +9,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import tomllib
 
 import numpy as np
@@ -51,8 +52,13 @@ PUMP_START_S = 1e-9
 PUMP_CYCLES = 5
 PUMP_FIRST_CYCLE = 2
 PUMP_STEP_S = 10e-12
-# The modulator moves fb by up to about four VCO periods (1.3 ns) in lock. A 20 ps step moved the
-# charge at zero phase by 1.2 fC, so the step is 10 ps.
+# Icp comes from the difference of the early and late charges and held within 0.1% of its 10 ps
+# value at a 40 ps step, while the mismatch, from their sum, moved from 0.36 to 0.64%. So only the
+# lock code, whose mismatch the model reads, runs at 10 ps.
+PUMP_TRIM_STEP_S = 40e-12
+# The modulator moves fb by up to about four VCO periods (1.3 ns) in lock. A 20 ps step left every
+# point within 0.11 fC of its 10 ps value at tt_1v20_27C, but moved monitor_error_db from 1.38 to
+# 1.41 dB, so the curve keeps 10 ps.
 CURVE_POINTS_S = (-1.3e-9, -0.3e-9, -0.1e-9, 0.0, 0.1e-9, 0.3e-9, 1.3e-9)
 CURVE_HOLD = 2
 CURVE_STEP_S = 10e-12
@@ -141,6 +147,7 @@ def oscillator_deck(vdd, band, points):
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        "option klu",
         "save v(tp) v(tn)",
     ]
     for index, vctrl in enumerate(points):
@@ -274,12 +281,16 @@ def pulse(name, start, width, vdd, inverted=False):
             f"x{name}2 {name} {name}_b vdd 0 sg13g2_inv_2"]
 
 
-def pump_deck(vdd, vcp, codes, ports):
-    """Pump driven with the PFD's pulses, fb early and late, vcp held at the lock voltage.
+def pump_deck(vdd, runs, ports):
+    """Pump driven with the PFD's pulses, fb early and late, vcp held by a source.
 
-    The PFD's reset sets a common pulse of PUMP_RESET_S on UP and DN, and the earlier input's
-    pulse starts PUMP_OFFSET_S sooner.
+    RUNS maps each record's name to its trim code, vcp and time step, one transient each. The
+    PFD's reset sets a common pulse of PUMP_RESET_S on UP and DN, and the earlier input's pulse
+    starts PUMP_OFFSET_S sooner.
     """
+    if not runs:
+        raise BenchError("the pump deck needs at least one run")
+    first_vcp = next(iter(runs.values()))[1]
     lines = [
         "hydex_cp gain for the loop model",
         spice.header_and_cells(kit_cells=True),
@@ -304,13 +315,14 @@ def pump_deck(vdd, vcp, codes, ports):
         lines += [
             f"xbias_{case} vdd 0 vdd i_cp_{case} aux aux aux aux hydex_bias",
             instance(f"xcp_{case}", "hydex_cp", ports, nets),
-            f"vvcp_{case} vcp_{case} 0 dc {vcp:.5f}",
+            f"vvcp_{case} vcp_{case} 0 dc {first_vcp:.5f}",
         ]
     lines += ["vaux vdd aux 0", ".options method=trap", ".control", "set num_threads=1"]
-    for code in codes:
+    for name, (code, vcp, step) in runs.items():
         lines += [f"alter vicp{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(3)]
-        lines += [f"tran {PUMP_STEP_S} {PUMP_START_S + PUMP_CYCLES * T_REF:.6e} 0 {PUMP_STEP_S}",
-                  f"wrdata pump{code}.dat i(vvcp_early) i(vvcp_late)", "destroy all"]
+        lines += [f"alter vvcp_{case} dc={vcp:.5f}" for case in ("early", "late")]
+        lines += [f"tran {step:g} {PUMP_START_S + PUMP_CYCLES * T_REF:.6e} 0 {step:g}",
+                  f"wrdata {name}.dat i(vvcp_early) i(vvcp_late)", "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -349,36 +361,44 @@ def pump_mismatch(path, leak):
     return difference / icp
 
 
-def pump_curve_deck(vdd, vcp, code, ports):
-    """PFD and pump at the lock voltage with fb stepped through the curve's phases against ref."""
-    ref_pwl, fb_pwl, stop = pumpcurve.edge_sources(CURVE_POINTS_S, CURVE_HOLD, 2e-9, T_REF, level=f"{vdd}")
-    levels = {f"icp{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(3)}
-    lines = [
-        "hydex_pfd and hydex_cp charge against phase for the pump model",
-        spice.header_and_cells(kit_cells=True),
-        "vsup vdd 0 {vdd}",
-        f"vref ref_src 0 pwl({ref_pwl})",
+def pfd_and_pump(ref_wave, fb_wave, code, ports):
+    """ref and fb from sources behind 100 ohm and two kit inverters into the PFD, which drives the
+    pump on its own bias at trim CODE. The deck holds vcp."""
+    return [
+        f"vref ref_src 0 {ref_wave}",
         "rref ref_src ref_a 100",
         "xref1 ref_b ref_a vdd 0 sg13g2_inv_1",
         "xref2 ref ref_b vdd 0 sg13g2_inv_2",
-        f"vfb fb_src 0 pwl({fb_pwl})",
+        f"vfb fb_src 0 {fb_wave}",
         "rfb fb_src fb_a 100",
         "xfb1 fb_b fb_a vdd 0 sg13g2_inv_1",
         "xfb2 fb fb_b vdd 0 sg13g2_inv_2",
         instance("xpfd", "hydex_pfd", ports["hydex_pfd"],
                  {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
                   "dnb": "dnb", "wide": "wide"}),
+        "xcw_wide wide 0 cparasitic c=5f",
         "xbias vdd 0 vdd i_cp aux aux aux aux hydex_bias",
         "vaux vdd aux 0",
         instance("xcp", "hydex_cp", ports["hydex_cp"],
                  dict({"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-                       "vcp": "vcp", "hold": "0", "preset": "0", "tap0": "0", "tap1": "0"}, **levels)),
+                       "vcp": "vcp", "hold": "0", "preset": "0", "tap0": "0", "tap1": "0"},
+                      **{f"icp{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(3)})),
+    ]
+
+
+def pump_curve_deck(vdd, vcp, code, ports):
+    """PFD and pump at the lock voltage with fb stepped through the curve's phases against ref."""
+    ref_pwl, fb_pwl, stop = pumpcurve.edge_sources(CURVE_POINTS_S, CURVE_HOLD, 2e-9, T_REF, level=f"{vdd}")
+    lines = [
+        "hydex_pfd and hydex_cp charge against phase for the pump model",
+        spice.header_and_cells(kit_cells=True),
+        "vsup vdd 0 {vdd}",
+        *pfd_and_pump(f"pwl({ref_pwl})", f"pwl({fb_pwl})", code, ports),
         "* A bare source on the pump's output stopped the solver at ss_1v14_105C, so vcp is held",
         "* through about 100 ohm with 0.3 pF on the node, which settles in 30 ps.",
         "xrvcp vcp vcp_hold 0 rppd w=2u l=0.8u b=0",
         "xcvcp vcp 0 cap_cmim w=14u l=14u",
         f"vvcp vcp_hold 0 dc {vcp:.5f}",
-        "xcw_wide wide 0 cparasitic c=5f",
         ".options method=trap",
         ".control",
         "set num_threads=1",
@@ -591,8 +611,19 @@ def spread_peak_pct(ratios, params):
 DECK_CPU = {}
 
 
+def spice_slots(jobs):
+    """Semaphore that lets at most JOBS ngspice runs go at once, whatever the thread pools hold."""
+    if not jobs.isdigit() or int(jobs) < 1:
+        raise BenchError(f"HYDEX_SPICE_JOBS is '{jobs}', not a whole number of at least 1")
+    return threading.BoundedSemaphore(int(jobs))
+
+
+SPICE_SLOTS = spice_slots("2")
+
+
 def simulate(deck, folder, name):
-    cpu = spice.run(deck, folder, name=name)
+    with SPICE_SLOTS:
+        cpu = spice.run(deck, folder, name=name)
     DECK_CPU[str(pathlib.Path(folder).name)] = cpu
     return cpu
 
@@ -647,6 +678,8 @@ def pfd_pin_loads(net, pin):
 # Codes around the rest code and across the range, enough for the end-point LSB and the bow.
 DLINE_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 DLINE_TOP = 63
+DLINE_EDGE_S = 0.3e-9
+DLINE_STOP_S = 1.2e-9
 
 
 def dline_deck(vdd, codes, ports):
@@ -655,7 +688,7 @@ def dline_deck(vdd, codes, ports):
         "hydex_dline delay over its code for the loop model",
         spice.header_and_cells(kit_cells=True),
         "vsup vdd 0 {vdd}",
-        f"vref refsrc 0 pulse({vdd} 0 1n 100p 100p 3.9n 8n)",
+        f"vref refsrc 0 pulse({vdd} 0 {DLINE_EDGE_S:.4e} 100p 100p 3.9n 8n)",
         "rref refsrc refpad 200",
         "xpad ref refpad vdd 0 sg13g2_inv_4",
         "xfbdrv fb vdd vdd 0 sg13g2_inv_1",
@@ -674,10 +707,11 @@ def dline_deck(vdd, codes, ports):
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        "option klu",
     ]
     for code in codes:
         lines += alter_lines(bits("code", 6, code), vdd)
-        lines += ["tran 2p 1.6n",
+        lines += [f"tran 2p {DLINE_STOP_S:.4e}",
                   f"meas tran delay trig v(ref) val={vdd / 2} rise=1 targ v(ref_d) val={vdd / 2} rise=1",
                   f'echo "delay_{code} = $&delay"', "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
@@ -711,6 +745,7 @@ SAMPLER_TRIMS = (0, 16, 31)
 SAMPLER_LEAD_S = 100e-12      # bisection bracket on each side of the strobe
 SAMPLER_STEPS = 9             # 0.4 ps bracket at the end
 SAMPLER_STOP_S = 1.6e-9
+SAMPLER_TRIM_STOP_S = 1.0e-9  # the trim runs time fb alone, which starts at 0.1 ns
 SAMPLER_Q_AT_S = 1.55e-9
 NOISE_BAND_HZ = (1e3, 1e11)
 BOLTZMANN = 1.380649e-23
@@ -769,7 +804,7 @@ def sampler_deck(vdd, ports):
     # TRIM
     for trim in SAMPLER_TRIMS:
         lines += [f"alterparam trim{bit}={trim >> bit & 1}" for bit in range(5)]
-        lines += ["alterparam fb_start=0.1n", "reset", f"tran 2p {SAMPLER_STOP_S}",
+        lines += ["alterparam fb_start=0.1n", "reset", f"tran 2p {SAMPLER_TRIM_STOP_S}",
                   f"meas tran tdp when v(fb)={half} rise=1",
                   f"meas tran tin when v(xdut.fb_i)={half} rise=1",
                   f"meas tran tin_low when v(xdut.fb_i)={half - 0.1 * vdd} rise=1",
@@ -892,12 +927,13 @@ def sampler_names():
 
 # PHASE DETECTOR
 PFD_WIDE_OFFSET_S = 3e-9      # fb late in the second cycle, past the wide threshold
+PFD_STEP_S = 20e-12           # every figure within 0.5% of its value at 10 ps
 
 
 def pfd_deck(vdd, ports):
     """PFD driven by kit inverters, loaded by the pump. Cycle 1 has coincident edges, cycle 2 a late fb."""
     half = vdd / 2
-    first = 2e-9
+    first = 0.5e-9
     late = first + T_REF + PFD_WIDE_OFFSET_S
     fb_points = [(0, 0), (first, 0), (first + 30e-12, 1), (first + 3e-9, 1), (first + 3e-9 + 30e-12, 0),
                  (late, 0), (late + 30e-12, 1), (late + 3e-9, 1), (late + 3e-9 + 30e-12, 0)]
@@ -906,30 +942,14 @@ def pfd_deck(vdd, ports):
         "hydex_pfd reset, wide threshold and wide register timing for the loop model",
         spice.header_and_cells(kit_cells=True),
         "vsup vdd 0 {vdd}",
-        f"vref ref_src 0 pulse(0 {vdd} {first:.4e} 30p 30p 4n {T_REF:.4e})",
-        "rref ref_src ref_a 100",
-        "xref1 ref_b ref_a vdd 0 sg13g2_inv_1",
-        "xref2 ref ref_b vdd 0 sg13g2_inv_2",
-        f"vfb fb_src 0 pwl({fb_pwl})",
-        "rfb fb_src fb_a 100",
-        "xfb1 fb_b fb_a vdd 0 sg13g2_inv_1",
-        "xfb2 fb fb_b vdd 0 sg13g2_inv_2",
-        instance("xpfd", "hydex_pfd", ports["hydex_pfd"],
-                 {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
-                  "dnb": "dnb", "wide": "wide"}),
-        "xbias vdd 0 vdd i_cp aux aux aux aux hydex_bias",
-        "vaux vdd aux 0",
-        instance("xcp", "hydex_cp", ports["hydex_cp"],
-                 {"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-                  "vcp": "vcp", "hold": "0", "preset": "0", "tap0": "0", "tap1": "0", "icp0": "vdd", "icp1": "vdd",
-                  "icp2": "0"}),
+        *pfd_and_pump(f"pulse(0 {vdd} {first:.4e} 30p 30p 4n {T_REF:.4e})", f"pwl({fb_pwl})", ICP_NOMINAL_CODE,
+                      ports),
         f"vvcp vcp 0 dc {half}",
-        "xcw_wide wide 0 cparasitic c=5f",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "option klu",
-        f"tran 10p {late + 1.5e-9:.4e}",
+        f"tran {PFD_STEP_S:g} {late + 1.5e-9:.4e}",
         f"meas tran up_rise when v(up)={half} rise=1",
         f"meas tran up_fall when v(up)={half} fall=1",
         f"meas tran dn_rise when v(dn)={half} rise=1",
@@ -1350,13 +1370,13 @@ def compile_model(folder):
     return tools["vvp"]
 
 
-def run_model(vvp, folder, params, case, extra=()):
-    log = folder / f"{case}.log"
+def run_model(vvp, folder, params, case, extra=(), name=None):
+    log = folder / f"{name or case}.log"
     with open(log, "w") as out:
         ran = subprocess.run([vvp, "-n", "model.vvp", f"+params={params}", f"+case={case}", *extra], cwd=folder,
                              stdout=out, stderr=subprocess.STDOUT)
     if ran.returncode != 0:
-        raise BenchError(f"vvp exited {ran.returncode} on the {case} run, see {log}")
+        raise BenchError(f"vvp exited {ran.returncode} on the {name or case} run, see {log}")
     return read_model_log(log)
 
 
@@ -1390,6 +1410,61 @@ def relock_worst(figures, phases=RELOCK_PHASES):
         times.append(figures[f"relock_us_{k}"])
     worst = int(np.argmax(times))
     return times[worst], figures.get(f"relock_shift_ns_{worst}", math.nan)
+
+
+# BAND POSITION
+# Every band of the table is scaled by one factor, so that the search's target sits a fraction of a
+# step above the chosen band at the preset tap. Half a step either way ties the nearer-band counts,
+# and zero puts the band's 128-cycle count at 199.5, half a count from the bit threshold. Each
+# position runs the relock case, whose start-up gives the lock time.
+BAND_POSITIONS = (-0.5, -0.25, 0.0, 0.25, 0.5)
+POSITION_PHASES = 2
+
+
+def position_scale(volts, table, band, tap_v, position):
+    """Factor on every frequency of TABLE that puts F_TARGET POSITION steps above BAND at TAP_V.
+
+    A step is the distance at TAP_V to the next band on the target's side, or to the other
+    neighbour at the end of the table.
+    """
+    volts, table = np.asarray(volts, dtype=float), np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != volts.size or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise BenchError(f"the band table is not one positive row of {volts.size} frequencies a band")
+    if not 0 <= band < table.shape[0] or table.shape[0] < 2:
+        raise BenchError(f"band {band} is not in a table of {table.shape[0]} bands")
+    if not volts[0] <= tap_v <= volts[-1]:
+        raise BenchError(f"the preset tap at {tap_v:.3f} V lies outside the table's control voltages")
+    if not -1 < position < 1:
+        raise BenchError(f"a band position of {position} steps is not within one step")
+    at_tap = np.array([np.interp(tap_v, volts, row) for row in table])
+    if np.any(np.diff(at_tap) <= 0):
+        raise BenchError("the bands of the table do not rise at the preset tap")
+    upward = (position >= 0 and band + 1 < at_tap.size) or band == 0
+    neighbour = band + 1 if upward else band - 1
+    step = abs(at_tap[neighbour] - at_tap[band])
+    return float(F_TARGET / (at_tap[band] + position * step))
+
+
+def scaled_parameters(values, scale):
+    """Model parameters with every band's tuning curve multiplied by SCALE."""
+    return {name: value * scale if name.startswith("vco_ghz_") else value for name, value in values.items()}
+
+
+def position_figures(found, phases=POSITION_PHASES):
+    """Lock time, worst relock time, band and lock voltage of one band position's run."""
+    missing = [name for name in ("lock_us", "band", "vctrl_lock_v") if name not in found]
+    if missing:
+        raise BenchError(f"the run gave no {', '.join(missing)}")
+    relock, _ = relock_worst(found, phases)
+    return {"lock_us": found["lock_us"], "relock_us": relock, "band": found["band"], "vctrl_v": found["vctrl_lock_v"]}
+
+
+def sweep_worst(sweep, name):
+    """Position with the largest NAME over SWEEP, a dict of position to figures, and that value."""
+    if not sweep:
+        raise BenchError("the band position sweep has no run")
+    position = max(sweep, key=lambda each: sweep[each][name])
+    return position, sweep[position][name]
 
 
 def monitor_error(registers, params_at_monitor):
@@ -1430,19 +1505,27 @@ def measure_blocks(vdd, ports, folder):
     return found, cpu
 
 
+def pump_runs(vdd, vlock, code):
+    """Records of the pump deck: the trim's end codes, its nominal code and the lock code at the lock
+    voltage, then the lock code at both ends of the control window."""
+    runs = {f"pump{each}": (each, vlock, PUMP_STEP_S if each == code else PUMP_TRIM_STEP_S)
+            for each in sorted({0, ICP_NOMINAL_CODE, 7, code})}
+    runs["pump_low"] = (code, WINDOW_MARGIN, PUMP_TRIM_STEP_S)
+    runs["pump_high"] = (code, vdd - WINDOW_MARGIN, PUMP_TRIM_STEP_S)
+    return runs
+
+
 def measure_pump(vdd, vlock, code, ports, folder):
-    codes = sorted({0, ICP_NOMINAL_CODE, 7, code})
-    cpu = simulate(pump_deck(vdd, vlock, codes, ports["hydex_cp"]), folder / "pump", name="pump")
+    runs = pump_runs(vdd, vlock, code)
+    codes = sorted({each for each, _, _ in runs.values()})
+    cpu = simulate(pump_deck(vdd, runs, ports["hydex_cp"]), folder / "pump", name="pump")
     icp = {each: pump_current(folder / "pump" / f"pump{each}.dat") for each in codes}
     cpu += simulate(pump_static_deck(vdd, vlock, code, ports), folder / "pump_static", name="pump_static")
     leaks = echoed(folder / "pump_static/pump_static.log", pump_static_names())
     static = {"trims": trim_ratios(icp), "leak_idle": leaks["leak"], "leak_hold": leaks["leak_hold"],
               "leak": max(leaks.values(), key=abs)}
     static["mismatch_pct"] = 100 * pump_mismatch(folder / "pump" / f"pump{code}.dat", leaks["leak"])
-    ends = {}
-    for name, vcp in (("low", WINDOW_MARGIN), ("high", vdd - WINDOW_MARGIN)):
-        cpu += simulate(pump_deck(vdd, vcp, [code], ports["hydex_cp"]), folder / f"pump_{name}", name="pump")
-        ends[name] = pump_current(folder / f"pump_{name}" / f"pump{code}.dat")
+    ends = {name: pump_current(folder / "pump" / f"pump_{name}.dat") for name in ("low", "high")}
     static["icp_low"], static["icp_high"] = ends["low"], ends["high"]
     cpu += simulate(pump_curve_deck(vdd, vlock, code, ports), folder / "pump_curve", name="pump_curve")
     static["curve_code"] = code
@@ -1471,6 +1554,8 @@ def measure_filter(vdd, vlock, band, code, ports, folder):
 
 
 def main():
+    global SPICE_SLOTS
+    SPICE_SLOTS = spice_slots(os.environ.get("HYDEX_SPICE_JOBS", "2"))
     corner, vdd = spice.corner()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     folder = spice.work_dir()
@@ -1524,10 +1609,19 @@ def main():
                    "vco_start": vco_start})
     values = model_parameters(vdd, blocks, parts, volts, table)
     params_path = folder / "model_params.txt"
-    write_parameters(params_path, values,
-                     [f"{corner}, every value from this corner's transistor decks in the model bench",
-                      f"band {band} measured at every control voltage, the other bands from the tank fit",
-                      f"pump charge curve at trim code {code} and {vlock:.3f} V, scaled by the trim ratio"])
+    notes = [f"{corner}, every value from this corner's transistor decks in the model bench",
+             f"band {band} measured at every control voltage, the other bands from the tank fit",
+             f"pump charge curve at trim code {code} and {vlock:.3f} V, scaled by the trim ratio"]
+    write_parameters(params_path, values, notes)
+
+    # BAND POSITION TABLES
+    position_paths = {}
+    for k, position in enumerate(BAND_POSITIONS):
+        scale = position_scale(volts, table, band, values["cp_tap_v_0"], position)
+        position_paths[position] = folder / f"model_params_position{k}.txt"
+        write_parameters(position_paths[position], scaled_parameters(values, scale),
+                         notes + [f"every band scaled by {scale:.6f}, so that {F_TARGET / 1e9:.7f} GHz sits "
+                                  f"{position:+.2f} of a step above band {band} at the preset tap"])
 
     figures = {
         "band": band,
@@ -1607,9 +1701,12 @@ def main():
     vvp = compile_model(work)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs_failed = []
-        runs = {"relock": pool.submit(run_model, vvp, work, params_path.resolve(), "relock",
-                                      [f"+phases={RELOCK_PHASES}"]),
-                "monitor": pool.submit(run_model, vvp, work, params_path.resolve(), "monitor")}
+        runs = {"monitor": pool.submit(run_model, vvp, work, params_path.resolve(), "monitor"),
+                "relock": pool.submit(run_model, vvp, work, params_path.resolve(), "relock",
+                                      [f"+phases={RELOCK_PHASES}"])}
+        runs.update({f"position{k}": pool.submit(run_model, vvp, work, position_paths[position].resolve(), "relock",
+                                                 [f"+phases={POSITION_PHASES}"], f"position{k}")
+                     for k, position in enumerate(BAND_POSITIONS)})
         results = {}
         for name, future in runs.items():
             try:
@@ -1617,15 +1714,36 @@ def main():
             except (BenchError, WaveformError) as failure:
                 failures.append(f"{name} run: {failure}")
                 runs_failed.append(name)
-    locks = [found["lock_us"] for found, _ in results.values() if "lock_us" in found]
+    locks = [results[name][0]["lock_us"] for name in ("relock", "monitor")
+             if name in results and "lock_us" in results[name][0]]
     if locks:
-        figures["lock_us"] = max(locks)
+        figures["lock_us_measured_table"] = max(locks)
     registers, monitor_vctrl = {}, math.nan
     if "relock" in results:
         try:
-            figures["relock_us"], figures["relock_worst_shift_ns"] = relock_worst(results["relock"][0])
+            figures["relock_us_measured_table"], figures["relock_worst_shift_ns"] = relock_worst(results["relock"][0])
         except BenchError as failure:
             failures.append(str(failure))
+
+    # Worst over the measured table and the band positions
+    sweep = {}
+    for k, position in enumerate(BAND_POSITIONS):
+        if f"position{k}" not in results:
+            continue
+        try:
+            sweep[position] = position_figures(results[f"position{k}"][0])
+        except BenchError as failure:
+            failures.append(f"position{k} run: {failure}")
+            runs_failed.append(f"position{k}")
+            continue
+        figures.update({f"band_sweep_{k}_{name}": value
+                        for name, value in dict(position=position, **sweep[position]).items()})
+    if "lock_us_measured_table" in figures and len(sweep) == len(BAND_POSITIONS):
+        figures["band_sweep_worst_lock_position"], worst = sweep_worst(sweep, "lock_us")
+        figures["lock_us"] = max(figures["lock_us_measured_table"], worst)
+    if "relock_us_measured_table" in figures and len(sweep) == len(BAND_POSITIONS):
+        figures["band_sweep_worst_relock_position"], worst = sweep_worst(sweep, "relock_us")
+        figures["relock_us"] = max(figures["relock_us_measured_table"], worst)
     if "monitor" in results:
         monitor_figures, registers = results["monitor"]
         locked_band, locked_code = int(monitor_figures["band"]), int(monitor_figures["icp_code"])
@@ -1660,7 +1778,8 @@ def main():
                    icp_a={str(each): value for each, value in icp.items()}, oscillator_runs=oscillator.runs,
                    oscillator_points={f"{b}:{v}": f for (b, v), f in oscillator.table.items()},
                    ngspice_cpu_s=oscillator.cpu + start_cpu + blocks_cpu + pump_cpu + filter_cpu,
-                   monitor_registers=registers, monitor_vctrl_v=monitor_vctrl, deck_cpu_s=DECK_CPU)
+                   monitor_registers=registers, monitor_vctrl_v=monitor_vctrl, deck_cpu_s=DECK_CPU,
+                   band_sweep={str(position): found for position, found in sweep.items()})
     (folder / "model_summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -16,18 +16,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from hydex import pumpcurve, spice  # noqa: E402
+from hydex.lockpoint import DLINE_CODE, F_REF, F_VCO, ICP_CODE, RATIO, RATIO_FRAC, T_REF  # noqa: E402
 from hydex.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 from model import budget, loop  # noqa: E402
 from model.budget import BudgetError  # noqa: E402
-
-F_REF = 125e6
-T_REF = 1 / F_REF
-RATIO_INT = 24
-RATIO_FRAC = 983040  # 0.9375 of 2**20
-RATIO = RATIO_INT + RATIO_FRAC / 2**20
-F_VCO = RATIO * F_REF
-ICP_CODE = 3
-DLINE_CODE = 32
 
 # Oscillator runs for the band and gain
 STEP_S = 5.2e-12

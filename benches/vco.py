@@ -1,8 +1,10 @@
+import concurrent.futures
 import csv
+import dataclasses
 import json
+import math
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -12,25 +14,64 @@ from hydex import bandsearch, spice  # noqa: E402
 from hydex.bandsearch import BANDS, BandSearchError  # noqa: E402
 from hydex.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 
-SPAN_LOW_GHZ = 3.103
-SPAN_HIGH_GHZ = 3.125
+SPAN_LOW_HZ = 3.103e9
+SPAN_HIGH_HZ = 3.125e9
 
 STEP_S = 5.2e-12  # 50 steps a cycle up to 3.85 GHz
-STOP_S = 8e-9
-SETTLE_S = 4e-9
-KVCO_DELTA_V = 0.05
+TANK_F = 1.7e-12  # differential tank capacitance at TANK_HZ, sizes the kicks
+TANK_HZ = 3.1e9
+KICK_S = 60e-12
+PILOT_KICK_V = 0.6  # differential, near the running amplitude
+START_KICK_C = 12e-15  # about 7 mV on the tank
+NOISE_HZ = 0.1e6  # window-to-window scatter of a settled point
+WINDOW_MARGIN_V = 0.3
+GAIN_HALF_SPAN_V = 0.25  # the gain step's taps
+LOCK_HALF_SPAN_V = 0.1
+CURVE_OFFSETS_V = (-0.25, -0.1, 0.1, 0.25)  # with the window's ends and vdd/2, seven points
 COLD_C, HOT_C = -40.0, 105.0
+SUPPLY_LOW, SUPPLY_HIGH = 1.14, 1.26
+CHOICE_POINTS = 41
+WORKERS = min(2, int(os.environ.get("HYDEX_VCO_WORKERS", "2")))  # ngspice sessions side by side
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """One transient a point: three equal windows from START to STOP judge the settling."""
+    stop: float
+    start: float
+    tolerance: float  # largest frequency error that the windows allow, Hz
+    noise: float = NOISE_HZ  # steps this small count as they are
+
+
+# Points far from the target only feed the search's far decisions and the overlap, so a
+# coarser tolerance is enough there. A point that has not settled is run once more, long.
+COARSE = Timing(stop=4e-9, start=1e-9, tolerance=3e6, noise=0.3e6)
+FINE = Timing(stop=6e-9, start=1.5e-9, tolerance=1e6)
+LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
+PILOT = Timing(stop=6e-9, start=3e-9, tolerance=math.inf)  # only its levels and amplitude are used
+GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
+GATE_NODES = ("xvco.g0p", "xvco.g0n", "xvco.g1p", "xvco.g1n", "xvco.g2p", "xvco.g2n")
+BIAS_NODES = ("xvco.vb0", "xvco.vb1")
+START = Timing(stop=6e-9, start=1.5e-9, tolerance=0.0)  # envelope growth from a small kick
+
+
+@dataclasses.dataclass(frozen=True)
+class Start:
+    """How a transient leaves its operating point: tank nodes held at COMMON_MODE, the tail
+    at TAIL and every (node, volts) of HELD while the operating point is found (free when
+    None or empty), then a differential current pulse of CHARGE into the tank."""
+    common_mode: float = None
+    tail: float = None
+    charge: float = 0.0
+    held: tuple = ()
 
 
 # DECK
 
-def bench_deck(vdd, points):
-    """Deck that runs every (band, vctrl, temp) point as its own transient in one session."""
-    lines = [
-        "hydex_vco tuning by transient",
-        spice.header_and_cells(),
+def supplies_and_loads(vdd):
+    return [
         "* SUPPLIES",
-        "vsup vdd 0 {vdd}",
+        f"vsup vdd 0 {vdd}",
         "vown vdd vdd_vco 0",
         "vbuf vdd vdd_buf 0",
         "vaux vdd aux 0",
@@ -38,14 +79,13 @@ def bench_deck(vdd, points):
         "* STATIC INPUTS BEHIND 1 KOHM",
         f"ven en_src 0 dc {vdd}",
         "xren en_src en 0 rppd w=1u l=3u b=0",
-    ]
-    for bit in range(5):
-        lines += [f"vb{bit} b{bit}_src 0 dc 0", f"xrb{bit} b{bit}_src band{bit} 0 rppd w=1u l=3u b=0"]
-    lines += [
+    ] + [line for bit in range(5)
+         for line in (f"vb{bit} b{bit}_src 0 dc 0", f"xrb{bit} b{bit}_src band{bit} 0 rppd w=1u l=3u b=0")] + [
         "",
-        "* CONTROL VOLTAGE THROUGH THE LOOP FILTER'S LAST POLE",
+        "* CONTROL VOLTAGE ON THE FILTER'S LAST CAPACITOR",
+        "* Driven through 1 kohm rather than the filter's 5.9 kohm, so the static curve settles within a point.",
         f"vvc vc_src 0 dc {vdd / 2}",
-        "xrvc vc_src vctrl 0 rppd w=2u l=45.5u b=0",
+        "xrvc vc_src vctrl 0 rppd w=2u l=7.7u b=0",
         "xcvc vctrl 0 cap_cmim w=24.4u l=24.4u",
         "",
         "* BIAS, UNUSED SINKS ON THEIR OWN SUPPLY",
@@ -62,24 +102,46 @@ def bench_deck(vdd, points):
         "xcdiv1p div1p 0 cparasitic c=26f",
         "xcdiv1n div1n 0 cparasitic c=26f",
         "",
-        "* A small differential start so the symmetric operating point can't hold",
-        f".ic v(tp)={vdd / 2 + 0.1:.4f} v(tn)={vdd / 2 - 0.1:.4f}",
+    ]
+
+
+def band_alters(band, vdd):
+    return [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
+
+
+def kick_source(charge):
+    return f"pulse(0 {charge / KICK_S:.5g} 0 10p 10p {KICK_S - 10e-12:.3g} 1)"
+
+
+def bench_deck(points, temp, vdd, start, timing, probes=()):
+    """Deck that runs every (band, vctrl) or (band, vctrl, charge) point at one condition as its
+    own transient. A point without its own charge gets the start's."""
+    lines = ["hydex_vco tuning by transient", spice.header_and_cells()] + supplies_and_loads(vdd)
+    waves = " ".join(["v(tp) v(tn) i(vown) v(xvco.tail)"] + [f"v({node})" for node in probes])
+    if start.common_mode is not None:
+        lines.append(f".ic v(tp)={start.common_mode:.5f} v(tn)={start.common_mode:.5f}")
+    if start.tail is not None:
+        lines.append(f".ic v(xvco.tail)={start.tail:.5f}")
+    for node, volts in start.held:
+        lines.append(f".ic v({node})={volts:.5f}")
+    if start.charge:
+        lines.append(f"ikick tn tp {kick_source(start.charge)}")
+    lines += [
         ".options method=trap",
         "",
         ".control",
         "set num_threads=1",
-        "save v(tp) v(tn) i(vown)",
+        f"option temp={temp}",
+        "save " + waves,
     ]
-    temp_now = None
-    for index, (band, vctrl, temp) in enumerate(points):
-        if temp != temp_now:
-            lines.append(f"option temp={temp}")
-            temp_now = temp
-        for bit in range(5):
-            lines.append(f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}")
+    for index, (band, vctrl, *charge) in enumerate(points):
+        lines += band_alters(band, vdd)
         lines.append(f"alter vvc dc={vctrl:.5f}")
-        lines.append(f"tran {STEP_S} {STOP_S} 0 {STEP_S}")
-        lines.append(f"wrdata point{index}.dat v(tp) v(tn) i(vown)")
+        if start.charge:
+            level = charge[0] if charge and charge[0] else start.charge
+            lines.append("alter @ikick[pulse] = [ " + kick_source(level)[6:-1] + " ]")
+        lines.append(f"tran {STEP_S} {timing.stop} 0 {STEP_S}")
+        lines.append(f"wrdata point{index}.dat {waves}")
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -87,37 +149,340 @@ def bench_deck(vdd, points):
 
 # MEASUREMENT
 
-def measure(path):
-    """Frequency, settling, swing and supply current of one point after start-up."""
-    wave = read_wrdata(path, ["tp", "tn", "ivco"])
+WAVES = ["tp", "tn", "ivco", "tail"]
+
+def window_frequencies(crossing_times, start, stop, count=3):
+    """Frequency in COUNT equal windows from START to STOP, from the zero crossings of both
+    directions inside each."""
+    bounds = np.linspace(start, stop, count + 1)
+    frequencies = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = crossing_times[(crossing_times >= begin) & (crossing_times < end)]
+        if inside.size < 4:
+            raise WaveformError(f"only {inside.size} crossings between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+        frequencies.append((inside.size - 1) / (2 * (inside[-1] - inside[0])))
+    return frequencies
+
+
+def settling_error(frequencies, noise=NOISE_HZ):
+    """Distance of the last window from where the frequency is heading, Hz.
+
+    The last step is taken as part of a geometric approach and the rest of that series is added.
+    A step that does not shrink never settles, a sign change counts the larger step, and steps
+    within NOISE count as they are.
+    """
+    first, second, third = frequencies
+    earlier, later = second - first, third - second
+    if max(abs(earlier), abs(later)) <= noise:
+        return max(abs(earlier), abs(later))
+    if earlier == 0 or later == 0:
+        return abs(earlier) + abs(later) if later else 0.0
+    if earlier * later < 0:
+        return max(abs(earlier), abs(later))
+    ratio = later / earlier
+    if ratio >= 1:
+        return float("inf")
+    return abs(later) * (1 + ratio / (1 - ratio))
+
+
+class NoOscillation(WaveformError):
+    """The tank does not run at a condition, which is a result of the circuit."""
+
+
+def measure(path, timing):
+    """Frequency, settling, swing and supply current of one point."""
+    wave = read_wrdata(path, WAVES)
     time = wave["time"]
-    late = time >= SETTLE_S
-    differential = wave["tp"] - wave["tn"]
+    if time[-1] < timing.stop * 0.999:
+        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
+    late = time >= timing.start
+    last = time >= timing.stop - (timing.stop - timing.start) / 3
     swing = 0.5 * (wave["tp"][late].max() - wave["tp"][late].min())
     if swing < 0.05:
-        raise WaveformError(f"{path}: no oscillation ({swing * 1e3:.1f} mV single-ended)")
+        raise NoOscillation(f"{path}: no oscillation ({swing * 1e3:.1f} mV single-ended)")
+    differential = wave["tp"] - wave["tn"]
+    both = np.sort(np.concatenate([crossings(time, differential, 0.0),
+                                   crossings(time, differential, 0.0, rising=False)]))
+    windows = window_frequencies(both, timing.start, timing.stop)
+    settle = settling_error(windows, timing.noise)
     edges = crossings(time, differential, 0.0)
-    edges = edges[edges >= SETTLE_S]
-    if edges.size < 9:
-        raise WaveformError(f"{path}: only {edges.size} cycles after start-up")
+    edges = edges[edges >= timing.start + (timing.stop - timing.start) / 3]
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    half = edges.size // 2
-    first = half / (edges[half] - edges[0])
-    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
-    largest_step = np.diff(time[late]).max()
     return {
         "frequency": frequency,
-        "settle": abs(second - first),
+        "settle": settle,
+        "settled": settle <= timing.tolerance,
         "swing": swing,
         "common_mode": float(np.mean(0.5 * (wave["tp"][late] + wave["tn"][late]))),
+        "tail": float(np.mean(wave["tail"][late])),
+        "initial_common_mode": float(0.5 * (wave["tp"][0] + wave["tn"][0])),
+        "initial_tail": float(wave["tail"][0]),
+        "amplitude": 0.5 * float(differential[last].max() - differential[last].min()),
         "current": float(np.mean(wave["ivco"][late])),
-        "steps_per_cycle": 1.0 / (frequency * largest_step),
+        "steps_per_cycle": 1.0 / (frequency * np.diff(time[late]).max()),
     }
 
 
-def run_points(points, vdd, folder, name):
-    spice.run(bench_deck(vdd, points), folder, name=name)
-    return [measure(folder / f"point{index}.dat") for index in range(len(points))]
+def gate_offsets(path, begin, end, scale=1.0):
+    """Levels that hold the varactor gates and their biases while the operating point is found,
+    so that the gates' mean over BEGIN to END comes out at their bias.
+
+    The varactors are nonlinear, so the kick leaves each AC-coupled gate's mean off its bias by
+    an offset that then decays through 20 kohm over tens of nanoseconds. The gate is held that
+    offset the other way, and the biases where the operating point put them. The offset goes
+    with the square of the amplitude, so a band that runs at another amplitude than the pilot
+    holds it times SCALE.
+    """
+    wave = read_wrdata(path, WAVES + [node.split(".")[-1] for node in GATE_NODES + BIAS_NODES])
+    time = wave["time"]
+    if time[-1] < end * 0.999:
+        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
+    inside = (time >= begin) & (time <= end)
+    differential = wave["tp"] - wave["tn"]
+    if inside.sum() < 2 or 0.5 * (differential[inside].max() - differential[inside].min()) < 0.1:
+        raise WaveformError(f"{path}: the tank is not running between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    held = []
+    for node in GATE_NODES:
+        gate = wave[node.split(".")[-1]]
+        mean = np.trapezoid(gate[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        held.append((node, gate[0] - scale * (mean - gate[0])))
+    held += [(node, float(wave[node.split(".")[-1]][0])) for node in BIAS_NODES]
+    return tuple((node, float(volts)) for node, volts in held)
+
+
+def growth_rate(path, start, stop, ceiling=0.2):
+    """Growth rate of the differential envelope from a small kick, 1/s.
+
+    The envelope is taken per 0.5 ns from START up to the first window that reaches CEILING,
+    where the tank leaves its linear range. A tank that is past CEILING at START has started.
+    """
+    wave = read_wrdata(path, WAVES)
+    time, differential = wave["time"], wave["tp"] - wave["tn"]
+    if time[-1] < stop * 0.999:
+        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
+    bounds = np.arange(start, stop + 1e-15, 0.5e-9)
+    envelope = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = differential[(time >= begin) & (time < end)]
+        envelope.append(0.5 * (inside.max() - inside.min()))
+    if len(envelope) < 2 or envelope[0] <= 0:
+        raise WaveformError(f"{path}: no envelope to measure")
+    if envelope[0] >= ceiling:
+        return math.inf
+    last = next((index for index, value in enumerate(envelope) if value >= ceiling), len(envelope) - 1)
+    return math.log(envelope[last] / envelope[0]) / (bounds[last] - bounds[0])
+
+
+class Runner:
+    """Runs points by condition, keeps every result by its point and adds up ngspice's CPU time."""
+
+    def __init__(self, folder, pilot_band=16):
+        self.folder = folder
+        self.pilot_band = pilot_band
+        self.cpu = 0.0
+        self.results = {}
+        self.levels = {}
+        self.warm = {}
+        self.sessions = 0
+        self.pilots = 0
+
+    def level_start(self, temp, vdd):
+        """Start that puts the tank and the tail at their running levels and the tank at its
+        running amplitude, from two pilot points.
+
+        The running tank sits up to 90 mV below its DC common mode and the tail node about
+        70 mV below its DC level. Left to the operating point, the tail's step couples through
+        the tail device onto pgate, which only the pass gate at i_vco restores, over some
+        30 ns at -40 C, and the varactor gates follow the tank's step through 20 kohm. The
+        first pilot leaves the free operating point with a large kick and gives rough levels.
+        The second starts from those, so it settles within a few nanoseconds, and its levels
+        start every other point at this condition.
+        """
+        if (temp, vdd) not in self.levels:
+            start = Start(charge=TANK_F * PILOT_KICK_V)
+            for _ in range(2):
+                path, = self.session([(self.pilot_band, vdd / 2)], temp, vdd, PILOT, start)
+                try:
+                    result = measure(path, PILOT)
+                except WaveformError as failure:
+                    kind = NoOscillation if isinstance(failure, NoOscillation) else WaveformError
+                    raise kind(f"pilot band {self.pilot_band} at vdd/2, {temp:g} C and {vdd:g} V: {failure}") from None
+                self.pilots += 1
+                if start.common_mode is None:
+                    operating_point = result["initial_common_mode"], result["initial_tail"]
+                start = Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
+            self.levels[(temp, vdd)] = (start, operating_point, result["amplitude"])
+        return self.levels[(temp, vdd)][0]
+
+    def forget_starts(self):
+        """Drop every pilot's levels, so that the next points start from pilots in the pilot band.
+
+        The varactor gates' offset grows with the tank's amplitude, which differs from band to
+        band, so points near the target start from pilots in a band near it.
+        """
+        self.levels.clear()
+        self.warm.clear()
+
+    def warm_start(self, temp, vdd, vctrl, scale=1.0):
+        """Level start with the varactor gates held against their offset at VCTRL, from a short
+        pilot of the pilot band at that control voltage.
+
+        Every level's distance from the operating point comes from the tank's swing and is
+        taken times SCALE, the square of the amplitude ratio to the pilot's.
+        """
+        levels = self.level_start(temp, vdd)
+        _, (common_mode, tail), _ = self.levels[(temp, vdd)]
+        if (temp, vdd, vctrl) not in self.warm:
+            timing = Timing(stop=GATE_PILOT_S[1], start=GATE_PILOT_S[0], tolerance=math.inf)
+            path, = self.session([(self.pilot_band, vctrl)], temp, vdd, timing, levels, GATE_NODES + BIAS_NODES)
+            self.pilots += 1
+            self.warm[(temp, vdd, vctrl)] = path
+        return dataclasses.replace(
+            levels, common_mode=common_mode + scale * (levels.common_mode - common_mode),
+            tail=tail + scale * (levels.tail - tail),
+            held=gate_offsets(self.warm[(temp, vdd, vctrl)], *GATE_PILOT_S, scale))
+
+    def scale(self, point):
+        """Square of the amplitude ratio of POINT's band, as last seen, to the pilot's, in quarters."""
+        band, vctrl, temp, vdd = point
+        self.level_start(temp, vdd)
+        seen = [(abs(other[1] - vctrl), result["amplitude"]) for other, result in self.results.items()
+                if other[0] == band and other[2:] == (temp, vdd)]
+        if not seen:
+            return 1.0
+        return min(8, round(4 * (min(seen)[1] / self.levels[(temp, vdd)][2]) ** 2)) / 4
+
+    def session(self, points, temp, vdd, timing, start, probes=()):
+        """Run POINTS at one condition, split over WORKERS sessions, and return their wave files."""
+        chunks = [points[first::WORKERS] for first in range(min(WORKERS, len(points)))]
+        folders = []
+        for _ in chunks:
+            self.sessions += 1
+            folders.append(self.folder / f"session_{self.sessions}")
+        with concurrent.futures.ThreadPoolExecutor(len(chunks)) as pool:
+            runs = [pool.submit(spice.run, bench_deck(chunk, temp, vdd, start, timing, probes), folder, "points")
+                    for chunk, folder in zip(chunks, folders)]
+            self.cpu += sum(run.result() for run in runs)
+        paths = [None] * len(points)
+        for first, folder in enumerate(folders):
+            for index in range(len(chunks[first])):
+                paths[first + index * len(chunks)] = folder / f"point{index}.dat"
+        return paths
+
+    def run(self, points, timing=FINE):
+        """Simulate POINTS, (band, vctrl, temp, vdd), unless a result as fine is held already."""
+        wanted = [point for point in dict.fromkeys(points)
+                  if point not in self.results or self.results[point]["tolerance"] > timing.tolerance]
+        groups = {}
+        for point in wanted:
+            groups.setdefault((point[2], point[3], point[1], self.scale(point)), []).append(point)
+        for (temp, vdd, vctrl, scale), here in sorted(groups.items()):
+            start = self.warm_start(temp, vdd, vctrl, scale)
+            paths = self.session([point[:2] + (self.kick(point),) for point in here], temp, vdd, timing, start)
+            slow = []
+            for point, path in zip(here, paths):
+                result = measure(path, timing)
+                self.results[point] = dict(result, tolerance=timing.tolerance)
+                if not result["settled"]:
+                    slow.append(point)
+            if not slow:
+                continue
+
+            # A band far from the pilot's amplitude settles more slowly, so such a point runs again, long,
+            # kicked to its own amplitude and held to its own tolerance.
+            long = dataclasses.replace(LONG, tolerance=timing.tolerance, noise=timing.noise)
+            again = {}
+            for point in slow:
+                again.setdefault(self.scale(point), []).append(point)
+            for scale, slow in sorted(again.items()):
+                start = self.warm_start(temp, vdd, vctrl, scale)
+                paths = self.session([point[:2] + (self.kick(point),) for point in slow], temp, vdd, long, start)
+                for point, path in zip(slow, paths):
+                    result = measure(path, long)
+                    if not result["settled"]:
+                        raise WaveformError(f"{path}: band {point[0]} at {point[1]:.3f} V, {point[2]:g} C, "
+                                            f"{point[3]:g} V still settling by {result['settle'] / 1e6:.2f} MHz")
+                    self.results[point] = dict(result, tolerance=timing.tolerance, rerun=True)
+
+    def kick(self, point):
+        """Kick that brings the tank to the amplitude seen last in this band at this condition, or
+        None for the pilot's. The tank's capacitance goes as 1/f**2."""
+        band, vctrl, temp, vdd = point
+        seen = [(abs(other[1] - vctrl), result["amplitude"], result["frequency"])
+                for other, result in self.results.items() if other[0] == band and other[2:] == (temp, vdd)]
+        if not seen:
+            return None
+        _, amplitude, frequency = min(seen)
+        return TANK_F * (TANK_HZ / frequency) ** 2 * amplitude
+
+    def start(self, band, vctrl, temp, vdd):
+        """Envelope growth rate from the DC operating point after a small kick, 1/s."""
+        path, = self.session([(band, vctrl)], temp, vdd, START, Start(charge=START_KICK_C))
+        return growth_rate(path, START.start, START.stop)
+
+    def frequency(self, band, vctrl, temp, vdd):
+        return self.results[key(band, vctrl, temp, vdd)]["frequency"]
+
+
+def key(band, vctrl, temp, vdd):
+    return (band, round(vctrl, 5), temp, vdd)
+
+
+# GAIN
+
+def lock_slope(volts, frequency, mid):
+    return (bandsearch.frequency_at(volts, frequency, mid + LOCK_HALF_SPAN_V)
+            - bandsearch.frequency_at(volts, frequency, mid - LOCK_HALF_SPAN_V)) / (2 * LOCK_HALF_SPAN_V)
+
+
+def gain_figures(volts, frequency, mid, reach_hz, low, high):
+    """Kvco at the lock point, the gain step's mean and the local extremes where the lock point can sit."""
+    lock = lock_slope(volts, frequency, mid)
+    centre = bandsearch.frequency_at(volts, frequency, mid)
+    reach_low = max(low, bandsearch.volts_at(volts, frequency, centre - reach_hz))
+    reach_high = min(high, bandsearch.volts_at(volts, frequency, centre + reach_hz))
+    mean, least, largest = bandsearch.gain_over(volts, frequency, mid, GAIN_HALF_SPAN_V, reach_low, reach_high)
+    spread = max(largest / mean - 1, 1 - least / mean)
+    return {"lock": lock, "mean": mean, "least": least, "largest": largest, "spread": spread,
+            "reach": (reach_low, reach_high)}
+
+
+# HELD BAND
+
+def held_figures(held, conditions):
+    """Worst margin in each direction and overall, MHz, or nothing when a pair of extremes is missing.
+
+    HELD maps (chosen, hold) conditions to (margin in Hz, scale, band). A pair is every chosen
+    condition with every hold condition at the other temperature.
+    """
+    pairs = {(chosen, hold) for chosen in conditions for hold in conditions if chosen[0] != hold[0]}
+    if set(held) != pairs:
+        return {}
+    directions = {"held_cold_to_hot_mhz": COLD_C, "held_hot_to_cold_mhz": HOT_C}
+    figures = {name: min(margin for (chosen, _), (margin, _, _) in held.items() if chosen[0] == temp) / 1e6
+               for name, temp in directions.items()}
+    figures["held_band_margin_mhz"] = min(figures.values())
+    return figures
+
+
+def simulate_choice(runner, temp, vdd, reference):
+    """Table of every band at vdd/2 at one condition, with the bands near the target simulated.
+
+    Starts from the band nearest the target in REFERENCE and adds neighbours until the
+    centre band found at this condition has a simulated band on each side.
+    """
+    simulated = {}
+    wanted = {bandsearch.nominal_band(reference) + offset for offset in (-1, 0, 1)}
+    while True:
+        wanted = {band for band in wanted if 0 <= band < BANDS} - set(simulated)
+        if wanted:
+            runner.run([key(band, vdd / 2, temp, vdd) for band in wanted])
+            simulated.update({band: runner.frequency(band, vdd / 2, temp, vdd) for band in wanted})
+        table = bandsearch.fill_table(simulated, reference)
+        centre = bandsearch.nominal_band(table)
+        wanted = {centre - 1, centre, centre + 1} - set(simulated)
+        if not {band for band in wanted if 0 <= band < BANDS}:
+            return table, simulated, centre
 
 
 # MAIN
@@ -126,63 +491,174 @@ def main():
     corner_name, vdd = spice.corner()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     folder = spice.work_dir()
-    low, mid, high = 0.3, vdd / 2, vdd - 0.3
+    runner = Runner(folder)
+    low, mid, high = WINDOW_MARGIN_V, vdd / 2, vdd - WINDOW_MARGIN_V
 
-    sweep = [(band, vctrl, temp) for band in range(BANDS) for vctrl in (low, mid, high)]
-    results = run_points(sweep, vdd, folder, "sweep")
-    table = {(band, round(vctrl, 6)): result for (band, vctrl, _), result in zip(sweep, results)}
+    def at_corner(band, vctrl):
+        return runner.frequency(band, vctrl, temp, vdd)
 
-    def frequency(band, vctrl):
-        return table[(band, round(vctrl, 6))]["frequency"]
-
-    mid_frequency = [frequency(band, mid) for band in range(BANDS)]
-
-    overlaps = []
-    for band in range(BANDS - 1):
-        step = frequency(band + 1, mid) - frequency(band, mid)
-        overlaps.append((frequency(band, high) - frequency(band + 1, low)) / step)
+    # every band at vdd/2, then finely near the target
+    runner.run([key(band, mid, temp, vdd) for band in range(BANDS)], COARSE)
+    coarse_mid = [at_corner(band, mid) for band in range(BANDS)]
+    near = bandsearch.nominal_band(coarse_mid)
+    if near != runner.pilot_band:
+        runner.pilot_band = near
+        runner.forget_starts()
+    runner.run([key(band, mid, temp, vdd) for band in range(max(near - 2, 0), min(near + 3, BANDS))])
+    mid_frequency = [at_corner(band, mid) for band in range(BANDS)]
 
     # A search that can run off the table is a calibration failure, whatever the span.
     kept = bandsearch.kept_bands(bandsearch.search(mid_frequency))
     nominal = bandsearch.nominal_band(mid_frequency)
+    if not 2 <= nominal <= BANDS - 3:
+        raise BandSearchError(f"band {nominal} leaves no two neighbours on each side for the held band")
+    runner.pilot_band = nominal
+
+    # window ends of the far bands, tuning curves of the kept bands and their neighbours, drift at vdd/2
+    curve_bands = sorted({band for chosen in kept + [nominal] for band in (chosen - 1, chosen, chosen + 1)}
+                         & set(range(BANDS)))
+    curve_volts = sorted([low, mid, high] + [mid + offset for offset in CURVE_OFFSETS_V])
+    runner.run([key(band, vctrl, temp, vdd) for band in range(BANDS) if band not in curve_bands
+                for vctrl in (low, high)], COARSE)
+    runner.run([key(band, vctrl, temp, vdd) for band in curve_bands for vctrl in curve_volts])
+    mid_frequency = [at_corner(band, mid) for band in range(BANDS)]
+    if bandsearch.kept_bands(bandsearch.search(mid_frequency)) != kept:
+        raise BandSearchError("the kept bands changed once their neighbours were simulated finely")
+    overlaps = []
+    for band in range(BANDS - 1):
+        step = at_corner(band + 1, mid) - at_corner(band, mid)
+        overlaps.append((at_corner(band, high) - at_corner(band + 1, low)) / step)
     span_low, span_high = bandsearch.worst_span(
-        kept, [frequency(band, low) for band in range(BANDS)], [frequency(band, high) for band in range(BANDS)])
-    step_near = 0.5 * (mid_frequency[min(nominal + 1, BANDS - 1)] - mid_frequency[max(nominal - 1, 0)])
-
-    extra = [(nominal, mid - KVCO_DELTA_V, temp), (nominal, mid + KVCO_DELTA_V, temp),
-             (nominal, mid, COLD_C), (nominal, mid, HOT_C)]
-    below, above, cold, hot = run_points(extra, vdd, folder, "extra")
-    kvco = (above["frequency"] - below["frequency"]) / (2 * KVCO_DELTA_V)
-    drift = (hot["frequency"] - cold["frequency"]) / mid_frequency[nominal] / (HOT_C - COLD_C)
-
-    lock_point = table[(nominal, round(mid, 6))]
-    every = results + [below, above, cold, hot]
+        kept, [at_corner(band, low) for band in range(BANDS)], [at_corner(band, high) for band in range(BANDS)])
+    step_near = 0.5 * (mid_frequency[nominal + 1] - mid_frequency[nominal - 1])
+    lock_point = runner.results[key(nominal, mid, temp, vdd)]
+    lock_gain = lock_slope(curve_volts, [at_corner(nominal, vctrl) for vctrl in curve_volts], mid)
     figures = {
         "span_low_ghz": span_low / 1e9,
         "span_high_ghz": span_high / 1e9,
         "overlap_steps": min(overlaps),
         "band": nominal,
         "band_outcomes": len(kept),
-        "kvco_mhz_per_v": kvco / 1e6,
+        "span_below_mhz": (mid_frequency[nominal] - at_corner(nominal, low)) / 1e6,
+        "span_above_mhz": (at_corner(nominal, high) - mid_frequency[nominal]) / 1e6,
+        "kvco_mhz_per_v": lock_gain / 1e6,
         "step_mhz": step_near / 1e6,
-        "f_min_ghz": frequency(0, low) / 1e9,
-        "f_max_ghz": frequency(BANDS - 1, high) / 1e9,
-        "drift_ppm_per_c": drift * 1e6,
+        "f_min_ghz": at_corner(0, low) / 1e9,
+        "f_max_ghz": at_corner(BANDS - 1, high) / 1e9,
         "swing_se_v": lock_point["swing"],
         "tank_cm_v": lock_point["common_mode"],
         "power_mw": lock_point["current"] * vdd * 1e3,
-        "settle_mhz": max(result["settle"] for result in every) / 1e6,
-        "steps_per_cycle": min(result["steps_per_cycle"] for result in every),
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
+    sweep_cpu = runner.cpu
+
+    # The rows at the other temperature and supply extremes need the tank running there. Where it
+    # does not, the figures that depend on it are left out and the extreme is counted dead.
+    dead = {}
+
+    # drift at vdd/2 and the Kvco spread over the lock point's reach
+    try:
+        runner.run([key(nominal, mid, COLD_C, vdd), key(nominal, mid, HOT_C, vdd)])
+    except NoOscillation as failure:
+        dead[(COLD_C, vdd)] = str(failure)
+    else:
+        drift_hz = runner.frequency(nominal, mid, HOT_C, vdd) - runner.frequency(nominal, mid, COLD_C, vdd)
+        reach_hz = 0.5 * step_near + bandsearch.COUNT_HZ + abs(drift_hz)
+        gains = {band: gain_figures(curve_volts, [at_corner(band, vctrl) for vctrl in curve_volts], mid,
+                                    reach_hz, low, high) for band in kept}
+        worst_gain = max(gains.values(), key=lambda gain: gain["spread"])
+        figures.update({
+            "kvco_mean_mhz_per_v": worst_gain["mean"] / 1e6,
+            "kvco_min_mhz_per_v": min(gain["least"] for gain in gains.values()) / 1e6,
+            "kvco_max_mhz_per_v": max(gain["largest"] for gain in gains.values()) / 1e6,
+            "kvco_spread_pct": worst_gain["spread"] * 100,
+            "reach_low_v": worst_gain["reach"][0],
+            "reach_high_v": worst_gain["reach"][1],
+            "drift_ppm_per_c": drift_hz / mid_frequency[nominal] / (HOT_C - COLD_C) * 1e6,
+            "drift_mhz": drift_hz / 1e6,
+        })
+    drift_cpu = runner.cpu - sweep_cpu
+
+    # held band: chosen at one temperature and supply extreme, held at the other temperature
+    conditions = [(COLD_C, SUPPLY_LOW), (COLD_C, SUPPLY_HIGH), (HOT_C, SUPPLY_LOW), (HOT_C, SUPPLY_HIGH)]
+    tables, scales, kept_at = {}, {}, {}
+    for condition in conditions:
+        hold_temp, supply = condition
+        try:
+            tables[condition], simulated, centre = simulate_choice(runner, hold_temp, supply, mid_frequency)
+        except NoOscillation as failure:
+            dead[condition] = str(failure)
+            continue
+        scales[condition] = bandsearch.choice_scales(tables[condition], centre, CHOICE_POINTS)
+        kept_at[condition] = bandsearch.held_kept(tables[condition], set(simulated), scales[condition])
+    pairs = [(chosen, hold) for chosen in tables for hold in tables if chosen[0] != hold[0]]
+    held = {}
+    for chosen, hold in pairs:
+        hold_temp, supply = hold
+        try:
+            runner.run([key(band, vctrl, hold_temp, supply) for band in kept_at[chosen]
+                        for vctrl in (WINDOW_MARGIN_V, supply - WINDOW_MARGIN_V)])
+        except NoOscillation as failure:
+            dead.setdefault(hold, str(failure))
+            continue
+        window_low = {band: runner.frequency(band, WINDOW_MARGIN_V, hold_temp, supply) for band in kept_at[chosen]}
+        window_high = {band: runner.frequency(band, supply - WINDOW_MARGIN_V, hold_temp, supply)
+                       for band in kept_at[chosen]}
+        held[(chosen, hold)] = bandsearch.held_margin(tables[chosen], window_low, window_high, scales[chosen],
+                                                      SPAN_LOW_HZ, SPAN_HIGH_HZ)
+    figures.update(held_figures(held, conditions))
+    held_cpu = runner.cpu - sweep_cpu - drift_cpu
+
+    # start-up from a small kick in the lowest band that the search can visit, at every extreme
+    starts = {}
+    for condition in tables:
+        hold_temp, supply = condition
+        lowest = min(bandsearch.visited_bands([value * scale for value in tables[condition]])[0]
+                     for scale in scales[condition])
+        rate = runner.start(lowest, supply / 2, hold_temp, supply)
+        if rate <= 0:
+            dead.setdefault(condition, f"band {lowest} at {hold_temp:g} C and {supply:g} V does not start "
+                                       f"(envelope falls {-rate * 1e-9:.3f} per ns)")
+            continue
+        starts[condition] = (rate, lowest)
+    if starts:
+        slowest = min(starts.values())
+        figures["start_tau_ns"] = 1e9 / slowest[0] if math.isfinite(slowest[0]) else 0.0
+        figures["start_band"] = slowest[1]
+    for condition, reason in sorted(dead.items()):
+        print(f"vco bench: the tank does not run at {condition[0]:g} C and {condition[1]:g} V: {reason}",
+              file=sys.stderr)
+
+    fine = [result for result in runner.results.values() if result["tolerance"] <= FINE.tolerance]
+    figures.update({
+        "dead_extremes": len(dead),
+        "settle_mhz": max(result["settle"] for result in fine) / 1e6,
+        "settle_coarse_mhz": max(result["settle"] for result in runner.results.values()) / 1e6,
+        "steps_per_cycle": min(result["steps_per_cycle"] for result in runner.results.values()),
+        "points": len(runner.results),
+        "pilots": runner.pilots,
+        "long_points": sum(1 for result in runner.results.values() if result.get("rerun")),
+        "cpu_sweep_s": sweep_cpu,
+        "cpu_drift_s": drift_cpu,
+        "cpu_held_s": held_cpu,
+        "cpu_start_s": runner.cpu - sweep_cpu - drift_cpu - held_cpu,
+        "cpu_s": runner.cpu,
+    })
 
     with open(folder / "vco_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "frequency_ghz", "swing_se_v"])
-        for (band, vctrl, _), result in zip(sweep, results):
-            writer.writerow([band, f"{vctrl:.4f}", f"{result['frequency'] / 1e9:.6f}", f"{result['swing']:.4f}"])
+        for (band, vctrl, point_temp, point_vdd), result in sorted(runner.results.items()):
+            if point_temp == temp and point_vdd == vdd:
+                writer.writerow([band, f"{vctrl:.4f}", f"{result['frequency'] / 1e9:.6f}", f"{result['swing']:.4f}"])
     summary = dict(figures, corner=corner_name, vdd=vdd, temp=temp, window=[low, high], kept=kept,
-                   span_lines_ghz=[SPAN_LOW_GHZ, SPAN_HIGH_GHZ])
+                   curve_bands=curve_bands, span_lines_ghz=[SPAN_LOW_HZ / 1e9, SPAN_HIGH_HZ / 1e9],
+                   gain_half_span_v=GAIN_HALF_SPAN_V,
+                   held=[{"chosen": list(chosen), "held": list(hold), "margin_mhz": margin / 1e6, "scale": scale,
+                          "band": band} for (chosen, hold), (margin, scale, band) in held.items()],
+                   starts=[{"condition": list(condition), "band": band,
+                            "tau_ns": 1e9 / rate if math.isfinite(rate) else 0.0}
+                           for condition, (rate, band) in starts.items()],
+                   dead=[{"condition": list(condition), "reason": reason} for condition, reason in dead.items()])
     (folder / "vco_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     for name, value in figures.items():

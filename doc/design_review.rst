@@ -23,7 +23,9 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        nearer of the two bracketing bands after 512-cycle counts. Range 2.85 to 3.45 GHz in 32 bands.
      - The vco bench picks the band with the search's own rule (``hydex/bandsearch.py``, unit-tested) and
        evaluates every outcome that count quantisation allows. The logic bench's band_edge case puts a band half a
-       count from a threshold. The model's sweep of the band across one step is not built yet.
+       count from a threshold. The model bench sweeps the band's position across one step (five places: the
+       nearer-band tie half a step either way, and the bit threshold at zero) and prints the worst lock and relock
+       times.
    * - DR-2
      - Bandwidth and peaking leave their window at crossed R and C corners with Icp·Kvco 11 to 15% low.
      - Misses binding rows
@@ -108,7 +110,9 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        105 °C with the code held.
      - Misses range rows in use
      - Measure the drift and carry it in the span budget.
-     - The vco bench prints the drift at typical process. A held-band row across temperature is not built yet.
+     - The vco bench prints the drift at the corner's process and supply, and the held_band row chooses a band at
+       each temperature and supply extreme and holds it at the other temperature, both directions. It misses at
+       tt and ff (``signoff/pending``).
    * - R2-4
      - A 2 µs reference gap during a search window reads a count eight times too high and leaves a band over
        100 MHz low, with nothing restarting the search.
@@ -146,9 +150,10 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        49 MHz above its centre with 43 MHz available.
      - Blocks the design
      - Varactor biases that follow the threshold (drift within 20 ppm/°C) and a span budget for each side apart.
-     - Not met yet: the vco bench prints the drift (-59 ppm/°C at typical). A redesign with threshold-following
-       biases reached -3.7 and -5.5 ppm/°C at tt and ff but about +41 at ss, and is not in the netlist. vco_drift
-       and held_band stand in ``signoff/pending``.
+     - Not met yet: the vco bench prints the drift (-43.6 and -99.0 ppm/°C at tt and ff) and the held band
+       (-10.6 and -37.3 MHz), and at ss the first cut does not oscillate at -40 °C and 1.14 V. Four redesigns are
+       recorded in the design failures, none in the netlist. vco_drift, held_band, kvco_spread and vco_extremes
+       stand in ``signoff/pending``.
    * - DR-13
      - The first CI took 60 minutes, the loop bench alone 59 at typical as one process.
      - Degrades margin
@@ -183,5 +188,6 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        both ends.
      - The model bench measures the chosen band at 13 control voltages and runs bandwidth and peaking at the local
        slope over the lock point's reach (1.52, 1.59 and 1.48 MHz at tt, ss and ff). The slope still spans -12% to
-       +17% of the mean, and the vco bench still samples three control voltages a band, so kvco_flat stands in
-       ``signoff/pending``.
+       +17% of the mean there. The vco bench samples seven control voltages on the kept bands and their neighbours,
+       and its kvco_spread row reads 15.7% and 27.4% at tt and ff, where the drift widens the reach, so the row
+       stands in ``signoff/pending``.

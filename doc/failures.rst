@@ -368,3 +368,82 @@ Logic testbench parameter sets
   cp_q_code whenever a curve was given, and the logic testbench's parameter sets in ``tests/cases`` carried a curve
   but no code, so every case stopped on a missing parameter in CI's run. Their generator now writes code 3, the
   nominal trim code at which its curve is drawn, and the sets are written again.
+
+Model bench, band position
+--------------------------
+
+- **Lock time on the search's short path.** At tt_1v20_27C the measured band 16 read exactly the 798-count target in
+  its own 512-cycle window, so the search kept it without counting its neighbour, and the model's lock_us of
+  29.35 µs was one 4.2 µs count window shorter than at any other place of the band within a step. The bench now
+  scales the model's band table so that the search's target sits at five places across one step of the chosen band
+  (half a step either way, where the nearer-band counts tie, and zero, where the band's 128-cycle count is half a
+  count from the bit threshold), runs the start-up and two relocks at each, and prints the worst. lock_us at
+  tt_1v20_27C is now 33.56 µs.
+
+VCO bench with seven control voltages
+-------------------------------------
+
+- **Points read off their running levels.** The first cut's bench started each point 0.1 V either side of vdd/2
+  and read it after 4 ns. The tank's common mode, the tail node (through the tail device onto pgate, which only
+  the pass gate from i_vco restores), the AC-coupled varactor gates and the bias ladder then move for 10 to 40 ns,
+  and band 16 at 0.35 V read 5.5 MHz high at tt. The nonlinear varactors also leave each gate's mean off its bias
+  once the tank runs (27 mV on group 2 at 0.85 V), which moved band 16 at 0.85 V by 2.4 MHz between 4 and 37 ns.
+  The bench now holds all of these at levels from short pilots while the operating point is found, the gates
+  against their offset, each scaled by the square of the band's amplitude ratio to the pilot's.
+- **Weak band started with a strong band's levels.** Held at the levels of band 22, band 0 at 0.3 V at
+  ss_1v14_105C lost its swing (46 mV single-ended), and a long rerun of a coarse point was held to the fine
+  1 MHz. The levels are now scaled by amplitude, and a rerun keeps its own tolerance.
+- **No oscillation at ss, -40 °C and 1.14 V.** Band 22 at vdd/2 decays from 0.56 V to 0.06 V differential over
+  two 6 ns pilots, with a time constant near 5 ns at large and small swing alike, and the tail node rises to
+  within 45 mV of vdd, so the pair's two gate-source voltages leave the tail no headroom. The first cut's bench
+  ran that extreme only for its ss drift point (+21.9 ppm/°C), from 8 ns points started 0.1 V either side of
+  vdd/2. The vco bench now counts that extreme in dead_extremes, leaves out the figures that need it (drift,
+  Kvco spread, held band) and keeps the corner's own rows, so vco_extremes misses at ss_1v14_105C. Open.
+
+Divider bench run time, second pass
+-----------------------------------
+
+- **fb loaded with two PFD flip-flops and a 5 fF sampler.** The PLL clocks only the PFD's dn flip-flop from fb, and
+  fb drives the sampler's first inverter and its trim branch. The bench now loads fb with that flip-flop, the
+  sampler cell at trim code 16 with its strobe held low, the modulator's clock buffer and the 8 fF wire. fb's first
+  rise came 12 ps later at 3.117 GHz and tt_1v20_27C.
+- **Where the steps went.** On a 30 ns slice at 3.117 GHz and tt_1v20_27C ngspice accepted 4810 time points against
+  4747 at 50 a cycle, rejected none and took 3.17 Newton iterations a point, and device evaluation took 91% of the
+  CPU. The 63 extra points came from the PWL word sources, whose corners are breakpoints after which the step
+  restarts at a tenth. The third Newton iteration stays at most points whatever the tolerance, since reltol 1e-2
+  alone removed 4% of the iterations.
+- **Changes, one after the other on that slice.** The machine was shared with other runs (load average 3 to 6), so
+  CPU seconds carry about 10% of noise, and the point and iteration counts are the firmer measure.
+
+  ===========================================================  ======  ======  ==========
+  Slice of 30.46 ns at 3.117 GHz, tt_1v20_27C, schematic       CPU s   Points  Iterations
+  ===========================================================  ======  ======  ==========
+  Bench as it was                                              184     4808    15199
+  fb loaded as in the PLL                                      193     4810    15230
+  Late path through rppd and cap_cmim, not four delay cells    152     4810    15231
+  Data inputs unbuffered, behavioural word sources             166     4756    15101
+  reltol 1e-2, vntol 0.1 mV, abstol 0.1 nA                     135     4756    14003
+  ===========================================================  ======  ======  ==========
+
+  Run side by side on the same deck, the behavioural sources took 141 s and the PWL sources 154 s. The looser
+  Newton tolerances moved fb's edges by under 0.2 ps, but the bench keeps ngspice's default tolerances, because
+  7% of the iterations does not pay for a tenfold looser reltol on every other node.
+- **Less simulated time.** Each period is now counted from its length in input periods, and a period more than a
+  quarter of an input period off a whole count is refused. The settling run stops 12 input periods after reset
+  unless fb has not risen by then. Two periods at 16 stay unjudged instead of three. At ss_1v14_105C and 3.43 GHz
+  the first period after reset lasted 17.74 input periods, and the second came 0.08 to 0.23 of an input period off
+  a whole count, close to the quarter that is refused. The long first period moves every later rise, so the main
+  run still ends 2 ns after the last rise is due, and a run that ended 0.5 ns after it left the last word unjudged
+  there. At typical the bench simulates about 4% less than before.
+- **Whole bench, with the looser tolerances.** At tt_1v20_27C it took 2673 s of CPU (897, 886 and 889 s for the three frequencies side by
+  side, load average about 7, with the main run then ending 0.5 ns after the last rise). That is about 4.4 s a
+  simulated nanosecond, against 6.0 s for the bench as it was on the slice above in the same session. The 2398 s
+  recorded before came from a less loaded session, so the two totals do not compare. The bench took 2646 s at
+  ss_1v14_105C (891, 898 and 857 s, load average about 5) and 2692 s at ff_1v26_m40C (890, 920 and 883 s), and
+  counted all 72 periods right at each of the three corners. The bench as kept, at default tolerances, was not
+  run outside CI.
+- **Five minutes a corner is still out of reach.** The divider and bias are 446 of the bench's 718 transistors, and
+  the bench simulates about 200 ns at each of three frequencies at 50 steps a cycle.
+- **Open: first period after reset at the slow corner.** At ss_1v14_105C and 3.43 GHz the divider's first period
+  after its reset lasted 17.74 input periods with 16 commanded, while every later period counted right. Whether it
+  miscounts or its delay is still settling is not resolved, and the relock budget assumes a clean restart.

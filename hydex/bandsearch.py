@@ -84,6 +84,29 @@ def binary_codes(mid_frequency, read=readings):
     return codes
 
 
+def visited_bands(mid_frequency, read=readings):
+    """Every band whose count the search can read, the final neighbour included."""
+    table = check_table(mid_frequency)
+    bit_target = target_count(BIT_CYCLES)
+    visited, codes = set(), {0}
+    for bit in reversed(range(BITS)):
+        decided = set()
+        for code in codes:
+            trial = code | 1 << bit
+            visited.add(trial)
+            for reading in read(count(table[trial], BIT_CYCLES)):
+                decided.add(trial if reading < bit_target else code)
+        codes = decided
+    final_target = target_count(FINAL_CYCLES)
+    for band in codes:
+        visited.add(band)
+        for own in read(count(table[band], FINAL_CYCLES)):
+            neighbour = band + 1 if own < final_target else band - 1
+            if own != final_target and 0 <= neighbour < BANDS:
+                visited.add(neighbour)
+    return sorted(visited)
+
+
 def search(mid_frequency, read=readings):
     """Every outcome of the search, sorted, given each band's frequency at vdd/2.
 
@@ -146,3 +169,150 @@ def worst_span(bands, low_frequency, high_frequency):
             if not math.isfinite(table[band]):
                 raise BandSearchError(f"band {band} has {name} frequency {table[band]}")
     return max(low_frequency[band] for band in bands), min(high_frequency[band] for band in bands)
+
+
+# HELD BAND
+
+COUNT_HZ = REFERENCE_HZ * SEARCH_RATIO / FINAL_CYCLES  # one count of the final window
+
+
+def target_hz():
+    return TARGET_RATIO * REFERENCE_HZ
+
+
+def choice_scales(mid_frequency, band, points=41):
+    """Factors on every frequency that sweep the target across one whole step around BAND."""
+    table = check_table(mid_frequency)
+    if not 0 < band < BANDS - 1:
+        raise BandSearchError(f"band {band} has no neighbour on both sides")
+    if points < 2:
+        raise BandSearchError("a sweep needs two points at least")
+    step = 0.5 * (table[band + 1] - table[band - 1])
+    return [target_hz() / (table[band] + step * (index / (points - 1) - 0.5)) for index in range(points)]
+
+
+def fill_table(simulated, reference):
+    """Table of every band at a condition from its SIMULATED bands (band to frequency).
+
+    A band not simulated takes its REFERENCE frequency times the ratio seen at the nearest
+    simulated band.
+    """
+    if not simulated:
+        raise BandSearchError("no band simulated at this condition")
+    reference = check_table(reference)
+    table = []
+    for band in range(BANDS):
+        nearest_band = min(simulated, key=lambda other: (abs(other - band), other))
+        table.append(reference[band] * simulated[nearest_band] / reference[nearest_band])
+    return check_table(table)
+
+
+def held_kept(table, simulated, scales, far_steps=1.0):
+    """Every band that the search can keep over SCALES, given a TABLE filled from SIMULATED bands.
+
+    A band that was not simulated may take part only far from the target, so that its
+    estimated frequency can't change a decision.
+    """
+    table = check_table(table)
+    kept = set()
+    for scale in scales:
+        scaled = [scale * value for value in table]
+        for band in range(BANDS):
+            if band in simulated:
+                continue
+            step = scaled[min(band + 1, BANDS - 1)] - scaled[max(band - 1, 0)]
+            step /= min(band + 1, BANDS - 1) - max(band - 1, 0)
+            if abs(scaled[band] - target_hz()) < far_steps * step:
+                raise BandSearchError(f"band {band} was not simulated but lies within {far_steps} steps "
+                                      f"of the target at scale {scale:.5f}")
+        kept.update(kept_bands(search(scaled)))
+    return sorted(kept)
+
+
+def held_margin(table, low_frequency, high_frequency, scales, span_low, span_high):
+    """Least margin of the spread inside the window of every band kept at TABLE over SCALES.
+
+    LOW_FREQUENCY and HIGH_FREQUENCY map a band to its frequency at the window's ends at
+    the hold condition. Returns (margin, scale, band) of the worst case, margin negative when
+    span_low or span_high leaves the window.
+    """
+    table = check_table(table)
+    if not scales:
+        raise BandSearchError("no scale to sweep")
+    worst = None
+    for scale in scales:
+        for band in kept_bands(search([scale * value for value in table])):
+            if band not in low_frequency or band not in high_frequency:
+                raise BandSearchError(f"band {band} can be kept but was not simulated at the hold condition")
+            low, high = scale * low_frequency[band], scale * high_frequency[band]
+            if not (math.isfinite(low) and math.isfinite(high)):
+                raise BandSearchError(f"band {band} has a window end that is not a number")
+            margin = min(span_low - low, high - span_high)
+            if worst is None or margin < worst[0]:
+                worst = (margin, scale, band)
+    return worst
+
+
+# GAIN
+
+def check_curve(volts, frequency):
+    """Sorted (volts, frequency) of one band's tuning curve, or BandSearchError."""
+    try:
+        pairs = sorted((float(volt), float(value)) for volt, value in zip(volts, frequency, strict=True))
+    except (TypeError, ValueError) as bad:
+        raise BandSearchError(f"tuning curve is not two lists of numbers of one length: {bad}") from None
+    if len(pairs) < 3:
+        raise BandSearchError(f"tuning curve holds {len(pairs)} points, 3 at least expected")
+    for volt, value in pairs:
+        if not (math.isfinite(volt) and math.isfinite(value)):
+            raise BandSearchError(f"tuning curve has a point that is not a number at {volt} V")
+    for (volt, value), (next_volt, next_value) in zip(pairs, pairs[1:]):
+        if next_volt <= volt:
+            raise BandSearchError(f"tuning curve has two points at {volt} V")
+        if next_value <= value:
+            raise BandSearchError(f"frequency does not rise from {volt} V to {next_volt} V")
+    return [volt for volt, _ in pairs], [value for _, value in pairs]
+
+
+def frequency_at(volts, frequency, volt):
+    volts, frequency = check_curve(volts, frequency)
+    if not volts[0] <= volt <= volts[-1]:
+        raise BandSearchError(f"{volt} V lies outside the tuning curve, {volts[0]} to {volts[-1]} V")
+    for index in range(len(volts) - 1):
+        if volts[index] <= volt <= volts[index + 1]:
+            share = (volt - volts[index]) / (volts[index + 1] - volts[index])
+            return frequency[index] + share * (frequency[index + 1] - frequency[index])
+
+
+def volts_at(volts, frequency, value):
+    """Control voltage where the curve reaches VALUE, clipped to the curve's ends."""
+    volts, frequency = check_curve(volts, frequency)
+    if value <= frequency[0]:
+        return volts[0]
+    if value >= frequency[-1]:
+        return volts[-1]
+    for index in range(len(volts) - 1):
+        if frequency[index] <= value <= frequency[index + 1]:
+            share = (value - frequency[index]) / (frequency[index + 1] - frequency[index])
+            return volts[index] + share * (volts[index + 1] - volts[index])
+
+
+def local_slopes(volts, frequency):
+    """(from, to, slope) of every segment between adjacent points."""
+    volts, frequency = check_curve(volts, frequency)
+    return [(volts[index], volts[index + 1],
+             (frequency[index + 1] - frequency[index]) / (volts[index + 1] - volts[index]))
+            for index in range(len(volts) - 1)]
+
+
+def gain_over(volts, frequency, centre, half_span, low, high):
+    """Mean slope between CENTRE -+ HALF_SPAN, and the least and largest local slope of the
+    segments that overlap LOW to HIGH."""
+    mean = (frequency_at(volts, frequency, centre + half_span)
+            - frequency_at(volts, frequency, centre - half_span)) / (2 * half_span)
+    if not low < high:
+        raise BandSearchError(f"empty range {low} to {high} V")
+    inside = [slope for start, stop, slope in local_slopes(volts, frequency) if stop > low and start < high]
+    if not inside:
+        raise BandSearchError(f"no segment of the curve overlaps {low} to {high} V")
+    return mean, min(inside), max(inside)

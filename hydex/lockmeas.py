@@ -5,8 +5,8 @@ import dataclasses
 import numpy as np
 
 from hydex.edges import WaveformError, crossings, read_wrdata
+from hydex.lockpoint import RATIO
 
-RATIO = 24.9375
 COUNT_CYCLES = 64
 WINDOW_CYCLES = 32
 WRDATA_COLUMNS = ("ref_d", "fb", "tp", "tn")

@@ -130,3 +130,136 @@ def test_garbled_span_raises():
     high[16] = math.nan
     with pytest.raises(BandSearchError):
         bandsearch.worst_span([16], low, high)
+
+
+# HELD BAND
+
+def test_choice_scales_sweep_a_whole_step():
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=5)
+    assert len(scales) == 5
+    # The target lands half a step below band 16 at the first scale and half a step above at the last.
+    assert scales[0] * (mid[16] - 2.5 * COUNT_HZ) == pytest.approx(bandsearch.target_hz())
+    assert scales[-1] * (mid[16] + 2.5 * COUNT_HZ) == pytest.approx(bandsearch.target_hz())
+    assert scales[0] > 1 > scales[-1]
+    with pytest.raises(BandSearchError):
+        bandsearch.choice_scales(mid, 31)
+
+
+def test_fill_table_scales_from_the_nearest_simulated_band():
+    reference = table(step=5.0)
+    filled = bandsearch.fill_table({15: reference[15] * 1.002, 17: reference[17] * 0.999}, reference)
+    assert filled[15] == pytest.approx(reference[15] * 1.002)
+    assert filled[3] == pytest.approx(reference[3] * 1.002)
+    assert filled[30] == pytest.approx(reference[30] * 0.999)
+    assert filled[16] == pytest.approx(reference[16] * 1.002)  # a tie takes the lower band
+    with pytest.raises(BandSearchError):
+        bandsearch.fill_table({}, reference)
+
+
+def test_held_kept_refuses_an_estimated_band_near_the_target():
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=9)
+    assert bandsearch.held_kept(mid, set(range(13, 20)), scales) == [15, 16, 17]
+    with pytest.raises(BandSearchError):
+        bandsearch.held_kept(mid, {16}, scales)
+
+
+def _window(centre_hz, below_hz, above_hz):
+    return {band: centre_hz + 5 * COUNT_HZ * (band - 16) - below_hz for band in range(14, 19)}, \
+           {band: centre_hz + 5 * COUNT_HZ * (band - 16) + above_hz for band in range(14, 19)}
+
+
+def test_held_margin_of_a_wide_and_a_narrow_band():
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=21)
+    low, high = _window(mid[16], 40e6, 40e6)
+    wide = bandsearch.held_margin(mid, low, high, scales, 3.103e9, 3.125e9)
+    low, high = _window(mid[16], 12e6, 40e6)
+    narrow = bandsearch.held_margin(mid, low, high, scales, 3.103e9, 3.125e9)
+    assert wide[0] > 0 > narrow[0]
+    # At the one scale 1 band 16 sits on the target, 25.8 MHz from the low line and 32.2 MHz
+    # from the high one. Held 10 MHz low, the high side loses 10 MHz.
+    low, high = _window(mid[16], 40e6, 40e6)
+    assert bandsearch.held_margin(mid, low, high, [1.0], 3.103e9, 3.125e9) == (
+        pytest.approx(25.8125e6), 1.0, 16)
+    low, high = _window(mid[16] - 10e6, 40e6, 40e6)
+    assert bandsearch.held_margin(mid, low, high, [1.0], 3.103e9, 3.125e9) == (
+        pytest.approx(22.1875e6), 1.0, 16)
+
+
+def test_held_margin_picks_the_worst_in_both_orders():
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=21)
+    low, high = _window(mid[16], 40e6, 40e6)
+    forward = bandsearch.held_margin(mid, low, high, scales, 3.103e9, 3.125e9)
+    backward = bandsearch.held_margin(mid, low, high, scales[::-1], 3.103e9, 3.125e9)
+    assert forward == backward
+
+
+def test_held_margin_fails_for_a_band_not_simulated():
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=21)
+    low, high = _window(mid[16], 40e6, 40e6)
+    del low[17]
+    with pytest.raises(BandSearchError):
+        bandsearch.held_margin(mid, low, high, scales, 3.103e9, 3.125e9)
+
+
+# GAIN
+
+VOLTS = [0.3, 0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85, 0.9]
+
+
+def test_gain_of_a_straight_curve():
+    frequency = [3.0e9 + 150e6 * volt for volt in VOLTS]
+    mean, least, largest = bandsearch.gain_over(VOLTS, frequency, 0.6, 0.25, 0.45, 0.75)
+    assert mean == pytest.approx(150e6)
+    assert least == pytest.approx(150e6)
+    assert largest == pytest.approx(150e6)
+
+
+def test_gain_finds_a_bump_in_the_range_only():
+    slopes = [100e6, 100e6, 150e6, 150e6, 300e6, 150e6, 150e6, 60e6]
+    frequency = [3.0e9]
+    for index, slope in enumerate(slopes):
+        frequency.append(frequency[-1] + slope * (VOLTS[index + 1] - VOLTS[index]))
+    mean, least, largest = bandsearch.gain_over(VOLTS, frequency, 0.6, 0.25, 0.5, 0.7)
+    assert largest == pytest.approx(300e6)
+    assert least == pytest.approx(150e6)
+    assert mean == pytest.approx((100e6 * 0.1 + 150e6 * 0.15 + 300e6 * 0.05 + 150e6 * 0.2) / 0.5)
+    # Given in reverse order, the curve is the same.
+    assert bandsearch.gain_over(VOLTS[::-1], frequency[::-1], 0.6, 0.25, 0.5, 0.7) == (mean, least, largest)
+
+
+def test_volts_at_inverts_and_clips():
+    frequency = [3.0e9 + 150e6 * volt for volt in VOLTS]
+    assert bandsearch.volts_at(VOLTS, frequency, 3.0e9 + 150e6 * 0.5) == pytest.approx(0.5)
+    assert bandsearch.volts_at(VOLTS, frequency, 2.0e9) == 0.3
+    assert bandsearch.volts_at(VOLTS, frequency, 4.0e9) == 0.9
+
+
+@pytest.mark.parametrize("volts, frequency", [
+    (VOLTS, [3.0e9] * 9),
+    (VOLTS[:2], [3.0e9, 3.1e9]),
+    (VOLTS, [3.0e9 + 150e6 * volt for volt in VOLTS][:8]),
+    (VOLTS, [math.nan] + [3.0e9 + 150e6 * volt for volt in VOLTS[1:]]),
+    (VOLTS, ["3 GHz"] * 9),
+])
+def test_garbled_curve_raises(volts, frequency):
+    with pytest.raises(BandSearchError):
+        bandsearch.gain_over(volts, frequency, 0.6, 0.25, 0.45, 0.75)
+
+
+# VISITED BANDS
+
+def test_visited_bands_follow_the_binary_path():
+    # 1% high: 16 and 15 read high, 8, 12 and 14 low, and 14 is counted against 15 at the end.
+    high = [value * 1.01 for value in table(step=5.0)]
+    assert bandsearch.visited_bands(high) == [8, 12, 14, 15, 16]
+    # 1% low: the path climbs through 24, 20, 18, 19 and 17 and keeps 18.
+    low = [value * 0.99 for value in table(step=5.0)]
+    assert bandsearch.visited_bands(low) == [16, 17, 18, 19, 20, 24]
+    assert set(bandsearch.kept_bands(bandsearch.search(low))) <= set(bandsearch.visited_bands(low))
+    with pytest.raises(BandSearchError):
+        bandsearch.visited_bands(low[:31])

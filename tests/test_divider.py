@@ -72,3 +72,147 @@ def test_word_delays_skip_a_period_without_a_move():
     delays = divider.word_delays(waves, rises, 1.2)
     assert delays["early"] == []
     assert [delay for delay, _ in delays["late"]] == pytest.approx([3e-9], abs=1e-11)
+
+
+# PERIOD COUNTS
+
+def test_period_counts_from_rise_spacing():
+    rises = np.cumsum([1e-9, 16 * PERIOD, 29 * PERIOD + 0.1 * PERIOD, 21 * PERIOD - 0.1 * PERIOD])
+    counts, offsets = divider.period_counts(rises, PERIOD)
+    assert counts.tolist() == [16, 29, 21]
+    assert offsets == pytest.approx([0.0, 0.1, -0.1], abs=1e-9)
+
+
+def test_period_counts_see_a_swallow_and_a_double_period():
+    counts, _ = divider.period_counts([0.0, 17 * PERIOD, 49 * PERIOD], PERIOD)
+    assert counts.tolist() == [17, 32]
+
+
+@pytest.mark.parametrize("rises, period", [
+    ([1e-9], PERIOD),
+    ([1e-9, np.nan], PERIOD),
+    ([2e-9, 1e-9], PERIOD),
+    ([1e-9, 1e-9], PERIOD),
+    ([1e-9, 5e-9], 0.0),
+])
+def test_period_counts_refuse_garbled_input(rises, period):
+    with pytest.raises(divider.WaveformError):
+        divider.period_counts(rises, period)
+
+
+# JUDGING
+
+def judged_run(words, counted, late_periods=(1,), late_share=0.4):
+    """1.2 V ratio bits that present WORDS as the divider would take them, and fb rises COUNTED input periods apart."""
+    rises = np.concatenate([[2e-9], 2e-9 + PERIOD * np.cumsum(counted)])
+    time = np.arange(0, rises[-1] + 1e-9, 5e-12)
+    waves = {"time": time, "late": np.zeros_like(time)}
+    for bit in range(4):
+        waves[f"p{bit}"] = np.zeros_like(time)
+    # word k is on the bits before rise k and moves in period k - 1, early or late
+    for index, ratio in enumerate(words):
+        if index == 0:
+            since = 0.0
+        else:
+            start, stop = rises[index - 1], rises[index]
+            late = index - 1 in late_periods
+            since = start + (late_share if late else 0.1) * (stop - start)
+            if late:
+                waves["late"][(time >= start) & (time < stop)] = 1.2
+        for bit in range(4):
+            waves[f"p{bit}"][time >= since] = 1.2 * ((ratio - 16) >> bit & 1)
+    return waves, rises
+
+
+def test_judge_passes_a_clean_run():
+    words = [16, 17, 31, 21, 29]
+    waves, rises = judged_run(words, words)
+    miscounts, periods, offset, delays, notes = divider.judge("t", waves, rises, PERIOD, words, 1.2)
+    assert (miscounts, periods, notes) == (0, 5, [])
+    assert offset == pytest.approx(0.0, abs=1e-6)
+    assert len(delays["early"]) == 3 and len(delays["late"]) == 1
+
+
+@pytest.mark.parametrize("counted", [[16, 18, 31, 21, 29], [16, 17, 31, 21, 28]])
+def test_judge_sees_one_period_off_by_a_count(counted):
+    words = [16, 17, 31, 21, 29]
+    waves, rises = judged_run(words, counted)
+    miscounts, _, _, _, notes = divider.judge("t", waves, rises, PERIOD, words, 1.2)
+    assert miscounts >= 1
+    assert any("input periods" in note for note in notes)
+
+
+def test_judge_refuses_a_period_between_counts():
+    words = [16, 17, 20]
+    waves, rises = judged_run(words, words)
+    rises = rises.copy()
+    rises[2] += 0.3 * PERIOD
+    miscounts, _, offset, _, _ = divider.judge("t", waves, rises, PERIOD, words, 1.2)
+    assert miscounts == 2
+    assert offset == pytest.approx(0.3, abs=1e-6)
+
+
+def test_judge_refuses_a_run_that_ends_early():
+    words = [16, 17, 31, 21, 29]
+    waves, rises = judged_run(words, words)
+    miscounts, periods, _, _, notes = divider.judge("t", waves, rises[:-1], PERIOD, words, 1.2)
+    assert (miscounts, periods) == (1, 4)
+    assert any("scheduled" in note for note in notes)
+
+
+def test_judge_refuses_a_run_without_late_words():
+    words = [16, 17, 31, 21, 29]
+    waves, rises = judged_run(words, words, late_periods=())
+    miscounts, _, _, _, notes = divider.judge("t", waves, rises, PERIOD, words, 1.2)
+    assert miscounts == 1
+    assert any("late path 0 times" in note for note in notes)
+
+
+def test_judge_refuses_a_word_after_half_the_period():
+    words = [16, 17, 31, 21, 29]
+    waves, rises = judged_run(words, words, late_share=0.6)
+    miscounts, _, _, _, notes = divider.judge("t", waves, rises, PERIOD, words, 1.2)
+    assert miscounts == 1
+    assert any("after half the period" in note for note in notes)
+
+
+# SOURCES
+
+def source_points(text):
+    """(time, volts) pairs of the pwl() in a behavioural source line."""
+    inside = text.split("pwl(time,", 1)[1].split(")", 1)[0]
+    values = [float(value) for value in inside.split(",")]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_level_source_moves_only_where_the_level_changes():
+    text = divider.level_source("d0", "d0", [0, 1, 1, 0], [1e-9, 2e-9, 3e-9], 1.2, buffered=False)
+    points = source_points(text.splitlines()[0])
+    assert [time for time, _ in points[:-1]] == pytest.approx([0, 0.95e-9, 1e-9, 2.95e-9, 3e-9], abs=1e-15)
+    assert [volts for _, volts in points] == pytest.approx([0, 0, 1.2, 1.2, 0, 0])
+    assert "200" in text.splitlines()[1] and "sg13g2_buf_1" not in text
+
+
+def test_level_source_holds_a_single_level():
+    text = divider.level_source("late", "late", [1], [], 1.14)
+    points = source_points(text.splitlines()[0])
+    assert len(points) == 2 and all(volts == pytest.approx(1.14) for _, volts in points)
+    assert text.splitlines()[-1].startswith("xlatebuf late late_r")
+
+
+def test_word_path_puts_the_slow_path_on_the_select_high_input():
+    text = divider.word_path([16, 21], [1e-9], [0, 1], [2e-9], 21, 1.2)
+    for bit in range(4):
+        # mux2 pins are X A0 A1 S, so late high picks the rppd and cap_cmim
+        assert f"xpath{bit} p{bit} q{bit} q{bit}_late late vdd 0 sg13g2_mux2_1" in text
+        assert f"xlate{bit} q{bit} q{bit}_late 0 rppd w=0.5u l=21u b=0" in text
+    # 21 - 16 sets bits 0 and 2
+    last = {line.split()[0]: source_points(line)[-1][1] for line in text.splitlines() if line.startswith("bd")}
+    assert last == pytest.approx({"bd0": 1.2, "bd1": 0.0, "bd2": 1.2, "bd3": 0.0})
+
+
+def test_path_levels_send_the_first_judged_word_change_late():
+    assert divider.path_levels(5, 2) == [1, 0, 1, 0, 1]
+    assert divider.path_levels(4, 3) == [0, 1, 0, 1]
+    # the first judged period runs at 16 and the next word differs from it
+    assert divider.FIXED[:2] == [16, 17]

@@ -16,6 +16,16 @@ _spec.loader.exec_module(bench)
 PLAN_PARTS = [11.7e3, 93e-12, 1.2e-12, 5.9e3, 0.9e-12]
 
 
+# NGSPICE RUNS
+
+def test_spice_slots_bound_the_runs_and_refuse_a_garbled_count():
+    slots = bench.spice_slots("1")
+    assert slots.acquire(blocking=False) and not slots.acquire(blocking=False)
+    for jobs in ("0", "two", "", "-1"):
+        with pytest.raises(bench.BenchError):
+            bench.spice_slots(jobs)
+
+
 # NETLIST PORTS
 
 def test_ports_read_across_continuation_lines(tmp_path):
@@ -386,6 +396,41 @@ def test_pump_mismatch_from_the_charge_sum(tmp_path, up, down):
     assert bench.pump_mismatch(tmp_path / "pump.dat", leak) == pytest.approx(expected, abs=0.003)
 
 
+@pytest.mark.parametrize("code", [4, 7])
+def test_pump_runs_keep_the_fine_step_for_the_lock_code(code):
+    runs = bench.pump_runs(1.2, 0.61, code)
+    assert {each for each, _, _ in runs.values()} == {0, bench.ICP_NOMINAL_CODE, 7, code}
+    assert [name for name, (_, _, step) in runs.items() if step == bench.PUMP_STEP_S] == [f"pump{code}"]
+    assert runs["pump_low"] == (code, bench.WINDOW_MARGIN, bench.PUMP_TRIM_STEP_S)
+    assert runs["pump_high"] == (code, 1.2 - bench.WINDOW_MARGIN, bench.PUMP_TRIM_STEP_S)
+    assert bench.PUMP_TRIM_STEP_S > bench.PUMP_STEP_S
+
+
+def test_pump_deck_sets_code_vcp_and_step_of_each_run(monkeypatch):
+    monkeypatch.setattr(bench.spice, "header_and_cells", lambda kit_cells=False: "* models")
+    ports = ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "preset", "tap0", "tap1",
+             "icp0", "icp1", "icp2"]
+    deck = bench.pump_deck(1.2, {"pump5": (5, 0.61, 1e-11), "pump_low": (2, 0.3, 4e-11)}, ports)
+    control = deck.split(".control")[1]
+    first, second = control.split("destroy all")[:2]
+    assert "alter vicp0 dc=1.2" in first and "alter vicp1 dc=0" in first and "alter vicp2 dc=1.2" in first
+    assert "alter vvcp_late dc=0.61000" in first and "tran 1e-11 " in first and "wrdata pump5.dat" in first
+    assert "alter vicp0 dc=0" in second and "alter vicp1 dc=1.2" in second and "alter vicp2 dc=0" in second
+    assert "alter vvcp_early dc=0.30000" in second and "tran 4e-11 " in second and "wrdata pump_low.dat" in second
+    with pytest.raises(bench.BenchError):
+        bench.pump_deck(1.2, {}, ports)
+
+
+def test_pfd_and_pump_share_the_drivers_and_the_trim_code():
+    ports = {"hydex_pfd": ["vdd", "vss", "ref", "fb", "up", "upb", "dn", "dnb", "wide"],
+             "hydex_cp": ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "preset", "tap0", "tap1",
+                          "icp0", "icp1", "icp2"]}
+    lines = bench.pfd_and_pump("pulse(0 1.2 1n 30p 30p 4n 8n)", "pwl(0 0 1n 1.2)", 6, ports)
+    assert lines[0] == "vref ref_src 0 pulse(0 1.2 1n 30p 30p 4n 8n)" and "vfb fb_src 0 pwl(0 0 1n 1.2)" in lines
+    assert lines[-1].endswith(" 0 vdd vdd hydex_cp")
+    assert bench.pfd_and_pump("dc 0", "dc 0", 1, ports)[-1].endswith(" vdd 0 0 hydex_cp")
+
+
 def test_trim_ratios_between_measured_codes():
     ratios = bench.trim_ratios({0: 60e-6, 3: 78e-6, 7: 102e-6, 4: 84e-6})
     assert ratios[3] == 1 and ratios[0] == pytest.approx(60 / 78) and ratios[7] == pytest.approx(102 / 78)
@@ -523,6 +568,77 @@ def test_read_model_log_refuses_a_broken_run(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
     with pytest.raises((bench.BenchError, WaveformError)):
         bench.read_model_log(tmp_path / "run.log")
+
+
+# BAND POSITION
+
+def step_table(offset=0.0):
+    """32 bands 20 MHz apart at the tap, each rising 150 MHz/V, band 16 OFFSET steps below the target."""
+    volts = np.array([0.3, 0.6, 0.9])
+    mid = bench.F_TARGET + 20e6 * (np.arange(32) - 16 - offset)
+    return volts, mid[:, None] + 150e6 * (volts - 0.6)[None, :]
+
+
+@pytest.mark.parametrize("position", [-0.5, -0.25, 0.0, 0.25, 0.5])
+def test_position_scale_puts_the_target_a_fraction_of_a_step_above_the_band(position):
+    volts, table = step_table(offset=0.3)
+    scale = bench.position_scale(volts, table, 16, 0.6, position)
+    shifted = table[:, 1] * scale
+    above = shifted[17] - shifted[16] if position >= 0 else shifted[16] - shifted[15]
+    assert (bench.F_TARGET - shifted[16]) / above == pytest.approx(position, abs=1e-9)
+
+
+def test_position_scale_steps_towards_the_target_on_an_uneven_table():
+    volts, table = step_table()
+    table[17] += 10e6
+    assert bench.F_TARGET / bench.position_scale(volts, table, 16, 0.6, 0.5) == pytest.approx(bench.F_TARGET + 15e6)
+    assert bench.F_TARGET / bench.position_scale(volts, table, 16, 0.6, -0.5) == pytest.approx(bench.F_TARGET - 10e6)
+    assert bench.F_TARGET / bench.position_scale(volts, table, 31, 0.6, 0.5) == pytest.approx(
+        table[31, 1] + 10e6)
+
+
+@pytest.mark.parametrize("band, tap, position", [(32, 0.6, 0.0), (16, 1.0, 0.0), (16, 0.6, 1.5)])
+def test_position_scale_refuses_a_band_tap_or_position_out_of_reach(band, tap, position):
+    volts, table = step_table()
+    with pytest.raises(bench.BenchError):
+        bench.position_scale(volts, table, band, tap, position)
+
+
+def test_position_scale_refuses_a_garbled_table():
+    volts, table = step_table()
+    table[5, 1] = math.nan
+    with pytest.raises(bench.BenchError):
+        bench.position_scale(volts, table, 16, 0.6, 0.0)
+    volts, table = step_table()
+    with pytest.raises(bench.BenchError):
+        bench.position_scale(volts, table[::-1], 16, 0.6, 0.0)
+
+
+def test_scaled_parameters_move_the_tuning_curves_alone():
+    values = {"vco_points": 2, "vco_v_0": 0.3, "vco_ghz_16_0": 3.1, "vco_ghz_16_1": 3.2, "icp_ua": 80.0}
+    scaled = bench.scaled_parameters(values, 1.01)
+    assert scaled["vco_ghz_16_0"] == pytest.approx(3.131) and scaled["vco_ghz_16_1"] == pytest.approx(3.232)
+    assert {name: scaled[name] for name in ("vco_points", "vco_v_0", "icp_ua")} == \
+        {"vco_points": 2, "vco_v_0": 0.3, "icp_ua": 80.0}
+
+
+def test_position_figures_refuse_a_run_without_lock():
+    found = {"lock_us": 33.5, "band": 16, "vctrl_lock_v": 0.65, "relock_us_0": 3.6, "relock_us_1": 3.7}
+    assert bench.position_figures(found, phases=2) == {"lock_us": 33.5, "relock_us": 3.7, "band": 16, "vctrl_v": 0.65}
+    with pytest.raises(bench.BenchError):
+        bench.position_figures({name: value for name, value in found.items() if name != "lock_us"}, phases=2)
+    with pytest.raises(bench.BenchError):
+        bench.position_figures(found, phases=3)
+
+
+@pytest.mark.parametrize("order", [(-0.5, 0.0, 0.5), (0.5, 0.0, -0.5)])
+def test_sweep_worst_in_either_order(order):
+    times = {-0.5: 33.6, 0.0: 29.3, 0.5: 31.0}
+    sweep = {position: {"lock_us": times[position], "relock_us": 4.0 - times[position] / 100} for position in order}
+    assert bench.sweep_worst(sweep, "lock_us") == (-0.5, 33.6)
+    assert bench.sweep_worst(sweep, "relock_us") == (0.0, pytest.approx(3.707))
+    with pytest.raises(bench.BenchError):
+        bench.sweep_worst({}, "lock_us")
 
 
 @pytest.mark.parametrize("times", [[3.6, 4.1, 3.7], [4.1, 3.6, 3.7]])

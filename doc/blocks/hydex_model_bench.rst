@@ -44,20 +44,26 @@ sampler_sigma_ps                     sampler      .noise of the sampler's refere
 pfd_reset_ps                         pfd          UP and DN width with coincident ref and fb
 pfd_wide_ns, pfd_wide_sample_ns      pfd          delay chain of the wide detector, ref to the wide register's
                                                   clock, with the seen latch set by a 3 ns pulse
-icp_ua, icp_trim_K                   pump         fb 0.2 ns early and late at codes 0, 3, 7 and the chosen code.
-                                                  The other codes lie on straight lines between those
-cp_mismatch_pct                      pump         sum of the early and late charges less the leakage
+icp_ua, icp_trim_K                   pump         fb 0.2 ns early and late at codes 0, 3, 7 and the chosen code,
+                                                  one transient each in one deck. The chosen code runs at a 10 ps
+                                                  step, the others at 40 ps. The other codes lie on straight
+                                                  lines between those
+cp_mismatch_pct                      pump         sum of the early and late charges less the leakage, at the
+                                                  chosen code
 cp_leak_na                           pump_static  the larger of idle and hold, with vcp at the lock voltage
-cp_headroom_v                        pump_low,    pulsed Icp at the chosen code with vcp at 0.3 V and at
-                                     pump_high    vdd - 0.3 V. The window's margin (0.3 V) is written, and
-                                                  the droop at both ends is printed, not modelled
+cp_headroom_v                        pump         pulsed Icp at the chosen code with vcp at 0.3 V and at
+                                                  vdd - 0.3 V (40 ps step). The window's margin (0.3 V) is
+                                                  written, and the droop at both ends is printed, not modelled
 cp_tap_v_K                           preset       operating point of vcp at taps 00, 01 and 10
 cp_preset_kohm, lf_rsw_kohm          preset       AC impedance at vcp with preset high, fitted with C1, C2, R3
                                                   and C3 of the filter held
 lf_r1_kohm to lf_c3_pf               filter       AC fit of the five-element filter
 div_latency_ns, div_high_ns          divider      hydex_div at 3.117 GHz, ratio 25, released from reset. Latency
                                                   of the steady fb train behind the release, modulo one period
-cp_q_points                          none         0, the pump's own pulses
+cp_q_points, cp_q_ps_K, cp_q_fc_K,  pump_curve   charge a reference cycle at seven phases of fb against ref
+cp_q_code                                         (-1.3 to +1.3 ns) at the lock voltage and code 3, vcp held
+                                                  through about 100 ohm and 0.3 pF. The model scales it by the
+                                                  trim ratio of the code in use
 ===================================  ===========  ===============================================================
 
 Note that the transistor divider gives its first fb edge about 1 ns after the release of
@@ -85,6 +91,17 @@ of the table is its measurement, and the fit's largest error over every measured
 as ``vco_table_fit_error_mhz``. The table's control voltages are those of the chosen band, so the
 model's Kvco is the slope between measured points there.
 
+Band position
+-------------
+
+The band's place within a step changes the search's path, so the bench runs the start-up and
+two relocks again with the model's band table scaled so that the search's target sits at -1/2,
+-1/4, 0, +1/4 and +1/2 of a step above the chosen band at the preset tap. Half a step either way
+ties the nearer-band counts, and zero puts the band's 128-cycle count half a count from the bit
+threshold. ``lock_us`` and ``relock_us`` are the worst over the measured table and the five
+places, and the measured table's own figures are printed as ``lock_us_measured_table`` and
+``relock_us_measured_table``.
+
 Model run
 ---------
 
@@ -109,69 +126,62 @@ Results
 -------
 
 Model bench on the schematic (``signoff sim signoff/hydex.toml model --corner C``), so every
-figure below comes from the real-number model with parameters from schematic decks. The model
-runs the real RTL of this landing.
+figure below comes from the real-number model with parameters from schematic decks, with the
+real RTL. The ss_1v14_105C and ff_1v26_m40C columns come from the bench as committed. The
+tt_1v20_27C column comes from a run with the pump curve at a 20 ps step, which moved
+the monitor's figures (monitor_error_db from 1.38 to 1.41 dB) and no other row's figure, so the
+table gives 1.38 dB, which the model gave with that run's parameters and the 10 ps curve that
+the bench keeps.
 
-=============================  ====================  ====================  ==========================
-Figure                         tt_1v20_27C           ff_1v26_m40C          Limit
-=============================  ====================  ====================  ==========================
-lock_us                        29.35 µs              29.35 µs              at most 40
-relock_us (worst of 8)         3.601 µs              3.601 µs              at most 5
-bandwidth_mhz                  1.528 MHz             0.918 MHz             0.8 to 1.6
-peaking_db                     1.18 dB               1.61 dB               at most 2
-monitor_error_db               1.35 dB               0.54 dB               at most 1.5
-spread_peak_pct                0.502%                0.503%                0.45 to 0.55 (stretch)
-band, icp code (bench, logic)  16, 4 and 16, 4       10, 4 and 10, 5
-cpu_s                          810 s                 683 s
-=============================  ====================  ====================  ==========================
+=============================  ==============  ==============  ==============  ===================
+Figure                         tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C    Limit
+=============================  ==============  ==============  ==============  ===================
+lock_us (worst of six tables)  33.56 µs        33.56 µs        33.56 µs        at most 40
+relock_us                      3.601 µs        3.601 µs        3.601 µs        at most 5
+bandwidth_mhz                  1.525 MHz       1.592 MHz       1.483 MHz       0.8 to 1.6
+peaking_db                     1.18 dB         0.97 dB         1.54 dB         at most 2
+monitor_error_db               1.38 dB         0.62 dB         0.29 dB         at most 1.5
+spread_peak_pct                0.502%          0.502%          0.503%          0.45 to 0.55 (stretch)
+band, icp code                 16, 4           21, 3           10, 5
+cpu_s                          838 s (20 ps)   895 s           908 s
+=============================  ==============  ==============  ==============  ===================
 
-Parameters measured at the two corners:
+Parameters measured at the three corners:
 
-===========================  ============  ============
-Parameter                    tt_1v20_27C   ff_1v26_m40C
-===========================  ============  ============
-dline_lsb_ps                 2.356         1.845
-dline_inl_lsb                0.007         0.246
-sampler_offset_ps            -5.3          14.3
-sampler_trim_ps              1.58          1.43
-sampler_clk_q_ps             131           91
-pfd_reset_ps                 431           314
-pfd_wide_ns                  1.92          1.40
-icp_ua (code 3)              81.8          89.3
-cp_mismatch_pct              0.38          0.42
-Icp at 0.3 V, vdd - 0.3 V    90%, 100%     89%, 101%
-div_latency_ns               1.08          0.89
-vco_start_ns                 10.2          6.3
-vco_table_fit_error_mhz      2.9           0.9
-===========================  ============  ============
-
-At ss_1v14_105C the bench stops at the divider deck: hydex_div counts 24 input cycles, not 25, at
-3.117 GHz, which is the loss of the CML cells' modulus that the divider bench shows at that
-corner. So no parameter file and no model figure exist for ss yet. The decks that ran there gave an
-LSB of 3.18 ps, a PFD reset of 613 ps, a wide threshold of 2.69 ns, an oscillator start of 29 ns and
-a sampler offset of -38.9 ps against a trim of 1.77 ps a step. The trim reaches about 27 ps each way
-from code 16, so the monitor's null would end on a rail at ss.
+===========================  ============  ============  ============
+Parameter                    tt_1v20_27C   ss_1v14_105C  ff_1v26_m40C
+===========================  ============  ============  ============
+dline_lsb_ps                 2.361         3.187         1.853
+dline_inl_lsb                -0.004        -0.028        0.205
+sampler_offset_ps            0.98          -0.98         2.54
+sampler_trim_ps              1.59          1.77          1.55
+sampler_clk_q_ps             265           366           198
+pfd_reset_ps                 433           615           316
+pfd_wide_ns                  1.93          2.69          1.42
+icp_ua (code in use)         88.0          75.0          102.5
+cp_mismatch_pct              0.38          0.15          0.42
+Icp at 0.3 V, vdd - 0.3 V    90%, 100%     90%, 98%      90%, 101%
+div_latency_ns               1.10          1.38          0.91
+vco_start_ns                 10.2          29.2          6.3
+vco_table_fit_error_mhz      2.9           0.9           0.9
+===========================  ============  ============  ============
 
 Notes on these figures:
 
-- lock_us and relock_us are the same at both corners because the sequencer's fixed waits and the
-  lock detector's counts set them. Every return phase relocked within 1 ns of the others.
-- At ff the logic's gain step chose icp code 5 where the bench's own emulation of it chose 4. The
-  monitor's model loop takes the logic's code. Bandwidth and peaking take the bench's code.
-- monitor_error_db comes mostly from the 1.5 MHz tone (measured -4.21 dB against -2.86 dB at
-  typical). The fitted C3 is 1.64 pF against the plan's 0.9 pF, so the loop is further from the
-  second-order form that model/fit.py fits than the monitor's own notes assumed.
-- The CPU time is over the 10 minutes aimed at. At typical the pulsed pump runs took 154 s (four
-  codes) and 74 s (window ends), the sampler 97 s, the divider 77 s, the oscillator points about
-  200 s and the two Icarus runs about 100 s, with eight helpers sharing the machine.
+- relock_us is the same at every corner because the sequencer's fixed waits and the lock
+  detector's counts set it. lock_us is 33.56 µs wherever the search counts the chosen band's
+  neighbour, which every place of the band sweep makes it do.
+- sampler_aperture_ps is the lead at which regeneration would outlast a whole reference period,
+  so it prints as an astronomically small number. The model keeps it to stay exact.
+- At typical the decks took about 690 s of CPU in ngspice (pump curve 120 s at 20 ps and about
+  230 s at 10 ps, the pulsed pump 117 s, the sampler 89 s, the divider 78 s, the oscillator
+  points about 230 s) and the model runs about 150 s.
 
 Not done
 --------
 
-- The band's position is not swept across one step, so lock and relock are run at the band
-  and lock point of this corner only.
-- The pump's charge-versus-phase curve is not measured, so the model uses the pump's own pulses
-  (``cp_q_points 0``).
+- The model has no supply or temperature drift, and no noise but the sampler's.
 - sampler_sigma_ps holds the noise of the sampler's reference node only, not the comparator's own
   noise during regeneration. ngspice has no noise in transient, so this is an estimate.
 - The monitor's figure is one capture with one sampler seed.
+- The bench's CPU is over the plan's 8 minutes.

@@ -49,68 +49,197 @@ Testbench
 The vco bench (``signoff sim signoff/hydex.toml vco``) runs benches/vco.py. The coil is
 across tp and tn, hydex_bias feeds ``i_vco``, hydex_obuf loads the tank with its 100 fF
 serializer load, and the first divider cell hydex_div23_cml divides by 2 on the tank
-with 26 fF a side standing for the second cell's input. ``vctrl`` is driven through 5.9 kohm and 0.9 pF (the loop
-filter's last pole), the band and enable inputs through 1 kohm.
+with 26 fF a side standing for the second cell's input. ``vctrl`` sits on the loop
+filter's 0.9 pF last capacitor and is driven through 1 kohm, so the static curve settles
+within a point. The band and enable inputs are driven through 1 kohm.
 
-Every point is a transient of 8 ns with trap integration and at most 5.2 ps a step
-(at least 50 steps a cycle), started from a 0.2 V differential initial condition.
-Frequency comes from the differential zero crossings after 4 ns. All 32 bands are run
-at 0.3 V, vdd/2 and vdd - 0.3 V in one ngspice session, and a second session adds
-vdd/2 +- 50 mV on the chosen band for Kvco and vdd/2 at -40 C and 105 C for drift.
+Every point is its own transient with trap integration and at most 5.2 ps a step (at
+least 50 steps a cycle). How a point leaves its operating point decides how long it
+takes to settle, because three parts of the VCO move slowly once the tank runs:
 
-The band is chosen as the logic's search chooses it. A binary search over band[4:0]
-at ratio 16 with ``vctrl`` at vdd/2 decides each bit on a 128-cycle reference count
-against 199.5 (ratio 24.9375), raising the bit when the count is lower. The chosen band
-is counted over 512 cycles, its neighbour on the other side of 798 is counted too,
-and the nearer is kept (a tie keeps the searched band). A count may read either integer
-around its true value, so the bench follows every branch, and span_low_ghz and
-span_high_ghz are the worst over all bands that can be kept. A search that can run off
-either end of the table fails the bench, as the logic raises cal_fail there. The search
-itself is hydex/bandsearch.py, with its tests in tests/test_bandsearch.py. The tuning data goes to
-vco_tuning.csv and vco_summary.json in the run folder, and
-``python3 benches/plot_vco.py RUN_FOLDER`` draws doc/plots/vco_tuning.png from them.
+- The running tank sits about 90 mV below its DC common mode, and the tail node about
+  70 mV below its DC level. The tail's step couples through the tail device onto
+  ``pgate``, which only the pass gate from ``i_vco`` restores, over some 30 ns at -40 C.
+- The AC-coupled varactor gates and the ladder nodes ``vb0`` and ``vb1`` follow the
+  tank's step through 20 kohm and the 60 kohm ladder, over tens of nanoseconds.
+- The varactors are nonlinear, so the kick itself leaves each gate's mean off its bias
+  (27 mV low on group 2 at 0.85 V), and that offset decays through 20 kohm with a time
+  constant near 11 ns. It moved band 16 at 0.85 V by 2.4 MHz between 4 and 37 ns.
+
+The first cut's bench started every point 0.1 V either side of vdd/2 and read band 16 at
+0.35 V 5.5 MHz high after 8 ns. Points therefore start from pilot runs at their own
+temperature and supply, in band 16 for the first sweep and in the band nearest the
+target after it:
+
+- A first pilot (6 ns) leaves the free operating point with a large kick and gives the
+  operating point and rough running levels.
+- A second pilot (6 ns) starts from those with the tank and the tail held at them while
+  the operating point is found, and gives the running common mode, tail level and
+  amplitude.
+- For every control voltage a third pilot (1.6 ns) measures each varactor gate's offset
+  from its bias between 0.3 and 1.6 ns.
+
+A point then holds the tank, the tail, the varactor gates (against their offset) and the
+ladder nodes while its operating point is found, and a 60 ps differential current pulse
+brings the tank to the amplitude last seen in its own band (the pilot's before the band
+has run). The held levels' distances from the operating point come from the swing, so
+they are taken times the square of the amplitude ratio to the pilot's, in quarters. A
+weak band far from the target, started with the pilot's full levels, lost its swing. The
+pilots' own frequencies are not used.
+
+Frequency comes from the differential zero crossings. Three equal windows after the
+start judge the settling: the last step between them is taken as part of a geometric
+approach and the rest of that series is added, a step that does not shrink never
+settles, and small steps count as they are.
+
+======= ======= ============ ========= =========== ==========================================
+Kind    Length  Windows from Tolerance Small steps Used for
+======= ======= ============ ========= =========== ==========================================
+coarse  4 ns    1 ns         3 MHz     0.3 MHz     bands far from the target, at 0.3 V, vdd/2
+                                                   and vdd - 0.3 V
+fine    6 ns    1.5 ns       1 MHz     0.1 MHz     bands near the target, curves, drift, held
+                                                   band
+long    14 ns   5 ns         as its    as its      a point that has not settled, kicked to the
+                             kind      kind        amplitude it ran at
+======= ======= ============ ========= =========== ==========================================
+
+A long point that has not settled fails the bench, and so does a point or pilot whose
+tank does not run at the corner's own temperature and supply. At the other temperature and
+supply extremes such a tank is a result, not a bench failure: the bench counts the
+condition in dead_extremes, leaves out every figure that needs it (drift and Kvco spread
+for the cold point at the corner's supply, the held band for any extreme) and prints the
+rest. Points run in ``HYDEX_VCO_WORKERS`` ngspice sessions side by side (2
+unless set lower, never more than 2).
+
+All 32 bands are run at vdd/2 first (coarse), and the five bands nearest the target
+again (fine). The band is chosen from that table as the logic's search chooses it
+(hydex/bandsearch.py). A binary search over band[4:0] at ratio 16 with ``vctrl`` at
+vdd/2 decides each bit on a 128-cycle reference count against 199.5 (ratio 24.9375),
+raising the bit when the count is lower. The chosen band is counted over 512 cycles, its
+neighbour on the other side of 798 is counted too, and the nearer is kept. A count may
+read either integer around its true value, so the bench follows every branch, and
+span_low_ghz and span_high_ghz are the worst over all bands that can be kept. A search
+that can run off either end of the table fails the bench, as the logic raises cal_fail
+there. overlap_steps is the least overlap of adjacent bands over all 32, as a share of
+the step between them at vdd/2.
+
+The kept bands and their neighbours get seven control voltages (fine): the window's
+ends, vdd/2 and vdd/2 -+ 0.1 and 0.25 V. The other bands get the window's ends
+(coarse), so no point runs twice but the five at vdd/2 and the long reruns. kvco_mhz_per_v is
+the slope between vdd/2 -+ 0.1 V, and kvco_mean_mhz_per_v the gain step's mean between
+vdd/2 -+ 0.25 V. The lock point can sit anywhere that the choice error (half a step and
+one 512-cycle count) and the drift move it, which is reach_low_v to reach_high_v.
+kvco_min_mhz_per_v and kvco_max_mhz_per_v are the least and largest slope between
+adjacent points over the segments that overlap that reach, and kvco_spread_pct the
+larger distance of the two from the mean, in percent.
+
+drift_ppm_per_c is the chosen band at vdd/2, at -40 C and 105 C at the corner's process
+and supply.
+
+Held band
+---------
+
+held_band_margin_mhz checks that a band chosen at one temperature and supply extreme
+still covers 3.103 to 3.125 GHz inside the window at the other temperature, at either
+supply. At each of the four extremes the bench simulates the bands near the target at
+vdd/2 (fine), and takes the rest of the table from the corner's table, scaled at the
+nearest simulated band. To sweep the choice error across a whole step, every frequency
+at both extremes is scaled by 41 factors that move the target from half a step below
+the chosen band to half a step above. A band that was not simulated may take part only
+when it lies over a step from the target. The kept bands are then run at the window's
+ends at the hold extremes (fine). The margin is the least distance of 3.103 GHz above
+the band's frequency at 0.3 V, or of 3.125 GHz below its frequency at vdd - 0.3 V, over
+all factors, kept bands and pairs of extremes. held_cold_to_hot_mhz and
+held_hot_to_cold_mhz give the two directions, and held_band_margin_mhz the worse.
+
+Start-up is checked at each of the four extremes in the lowest band that the search can
+visit there, at vdd/2. That transient leaves the free operating point with a 12 fC
+differential pulse (about 7 mV). start_tau_ns is the slowest growth time constant of the
+differential envelope while it stays under 0.2 V, and a tank whose envelope falls fails
+the bench.
+
+The tuning data goes to vco_tuning.csv and vco_summary.json in the run folder (the
+summary also lists every held pair and start-up). ``python3 benches/plot_vco.py
+RUN_FOLDER`` draws doc/plots/vco_tuning.png from them. cpu_s is the CPU time that the
+ngspice runs report, and cpu_sweep_s, cpu_held_s and cpu_start_s split it.
 
 Results
 -------
 
-Schematic, ``signoff sim signoff/hydex.toml vco --corner tt_1v20_27C``, with the first divider cell
-(dividing by 2) and the output buffer as the tank's loads:
+Schematic, ``signoff sim signoff/hydex.toml vco`` at each corner. The tt_1v20_27C and
+ff_1v26_m40C runs came before the bench counted a dead extreme instead of failing, which
+changes nothing where every extreme runs. The ss_1v14_105C run is of the bench as
+committed, except that it printed the held band's figures from the pairs that ran; the
+bench now leaves them out when a pair is missing.
 
-======================= ============ ================================================
-Figure                  Value        Note
-======================= ============ ================================================
-span_low_ghz            3.0764       limit 3.103 at most
-span_high_ghz           3.1581       limit 3.125 at least
-overlap_steps           2.75         limit 0.333 at least
-band                    16           the only band the quantised search can keep
-kvco_mhz_per_v          153.9        at vdd/2 on band 16
-step_mhz                20.3         around band 16
-f_min_ghz, f_max_ghz    2.812, 3.501 band 0 at 0.3 V, band 31 at 0.9 V
-drift_ppm_per_c         -59          band 16 at vdd/2, -40 C to 105 C
-swing_se_v              0.374        single-ended peak on band 16 at vdd/2
-tank_cm_v               0.459        tank common mode
-power_mw                2.58         VCO supply with the 100 uA diode
-settle_mhz              1.2          largest change between the two halves of a window
-steps_per_cycle         55           fewest over all points
-======================= ============ ================================================
+======================= ============= ============= ============= ===========================
+Figure                  tt_1v20_27C   ss_1v14_105C  ff_1v26_m40C  Note
+======================= ============= ============= ============= ===========================
+span_low_ghz            3.0724        3.0846        3.0757        at most 3.103
+span_high_ghz           3.1593        3.1479        3.1658        at least 3.125
+overlap_steps           2.82          2.33          3.56          at least 0.333
+band, band_outcomes     16, 1         22, 2         10, 1         chosen by the search
+span_below_mhz          39.4          40.5          40.0          chosen band, from vdd/2
+span_above_mhz          47.5          45.8          50.1
+kvco_mhz_per_v          142.3         163.9         117.4         vdd/2 -+ 0.1 V
+kvco_mean_mhz_per_v     148.0         none          137.2         vdd/2 -+ 0.25 V
+kvco_min, max           124.7, 169.6  none          116.5, 174.8  over the reach
+reach_low_v, high_v     0.34, 0.81    none          0.30, 0.96
+kvco_spread_pct         15.7          none          27.4
+step_mhz                20.8          22.4          17.0          around the chosen band
+f_min_ghz, f_max_ghz    2.805, 3.507  2.688, 3.396  2.922, 3.621  band 0 at 0.3 V, band 31
+                                                                  at the top
+drift_ppm_per_c         -43.6         none          -99.0         -40 C to 105 C at vdd/2
+drift_mhz               -19.7         none          -44.7
+held_cold_to_hot_mhz    0.6           (16.6)        -23.1         ss: the pairs that ran
+held_hot_to_cold_mhz    -10.6         (12.1)        -37.3
+held_band_margin_mhz    -10.6         none          -37.3         the worse direction
+dead_extremes           0             1             0             -40 C and 1.14 V at ss
+start_tau_ns, band      2.86, 8       3.89, 16      0.95, 8       slowest of the extremes
+                                                                  that run
+swing_se_v              0.324         0.276         0.327         chosen band at vdd/2
+tank_cm_v               0.452         0.480         0.430
+power_mw                2.28          1.91          2.41          VCO supply with the diode
+settle_mhz              0.89          0.72          0.54          largest of a fine point
+points, long_points     148, 2        129, 11       142, 0        pilots not counted
+pilots                  35            24            27
+cpu_s                   1081          1046          1033          sweep, drift and held
+                                                                  together: 1056, 1030, 1005
+======================= ============= ============= ============= ===========================
 
-The bench took 756 s of CPU.
+doc/plots/vco_tuning.png is the tt_1v20_27C run (generated by benches/plot_vco.py).
+Band 16's local slope at tt is 125 MHz/V in the lowest 50 mV of the window, 131 to
+134 MHz/V up to 0.6 V, 154 MHz/V from 0.6 to 0.7 V, 170 MHz/V from 0.7 to 0.85 V and
+133 MHz/V in the top 50 mV, against a gain-step mean of 148 MHz/V.
 
-A short hand run at 1.14 V with the same process and 27 C put band 16 at 3.0785 GHz
-at 0.3 V and 3.1569 GHz at 0.84 V (78 MHz over the window), and band 15 at 0.84 V
-60 MHz above band 17 at 0.3 V.
+Both corners meet range_low, range_high and band_overlap with the band that the search
+keeps. Neither meets the held band or a Kvco spread of 15%, and both come from the drift.
+At tt_1v20_27C the band drifts 19.7 MHz, and a band chosen at 105 C and 1.26 V
+(band 18 at the worst factor) runs 10.6 MHz above 3.103 GHz at 0.3 V once held at
+-40 C and 1.14 V. Chosen cold and held hot, band 15 keeps 0.6 MHz at worst. The lock
+point's reach (0.34 to 0.81 V) then takes in the lowest segment, at 15.7% below the mean.
+At ff_1v26_m40C the drift is 44.7 MHz, so the lock point's reach covers the
+whole window, and every held pair misses, by 13.8 to 37.3 MHz.
+
+At ss_1v14_105C the first cut does not oscillate at -40 C and 1.14 V, one of the held
+band's extremes. Band 22 at vdd/2 decays from 0.56 V to 0.06 V differential over the
+two pilots, with a time constant near 5 ns at large and small swing alike, while the
+tail node rises to within 45 mV of vdd. The pair's two gate-source voltages leave the
+tail no headroom there. The first cut's bench read its ss drift figure (+21.9 ppm/C) at
+that extreme from 8 ns points started 0.1 V either side of vdd/2. At 105 C
+band 0 runs near 0.09 V differential at 0.3 V, and a small kick grows by e only every
+45 ns or so.
 
 Temperature drift
 -----------------
 
-The chosen band moves by -61 ppm/C, or 27.5 MHz from -40 C to 105 C. We attribute most
-of it to the varactor threshold, which falls with temperature while the gate biases
-come from a resistor ladder, but the causes were not separated by simulation. Band 16 spans 38 MHz below and 43 MHz above its frequency at vdd/2.
-A band chosen at -40 C sits within about 12 MHz of 3.117 GHz (half a step and one
-count), and at 105 C its top is then as low as 3.121 GHz. The span therefore does not
-cover the drift in the worst case. A band chosen hot and cooled fails the low end in the
-same way. Only a band that lands within a few MHz of the target keeps 3.103 to 3.125 GHz
-over the whole range.
+The first cut drifts as in the table. Design failures traces this to the constant-gm
+tail current, which rises about 46% from -40 C to 105 C, and to the pairs' capacitance,
+which follows their inversion level, rather than to the varactor threshold that we first
+suspected. The attempts to cut it are recorded there (VCO temperature drift, and its
+fourth attempt), and none of them is in the netlist. The first cut's bench read -59 ppm/C
+at tt from points started off their running levels. The present bench holds those
+levels, so its figures replace that one.
 
 Failures met
 ------------
@@ -129,7 +258,17 @@ Failures met
 Not done
 --------
 
-- The drift above is not covered. A gate bias that follows the NMOS threshold (a
-  diode-referenced ladder) should cancel most of it, and has not been tried.
-- Only tt_1v20_27C was run as a bench, and 1.14 V only by the short hand run.
-- No phase noise, supply pushing or mismatch was simulated.
+- The first cut does not oscillate at ss, -40 C and 1.14 V, so vco_extremes misses at
+  ss_1v14_105C and the drift, Kvco spread and held band have no figure there. range_low,
+  range_high and band_overlap are met at ss, where they are measured at the corner's own
+  temperature and supply.
+- The held band misses at tt and ff, and the Kvco spread is over 15% at both, because of
+  the drift.
+- The bench takes about 1030 to 1100 s of CPU a corner against 5 minutes in the plan.
+  Coarse points over all 32 bands take about 40% of the simulated time, fine points near
+  the target about 45%, the pilots about 13% and the start-up runs 3%. Each control
+  voltage and amplitude class needs its own deck, because its held levels differ, and
+  each deck costs about 2 s to load.
+- The bench holds nets inside hydex_vco by name (the tail, the varactor gates and the
+  ladder nodes), so another VCO netlist needs its start adapted.
+- Supply pushing, phase noise and mismatch were not simulated.

@@ -1,0 +1,251 @@
+import importlib.util
+import math
+
+import numpy as np
+import pytest
+
+from hydex import spice
+from hydex.edges import WaveformError
+
+_spec = importlib.util.spec_from_file_location("vco_bench", spice.ROOT / "benches/vco.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+TIMING = bench.Timing(stop=6e-9, start=1.5e-9, tolerance=0.5e6)
+
+
+def write_point(path, frequency_of, stop=6e-9, step=5e-12, amplitude_of=lambda time: 0.2, current=2e-3):
+    """wrdata file of a tank whose frequency and single-ended amplitude follow the given functions."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = 2 * np.pi * np.cumsum(frequency_of(time)) * step
+    amplitude = amplitude_of(time)
+    tp = 0.5 + amplitude * np.sin(phase)
+    tn = 0.5 - amplitude * np.sin(phase)
+    ivco = np.full_like(time, current)
+    tail = np.full_like(time, 0.95)
+    np.savetxt(path, np.column_stack([time, tp, time, tn, time, ivco, time, tail]))
+    return path
+
+
+# SETTLING
+
+def test_settled_windows_give_no_error():
+    assert bench.settling_error([3.1e9, 3.1e9, 3.1e9]) == 0.0
+
+
+def test_geometric_approach_adds_the_rest_of_the_series():
+    # Steps of 2 and 1 MHz: the frequency is heading 1 MHz past the last window, which is
+    # counted together with the last step.
+    assert bench.settling_error([3.100e9, 3.102e9, 3.103e9]) == pytest.approx(2e6)
+    assert bench.settling_error([3.103e9, 3.101e9, 3.100e9]) == pytest.approx(2e6)
+
+
+def test_steps_that_do_not_shrink_never_settle():
+    assert bench.settling_error([3.100e9, 3.101e9, 3.102e9]) == math.inf
+    assert bench.settling_error([3.100e9, 3.1005e9, 3.1015e9]) == math.inf
+
+
+def test_scatter_below_the_noise_floor_counts_as_it_is():
+    assert bench.settling_error([3.113319e9, 3.113322e9, 3.113363e9]) == pytest.approx(41e3)
+    assert bench.settling_error([3.113363e9, 3.113322e9, 3.113319e9]) == pytest.approx(41e3)
+
+
+def test_a_sign_change_counts_the_larger_step_in_both_orders():
+    assert bench.settling_error([3.1e9, 3.1003e9, 3.1002e9]) == pytest.approx(0.3e6)
+    assert bench.settling_error([3.1e9, 3.0999e9, 3.1002e9]) == pytest.approx(0.3e6)
+
+
+def test_coarse_noise_floor_takes_small_steps_as_they_are():
+    drifting = [3.1e9, 3.1002e9, 3.1004e9]
+    assert bench.settling_error(drifting) == math.inf
+    assert bench.settling_error(drifting, noise=0.3e6) == pytest.approx(0.2e6)
+    assert bench.settling_error(drifting[::-1], noise=0.3e6) == pytest.approx(0.2e6)
+
+
+def test_window_frequencies_follow_a_step():
+    # zero crossings of both directions, half a period apart
+    half_a, half_b = 0.5 / 3.0e9, 0.5 / 3.2e9
+    edges = np.concatenate([np.arange(0, 3e-9, half_a), 3e-9 + np.arange(0, 3e-9, half_b)])
+    first, second, third = bench.window_frequencies(edges, 0.0, 6e-9 - 1e-12, count=3)
+    assert first == pytest.approx(3.0e9, rel=1e-9)
+    assert third == pytest.approx(3.2e9, rel=1e-9)
+    with pytest.raises(WaveformError):
+        bench.window_frequencies(edges[:4], 0.0, 6e-9)
+
+
+# ONE POINT
+
+def test_measure_reads_a_known_tone(tmp_path):
+    path = write_point(tmp_path / "point.dat", lambda time: np.full_like(time, 3.125e9))
+    result = bench.measure(path, TIMING)
+    assert result["frequency"] == pytest.approx(3.125e9, rel=2e-5)
+    assert result["swing"] == pytest.approx(0.2, rel=1e-3)
+    assert result["current"] == pytest.approx(2e-3)
+    assert result["tail"] == pytest.approx(0.95)
+    assert result["settled"]
+
+
+def test_measure_flags_a_point_still_moving(tmp_path):
+    path = write_point(tmp_path / "point.dat", lambda time: 3.1e9 + 20e6 * np.exp(-time / 3e-9))
+    result = bench.measure(path, TIMING)
+    assert not result["settled"]
+    assert result["settle"] > 1e6
+
+
+def test_measure_refuses_a_dead_tank_and_a_short_run(tmp_path):
+    dead = write_point(tmp_path / "dead.dat", lambda time: np.full_like(time, 3.1e9), amplitude_of=lambda t: 0.01)
+    with pytest.raises(WaveformError):
+        bench.measure(dead, TIMING)
+    short = write_point(tmp_path / "short.dat", lambda time: np.full_like(time, 3.1e9), stop=4e-9)
+    with pytest.raises(WaveformError):
+        bench.measure(short, TIMING)
+    with pytest.raises(WaveformError):
+        bench.measure(tmp_path / "missing.dat", TIMING)
+    cut = tmp_path / "cut.dat"
+    cut.write_bytes(short.read_bytes()[:-7])
+    with pytest.raises(WaveformError):
+        bench.measure(cut, TIMING)
+
+
+def test_warm_start_holds_tank_and_tail_and_a_free_start_holds_none(monkeypatch):
+    monkeypatch.setattr(bench.spice, "header_and_cells", lambda: "* models")
+    warm = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(0.4538, 0.9512, charge=1e-12), bench.FINE)
+    assert ".ic v(tp)=0.45380 v(tn)=0.45380" in warm
+    assert ".ic v(xvco.tail)=0.95120" in warm
+    assert "ikick tn tp pulse(0 0.016667" in warm
+    own = bench.bench_deck([(16, 0.6), (2, 0.6, 0.5e-12)], 27.0, 1.2, bench.Start(0.45, charge=1e-12), bench.FINE)
+    alters = [line for line in own.splitlines() if line.startswith("alter @ikick")]
+    assert alters == ["alter @ikick[pulse] = [ 0 0.016667 0 10p 10p 5e-11 1 ]",
+                      "alter @ikick[pulse] = [ 0 0.0083333 0 10p 10p 5e-11 1 ]"]
+    free = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(charge=12e-15), bench.START)
+    assert ".ic" not in free
+    gates = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(held=(("xvco.g0p", 0.662),)), bench.FINE,
+                             bench.GATE_NODES)
+    assert ".ic v(xvco.g0p)=0.66200" in gates
+    assert "v(xvco.g2n)" in gates.split("wrdata point0.dat")[1].splitlines()[0]
+
+
+def test_growth_rate_of_a_growing_and_a_dying_tone(tmp_path):
+    # Envelopes of 20 mV (single-ended 10 mV) growing or falling by e every 2 ns.
+    grow = write_point(tmp_path / "grow.dat", lambda time: np.full_like(time, 3.1e9), stop=8e-9,
+                       amplitude_of=lambda time: 0.01 * np.exp(time / 2e-9))
+    assert bench.growth_rate(grow, 1.5e-9, 8e-9) == pytest.approx(0.5e9, rel=0.05)
+    die = write_point(tmp_path / "die.dat", lambda time: np.full_like(time, 3.1e9), stop=8e-9,
+                      amplitude_of=lambda time: 0.01 * np.exp(-time / 2e-9))
+    assert bench.growth_rate(die, 1.5e-9, 8e-9) == pytest.approx(-0.5e9, rel=0.05)
+    large = write_point(tmp_path / "large.dat", lambda time: np.full_like(time, 3.1e9), stop=8e-9)
+    assert bench.growth_rate(large, 1.5e-9, 8e-9) == math.inf
+    with pytest.raises(WaveformError):
+        bench.growth_rate(grow, 1.5e-9, 9e-9)
+
+
+def test_kick_follows_the_band_at_the_nearest_control_voltage(tmp_path):
+    runner = bench.Runner(tmp_path)
+    runner.results = {(3, 0.3, 27.0, 1.2): {"amplitude": 0.2, "frequency": 3.1e9},
+                      (3, 0.9, 27.0, 1.2): {"amplitude": 0.4, "frequency": 2.8e9}}
+    assert runner.kick((3, 0.35, 27.0, 1.2)) == pytest.approx(bench.TANK_F * 0.2)
+    assert runner.kick((3, 0.85, 27.0, 1.2)) == pytest.approx(bench.TANK_F * (3.1 / 2.8) ** 2 * 0.4)
+    assert runner.kick((4, 0.35, 27.0, 1.2)) is None
+    assert runner.kick((3, 0.35, -40.0, 1.2)) is None
+
+
+# VARACTOR GATES
+
+def write_gates(path, gate_of, stop=2e-9, step=5e-12, amplitude=0.3):
+    """wrdata file of a running tank with every varactor gate and bias as the given function of time."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = 2 * np.pi * 3.1e9 * time
+    columns = [0.45 + amplitude * np.sin(phase), 0.45 - amplitude * np.sin(phase), np.full_like(time, 2e-3),
+               np.full_like(time, 0.95)]
+    columns += [gate_of(time, phase) for _ in bench.GATE_NODES] + [np.full_like(time, 0.65) for _ in bench.BIAS_NODES]
+    np.savetxt(path, np.column_stack([array for column in columns for array in (time, column)]))
+    return path
+
+
+def test_gate_offset_is_held_the_other_way(tmp_path):
+    # The gate sits at its 0.65 V bias at the operating point and runs 12 mV low once kicked.
+    low = write_gates(tmp_path / "low.dat", lambda time, phase: np.where(time > 0, 0.638 + 0.05 * np.sin(phase), 0.65))
+    held = dict(bench.gate_offsets(low, 0.3e-9, 1.6e-9))
+    assert held["xvco.g0p"] == pytest.approx(0.662, abs=1e-3)
+    assert held["xvco.g2n"] == pytest.approx(0.662, abs=1e-3)
+    assert held["xvco.vb0"] == pytest.approx(0.65)
+    high = write_gates(tmp_path / "high.dat", lambda time, phase: np.where(time > 0, 0.657 + 0.05 * np.sin(phase), 0.65))
+    assert dict(bench.gate_offsets(high, 0.3e-9, 1.6e-9))["xvco.g1p"] == pytest.approx(0.643, abs=1e-3)
+    # A band at half the pilot's amplitude holds a quarter of the offset.
+    assert dict(bench.gate_offsets(low, 0.3e-9, 1.6e-9, 0.25))["xvco.g0p"] == pytest.approx(0.653, abs=1e-3)
+    assert dict(bench.gate_offsets(low, 0.3e-9, 1.6e-9, 0.25))["xvco.vb1"] == pytest.approx(0.65)
+
+
+def test_scale_is_the_squared_amplitude_ratio_in_quarters(tmp_path):
+    runner = bench.Runner(tmp_path)
+    runner.levels[(27.0, 1.2)] = (bench.Start(0.45, 0.93, charge=1e-12), (0.54, 1.02), 0.6)
+    runner.results = {(0, 0.3, 27.0, 1.2): {"amplitude": 0.3}, (31, 0.9, 27.0, 1.2): {"amplitude": 0.75}}
+    assert runner.scale((0, 0.35, 27.0, 1.2)) == 0.25
+    assert runner.scale((31, 0.85, 27.0, 1.2)) == 1.5
+    assert runner.scale((16, 0.6, 27.0, 1.2)) == 1.0
+
+
+def test_gate_offset_refuses_a_dead_tank_a_short_run_and_a_missing_file(tmp_path):
+    dead = write_gates(tmp_path / "dead.dat", lambda time, phase: np.full_like(time, 0.65), amplitude=0.01)
+    with pytest.raises(WaveformError):
+        bench.gate_offsets(dead, 0.3e-9, 1.6e-9)
+    short = write_gates(tmp_path / "short.dat", lambda time, phase: np.full_like(time, 0.65), stop=1e-9)
+    with pytest.raises(WaveformError):
+        bench.gate_offsets(short, 0.3e-9, 1.6e-9)
+    with pytest.raises(WaveformError):
+        bench.gate_offsets(tmp_path / "missing.dat", 0.3e-9, 1.6e-9)
+
+
+# GAIN
+
+def test_gain_of_a_straight_curve_and_of_a_bent_one():
+    volts = [0.3, 0.35, 0.5, 0.6, 0.7, 0.85, 0.9]
+    straight = [3.0e9 + 150e6 * volt for volt in volts]
+    gain = bench.gain_figures(volts, straight, 0.6, 20e6, 0.3, 0.9)
+    assert gain["lock"] == pytest.approx(150e6)
+    assert gain["mean"] == pytest.approx(150e6)
+    assert gain["spread"] == pytest.approx(0.0, abs=1e-9)
+    # 20 MHz either side of 3.09 GHz is 0.133 V either side of 0.6 V.
+    assert gain["reach"] == pytest.approx((0.6 - 20 / 150, 0.6 + 20 / 150))
+
+    slopes = [150e6, 150e6, 180e6, 120e6, 150e6, 150e6]
+    bent = [3.0e9]
+    for index, slope in enumerate(slopes):
+        bent.append(bent[-1] + slope * (volts[index + 1] - volts[index]))
+    gain = bench.gain_figures(volts, bent, 0.6, 20e6, 0.3, 0.9)
+    assert gain["lock"] == pytest.approx(150e6)
+    assert gain["largest"] == pytest.approx(180e6)
+    assert gain["least"] == pytest.approx(120e6)
+    assert gain["spread"] == pytest.approx(0.2)
+
+
+# HELD BAND FIGURES
+
+EXTREMES = [(-40.0, 1.14), (-40.0, 1.26), (105.0, 1.14), (105.0, 1.26)]
+
+
+def held_pairs(margins_mhz):
+    """Every chosen and hold pair at opposite temperatures, with the margin given for its chosen condition."""
+    return {(chosen, hold): (margins_mhz[chosen] * 1e6, 1.0, 16)
+            for chosen in EXTREMES for hold in EXTREMES if chosen[0] != hold[0]}
+
+
+def test_held_figures_take_the_worse_pair_in_each_direction():
+    held = held_pairs({(-40.0, 1.14): 5.0, (-40.0, 1.26): -2.0, (105.0, 1.14): 7.0, (105.0, 1.26): 3.0})
+    figures = bench.held_figures(held, EXTREMES)
+    assert figures["held_cold_to_hot_mhz"] == pytest.approx(-2.0)
+    assert figures["held_hot_to_cold_mhz"] == pytest.approx(3.0)
+    assert figures["held_band_margin_mhz"] == pytest.approx(-2.0)
+
+
+def test_held_figures_pick_the_worse_direction_either_way():
+    held = held_pairs({(-40.0, 1.14): 9.0, (-40.0, 1.26): 8.0, (105.0, 1.14): -4.0, (105.0, 1.26): 6.0})
+    assert bench.held_figures(held, EXTREMES)["held_band_margin_mhz"] == pytest.approx(-4.0)
+
+
+def test_held_figures_are_left_out_when_an_extreme_is_dead():
+    # the tank does not run cold at the low supply: the four pairs that need it are missing
+    held = {pair: value for pair, value in held_pairs(dict.fromkeys(EXTREMES, 10.0)).items()
+            if (-40.0, 1.14) not in pair}
+    assert len(held) == 4
+    assert bench.held_figures(held, EXTREMES) == {}

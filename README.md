@@ -32,12 +32,15 @@ prints its own figures.
 
 | Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
 |---|---|---|---|---|---|
-| span_low_ghz of the band chosen by the search | 3.0764 (band 16) | 3.0700 (band 21) | 3.0810 (band 10) | at most 3.103 | vco (schematic) |
-| span_high_ghz of that band | 3.1581 | 3.1507 | 3.1656 | at least 3.125 | vco (schematic) |
+| span_low_ghz of the bands the search can keep (seven control voltages on the kept bands) | 3.0724 (band 16) | 3.0846 (bands 21 and 22) | 3.0757 (band 10) | at most 3.103 | vco (schematic) |
+| span_high_ghz of those bands | 3.1593 | 3.1479 | 3.1658 | at least 3.125 | vco (schematic) |
+| held_band_margin_mhz, band chosen at one temperature and supply extreme, held at the other, both directions | -10.6 (unmet) | no figure: the tank does not run at -40 °C and 1.14 V (pairs that run: 12.1 or more) | -37.3 (unmet) | at least 0 | vco (schematic) |
+| kvco_spread_pct, local Kvco against the gain step's mean over the lock point's reach | 15.7 (unmet) | no figure (drift's cold point does not run) | 27.4 (unmet) | at most 15 | vco (schematic) |
+| dead_extremes, temperature and supply extremes where the tank does not run | 0 | 1 (unmet, -40 °C and 1.14 V) | 0 | 0 | vco (schematic) |
 | divider miscounts, every ratio and a MASH sequence at three frequencies | 0 of 72 | 0 of 72 | 0 of 72 | 0 | divider (schematic) |
 | jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.66 | 1.63 | 2.02 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
-| lock_us, enable to lock | 29.35 | 33.56 | 29.35 | at most 40 | model |
-| relock_us after 2 µs without reference, worst of 8 return phases | 3.60 | 3.60 | 3.60 | at most 5 | model |
+| lock_us, enable to lock, worst of the measured band table and five band positions across one step | 33.56 | 33.56 | 33.56 | at most 40 | model |
+| relock_us after 2 µs without reference, worst of 8 return phases and 2 at each band position | 3.60 | 3.60 | 3.60 | at most 5 | model |
 | bandwidth_mhz, worst over the lock point's reach | 1.52 | 1.59 | 1.48 | 0.8 to 1.6 | model |
 | peaking_db, worst over the reach | 1.18 | 0.97 | 1.54 | at most 2 | model |
 | monitor_error_db | 1.38 | 0.62 | 0.29 | at most 1.5 | model with the schematic sampler, delay line and pump charge curve |
@@ -46,8 +49,8 @@ prints its own figures.
 | phase_error_ps | 2.3 | 11.3 | 4.1 | at most 100 | loop, settling run |
 | phase_drift_ps | 3.4 | 1.0 | 2.1 | at most 10 | loop, settling run |
 | step_error_pct, model against the settling run | 13.4 | 24.8 (unmet) | 21.6 (unmet) | at most 20 | loop |
-| short_miscounts, ten cycles on transistors | 0 (run with ESD diodes on the reference pin) | not run outside CI | 0 (same) | 0 | loop, transistor run |
-| short_correction_mv, fb started 0.1 ns late | +31.3 (same) | not run outside CI | +22.4 (same) | rising | loop, transistor run |
+| short_miscounts, ten cycles on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
+| short_correction_mv, fb started 0.1 ns late | +31.2 | +11.8 | +22.2 | rising | loop, transistor run |
 | logic_bench failures | 0 of 112 checks in 15 cases | | | 0 | logic (RTL with the model, no corner) |
 | reset_unknowns | 0 | | | 0 | reset (Icarus, no corner) |
 
@@ -64,11 +67,9 @@ for each nanosecond, so 2 µs would need over five hours a corner:
   each fb period against the modulator's ratios, and that the pump moves vctrl the way that removes the phase
   error.
 
-The transistor run's figures at tt_1v20_27C and ff_1v26_m40C come from runs of the bench with the kit's ESD diodes
-on the reference pin, where the bench now holds their estimated 300 fF, and the sampler before its strobe path
-changed; CI's run of this state gives its own. At typical the loop bench took about 1900 s of CPU (settling run about 1000 s, transistor
-run about 600 s beside it) on a loaded machine. The model bench took about 1050 s a corner, the divider bench
-2398 to 3574 s (three runs side by side), and the noise bench about 230 s. Rows that are not met yet, and parts
+The loop bench's figures come from runs of this state at each corner. It took 2224, 2180 and 2260 s of CPU at
+tt, ss and ff (settling run about 1250 s and transistor run about 700 s beside it). The model bench took about
+840 to 950 s a corner, the divider bench 2811 s at ss (three runs side by side), the vco bench 1030 to 1100 s, and the noise bench about 230 s. Rows that are not met yet, and parts
 not built yet, stand in
 `signoff/pending`, which CI prints.
 
