@@ -171,7 +171,7 @@ Notes on these figures:
 - relock_us is the same at every corner because the sequencer's fixed waits and the lock
   detector's counts set it. lock_us is 33.56 µs wherever the search counts the chosen band's
   neighbour, which every place of the band sweep makes it do.
-- sampler_aperture_ps is the lead at which regeneration would outlast a whole reference period,
+- sampler_aperture_ps is the fb lead at which regeneration would outlast a whole reference period,
   so it prints as an astronomically small number. The model keeps it to stay exact.
 - At typical the decks took about 690 s of CPU in ngspice (pump curve 120 s at 20 ps and about
   230 s at 10 ps, the pulsed pump 117 s, the sampler 89 s, the divider 78 s, the oscillator
