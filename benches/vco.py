@@ -7,12 +7,14 @@ import os
 import pathlib
 import sys
 
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from hydex import bandsearch, spice  # noqa: E402
 from hydex.bandsearch import BANDS, BandSearchError  # noqa: E402
-from hydex.edges import WaveformError, crossings, read_wrdata  # noqa: E402
+from hydex import tank  # noqa: E402
+from hydex.edges import WaveformError  # noqa: E402
+from hydex.tank import (NoOscillation, Start, Timing, gate_offsets, growth_rate, kick_source,  # noqa: E402
+                        measure)
 
 SPAN_LOW_HZ = 3.103e9
 SPAN_HIGH_HZ = 3.125e9
@@ -20,10 +22,8 @@ SPAN_HIGH_HZ = 3.125e9
 STEP_S = 5.2e-12  # 50 steps a cycle up to 3.85 GHz
 TANK_F = 1.7e-12  # differential tank capacitance at TANK_HZ, sizes the kicks
 TANK_HZ = 3.1e9
-KICK_S = 60e-12
 PILOT_KICK_V = 0.6  # differential, near the running amplitude
 START_KICK_C = 12e-15  # about 7 mV on the tank
-NOISE_HZ = 0.1e6  # window-to-window scatter of a settled point
 WINDOW_MARGIN_V = 0.3
 GAIN_HALF_SPAN_V = 0.25  # the gain step's taps
 LOCK_HALF_SPAN_V = 0.1
@@ -34,15 +34,6 @@ CHOICE_POINTS = 41
 WORKERS = min(2, int(os.environ.get("HYDEX_VCO_WORKERS", "2")))  # ngspice sessions side by side
 
 
-@dataclasses.dataclass(frozen=True)
-class Timing:
-    """One transient a point: three equal windows from START to STOP judge the settling."""
-    stop: float
-    start: float
-    tolerance: float  # largest frequency error that the windows allow, Hz
-    noise: float = NOISE_HZ  # steps this small count as they are
-
-
 # Points far from the target only feed the search's far decisions and the overlap, so a
 # coarser tolerance is enough there. A point that has not settled is run once more, long.
 COARSE = Timing(stop=4e-9, start=1e-9, tolerance=3e6, noise=0.3e6)
@@ -50,20 +41,9 @@ FINE = Timing(stop=6e-9, start=1.5e-9, tolerance=1e6)
 LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
 PILOT = Timing(stop=6e-9, start=3e-9, tolerance=math.inf)  # only its levels and amplitude are used
 GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
-GATE_NODES = ("xvco.g0p", "xvco.g0n", "xvco.g1p", "xvco.g1n", "xvco.g2p", "xvco.g2n")
-BIAS_NODES = ("xvco.vb0", "xvco.vb1")
+GATE_NODES = tank.gate_nodes()
+BIAS_NODES = tank.bias_nodes()
 START = Timing(stop=6e-9, start=1.5e-9, tolerance=0.0)  # envelope growth from a small kick
-
-
-@dataclasses.dataclass(frozen=True)
-class Start:
-    """How a transient leaves its operating point: tank nodes held at COMMON_MODE, the tail
-    at TAIL and every (node, volts) of HELD while the operating point is found (free when
-    None or empty), then a differential current pulse of CHARGE into the tank."""
-    common_mode: float = None
-    tail: float = None
-    charge: float = 0.0
-    held: tuple = ()
 
 
 # DECK
@@ -109,23 +89,12 @@ def band_alters(band, vdd):
     return [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
 
 
-def kick_source(charge):
-    return f"pulse(0 {charge / KICK_S:.5g} 0 10p 10p {KICK_S - 10e-12:.3g} 1)"
-
-
 def bench_deck(points, temp, vdd, start, timing, probes=()):
     """Deck that runs every (band, vctrl) or (band, vctrl, charge) point at one condition as its
     own transient. A point without its own charge gets the start's."""
     lines = ["hydex_vco tuning by transient", spice.header_and_cells()] + supplies_and_loads(vdd)
     waves = " ".join(["v(tp) v(tn) i(vown) v(xvco.tail)"] + [f"v({node})" for node in probes])
-    if start.common_mode is not None:
-        lines.append(f".ic v(tp)={start.common_mode:.5f} v(tn)={start.common_mode:.5f}")
-    if start.tail is not None:
-        lines.append(f".ic v(xvco.tail)={start.tail:.5f}")
-    for node, volts in start.held:
-        lines.append(f".ic v({node})={volts:.5f}")
-    if start.charge:
-        lines.append(f"ikick tn tp {kick_source(start.charge)}")
+    lines += tank.start_lines(start)
     lines += [
         ".options method=trap",
         "",
@@ -147,131 +116,7 @@ def bench_deck(points, temp, vdd, start, timing, probes=()):
     return "\n".join(lines)
 
 
-# MEASUREMENT
-
-WAVES = ["tp", "tn", "ivco", "tail"]
-
-def window_frequencies(crossing_times, start, stop, count=3):
-    """Frequency in COUNT equal windows from START to STOP, from the zero crossings of both
-    directions inside each."""
-    bounds = np.linspace(start, stop, count + 1)
-    frequencies = []
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        inside = crossing_times[(crossing_times >= begin) & (crossing_times < end)]
-        if inside.size < 4:
-            raise WaveformError(f"only {inside.size} crossings between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
-        frequencies.append((inside.size - 1) / (2 * (inside[-1] - inside[0])))
-    return frequencies
-
-
-def settling_error(frequencies, noise=NOISE_HZ):
-    """Distance of the last window from where the frequency is heading, Hz.
-
-    The last step is taken as part of a geometric approach and the rest of that series is added.
-    A step that does not shrink never settles, a sign change counts the larger step, and steps
-    within NOISE count as they are.
-    """
-    first, second, third = frequencies
-    earlier, later = second - first, third - second
-    if max(abs(earlier), abs(later)) <= noise:
-        return max(abs(earlier), abs(later))
-    if earlier == 0 or later == 0:
-        return abs(earlier) + abs(later) if later else 0.0
-    if earlier * later < 0:
-        return max(abs(earlier), abs(later))
-    ratio = later / earlier
-    if ratio >= 1:
-        return float("inf")
-    return abs(later) * (1 + ratio / (1 - ratio))
-
-
-class NoOscillation(WaveformError):
-    """The tank does not run at a condition, which is a result of the circuit."""
-
-
-def measure(path, timing):
-    """Frequency, settling, swing and supply current of one point."""
-    wave = read_wrdata(path, WAVES)
-    time = wave["time"]
-    if time[-1] < timing.stop * 0.999:
-        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
-    late = time >= timing.start
-    last = time >= timing.stop - (timing.stop - timing.start) / 3
-    swing = 0.5 * (wave["tp"][late].max() - wave["tp"][late].min())
-    if swing < 0.05:
-        raise NoOscillation(f"{path}: no oscillation ({swing * 1e3:.1f} mV single-ended)")
-    differential = wave["tp"] - wave["tn"]
-    both = np.sort(np.concatenate([crossings(time, differential, 0.0),
-                                   crossings(time, differential, 0.0, rising=False)]))
-    windows = window_frequencies(both, timing.start, timing.stop)
-    settle = settling_error(windows, timing.noise)
-    edges = crossings(time, differential, 0.0)
-    edges = edges[edges >= timing.start + (timing.stop - timing.start) / 3]
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    return {
-        "frequency": frequency,
-        "settle": settle,
-        "settled": settle <= timing.tolerance,
-        "swing": swing,
-        "common_mode": float(np.mean(0.5 * (wave["tp"][late] + wave["tn"][late]))),
-        "tail": float(np.mean(wave["tail"][late])),
-        "initial_common_mode": float(0.5 * (wave["tp"][0] + wave["tn"][0])),
-        "initial_tail": float(wave["tail"][0]),
-        "amplitude": 0.5 * float(differential[last].max() - differential[last].min()),
-        "current": float(np.mean(wave["ivco"][late])),
-        "steps_per_cycle": 1.0 / (frequency * np.diff(time[late]).max()),
-    }
-
-
-def gate_offsets(path, begin, end, scale=1.0):
-    """Levels that hold the varactor gates and their biases while the operating point is found,
-    so that the gates' mean over BEGIN to END comes out at their bias.
-
-    The varactors are nonlinear, so the kick leaves each AC-coupled gate's mean off its bias by
-    an offset that then decays through 20 kohm over tens of nanoseconds. The gate is held that
-    offset the other way, and the biases where the operating point put them. The offset goes
-    with the square of the amplitude, so a band that runs at another amplitude than the pilot
-    holds it times SCALE.
-    """
-    wave = read_wrdata(path, WAVES + [node.split(".")[-1] for node in GATE_NODES + BIAS_NODES])
-    time = wave["time"]
-    if time[-1] < end * 0.999:
-        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
-    inside = (time >= begin) & (time <= end)
-    differential = wave["tp"] - wave["tn"]
-    if inside.sum() < 2 or 0.5 * (differential[inside].max() - differential[inside].min()) < 0.1:
-        raise WaveformError(f"{path}: the tank is not running between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
-    held = []
-    for node in GATE_NODES:
-        gate = wave[node.split(".")[-1]]
-        mean = np.trapezoid(gate[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        held.append((node, gate[0] - scale * (mean - gate[0])))
-    held += [(node, float(wave[node.split(".")[-1]][0])) for node in BIAS_NODES]
-    return tuple((node, float(volts)) for node, volts in held)
-
-
-def growth_rate(path, start, stop, ceiling=0.2):
-    """Growth rate of the differential envelope from a small kick, 1/s.
-
-    The envelope is taken per 0.5 ns from START up to the first window that reaches CEILING,
-    where the tank leaves its linear range. A tank that is past CEILING at START has started.
-    """
-    wave = read_wrdata(path, WAVES)
-    time, differential = wave["time"], wave["tp"] - wave["tn"]
-    if time[-1] < stop * 0.999:
-        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
-    bounds = np.arange(start, stop + 1e-15, 0.5e-9)
-    envelope = []
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        inside = differential[(time >= begin) & (time < end)]
-        envelope.append(0.5 * (inside.max() - inside.min()))
-    if len(envelope) < 2 or envelope[0] <= 0:
-        raise WaveformError(f"{path}: no envelope to measure")
-    if envelope[0] >= ceiling:
-        return math.inf
-    last = next((index for index, value in enumerate(envelope) if value >= ceiling), len(envelope) - 1)
-    return math.log(envelope[last] / envelope[0]) / (bounds[last] - bounds[0])
-
+# RUNS
 
 class Runner:
     """Runs points by condition, keeps every result by its point and adds up ngspice's CPU time."""

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from hydex import spice
+from hydex import spice, tank
 from hydex.edges import WaveformError
 
 _spec = importlib.util.spec_from_file_location("vco_bench", spice.ROOT / "benches/vco.py")
@@ -30,54 +30,54 @@ def write_point(path, frequency_of, stop=6e-9, step=5e-12, amplitude_of=lambda t
 # SETTLING
 
 def test_settled_windows_give_no_error():
-    assert bench.settling_error([3.1e9, 3.1e9, 3.1e9]) == 0.0
+    assert tank.settling_error([3.1e9, 3.1e9, 3.1e9]) == 0.0
 
 
 def test_geometric_approach_adds_the_rest_of_the_series():
     # Steps of 2 and 1 MHz: the frequency is heading 1 MHz past the last window, which is
     # counted together with the last step.
-    assert bench.settling_error([3.100e9, 3.102e9, 3.103e9]) == pytest.approx(2e6)
-    assert bench.settling_error([3.103e9, 3.101e9, 3.100e9]) == pytest.approx(2e6)
+    assert tank.settling_error([3.100e9, 3.102e9, 3.103e9]) == pytest.approx(2e6)
+    assert tank.settling_error([3.103e9, 3.101e9, 3.100e9]) == pytest.approx(2e6)
 
 
 def test_steps_that_do_not_shrink_never_settle():
-    assert bench.settling_error([3.100e9, 3.101e9, 3.102e9]) == math.inf
-    assert bench.settling_error([3.100e9, 3.1005e9, 3.1015e9]) == math.inf
+    assert tank.settling_error([3.100e9, 3.101e9, 3.102e9]) == math.inf
+    assert tank.settling_error([3.100e9, 3.1005e9, 3.1015e9]) == math.inf
 
 
 def test_scatter_below_the_noise_floor_counts_as_it_is():
-    assert bench.settling_error([3.113319e9, 3.113322e9, 3.113363e9]) == pytest.approx(41e3)
-    assert bench.settling_error([3.113363e9, 3.113322e9, 3.113319e9]) == pytest.approx(41e3)
+    assert tank.settling_error([3.113319e9, 3.113322e9, 3.113363e9]) == pytest.approx(41e3)
+    assert tank.settling_error([3.113363e9, 3.113322e9, 3.113319e9]) == pytest.approx(41e3)
 
 
 def test_a_sign_change_counts_the_larger_step_in_both_orders():
-    assert bench.settling_error([3.1e9, 3.1003e9, 3.1002e9]) == pytest.approx(0.3e6)
-    assert bench.settling_error([3.1e9, 3.0999e9, 3.1002e9]) == pytest.approx(0.3e6)
+    assert tank.settling_error([3.1e9, 3.1003e9, 3.1002e9]) == pytest.approx(0.3e6)
+    assert tank.settling_error([3.1e9, 3.0999e9, 3.1002e9]) == pytest.approx(0.3e6)
 
 
 def test_coarse_noise_floor_takes_small_steps_as_they_are():
     drifting = [3.1e9, 3.1002e9, 3.1004e9]
-    assert bench.settling_error(drifting) == math.inf
-    assert bench.settling_error(drifting, noise=0.3e6) == pytest.approx(0.2e6)
-    assert bench.settling_error(drifting[::-1], noise=0.3e6) == pytest.approx(0.2e6)
+    assert tank.settling_error(drifting) == math.inf
+    assert tank.settling_error(drifting, noise=0.3e6) == pytest.approx(0.2e6)
+    assert tank.settling_error(drifting[::-1], noise=0.3e6) == pytest.approx(0.2e6)
 
 
 def test_window_frequencies_follow_a_step():
     # zero crossings of both directions, half a period apart
     half_a, half_b = 0.5 / 3.0e9, 0.5 / 3.2e9
     edges = np.concatenate([np.arange(0, 3e-9, half_a), 3e-9 + np.arange(0, 3e-9, half_b)])
-    first, second, third = bench.window_frequencies(edges, 0.0, 6e-9 - 1e-12, count=3)
+    first, second, third = tank.window_frequencies(edges, 0.0, 6e-9 - 1e-12, count=3)
     assert first == pytest.approx(3.0e9, rel=1e-9)
     assert third == pytest.approx(3.2e9, rel=1e-9)
     with pytest.raises(WaveformError):
-        bench.window_frequencies(edges[:4], 0.0, 6e-9)
+        tank.window_frequencies(edges[:4], 0.0, 6e-9)
 
 
 # ONE POINT
 
 def test_measure_reads_a_known_tone(tmp_path):
     path = write_point(tmp_path / "point.dat", lambda time: np.full_like(time, 3.125e9))
-    result = bench.measure(path, TIMING)
+    result = tank.measure(path, TIMING)
     assert result["frequency"] == pytest.approx(3.125e9, rel=2e-5)
     assert result["swing"] == pytest.approx(0.2, rel=1e-3)
     assert result["current"] == pytest.approx(2e-3)
@@ -87,7 +87,7 @@ def test_measure_reads_a_known_tone(tmp_path):
 
 def test_measure_flags_a_point_still_moving(tmp_path):
     path = write_point(tmp_path / "point.dat", lambda time: 3.1e9 + 20e6 * np.exp(-time / 3e-9))
-    result = bench.measure(path, TIMING)
+    result = tank.measure(path, TIMING)
     assert not result["settled"]
     assert result["settle"] > 1e6
 
@@ -95,16 +95,16 @@ def test_measure_flags_a_point_still_moving(tmp_path):
 def test_measure_refuses_a_dead_tank_and_a_short_run(tmp_path):
     dead = write_point(tmp_path / "dead.dat", lambda time: np.full_like(time, 3.1e9), amplitude_of=lambda t: 0.01)
     with pytest.raises(WaveformError):
-        bench.measure(dead, TIMING)
+        tank.measure(dead, TIMING)
     short = write_point(tmp_path / "short.dat", lambda time: np.full_like(time, 3.1e9), stop=4e-9)
     with pytest.raises(WaveformError):
-        bench.measure(short, TIMING)
+        tank.measure(short, TIMING)
     with pytest.raises(WaveformError):
-        bench.measure(tmp_path / "missing.dat", TIMING)
+        tank.measure(tmp_path / "missing.dat", TIMING)
     cut = tmp_path / "cut.dat"
     cut.write_bytes(short.read_bytes()[:-7])
     with pytest.raises(WaveformError):
-        bench.measure(cut, TIMING)
+        tank.measure(cut, TIMING)
 
 
 def test_warm_start_holds_tank_and_tail_and_a_free_start_holds_none(monkeypatch):
@@ -129,14 +129,14 @@ def test_growth_rate_of_a_growing_and_a_dying_tone(tmp_path):
     # Envelopes of 20 mV (single-ended 10 mV) growing or falling by e every 2 ns.
     grow = write_point(tmp_path / "grow.dat", lambda time: np.full_like(time, 3.1e9), stop=8e-9,
                        amplitude_of=lambda time: 0.01 * np.exp(time / 2e-9))
-    assert bench.growth_rate(grow, 1.5e-9, 8e-9) == pytest.approx(0.5e9, rel=0.05)
+    assert tank.growth_rate(grow, 1.5e-9, 8e-9) == pytest.approx(0.5e9, rel=0.05)
     die = write_point(tmp_path / "die.dat", lambda time: np.full_like(time, 3.1e9), stop=8e-9,
                       amplitude_of=lambda time: 0.01 * np.exp(-time / 2e-9))
-    assert bench.growth_rate(die, 1.5e-9, 8e-9) == pytest.approx(-0.5e9, rel=0.05)
+    assert tank.growth_rate(die, 1.5e-9, 8e-9) == pytest.approx(-0.5e9, rel=0.05)
     large = write_point(tmp_path / "large.dat", lambda time: np.full_like(time, 3.1e9), stop=8e-9)
-    assert bench.growth_rate(large, 1.5e-9, 8e-9) == math.inf
+    assert tank.growth_rate(large, 1.5e-9, 8e-9) == math.inf
     with pytest.raises(WaveformError):
-        bench.growth_rate(grow, 1.5e-9, 9e-9)
+        tank.growth_rate(grow, 1.5e-9, 9e-9)
 
 
 def test_kick_follows_the_band_at_the_nearest_control_voltage(tmp_path):
@@ -165,15 +165,15 @@ def write_gates(path, gate_of, stop=2e-9, step=5e-12, amplitude=0.3):
 def test_gate_offset_is_held_the_other_way(tmp_path):
     # The gate sits at its 0.65 V bias at the operating point and runs 12 mV low once kicked.
     low = write_gates(tmp_path / "low.dat", lambda time, phase: np.where(time > 0, 0.638 + 0.05 * np.sin(phase), 0.65))
-    held = dict(bench.gate_offsets(low, 0.3e-9, 1.6e-9))
+    held = dict(tank.gate_offsets(low, 0.3e-9, 1.6e-9))
     assert held["xvco.g0p"] == pytest.approx(0.662, abs=1e-3)
     assert held["xvco.g2n"] == pytest.approx(0.662, abs=1e-3)
     assert held["xvco.vb0"] == pytest.approx(0.65)
     high = write_gates(tmp_path / "high.dat", lambda time, phase: np.where(time > 0, 0.657 + 0.05 * np.sin(phase), 0.65))
-    assert dict(bench.gate_offsets(high, 0.3e-9, 1.6e-9))["xvco.g1p"] == pytest.approx(0.643, abs=1e-3)
+    assert dict(tank.gate_offsets(high, 0.3e-9, 1.6e-9))["xvco.g1p"] == pytest.approx(0.643, abs=1e-3)
     # A band at half the pilot's amplitude holds a quarter of the offset.
-    assert dict(bench.gate_offsets(low, 0.3e-9, 1.6e-9, 0.25))["xvco.g0p"] == pytest.approx(0.653, abs=1e-3)
-    assert dict(bench.gate_offsets(low, 0.3e-9, 1.6e-9, 0.25))["xvco.vb1"] == pytest.approx(0.65)
+    assert dict(tank.gate_offsets(low, 0.3e-9, 1.6e-9, 0.25))["xvco.g0p"] == pytest.approx(0.653, abs=1e-3)
+    assert dict(tank.gate_offsets(low, 0.3e-9, 1.6e-9, 0.25))["xvco.vb1"] == pytest.approx(0.65)
 
 
 def test_scale_is_the_squared_amplitude_ratio_in_quarters(tmp_path):
@@ -188,12 +188,12 @@ def test_scale_is_the_squared_amplitude_ratio_in_quarters(tmp_path):
 def test_gate_offset_refuses_a_dead_tank_a_short_run_and_a_missing_file(tmp_path):
     dead = write_gates(tmp_path / "dead.dat", lambda time, phase: np.full_like(time, 0.65), amplitude=0.01)
     with pytest.raises(WaveformError):
-        bench.gate_offsets(dead, 0.3e-9, 1.6e-9)
+        tank.gate_offsets(dead, 0.3e-9, 1.6e-9)
     short = write_gates(tmp_path / "short.dat", lambda time, phase: np.full_like(time, 0.65), stop=1e-9)
     with pytest.raises(WaveformError):
-        bench.gate_offsets(short, 0.3e-9, 1.6e-9)
+        tank.gate_offsets(short, 0.3e-9, 1.6e-9)
     with pytest.raises(WaveformError):
-        bench.gate_offsets(tmp_path / "missing.dat", 0.3e-9, 1.6e-9)
+        tank.gate_offsets(tmp_path / "missing.dat", 0.3e-9, 1.6e-9)
 
 
 # GAIN
