@@ -4,6 +4,7 @@
 import concurrent.futures
 import dataclasses
 import json
+import math
 import os
 import pathlib
 import re
@@ -15,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 from scipy import interpolate, optimize  # noqa: E402
 
-from hydex import bandsearch, edges, lockmeas, mash, spice  # noqa: E402
+from hydex import bandsearch, edges, lockmeas, mash, spice, tank  # noqa: E402
 from hydex.lockpoint import DLINE_CODE, F_VCO, ICP_CODE, RATIO, RATIO_FRAC, RATIO_INT, T_REF  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 
@@ -24,10 +25,17 @@ STEPS_PER_CYCLE = 50
 
 PHASE_ERROR = 0.2e-9  # fb late on ref_d at the first active cycle
 SHORT_PHASE_ERROR = 0.1e-9
-T_DIV_RELEASE = 8e-9  # the tank may take over 5 ns to start at the slow corner
+T_DIV_RELEASE = 8e-9  # settling run: the fitted divider's release
+WHOLE_DIV_RELEASE = 2e-9  # the whole deck's tank starts at its running levels, so it runs from the start
 T_SETTLE = 2.0e-6
-T_PRE = T_DIV_RELEASE + 4e-9  # the transistor divider raises fb 1.3 ns after its release at tt, 2.5 ns at ss
+# The pre-run holds the pump and reads the whole deck's frequency over three windows after the
+# levels' last small settling, and the first fb edges that align the reference.
+T_PRE = 16e-9
+PRE_WINDOWS = (4e-9, 16e-9)
+PRE_TOLERANCE = 0.25e6
 SHORT_CYCLES = 10
+SHORT_SIGNS = {"late": 1, "early": -1}  # fb late or early by SHORT_PHASE_ERROR
+WHOLE_COLUMNS = ["ref_d", "fb", "tp", "tn", "vctrl", "tail"]
 # The settling run has no analog node at the oscillator's rate, so its steps follow the pump's edges
 SETTLE_STEP = 100e-12
 
@@ -41,9 +49,20 @@ SETTLE_STEP = 100e-12
 WINDOW_MARGIN = 0.3  # control window vdd/2 +- (vdd/2 - 0.3), as the vco bench sweeps it
 FIRST_BANDS = (0, 8, 16, 24, 31)
 FIT_POINTS = 7
-POINT_STOP = 8e-9  # as the vco bench, because a band may not yet oscillate at 4 ns at the slow corner
-POINT_MEASURE = 2e-9
+TANK_F = 1.7e-12  # differential tank capacitance near 3.1 GHz, sizes the kicks
+PILOT_KICK_V = 0.6  # differential, near the running amplitude
+PILOT = tank.Timing(stop=6e-9, start=3e-9, tolerance=math.inf)  # only its levels and amplitude are used
+GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
+PILOT_BAND = 16
+COARSE = tank.Timing(stop=5e-9, start=1.5e-9, tolerance=3e6, noise=0.3e6)  # bands that only seed the table
+# The gates' last millivolt and the ladder behind them settle over tens of nanoseconds, about 0.1 MHz
+# by 8 ns, so a fit point reads its windows from 4 to 16 ns.
+POINT = tank.Timing(stop=16e-9, start=4e-9, tolerance=0.25e6)
+POINT_LONG = tank.Timing(stop=32e-9, start=8e-9, tolerance=0.25e6)
+TANK_WAVES = ["tp", "tn", "tail", "vctrl"]
+TANK_WORKERS = 2
 GAIN_TEST_HZ = 1e6
+TANK_DIV_RELEASE = 1e-9
 
 # FITTED OSCILLATOR AND DIVIDER
 DIVIDER_RATIOS = ROOT / "build/cosim/hydex_divmodel_ratios.vvp"
@@ -128,14 +147,14 @@ def modulator():
     return lines + ["xcw_p4 p4 0 cparasitic c=5f"]
 
 
-def transistor_loop(band, vctrl, ref_delay, t_hold_release, t_stop, data_path):
-    """Every analog block as transistors, in hydex_pll."""
+def transistor_loop(band, vctrl, start, ref_delay, t_hold_release, t_stop, data_path):
+    """Every analog block as transistors, in hydex_pll, the tank started from START as the fit's tank."""
     lines = head("HYDEX closed loop on transistors")
     lines += reference(ref_delay)
     lines += ["", "* CONTROLS"]
-    lines += step_input("div_rst", T_DIV_RELEASE)
+    lines += step_input("div_rst", WHOLE_DIV_RELEASE)
     lines += step_input("hold", t_hold_release)
-    lines += step_input("mash_rst_n", 1e-9, initial="0", final="{vdd}")
+    lines += step_input("mash_rst_n", WHOLE_DIV_RELEASE / 2, initial="0", final="{vdd}")
     lines += [""] + modulator()
     lines += [
         "",
@@ -151,9 +170,9 @@ def transistor_loop(band, vctrl, ref_delay, t_hold_release, t_stop, data_path):
         "xloadp outp 0 cap_cmim w=7.99u l=7.99u",
         "xloadn outn 0 cap_cmim w=7.99u l=7.99u",
         "",
-        "* PRESET CONTROL VOLTAGE AND A KICK ON THE TANK",
+        "* PRESET CONTROL VOLTAGE, THE TANK AT ITS RUNNING LEVELS",
         f".ic v(xpll.vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xpll.xlf.c1top)={vctrl:.4f}",
-        ".ic v(xpll.tp)={vdd/2+0.1} v(xpll.tn)={vdd/2-0.1}",
+    ] + tank.start_lines(whole_start(start), vco="xpll.xvco", tank=("xpll.tp", "xpll.tn")) + [
         "",
         ".control",
         "option method=trap",
@@ -161,21 +180,28 @@ def transistor_loop(band, vctrl, ref_delay, t_hold_release, t_stop, data_path):
         "* ngspice cuts trtol to 1 for the modulator's bridges, and the step cap holds the accuracy",
         "set xtrtol=7",
         f"tran {1 / F_VCO / STEPS_PER_CYCLE:.4e} {t_stop:.4e} 0 {1 / F_VCO / STEPS_PER_CYCLE:.4e}",
-        f"wrdata {data_path} v(ref_d) v(fb) v(xpll.tp) v(xpll.tn) v(vctrl)",
+        f"wrdata {data_path} v(ref_d) v(fb) v(xpll.tp) v(xpll.tn) v(vctrl) v(xpll.xvco.tail)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def whole_start(start):
+    """START of the fit's tank, its held nodes moved into hydex_pll."""
+    return dataclasses.replace(start, held=tuple((f"xpll.{node}", volts) for node, volts in start.held))
 
-def oscillator_deck(title, band_lines, vctrl, runs):
-    """Oscillator with its coil, output buffer and first divider cell, as hydex_pll loads the tank.
 
-    The cell's output carries the second cell's input load, as in the vco bench. The control
-    voltage comes through a kit resistor with the loop filter's last capacitor on it.
+
+def tank_deck(title, points, vdd, start, stop, stem, probes=(), whole_divider=False):
+    """The oscillator as hydex_pll loads it, one transient from START for each (band, vctrl) of POINTS,
+    written to STEM{index}.data.
+
+    The tank carries its coil, output buffer, wiring and either the whole divider running the
+    modulator's ratios with fb loaded as the PFD loads it, or the first divider cell alone with the
+    second cell's input load.
     """
-    lines = head(title, levels=False)
+    lines = head(title, levels=whole_divider)
     lines += [
         "",
         "* BIAS, PUMP SINK LOADED",
@@ -183,14 +209,15 @@ def oscillator_deck(title, band_lines, vctrl, runs):
         "xcp_load vdd i_cp vdd vdd sg13_lv_pmos w=14u l=1u",
         "",
         "* BAND BITS",
-    ] + band_lines + [
+    ] + band_lines(points[0][0]) + [
         "",
         "* CONTROL VOLTAGE",
-        f"vvctrl vctrlsrc 0 {vctrl:.4f}",
+        "* Through a short rppd, so the tank's rectified pull on vctrl dies within a nanosecond",
+        f"vvctrl vctrlsrc 0 {points[0][1]:.5f}",
         "xrvctrl vctrlsrc vctrl 0 rppd w=2u l=3u b=0",
         "xcvctrl vctrl 0 cap_cmim w=24.4u l=24.4u",
         "",
-        "* TANK AND LOADS",
+        "* TANK AND ITS LOADS",
         instance("xvco", "hydex_vco", dict(VCO_NETS, vctrl="vctrl", **{f"band{bit}": f"band{bit}"
                                                                      for bit in range(5)})),
         "xcoil tp tn 0 hydex_coil",
@@ -199,30 +226,38 @@ def oscillator_deck(title, band_lines, vctrl, runs):
         "xobuf vdd 0 tp tn outp outn i_buf hydex_obuf",
         "xloadp outp 0 cap_cmim w=7.99u l=7.99u",
         "xloadn outn 0 cap_cmim w=7.99u l=7.99u",
-        "xdiv1 vdd 0 tp tn div1p div1n 0 vdd div1mp div1mn 0 0 i_cml1 hydex_div23_cml",
-        "xcdiv1p div1p 0 cparasitic c=26f",
-        "xcdiv1n div1n 0 cparasitic c=26f",
-        "",
-        ".ic v(tp)={vdd/2+0.1} v(tn)={vdd/2-0.1}",
+    ]
+    if whole_divider:
+        lines += ["xdiv vdd 0 tp tn fb p0 p1 p2 p3 div_rst i_cml1 i_cml2 hydex_div",
+                  "xfbload fbq fb vdd vdd vdd 0 sg13g2_dfrbpq_1",
+                  "xcw_fb fb 0 cparasitic c=16f",
+                  "",
+                  "* CONTROLS"]
+        lines += step_input("div_rst", TANK_DIV_RELEASE)
+        lines += step_input("mash_rst_n", TANK_DIV_RELEASE / 2, initial="0", final="{vdd}")
+        lines += [""] + modulator()
+    else:
+        lines += ["xdiv1 vdd 0 tp tn div1p div1n 0 vdd div1mp div1mn 0 0 i_cml1 hydex_div23_cml",
+                  "xcdiv1p div1p 0 cparasitic c=26f",
+                  "xcdiv1n div1n 0 cparasitic c=26f"]
+    lines += [""] + tank.start_lines(start)
+    step = 1 / F_VCO / STEPS_PER_CYCLE
+    waves = " ".join(["v(tp) v(tn) v(xvco.tail) v(vctrl)"] + [f"v({node})" for node in probes])
+    lines += [
         ".control",
         "option method=trap",
         "option klu",
-    ] + runs + [
-        ".endc",
-        ".end",
+        "* ngspice cuts trtol to 1 for the modulator's bridges, and the step cap holds the accuracy",
+        "set xtrtol=7",
     ]
+    for index, (band, vctrl) in enumerate(points):
+        lines += [f"alter vband{bit} dc={vdd * value}" for bit, value in enumerate(bits(band, bandsearch.BITS))]
+        lines += [f"alter vvctrl dc={vctrl:.5f}",
+                  f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                  f"wrdata {stem}{index}.data {waves}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def point_runs(name, alters):
-    """One transient from its own operating point for each list of alter lines, written to NAME{index}.data."""
-    step = 1 / F_VCO / STEPS_PER_CYCLE
-    runs = []
-    for index, lines in enumerate(alters):
-        runs += lines + [f"tran {step:.4e} {POINT_STOP:.4e} 0 {step:.4e}",
-                         f"wrdata {name}{index}.data v(tp) v(tn) v(vctrl)",
-                         "destroy all"]
-    return runs
 
 
 def band_lines(band=0):
@@ -233,19 +268,79 @@ def band_lines(band=0):
     return lines
 
 
-def band_deck(vdd, bands):
-    """Each band in BANDS at vdd/2, bits from kit buffers."""
-    alters = [[f"alter vband{bit} dc={vdd * value}" for bit, value in enumerate(bits(band, bandsearch.BITS))]
-              for band in bands]
-    return oscillator_deck("HYDEX band table for the loop's band choice", band_lines(), vdd / 2,
-                           point_runs("band", alters))
+# SETTLED TANK POINTS
+# The varactor gates are AC-coupled and biased through 20 kohm from a high-impedance ladder, so a
+# tank kicked from its operating point runs several MHz fast for about 100 ns. Each point starts
+# instead at the running levels of two pilots, with the gates held against the kick's offset from
+# a short pilot at the point's control voltage, as the vco bench starts its points.
 
+class TankRuns:
+    """Settled points, with every ngspice run's CPU added up."""
 
-def fit_deck(band, levels):
-    """The chosen band at each control voltage in LEVELS."""
-    alters = [[f"alter vvctrl dc={level:.4f}"] for level in levels]
-    return oscillator_deck("HYDEX oscillator fit for the settling run", band_lines(band), levels[0],
-                           point_runs("fit", alters))
+    def __init__(self, folder, vdd, whole_divider=False):
+        self.folder = folder
+        self.vdd = vdd
+        self.whole_divider = whole_divider
+        self.cpu = 0.0
+        self.sessions = 0
+        self.levels = {}
+        self.settle = 0.0
+        self.long_points = 0
+
+    def session(self, points, start, timing, probes=()):
+        self.sessions += 1
+        name = f"tank{self.sessions}"
+        deck = tank_deck("HYDEX loaded tank", points, self.vdd, start, timing.stop, f"{name}_", probes,
+                         self.whole_divider)
+        self.cpu += simulate(self.folder, name, deck)
+        return [self.folder / f"{name}_{index}.data" for index in range(len(points))]
+
+    def level_start(self, band):
+        """Running levels and amplitude of BAND at vdd/2, from a pilot off the operating point and a
+        second pilot started at the first one's levels."""
+        if band not in self.levels:
+            start = tank.Start(charge=TANK_F * PILOT_KICK_V)
+            for _ in range(2):
+                path, = self.session([(band, self.vdd / 2)], start, PILOT)
+                result = tank.measure(path, PILOT, TANK_WAVES)
+                start = tank.Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
+            self.levels[band] = start
+        return self.levels[band]
+
+    def warm_starts(self, band, volts):
+        """Start at each control voltage in VOLTS, the gates held against their offset there in BAND."""
+        timing = tank.Timing(stop=GATE_PILOT_S[1], start=GATE_PILOT_S[0], tolerance=math.inf)
+        levels = self.level_start(band)
+        paths = self.session([(band, volt) for volt in volts], levels, timing, tank.gate_nodes() + tank.bias_nodes())
+        return {volt: dataclasses.replace(levels, held=tank.gate_offsets(path, *GATE_PILOT_S, columns=TANK_WAVES))
+                for volt, path in zip(volts, paths)}
+
+    def points(self, pairs, pilot_band, timing=None):
+        """Settled frequency of each (band, vctrl) in PAIRS, started from PILOT_BAND's levels, run long
+        where the first run has not settled."""
+        timing = timing or POINT
+        long = dataclasses.replace(POINT_LONG, tolerance=timing.tolerance, noise=timing.noise)
+        volts = sorted({volt for _, volt in pairs})
+        starts = self.warm_starts(pilot_band, volts)
+        groups = [[pair for pair in pairs if pair[1] == volt] for volt in volts]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=TANK_WORKERS) as pool:
+            runs = list(pool.map(lambda group: self.session(group, starts[group[0][1]], timing), groups))
+        found = {}
+        for group, paths in zip(groups, runs):
+            for pair, path in zip(group, paths):
+                result = tank.measure(path, timing, TANK_WAVES)
+                if not result["settled"]:
+                    self.long_points += 1
+                    path, = self.session([pair], starts[pair[1]], long)
+                    result = tank.measure(path, long, TANK_WAVES)
+                    if not result["settled"]:
+                        raise spice.SimulationError(
+                            f"band {pair[0]} at {pair[1]:.3f} V still settling by {result['settle'] / 1e6:.2f} MHz"
+                            f" after {POINT_LONG.stop * 1e9:.0f} ns")
+                if timing.tolerance <= POINT.tolerance:
+                    self.settle = max(self.settle, result["settle"])
+                found[pair] = result
+        return found
 
 
 VCO_NETS = {"vdd": "vdd", "vss": "0", "tp": "tp", "tn": "tn", "i_vco": "i_vco", "en": "vdd"}
@@ -401,16 +496,6 @@ class Oscillator:
         return levels, self.frequency(levels)
 
 
-def point_frequency(path):
-    """Frequency over the end of one point's run."""
-    wave = edges.read_wrdata(path, ["tp", "tn", "vctrl"])
-    vco_edges = edges.crossings(wave["time"], wave["tp"] - wave["tn"], 0.0)
-    inside = vco_edges[vco_edges > POINT_STOP - POINT_MEASURE]
-    if inside.size < 3:
-        raise spice.SimulationError(f"{inside.size} oscillator edges at the end of {path}")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
 def band_table(measured):
     """Frequency of every band from those in MEASURED, through 1 / f^2, which is linear in the code."""
     bands = sorted(measured)
@@ -418,19 +503,21 @@ def band_table(measured):
     return [float(value) for value in inverse_square ** -0.5]
 
 
-def choose_band(folder, vdd):
-    """Band of the logic's search, with the chosen band and both neighbours simulated."""
-    measured = {}
-    cpu = 0.0
-    wanted = list(FIRST_BANDS)
+def choose_band(runs, vdd):
+    """Band of the logic's search, with the chosen band and both neighbours settled finely."""
+    mid = vdd / 2
+    found = {pair[0]: result["frequency"]
+             for pair, result in runs.points([(band, mid) for band in FIRST_BANDS], PILOT_BAND, COARSE).items()}
+    fine = set()
     for _ in range(4):
-        cpu += simulate(folder, f"bands{len(measured)}", band_deck(vdd, wanted))
-        measured.update({band: point_frequency(folder / f"band{index}.data") for index, band in enumerate(wanted)})
-        table = band_table(measured)
+        table = band_table(found)
         band = bandsearch.nominal_band(table)
-        wanted = [near for near in (band - 1, band, band + 1) if 0 <= near < bandsearch.BANDS and near not in measured]
+        wanted = [near for near in (band - 1, band, band + 1) if 0 <= near < bandsearch.BANDS and near not in fine]
         if not wanted:
-            return band, table, sorted(measured), cpu
+            return band, table, sorted(found)
+        found.update({pair[0]: result["frequency"]
+                      for pair, result in runs.points([(near, mid) for near in wanted], band).items()})
+        fine.update(wanted)
     raise spice.SimulationError("band run: the search's choice did not settle")
 
 
@@ -642,41 +729,53 @@ def print_lock(figures, run):
 
 # FORMS
 
-def whole(folder, preset, vdd, summary):
-    """2 us of the whole transistor deck from a 0.2 ns phase error."""
-    columns = ["ref_d", "fb", "tp", "tn", "vctrl"]
-    pre_data = folder / "pre.data"
-    pre_cpu = simulate(folder, "pre", transistor_loop(preset["band"], preset["vctrl"], 1e-9, 1.0, T_PRE, pre_data))
-    print(f"slice_ns = {T_PRE * 1e9:.1f}")
-    print(f"slice_cpu_s = {pre_cpu:.0f}")
-    ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, PHASE_ERROR)
+def whole(folder, vdd, summary):
+    """2 us of the whole transistor deck from a 0.2 ns phase error, at its own lock voltage."""
+    band, _, oscillator, _, cpu, start = presets(folder, vdd)
+    pre = whole_pre(folder, band, oscillator, start, vdd)
+    ref_delay, first_fb = first_alignment(pre["wave"], vdd, PHASE_ERROR)
     data = folder / "loop.data"
-    cpu = simulate(folder, "loop", transistor_loop(preset["band"], preset["vctrl"], ref_delay, first_fb + 0.5e-9,
-                                                   T_SETTLE, data))
-    wave = edges.read_wrdata(data, columns)
+    cpu["loop"] = simulate(folder, "loop", transistor_loop(band, pre["vctrl_start"], start, ref_delay,
+                                                           first_fb + 0.5e-9, T_SETTLE, data))
+    wave = edges.read_wrdata(data, WHOLE_COLUMNS)
     figures, ref_edges, fb_edges = lock_from(wave, vdd)
     print_lock(figures, 2)
-    print(f"cpu_s = {cpu:.0f}")
+    for name, value in cpu.items():
+        print(f"cpu_s_{name} = {value:.0f}")
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
     write_trace(wave["time"], wave["vctrl"], ref_edges, fb_edges, folder / "loop_trace.csv")
-    summary.update(form="whole", figures=dataclasses.asdict(figures), cpu_s=cpu, pre_cpu_s=pre_cpu)
+    summary.update(form="whole", figures=dataclasses.asdict(figures), cpu_s=cpu,
+                   vctrl_start=pre["vctrl_start"], fit_offset_hz=pre["offset"])
 
 
 def presets(folder, vdd):
-    """Band by the search's own rule, then the oscillator's fit in that band and the loop's gains."""
+    """Band by the search's own rule, then the oscillator's fit in that band and the loop's gains.
+
+    Every point is a settled tank loaded as hydex_pll loads it. The start at the lock voltage is
+    kept for the transistor runs.
+    """
     cpu = {}
-    band, table, simulated, cpu["bands"] = choose_band(folder, vdd)
+    runs = TankRuns(folder, vdd)
+    band, table, simulated = choose_band(runs, vdd)
     print(f"band = {band}")
     print(f"band_f_ghz = {table[band] / 1e9:.5f}")
     print(f"bands_simulated = {len(simulated)}")
 
-    levels = np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, FIT_POINTS)
-    cpu["fit"] = simulate(folder, "fit", fit_deck(band, levels))
-    frequencies = [point_frequency(folder / f"fit{index}.data") for index in range(len(levels))]
-    oscillator = fit_oscillator(levels, frequencies, vctrl_load=0.0)
+    levels = [round(level, 4) for level in np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, FIT_POINTS)]
+    found = runs.points([(band, level) for level in levels], band)
+    frequencies = [found[(band, level)]["frequency"] for level in levels]
+    oscillator = fit_oscillator([found[(band, level)]["vctrl"] for level in levels], frequencies, vctrl_load=0.0)
+    lock = round(oscillator.vctrl_lock, 4)
+    start = runs.warm_starts(band, [lock])[lock]
+    cpu["tank"] = runs.cpu
     gains, cpu["gains"] = measure_gains(folder, band, oscillator.vctrl_lock, vdd)
     oscillator = dataclasses.replace(oscillator, vctrl_load=gains["vctrl_load"])
     for level, value in zip(levels, frequencies):
         print(f"fit_f_ghz_at_{level * 1000:.0f}mv = {value / 1e9:.5f}")
+        print(f"fit_vctrl_at_{level * 1000:.0f}mv = {found[(band, level)]['vctrl']:.5f}")
+    print(f"fit_settle_mhz = {runs.settle / 1e6:.3f}")
+    print(f"tank_sessions = {runs.sessions}")
+    print(f"tank_long_points = {runs.long_points}")
     print(f"vctrl_lock_v = {oscillator.vctrl_lock:.4f}")
     print(f"kvco_mhz_per_v = {oscillator.kvco / 1e6:.1f}")
     print(f"icp_ua = {gains['icp'] * 1e6:.2f}")
@@ -685,21 +784,21 @@ def presets(folder, vdd):
         print(f"{name}_kohm = {gains[name] / 1e3:.3f}")
     for name in ("c1", "c2", "c3"):
         print(f"{name}_pf = {gains[name] * 1e12:.3f}")
-    return band, table, oscillator, gains, cpu
+    return band, table, oscillator, gains, cpu, start
 
 
 def two_runs(folder, vdd, summary):
     """Settling run on a fitted oscillator and divider, then ten reference cycles on transistors."""
-    band, table, oscillator, gains, cpu = presets(folder, vdd)
+    band, table, oscillator, gains, cpu, start = presets(folder, vdd)
     periods = int(np.ceil((T_SETTLE + T_REF) * F_VCO / RATIO_INT)) + 8
     rises, falls = divider_edges(periods)
     table_fb = fb_table(rises, falls)
 
-    # The settling run and the transistor run are independent once the fit is known, so they run
+    # The settling run and the transistor runs are independent once the fit is known, so they run
     # side by side, each as one single-threaded ngspice.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, folder, oscillator, table_fb, rises, vdd)
-        transistor = pool.submit(transistor_run, folder, band, oscillator, vdd)
+        transistor = pool.submit(transistor_runs, folder, band, oscillator, start, vdd)
         figures, run, vctrl_settled, cpu["settle_pre"], cpu["settle"] = settling.result()
         # A failed transistor run still leaves the settling run's figures printed.
         try:
@@ -735,15 +834,24 @@ def two_runs(folder, vdd, summary):
     print(f"step_error_pct = {step_error * 100:.2f}")
     if isinstance(short, Exception):
         raise short
-    miscounts, counts, correction, offset, vctrl_start, cpu["pre"], cpu["short"] = short
+    pre, shorts = short
+    cpu["pre"] = pre["cpu"]
     print(f"slice_ns = {T_PRE * 1e9:.1f}")
-    print(f"slice_cpu_s = {cpu['pre']:.0f}")
-    print(f"short_fit_offset_mhz = {offset / 1e6:.2f}")
-    print(f"short_vctrl_start_v = {vctrl_start:.4f}")
-    print(f"short_miscounts = {miscounts}")
-    print(f"short_correction_mv = {correction * 1e3:.3f}")
-    # fb starts late, so the pump must raise the control voltage to speed the oscillator up
-    print(f"short_correction_right = {int(correction * np.sign(oscillator.kvco) > 0)}")
+    print(f"slice_cpu_s = {pre['cpu']:.0f}")
+    print(f"whole_f_ghz = {pre['frequency'] / 1e9:.5f}")
+    print(f"whole_settle_mhz = {pre['settle'] / 1e6:.3f}")
+    print(f"whole_vctrl_v = {pre['vctrl']:.4f}")
+    print(f"fit_offset_mhz = {pre['offset'] / 1e6:.3f}")
+    print(f"short_vctrl_start_v = {pre['vctrl_start']:.4f}")
+    # fb late must raise the control voltage to speed the oscillator up, and fb early lower it
+    right = []
+    for name, (miscounts, counts, correction, cpu[name]) in shorts.items():
+        sign = SHORT_SIGNS[name]
+        right.append(correction * np.sign(oscillator.kvco) * sign > 0)
+        print(f"{name}_miscounts = {miscounts}")
+        print(f"{name}_correction_mv = {correction * 1e3:.3f}")
+    print(f"short_miscounts = {max(result[0] for result in shorts.values())}")
+    print(f"short_correction_right = {int(all(right))}")
     for name, value in cpu.items():
         print(f"cpu_s_{name} = {value:.0f}")
     print(f"cpu_s = {sum(cpu.values()):.0f}")
@@ -751,9 +859,10 @@ def two_runs(folder, vdd, summary):
                    vctrl_lock=oscillator.vctrl_lock, vctrl_settled=vctrl_settled, kvco=oscillator.kvco,
                    oscillator=dataclasses.asdict(oscillator), gains=gains, model=dataclasses.asdict(params),
                    step_error=step_error, step_s=step, settled_error_s=list(settled),
-                   short_counts=[int(value) for value in counts],
-                   short_correction_v=correction, short_fit_offset_hz=offset, short_vctrl_start=vctrl_start,
-                   cpu_s=cpu)
+                   short_counts={name: [int(value) for value in result[1]] for name, result in shorts.items()},
+                   short_correction_v={name: result[2] for name, result in shorts.items()},
+                   fit_offset_hz=pre["offset"], whole_frequency_hz=pre["frequency"],
+                   short_vctrl_start=pre["vctrl_start"], cpu_s=cpu)
 
 
 def settling_run(folder, oscillator, table_fb, rises, vdd):
@@ -779,32 +888,68 @@ def settling_run(folder, oscillator, table_fb, rises, vdd):
     return figures, run, float(wave["vctrl"][-1]), pre_cpu, cpu
 
 
-def transistor_run(folder, band, oscillator, vdd):
-    """Ten reference cycles of the whole transistor deck, started in lock with fb late.
+def whole_pre(folder, band, oscillator, start, vdd):
+    """The whole deck held at the fit's lock voltage, and its figures from pre_figures."""
+    data = folder / "pre.data"
+    cpu = simulate(folder, "pre", transistor_loop(band, oscillator.vctrl_lock, start, 1e-9, 1.0, T_PRE, data))
+    wave = edges.read_wrdata(data, WHOLE_COLUMNS)
+    return dict(pre_figures(wave, oscillator), wave=wave, cpu=cpu)
 
-    The pre-run, held at the fit's lock voltage, also gives the whole deck's own frequency there, and
-    the run starts at the voltage that the fitted slope gives for the lock frequency.
+
+def pre_figures(wave, oscillator):
+    """The fit's offset from the whole deck, its settling, and the voltage at which the whole deck runs
+    at the lock frequency.
+
+    The tank's rectified pull moves vctrl by a few millivolts, which then creeps back through R3, so
+    each of three windows over PRE_WINDOWS compares the deck's frequency with the fit's at the
+    window's mean control voltage. The offset and the voltage come from the last two windows.
     """
-    columns = ["ref_d", "fb", "tp", "tn", "vctrl"]
-    pre_data = folder / "pre.data"
-    pre_cpu = simulate(folder, "pre", transistor_loop(band, oscillator.vctrl_lock, 1e-9, 1.0, T_PRE, pre_data))
-    wave = edges.read_wrdata(pre_data, columns)
-    ref_delay, first_fb = first_alignment(wave, vdd, SHORT_PHASE_ERROR)
-    vco_edges = edges.crossings(wave["time"], wave["tp"] - wave["tn"], 0.0)
-    vco_edges = vco_edges[vco_edges > T_DIV_RELEASE]
-    if vco_edges.size < 5:
-        raise spice.SimulationError(f"pre-run: {vco_edges.size} oscillator edges after the divider's release")
-    offset = (vco_edges.size - 1) / (vco_edges[-1] - vco_edges[0]) - F_VCO
-    vctrl_start = oscillator.vctrl_lock - offset / oscillator.kvco
-    data = folder / "short.data"
+    time = wave["time"]
+    differential = wave["tp"] - wave["tn"]
+    both = np.sort(np.concatenate([edges.crossings(time, differential, 0.0),
+                                   edges.crossings(time, differential, 0.0, rising=False)]))
+    bounds = np.linspace(*PRE_WINDOWS, 4)
+    frequencies = tank.window_frequencies(both, *PRE_WINDOWS)
+    volts = [mean_over(time, wave["vctrl"], begin, end) for begin, end in zip(bounds[:-1], bounds[1:])]
+    offsets = [float(oscillator.frequency(volt)) - frequency for volt, frequency in zip(volts, frequencies)]
+    settle = tank.settling_error(offsets)
+    if settle > PRE_TOLERANCE:
+        raise spice.SimulationError(f"pre-run: the whole deck's offset from the fit is still settling by "
+                                    f"{settle / 1e6:.2f} MHz")
+    frequency = float(np.mean(frequencies[1:]))
+    vctrl = float(np.mean(volts[1:]))
+    return {"frequency": frequency, "settle": settle, "vctrl": vctrl, "offset": float(np.mean(offsets[1:])),
+            "vctrl_start": vctrl - (frequency - F_VCO) / oscillator.kvco}
+
+
+def mean_over(time, value, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise edges.WaveformError(f"no samples between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def transistor_short(folder, name, band, vctrl, start, pre_wave, phase_error, vdd):
+    """Ten reference cycles of the whole transistor deck from VCTRL, fb PHASE_ERROR late."""
+    ref_delay, first_fb = first_alignment(pre_wave, vdd, phase_error)
+    data = folder / f"{name}.data"
     t_stop = first_fb + (SHORT_CYCLES + 0.5) * T_REF
-    short_cpu = simulate(folder, "short", transistor_loop(band, vctrl_start, ref_delay, first_fb + 0.5e-9,
-                                                          t_stop, data))
-    wave = edges.read_wrdata(data, columns)
+    cpu = simulate(folder, name, transistor_loop(band, vctrl, start, ref_delay, first_fb + 0.5e-9, t_stop, data))
+    wave = edges.read_wrdata(data, WHOLE_COLUMNS)
     miscounts, counts = count_check(wave, vdd)
     release = np.searchsorted(wave["time"], first_fb + 0.5e-9)
     correction = float(wave["vctrl"][-1] - wave["vctrl"][release])
-    return miscounts, counts, correction, offset, vctrl_start, pre_cpu, short_cpu
+    return miscounts, counts, correction, cpu
+
+
+def transistor_runs(folder, band, oscillator, start, vdd):
+    """The pre-run, then fb late and fb early side by side from the whole deck's own lock voltage."""
+    pre = whole_pre(folder, band, oscillator, start, vdd)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SHORT_SIGNS)) as pool:
+        jobs = {name: pool.submit(transistor_short, folder, name, band, pre["vctrl_start"], start, pre["wave"],
+                                  sign * SHORT_PHASE_ERROR, vdd)
+                for name, sign in SHORT_SIGNS.items()}
+        return pre, {name: job.result() for name, job in jobs.items()}
 
 
 def main():
@@ -812,8 +957,7 @@ def main():
     folder = spice.work_dir()
     summary = {"corner": corner}
     if os.environ.get("HYDEX_LOOP_FORM", "two runs") == "whole":
-        band, _, oscillator, _, _ = presets(folder, vdd)
-        whole(folder, {"band": band, "vctrl": oscillator.vctrl_lock}, vdd, summary)
+        whole(folder, vdd, summary)
     else:
         two_runs(folder, vdd, summary)
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))

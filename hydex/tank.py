@@ -104,7 +104,8 @@ def settling_error(frequencies, noise=NOISE_HZ):
 
 
 def measure(path, timing, columns=WAVES):
-    """Frequency, settling, swing and levels of one point, and its supply current where COLUMNS has ivco."""
+    """Frequency, settling, swing and levels of one point, with its supply current and control voltage
+    where COLUMNS has ivco and vctrl."""
     wave = read_wrdata(path, columns)
     time = wave["time"]
     if time[-1] < timing.stop * 0.999:
@@ -136,6 +137,11 @@ def measure(path, timing, columns=WAVES):
     }
     if "ivco" in wave:
         result["current"] = float(np.mean(wave["ivco"][late]))
+    if "vctrl" in wave:
+        # The tank's rectified pull moves the control node a little, so the point sits at its mean
+        inside = (time >= edges[0]) & (time <= edges[-1])
+        span = time[inside][-1] - time[inside][0]
+        result["vctrl"] = float(np.trapezoid(wave["vctrl"][inside], time[inside]) / span)
     return result
 
 

@@ -1,0 +1,118 @@
+import os
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from hydex import spice, tank  # noqa: E402
+from hydex.edges import WaveformError  # noqa: E402
+
+LOCK_HZ = loop.F_VCO
+KVCO = 150e6
+
+
+def oscillator(offset_hz=0.0):
+    """Fitted curve through LOCK_HZ + OFFSET_HZ at 0.65 V, KVCO steep."""
+    levels = (0.3, 0.5, 0.65, 0.8, 0.9)
+    frequencies = tuple(LOCK_HZ + offset_hz + KVCO * (level - 0.65) for level in levels)
+    return loop.fit_oscillator(levels, frequencies, 0.0)
+
+
+def held_wave(frequency_of, vctrl=0.65, stop=loop.T_PRE, step=2e-12):
+    """Whole-deck columns of a tank whose frequency follows FREQUENCY_OF(time), the control held."""
+    time = np.arange(0.0, stop + step / 2, step)
+    phase = 2 * np.pi * np.cumsum(frequency_of(time)) * step
+    return {"time": time, "tp": 0.45 + 0.3 * np.sin(phase), "tn": 0.45 - 0.3 * np.sin(phase),
+            "vctrl": np.full_like(time, vctrl)}
+
+
+# WHOLE DECK AGAINST THE FIT
+
+def test_a_deck_on_the_fit_has_no_offset_and_starts_where_it_is():
+    figures = loop.pre_figures(held_wave(lambda time: np.full_like(time, LOCK_HZ)), oscillator())
+    assert figures["offset"] == pytest.approx(0.0, abs=20e3)
+    assert figures["vctrl_start"] == pytest.approx(0.65, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("slow_hz", [0.4e6, -0.7e6])
+def test_a_slower_deck_gives_a_positive_offset_and_a_higher_start(slow_hz):
+    figures = loop.pre_figures(held_wave(lambda time: np.full_like(time, LOCK_HZ - slow_hz)), oscillator())
+    assert figures["offset"] == pytest.approx(slow_hz, abs=20e3)
+    assert figures["vctrl_start"] == pytest.approx(0.65 + slow_hz / KVCO, abs=0.2e-3)
+
+
+def test_the_offset_is_taken_at_the_deck_own_control_voltage():
+    figures = loop.pre_figures(held_wave(lambda time: np.full_like(time, LOCK_HZ + 1.5e6), vctrl=0.66),
+                               oscillator())
+    assert figures["vctrl"] == pytest.approx(0.66)
+    assert figures["offset"] == pytest.approx(0.0, abs=20e3)
+
+
+def test_a_control_voltage_that_creeps_back_under_a_deck_on_the_fit_is_settled():
+    creep = lambda time: 0.65 + 0.004 * np.exp(-time / 8e-9)  # noqa: E731
+    wave = held_wave(lambda time: LOCK_HZ + KVCO * (creep(time) - 0.65))
+    wave["vctrl"] = creep(wave["time"])
+    figures = loop.pre_figures(wave, oscillator())
+    assert figures["offset"] == pytest.approx(0.0, abs=30e3)
+    assert figures["vctrl_start"] == pytest.approx(0.65, abs=0.3e-3)
+
+
+def test_a_deck_still_settling_is_refused():
+    with pytest.raises(spice.SimulationError):
+        loop.pre_figures(held_wave(lambda time: LOCK_HZ + 20e6 * np.exp(-time / 8e-9)), oscillator())
+
+
+def test_a_dead_tank_is_refused():
+    wave = held_wave(lambda time: np.full_like(time, LOCK_HZ))
+    wave["tp"] = wave["tn"] = np.full_like(wave["time"], 0.45)
+    with pytest.raises(WaveformError):
+        loop.pre_figures(wave, oscillator())
+
+
+# LOADED TANK DECK
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_tank_deck_starts_every_point_at_the_levels_and_alters_band_and_control(signoff_files):
+    start = tank.Start(0.452, 0.933, charge=1.1e-12, held=(("xvco.g0p", 0.6499),))
+    deck = loop.tank_deck("t", [(16, 0.6), (17, 0.7)], 1.2, start, 16e-9, "point_")
+    assert ".ic v(tp)=0.45200 v(tn)=0.45200" in deck
+    assert ".ic v(xvco.tail)=0.93300" in deck and ".ic v(xvco.g0p)=0.64990" in deck
+    assert "ikick tn tp pulse(" in deck
+    assert deck.count("tran ") == 2 and "wrdata point_1.data" in deck
+    assert "alter vband0 dc=1.2" in deck and "alter vvctrl dc=0.70000" in deck
+    assert "hydex_div23_cml" in deck and "hydex_div " not in deck
+
+
+def test_whole_deck_start_moves_the_held_nodes_into_the_top(signoff_files):
+    start = tank.Start(0.452, 0.933, charge=1.1e-12, held=(("xvco.g0p", 0.6499), ("xvco.vb0", 0.652)))
+    deck = loop.transistor_loop(16, 0.656, start, 1e-9, 1.0, 16e-9, "pre.data")
+    assert ".ic v(xpll.tp)=0.45200 v(xpll.tn)=0.45200" in deck
+    assert ".ic v(xpll.xvco.tail)=0.93300" in deck and ".ic v(xpll.xvco.g0p)=0.64990" in deck
+    assert "ikick xpll.tn xpll.tp pulse(" in deck
+
+
+# CONTROL VOLTAGE OF A POINT
+
+def test_point_reads_its_mean_control_voltage(tmp_path):
+    step = 5e-12
+    time = np.arange(0.0, 16e-9 + step / 2, step)
+    phase = 2 * np.pi * 3.1e9 * time
+    vctrl = 0.655 + 0.002 * np.sin(4 * np.pi * 3.1e9 * time)
+    columns = [0.45 + 0.3 * np.sin(phase), 0.45 - 0.3 * np.sin(phase), np.full_like(time, 0.93), vctrl]
+    path = tmp_path / "point.dat"
+    np.savetxt(path, np.column_stack([array for column in columns for array in (time, column)]))
+    result = tank.measure(path, loop.POINT, loop.TANK_WAVES)
+    assert result["vctrl"] == pytest.approx(0.655, abs=1e-4)
+    assert result["frequency"] == pytest.approx(3.1e9, rel=1e-5)
+    assert "vctrl" not in tank.measure(path, loop.POINT, ["tp", "tn", "tail", "other"])
