@@ -35,7 +35,10 @@ check: test signoff
 # Hours of CPU a corner, so it stays out of CI. Its output is recorded in runs/, pass or fail.
 loop-whole: build
 	@mkdir -p runs
-	signoff sim signoff/hydex.toml loop_whole --corner $(CORNER) 2>&1 | tee runs/loop_whole_$(CORNER).txt
+	{ echo "make loop-whole at $(CORNER) on $$(git rev-parse --short HEAD)"; \
+	  signoff sim signoff/hydex.toml loop_whole --corner $(CORNER) 2>&1; \
+	  echo "==== bench output"; cat build/signoff/hydex.sim.loop_whole/spec/loop_whole/$(CORNER)/command.log; } \
+	  | tee runs/loop_whole_$(CORNER).txt
 
 # PLOTS
 plots: build

@@ -720,6 +720,16 @@ def lock_from(wave, vdd):
     return lockmeas.lock_figures(ref_edges, fb_edges, vco_edges, RATIO), ref_edges, fb_edges
 
 
+def print_pre(pre):
+    print(f"slice_ns = {T_PRE * 1e9:.1f}")
+    print(f"slice_cpu_s = {pre['cpu']:.0f}")
+    print(f"whole_f_ghz = {pre['frequency'] / 1e9:.5f}")
+    print(f"whole_settle_mhz = {pre['settle'] / 1e6:.3f}")
+    print(f"whole_vctrl_v = {pre['vctrl']:.4f}")
+    print(f"fit_offset_mhz = {pre['offset'] / 1e6:.3f}")
+    print(f"short_vctrl_start_v = {pre['vctrl_start']:.4f}")
+
+
 def print_lock(figures, run):
     print(f"count_error = {figures.count_error:.6g}")
     print(f"phase_error_ps = {figures.phase_error_ps:.6g}")
@@ -733,6 +743,8 @@ def whole(folder, vdd, summary):
     """2 us of the whole transistor deck from a 0.2 ns phase error, at its own lock voltage."""
     band, _, oscillator, _, cpu, start = presets(folder, vdd)
     pre = whole_pre(folder, band, oscillator, start, vdd)
+    cpu["pre"] = pre["cpu"]
+    print_pre(pre)
     ref_delay, first_fb = first_alignment(pre["wave"], vdd, PHASE_ERROR)
     data = folder / "loop.data"
     cpu["loop"] = simulate(folder, "loop", transistor_loop(band, pre["vctrl_start"], start, ref_delay,
@@ -836,13 +848,7 @@ def two_runs(folder, vdd, summary):
         raise short
     pre, shorts = short
     cpu["pre"] = pre["cpu"]
-    print(f"slice_ns = {T_PRE * 1e9:.1f}")
-    print(f"slice_cpu_s = {pre['cpu']:.0f}")
-    print(f"whole_f_ghz = {pre['frequency'] / 1e9:.5f}")
-    print(f"whole_settle_mhz = {pre['settle'] / 1e6:.3f}")
-    print(f"whole_vctrl_v = {pre['vctrl']:.4f}")
-    print(f"fit_offset_mhz = {pre['offset'] / 1e6:.3f}")
-    print(f"short_vctrl_start_v = {pre['vctrl_start']:.4f}")
+    print_pre(pre)
     # fb late must raise the control voltage to speed the oscillator up, and fb early lower it
     right = []
     for name, (miscounts, counts, correction, cpu[name]) in shorts.items():
