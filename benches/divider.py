@@ -43,6 +43,18 @@ LATE_RESISTOR_UM = {"tt_1v20_27C": 21, "ss_1v14_105C": 12, "ff_1v26_m40C": 26}
 FIXED = list(range(16, 32))
 # Modulator-like walk over 21..29, with both full-range jumps
 SEQUENCE = [25, 21, 29, 21, 27, 23, 28, 24]
+HELD_PERIODS = 3
+
+# Each frequency runs the ratios that the logic uses there. The cells' windows are tightest at the
+# highest band's top, so it takes every ratio and the modulator sequence. The band search counts at
+# 16 in every band with the word held, which is all that the lowest band's bottom sees. Near the lock
+# frequency the search and the gain step count at 16, the monitor runs at 25 and the modulator walks
+# over 21..29, so the sequence there also takes 22 and 26, which it lacks.
+WORDS = {
+    "lowest": [16] * HELD_PERIODS,
+    "lock": [16] + SEQUENCE + [22, 26],
+    "highest": FIXED + SEQUENCE,
+}
 READ_BEFORE_EDGE = 0.1e-9
 # The path select and the flip-flops' inputs move where both paths already hold the same word.
 SELECT_SHARE = 0.75
@@ -162,6 +174,10 @@ def schedule(first_rise, words, period_in):
     return starts, data_times, select_times
 
 
+def changes(words):
+    return any(old != new for old, new in zip(words, words[1:]))
+
+
 def period_counts(rises, period_in):
     """Input cycles in each fb period from the spacing of the rises, with each period's distance from a whole count."""
     rises = np.asarray(rises, dtype=float)
@@ -238,7 +254,7 @@ def judge(label, waves, rises, period_in, words, vdd):
         notes.append(f"{label}: commanded {commanded_seen}, scheduled {list(words)}")
         miscounts = max(miscounts, 1)
     delays = word_delays(waves, rises, vdd)
-    if not delays["early"] or not delays["late"]:
+    if changes(words) and (not delays["early"] or not delays["late"]):
         notes.append(f"{label}: words arrived on the early path {len(delays['early'])} times "
                      f"and on the late path {len(delays['late'])} times")
         miscounts = max(miscounts, 1)
@@ -250,18 +266,26 @@ def judge(label, waves, rises, period_in, words, vdd):
     return miscounts, len(commanded_seen), float(np.max(np.abs(offsets))), delays, notes
 
 
-def count_at(label, frequency, late_um, vdd, work):
-    """judge()'s figures and the CPU seconds at one input frequency."""
+def count_at(label, frequency, words, late_um, vdd, work):
+    """judge()'s figures, the first period after reset in input periods, and the CPU seconds at one input frequency."""
     period_in = 1 / frequency
+    held_path = word_path([16], [], [1], [], late_um, vdd)
+    cpu = 0.0
+
+    # HELD WORD
+    # Nothing to schedule, so a single run goes on to the settling run's bound for the first rise.
+    if not changes(words):
+        words = [16] * (SETTLE_EDGES + len(words))
+        tstop = RESET_END + 16 * period_in + FIRST_RISE_MARGIN + sum(words) * period_in + END_MARGIN
+        cpu += spice.run(deck(frequency, held_path, tstop, vdd), work / label / "main", name="main")
+        return judged_at(label, work / label / "main", period_in, words, vdd) + (cpu,)
 
     # SETTLING RUN
     # Ratio 16 alone, up to the first fb rise after reset, which the main run repeats exactly. The
     # rise came 3 to 8 input periods after reset at tt_1v20_27C and ss_1v14_105C, so the first try
     # stops 12 periods after reset, and only a run without a rise goes on to the full bound.
-    path = word_path([16], [], [1], [], late_um, vdd)
-    cpu = 0.0
     for settle_stop in (RESET_END + 12 * period_in, RESET_END + 16 * period_in + FIRST_RISE_MARGIN):
-        cpu += spice.run(deck(frequency, path, settle_stop, vdd), work / label / "settle", name="settle")
+        cpu += spice.run(deck(frequency, held_path, settle_stop, vdd), work / label / "settle", name="settle")
         _, edges = fb_edges(work / label / "settle", vdd)
         edges = edges[edges > RESET_END]
         if edges.size:
@@ -272,20 +296,24 @@ def count_at(label, frequency, late_um, vdd, work):
     # MAIN RUN
     # words[k] divides the period opened by fb edge k. The flip-flops take it at edge k - 1 and
     # present it during period k - 1. words[0] is 16, which they hold from reset.
-    words = [16] * SETTLE_EDGES + FIXED + SEQUENCE
+    words = [16] * SETTLE_EDGES + words
     starts, data_times, select_times = schedule(edges[0], words, period_in)
     select_levels = path_levels(len(words), SETTLE_EDGES)
     path = word_path(words, data_times, select_levels, select_times, late_um, vdd)
     tstop = starts[-1] + words[-1] * period_in + END_MARGIN
     cpu += spice.run(deck(frequency, path, tstop, vdd), work / label / "main", name="main")
-    waves, rises = fb_edges(work / label / "main", vdd)
+    return judged_at(label, work / label / "main", period_in, words, vdd) + (cpu,)
+
+
+def judged_at(label, folder, period_in, words, vdd):
+    """judge()'s figures for the run in FOLDER, whose WORDS include the unjudged ones, and its first period."""
+    waves, rises = fb_edges(folder, vdd)
     rises = rises[rises > RESET_END]
     if rises.size < SETTLE_EDGES + 2:
         raise spice.SimulationError(f"{label}: fb never toggles")
-
+    first = float(np.diff(rises[:2])[0] / period_in)
     judged = judge(label, waves, rises[SETTLE_EDGES:], period_in, words[SETTLE_EDGES:], vdd)
-    miscounts, periods, offset, delays, notes = judged
-    return miscounts, periods, offset, delays, notes, cpu
+    return judged + (first,)
 
 
 def main():
@@ -295,18 +323,20 @@ def main():
     work = spice.work_dir()
     points = FREQUENCIES_HZ[corner]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(points)) as pool:
-        jobs = {label: pool.submit(count_at, label, frequency, LATE_RESISTOR_UM[corner], vdd, work)
+        jobs = {label: pool.submit(count_at, label, frequency, WORDS[label], LATE_RESISTOR_UM[corner], vdd, work)
                 for label, frequency in points.items()}
         results = {label: job.result() for label, job in jobs.items()}
 
     total = 0
     checked = 0
     cpu = 0.0
-    for label, (miscounts, periods, offset, delays, notes, run_cpu) in results.items():
+    for label, (miscounts, periods, offset, delays, notes, first, run_cpu) in results.items():
         for note in notes:
             print(note, file=sys.stderr)
         print(f"miscounts_{label} = {miscounts}")
+        print(f"periods_checked_{label} = {periods}")
         print(f"period_offset_{label} = {offset:.3f}")
+        print(f"first_period_{label} = {first:.2f}")
         print(f"cpu_s_{label} = {run_cpu:.0f}")
         for path, pairs in delays.items():
             if pairs:

@@ -168,6 +168,22 @@ def test_judge_refuses_a_run_without_late_words():
     assert any("late path 0 times" in note for note in notes)
 
 
+def test_judge_passes_a_held_word_on_one_path():
+    words = [16, 16, 16]
+    waves, rises = judged_run(words, words, late_periods=())
+    miscounts, periods, _, delays, notes = divider.judge("t", waves, rises, PERIOD, words, 1.2)
+    assert (miscounts, periods, notes) == (0, 3, [])
+    assert delays == {"early": [], "late": []}
+
+
+def test_judge_sees_a_miscount_under_a_held_word():
+    words = [16, 16, 16]
+    waves, rises = judged_run(words, [16, 17, 16], late_periods=())
+    miscounts, _, _, _, notes = divider.judge("t", waves, rises, PERIOD, words, 1.2)
+    assert miscounts == 1
+    assert any("17.00 input periods, commanded 16" in note for note in notes)
+
+
 def test_judge_refuses_a_word_after_half_the_period():
     words = [16, 17, 31, 21, 29]
     waves, rises = judged_run(words, words, late_share=0.6)
@@ -215,4 +231,66 @@ def test_path_levels_send_the_first_judged_word_change_late():
     assert divider.path_levels(5, 2) == [1, 0, 1, 0, 1]
     assert divider.path_levels(4, 3) == [0, 1, 0, 1]
     # the first judged period runs at 16 and the next word differs from it
-    assert divider.FIXED[:2] == [16, 17]
+    for words in divider.WORDS.values():
+        assert words[0] == 16
+        assert not divider.changes(words) or words[1] != 16
+
+
+# RATIOS AT EACH FREQUENCY
+
+def test_highest_frequency_runs_every_ratio_and_the_sequence():
+    words = divider.WORDS["highest"]
+    assert words == list(range(16, 32)) + divider.SEQUENCE
+    assert (21, 29) in zip(words, words[1:]) and (29, 21) in zip(words, words[1:])
+
+
+def test_lock_frequency_runs_the_search_monitor_and_modulator_ratios():
+    words = divider.WORDS["lock"]
+    assert set(words) == {16} | set(range(21, 30))
+    assert words[:2] == [16, 25]
+    assert (21, 29) in zip(words, words[1:]) and (29, 21) in zip(words, words[1:])
+
+
+def test_lowest_frequency_holds_the_search_ratio():
+    assert set(divider.WORDS["lowest"]) == {16} and len(divider.WORDS["lowest"]) >= 2
+    assert not divider.changes(divider.WORDS["lowest"])
+    assert divider.changes([16, 16, 17]) and not divider.changes([16])
+
+
+# FIRST PERIOD AFTER RESET
+
+def write_run(folder, rises, stop):
+    """waves.dat as the bench writes it: fb high for 1 ns from each rise, the ratio bits and select low."""
+    time = np.arange(0, stop, 10e-12)
+    fb = np.zeros_like(time)
+    for rise in rises:
+        # 20 ps ramps, so that the crossing lands on the rise between samples
+        fb += 1.2 * (np.clip((time - rise) / 20e-12 + 0.5, 0, 1) - np.clip((time - rise - 1e-9) / 20e-12 + 0.5, 0, 1))
+    columns = [fb] + [np.zeros_like(time)] * 5
+    rows = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(folder / "waves.dat", rows, fmt="%.9e")
+
+
+def test_judged_at_reads_the_first_period_and_judges_the_rest(tmp_path):
+    # a 1 ns fb pulse inside reset, then a first period of 17.72 and three of 16
+    lengths = [17.72, 16, 16, 16]
+    rises = np.concatenate([[4e-9], 4e-9 + PERIOD * np.cumsum(lengths)])
+    write_run(tmp_path, np.concatenate([[1e-9], rises]), rises[-1] + 2e-9)
+    miscounts, periods, _, _, notes, first = divider.judged_at("t", tmp_path, PERIOD, [16] * 4, 1.2)
+    assert first == pytest.approx(17.72, abs=0.01)
+    assert (miscounts, periods, notes) == (0, 2, [])
+    # one judged period more than the run holds
+    miscounts, _, _, _, notes, _ = divider.judged_at("t", tmp_path, PERIOD, [16] * 5, 1.2)
+    assert miscounts == 1 and any("scheduled" in note for note in notes)
+
+
+def test_judged_at_refuses_a_run_without_enough_rises(tmp_path):
+    write_run(tmp_path, [4e-9, 8e-9], 12e-9)
+    with pytest.raises(divider.spice.SimulationError):
+        divider.judged_at("t", tmp_path, PERIOD, [16] * 5, 1.2)
+
+
+def test_judged_at_refuses_a_garbled_run(tmp_path):
+    (tmp_path / "waves.dat").write_text("1e-9 0.0 1e-9\n")
+    with pytest.raises(divider.WaveformError):
+        divider.judged_at("t", tmp_path, PERIOD, [16] * 5, 1.2)
