@@ -274,7 +274,7 @@ def count_at(label, frequency, words, late_um, vdd, work):
 
     # HELD WORD
     # Nothing to schedule, so a single run goes on to the settling run's bound for the first rise.
-    if not changes(words):
+    if set(words) == {16}:
         words = [16] * (SETTLE_EDGES + len(words))
         tstop = RESET_END + 16 * period_in + FIRST_RISE_MARGIN + sum(words) * period_in + END_MARGIN
         cpu += spice.run(deck(frequency, held_path, tstop, vdd), work / label / "main", name="main")
@@ -282,8 +282,8 @@ def count_at(label, frequency, words, late_um, vdd, work):
 
     # SETTLING RUN
     # Ratio 16 alone, up to the first fb rise after reset, which the main run repeats exactly. The
-    # rise came 3 to 8 input periods after reset at tt_1v20_27C and ss_1v14_105C, so the first try
-    # stops 12 periods after reset, and only a run without a rise goes on to the full bound.
+    # rise came 2.8 to 7.9 input periods after reset over the corners and frequencies, so the first
+    # try stops 12 periods after reset, and only a run without a rise goes on to the full bound.
     for settle_stop in (RESET_END + 12 * period_in, RESET_END + 16 * period_in + FIRST_RISE_MARGIN):
         cpu += spice.run(deck(frequency, held_path, settle_stop, vdd), work / label / "settle", name="settle")
         _, edges = fb_edges(work / label / "settle", vdd)

@@ -58,24 +58,44 @@ The divider testbench drives the divider at three frequencies at each corner: th
 
 The ratio word arrives as the modulator presents it. Four sg13g2_dfrbpq_1, clocked by that buffer and cleared by rst through a kit inverter, take the next word at each fb edge from sources behind 200 ohm, whose levels move in mid-period. Each bit then passes a sg13g2_mux2_1 that selects either the flip-flop's output or the same output through an rppd into a 10 by 10 um cap_cmim, and it drives 20 fF of route before the divider's pin. The select changes at 75% of a period, where both paths hold the same word, so the word lands early in even periods and late in odd ones. The rppd is 21 um long at tt_1v20_27C, 12 um at ss_1v14_105C and 26 um at ff_1v26_m40C, which puts the late word between 40% and 50% of the shortest period (ratio 16 at the highest frequency). The late words fall in odd periods, whose ratio is 17 or more.
 
-The stimulus sources are behavioural PWL sources, because a PWL voltage source places two breakpoints on every edge and restarts the step from a tenth after each. A short settling run at ratio 16 finds the first fb edge after reset, and stops 12 input periods after reset unless fb has not risen by then. The main run repeats it, and each word reaches the pins during the period before the one it divides. After two unjudged periods at 16 it runs one period each of 16 to 31, then 25, 21, 29, 21, 27, 23, 28, 24 with the jumps 21 to 29 and 29 to 21. Each fb period is counted by its length in input periods, and compared with the word on p0..p3 just before the edge that opens the period. A period more than a quarter of an input period off a whole count is a miss too. The testbench measures the delay from each fb edge to the first bit that moves, for each path, and prints the longest. It also fails when the words commanded period by period differ from the schedule, when either path carried no word, or when a word arrived after half its period. The three frequencies run side by side, each as one ngspice, with trap at 50 steps an input cycle.
+The stimulus sources are behavioural PWL sources, because a PWL voltage source places two breakpoints on every edge and restarts the step from a tenth after each.
+
+Each frequency runs the ratios that the logic uses there:
+
+- The highest band's top, where the cells' windows are tightest, runs one period each of 16 to 31, then 25, 21, 29, 21, 27, 23, 28, 24 with the jumps 21 to 29 and 29 to 21.
+- Near the lock frequency the band search and the gain step count at 16, the monitor runs at 25 and the modulator walks over 21 to 29. That run takes one period at 16, the same sequence, then 22 and 26, which the sequence lacks.
+- The band search counts at 16 in every band with the word held, so the lowest band's bottom runs 16 alone and no bit moves.
+
+For the two runs whose words change, a short settling run at ratio 16 finds the first fb edge after reset, and stops 12 input periods after reset unless fb has not risen by then. The main run repeats it, and each word reaches the pins during the period before the one it divides. The run at the lowest frequency needs no schedule, so it runs on from reset past the settling run's bound for the first edge by five periods at 16. Every run leaves two periods at 16 after reset unjudged and prints the first of them in input periods. Each fb period is counted by its length in input periods, and compared with the word on p0..p3 just before the edge that opens the period. A period more than a quarter of an input period off a whole count is a miss too. The testbench measures the delay from each fb edge to the first bit that moves, for each path, and prints the longest. It also fails when the words commanded period by period differ from the schedule, when either path carried no word in a run whose words change, or when a word arrived after half its period. The three frequencies run side by side, each as one ngspice at a time, with trap at 50 steps an input cycle.
 
 Results
 -------
 
-Schematic, bench divider. The counts are the periods whose length differs from the commanded ratio. The word delays are the longest from an fb edge to the first moving bit at the divider's pins, on each path, and the offset is the largest distance of a judged period from a whole count of input periods. The ss_1v14_105C run is of the bench as committed. The tt_1v20_27C and ff_1v26_m40C runs had Newton tolerances ten times looser (reltol 1e-2), which moved fb's edges by under 0.2 ps on a slice at tt and which the bench does not keep.
+Schematic, bench divider, runs of the bench as committed. The counts are the periods whose length differs from the commanded ratio, out of those judged at that frequency. The word delays are the longest from an fb edge to the first moving bit at the divider's pins, on each path, and the offset is the largest distance of a judged period from a whole count of input periods.
 
-=============  ==============  ===========  =============  ===============  ===========  ==========  ======  ========
-Corner         lowest band     3.117 GHz    highest band   periods checked  early word   late word   offset  CPU
-=============  ==============  ===========  =============  ===============  ===========  ==========  ======  ========
-tt_1v20_27C    0 (2.784 GHz)   0            0 (3.54 GHz)   72               0.49 ns      2.15 ns     0.104   2673 s
-ss_1v14_105C   0 (2.67 GHz)    0            0 (3.43 GHz)   72               0.80 ns      2.18 ns     0.162   2811 s
-ff_1v26_m40C   0 (2.898 GHz)   0            0 (3.65 GHz)   72               0.34 ns      1.87 ns     0.067   2692 s
-=============  ==============  ===========  =============  ===============  ===========  ==========  ======  ========
+=============  ==================  ===========  ===================  ===============  ===========  ==========  ======  =====
+Corner         lowest band         3.117 GHz    highest band         periods checked  early word   late word   offset  CPU
+=============  ==================  ===========  ===================  ===============  ===========  ==========  ======  =====
+tt_1v20_27C    0 of 4 (2.784 GHz)  0 of 11      0 of 24 (3.54 GHz)   39               0.49 ns      2.15 ns     0.104   624 s
+ss_1v14_105C   0 of 4 (2.67 GHz)   0 of 11      0 of 24 (3.43 GHz)   39               0.80 ns      2.18 ns     0.162   601 s
+ff_1v26_m40C   0 of 4 (2.898 GHz)  0 of 11      0 of 24 (3.65 GHz)   39               0.34 ns      1.87 ns     0.067   634 s
+=============  ==================  ===========  ===================  ===============  ===========  ==========  ======  =====
 
-The late words reached up to 48% (tt_1v20_27C), 47% (ss_1v14_105C) and 43% (ff_1v26_m40C) of their period. Each frequency took about 900 s of CPU, of which the divider and bias, 446 of the bench's 718 transistors, take most. The fb loads as in the PLL, the RC late path in place of four to six delay cells a bit, and sources without breakpoints made the bench about a quarter cheaper for each simulated nanosecond (Design failures, divider bench run time).
+The late words reached up to 48% (tt_1v20_27C), 47% (ss_1v14_105C) and 43% (ff_1v26_m40C) of their period, all at the highest frequency. The run at the highest frequency took 353 to 374 s of CPU, the one near the lock frequency 187 to 203 s and the one at the lowest 59 to 72 s, on a machine shared with other runs (load average 5 to 8). The divider and bias are 446 of the bench's 718 transistors, and the CPU follows the simulated input cycles, about 1100 a corner.
 
-At ss_1v14_105C and 3.43 GHz the divider's first period after its reset lasted 17.74 input periods with 16 commanded, and every later period counted right. The bench leaves two periods after reset unjudged. Whether the first period miscounts or the divider's delay is still settling is not resolved, and it stands in the pending list, because relock restarts the divider.
+When every frequency ran every ratio and the sequence, the bench took 1190 s at tt_1v20_27C in the same session (397, 399 and 394 s for the three frequencies), and 2673 to 2811 s in earlier, more loaded sessions. At tt_1v20_27C the run at the highest frequency is the same deck as then and gave the same figures, and the runs at the other two frequencies gave the same first three periods. The fb loads as in the PLL, the RC late path in place of four to six delay cells a bit, and sources without breakpoints had already made the bench about a quarter cheaper for each simulated nanosecond (Design failures, divider bench run time).
+
+The first period after reset, which the bench prints and does not judge, lasted these input periods with 16 commanded:
+
+=============  ===========  =========  ============
+Corner         lowest band  3.117 GHz  highest band
+=============  ===========  =========  ============
+tt_1v20_27C    16.15        16.09      16.05
+ss_1v14_105C   16.20        15.80      17.75
+ff_1v26_m40C   16.21        16.20      16.30
+=============  ===========  =========  ============
+
+At ss_1v14_105C the divider's first period after its reset lasted 17.75 input periods at 3.43 GHz and 15.80 at 3.117 GHz with 16 commanded, and every later period counted right. The bench leaves two periods after reset unjudged. Whether the first period miscounts or the divider's delay is still settling is not resolved, and it stands in the pending list, because relock restarts the divider.
 
 Before the changes for the slow corner (cell currents, hydex_cmos2cml at CMOS levels, smaller modulus devices) the bench counted 20 of 52 periods wrong at ss_1v14_105C: 18 of 25 at 3.117 GHz, and 2 at 3.43 GHz before its schedule ran off. Before the modulus retiming it counted 19 of 24 periods wrong at 3.117 GHz at typical. With the modulus retimed and the ratio bits retimed on fast edges it counted 6 of 23 wrong at 3.54 GHz (see Ratio retiming).
 
