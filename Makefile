@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CORNER ?= tt_1v20_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test signoff loop loop-whole plots clean
+.PHONY: all build check test signoff ci-cost loop loop-whole plots clean
 
 all: build
 
@@ -30,6 +30,11 @@ signoff: build
 	exit $$status
 
 check: test signoff
+
+# CI COST
+# Read from the last signoff run's reports after CI, by hand. It gates nothing.
+ci-cost:
+	python3 -m hydex.cicost $(CONFIGS)
 
 # WHOLE TRANSISTOR LOOP
 # Hours of CPU a corner, so it stays out of CI. Its output is recorded in runs/, pass or fail.
