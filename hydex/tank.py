@@ -139,7 +139,7 @@ def measure(path, timing, columns=WAVES):
     return result
 
 
-def gate_offsets(path, begin, end, scale=1.0, vco="xvco", columns=WAVES):
+def gate_offsets(path, begin, end, scale=1.0, vco="xvco", columns=WAVES, coupled=()):
     """Levels that hold the varactor gates and their biases while the operating point is found,
     so that the gates' mean over BEGIN to END comes out at their bias.
 
@@ -147,9 +147,10 @@ def gate_offsets(path, begin, end, scale=1.0, vco="xvco", columns=WAVES):
     an offset that then decays through 20 kohm over tens of nanoseconds. The gate is held that
     offset the other way, and the biases where the operating point put them. The offset goes
     with the square of the amplitude, so a band that runs at another amplitude than the pilot
-    holds it times SCALE.
+    holds it times SCALE. Nodes in COUPLED, written after the biases, are held the same way as
+    the gates, such as a control node that the varactors' channel charge moves.
     """
-    wave = read_wrdata(path, list(columns) + list(GATES + BIASES))
+    wave = read_wrdata(path, list(columns) + list(GATES + BIASES) + list(coupled))
     time = wave["time"]
     if time[-1] < end * 0.999:
         raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
@@ -163,6 +164,10 @@ def gate_offsets(path, begin, end, scale=1.0, vco="xvco", columns=WAVES):
         mean = np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0])
         held.append((f"{vco}.{gate}", level[0] - scale * (mean - level[0])))
     held += [(f"{vco}.{bias}", float(wave[bias][0])) for bias in BIASES]
+    for node in coupled:
+        level = wave[node]
+        mean = np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        held.append((node, level[0] - scale * (mean - level[0])))
     return tuple((node, float(volts)) for node, volts in held)
 
 
