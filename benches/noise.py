@@ -8,6 +8,7 @@ simulated charge curve, combined through the loop's transfer functions by model/
 """
 
 import json
+import math
 import pathlib
 import sys
 
@@ -15,21 +16,35 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from hydex import pumpcurve, spice  # noqa: E402
+from hydex import pumpcurve, spice, tank  # noqa: E402
 from hydex.lockpoint import DLINE_CODE, F_REF, F_VCO, ICP_CODE, RATIO, RATIO_FRAC, T_REF  # noqa: E402
 from hydex.edges import WaveformError, crossings, read_wrdata  # noqa: E402
+from hydex.tank import Start, Timing, gate_offsets, measure  # noqa: E402
 from model import budget, loop  # noqa: E402
 from model.budget import BudgetError  # noqa: E402
 
-# Oscillator runs for the band and gain
-STEP_S = 5.2e-12
-STOP_S = 6e-9
-SETTLE_S = 3e-9
+# Oscillator points, each one transient from the tank's running levels. A point that has not
+# settled, or whose swing or common mode came out off the ones it was started at, runs again.
+STEP_S = 5.2e-12  # 50 steps a cycle up to 3.85 GHz
+POINT = Timing(stop=6e-9, start=1.5e-9, tolerance=0.5e6)
+COARSE = Timing(stop=4e-9, start=1e-9, tolerance=3e6, noise=0.3e6)  # which side of the lock frequency
+LONG = Timing(stop=14e-9, start=5e-9, tolerance=0.5e6)
+PILOT = Timing(stop=6e-9, start=3e-9, tolerance=math.inf)  # only its levels and amplitude are used
+GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
+AMPLITUDE_TOLERANCE = 0.03
+COMMON_MODE_TOLERANCE_V = 3e-3
+PILOT_BAND = 16
+PILOT_KICK_V = 0.6  # differential, near the running amplitude
+TANK_F = 1.7e-12  # differential tank capacitance at TANK_HZ, sizes the kicks
+TANK_HZ = 3.1e9
+POINT_WAVES = ["tp", "tn", "tail"]
+GATE_NODES = tank.gate_nodes()
+BIAS_NODES = tank.bias_nodes()
+COUPLED_NODES = ("vctrl",)  # the varactors' channel charge steps it at the kick, and R3 restores it over 10 ns
 KVCO_DELTA_V = 0.05
 PUSH_A = 5e-6  # 5% of the 100 uA that the bias sinks from the oscillator's tail diode
-PUSH_STEP_S = 8e-12
-PUSH_STOP_S = 40e-9
-PUSH_SETTLE_S = 30e-9
+DIODE_A = 100e-6
+SIDE_MARGIN_HZ = 1e6  # a short run's error beyond its settling estimate, from 120 ns runs
 
 # Impulse sensitivity run
 KICKS = 20
@@ -37,7 +52,7 @@ KICK_CHARGE = 10e-15  # about 1% of the tank's charge swing, well inside the lin
 KICK_EDGE = 2e-12
 SLOT_CYCLES = 9
 SKIP_CYCLES = 4  # over an amplitude time constant of the loaded tank
-ISF_SETTLE_S = 5e-9
+ISF_SETTLE_S = 4e-9  # the tank starts at its running levels, and the first 9 cycles are read from 1.1 ns
 ISF_STEPS_PER_CYCLE = 100
 BIAS_POINTS = 16
 
@@ -71,9 +86,12 @@ class Runner:
     def __init__(self, folder):
         self.folder = folder
         self.cpu_s = 0.0
+        self.decks = {}
 
     def __call__(self, name, lines):
-        self.cpu_s += spice.run("\n".join(lines) + "\n", self.folder, name=name)
+        cpu = spice.run("\n".join(lines) + "\n", self.folder, name=name)
+        self.cpu_s += cpu
+        self.decks[name] = cpu
         log = self.folder / f"{name}.log"
         # KLU gives wrong .noise results, so every deck here must have run on the sparse solver
         if "Using KLU" in log.read_text(errors="replace"):
@@ -117,54 +135,194 @@ def control_input(vctrl):
     ]
 
 
-def tuning_deck(band, points, vdd, data_stem, step=STEP_S, stop=STOP_S):
-    """One transient for each (vctrl, extra current into i_vco) point."""
-    lines = head("HYDEX oscillator frequency for the noise bench") + oscillator_core(band) + control_input(vdd / 2)
+def point_deck(band, vctrl, push, vdd, start, stop, data_path, probes=()):
+    """One transient of the oscillator at (BAND, VCTRL) with PUSH fed into i_vco, leaving its
+    operating point as START says."""
+    waves = " ".join(["v(tp) v(tn) v(xvco.tail)"] + [f"v({node})" for node in probes])
+    lines = head("HYDEX oscillator point for the noise bench") + oscillator_core(band) + control_input(vctrl)
     lines += [
         "* PUSHING: current fed into i_vco lowers the diode's share of the bias sink, and so the tail",
-        "ipush vdd i_vco dc 0",
-        f".ic v(tp)={vdd / 2 + 0.1:.4f} v(tn)={vdd / 2 - 0.1:.4f}", ".options method=trap",
-        ".control", "set num_threads=1", "save v(tp) v(tn)",
+        f"ipush vdd i_vco dc {push:.4e}",
     ]
-    for index, (vctrl, push) in enumerate(points):
-        lines += [f"alter vvc dc={vctrl:.5f}", f"alter ipush dc={push:.4e}", f"tran {step} {stop} 0 {step}",
-                  f"wrdata {data_stem}{index}.dat v(tp) v(tn)", "destroy all"]
-    return lines + ["quit", ".endc", ".end"]
+    lines += tank.start_lines(start)
+    lines += [".options method=trap", ".control", "set num_threads=1", "save " + waves,
+              f"tran {STEP_S} {stop:.4e} 0 {STEP_S}", f"wrdata {data_path} {waves}", "quit", ".endc", ".end"]
+    return lines
 
 
-def oscillation_frequency(path, settle=SETTLE_S):
-    wave = read_wrdata(path, ["tp", "tn"])
-    time = wave["time"]
-    differential = wave["tp"] - wave["tn"]
-    late = time >= settle
-    if np.ptp(differential[late]) < 0.1:
-        raise WaveformError(f"{path}: no oscillation")
-    edges = crossings(time, differential, 0.0)
-    edges = edges[edges >= settle]
-    if edges.size < 9:
-        raise WaveformError(f"{path}: only {edges.size} cycles after start-up")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+class Oscillator:
+    """Settled points of the oscillator at one corner, started as the vco bench starts them.
+
+    Two pilots at vdd/2 give the tank's running common mode, tail level and amplitude in the
+    pilot band. A short gate pilot at each control voltage gives the offset that the swing
+    leaves on the varactor gates and on vctrl, which every point there holds against, scaled
+    by the square of its amplitude over the one in the gate pilot's window. The gates' offset
+    decays through 20 kohm over about 100 ns, too slowly for a point's three windows to see,
+    so a point whose amplitude or common mode comes out off the ones it was started at runs
+    again from its own.
+    """
+
+    def __init__(self, run, vdd, pilot_band=PILOT_BAND):
+        self.run = run
+        self.vdd = vdd
+        self.pilot_band = pilot_band
+        self.levels = None
+        self.operating_point = None
+        self.gates = {}
+        self.results = {}
+        self.count = 0
+
+    def transient(self, band, vctrl, push, start, timing, probes=(), kind="point"):
+        self.count += 1
+        name = f"{kind}{self.count}"
+        path = self.run.folder / f"{name}.dat"
+        self.run(name, point_deck(band, vctrl, push, self.vdd, start, timing.stop, path, probes))
+        return path
+
+    def level_start(self, seed=None):
+        """Levels of the pilot band, from two pilots off the operating point, or one from SEED."""
+        if self.levels is None:
+            starts = [seed] if seed else [Start(charge=TANK_F * PILOT_KICK_V), None]
+            start = starts[0]
+            for _ in starts:
+                path = self.transient(self.pilot_band, self.vdd / 2, 0.0, start, PILOT, kind="pilot")
+                result = measure(path, PILOT, POINT_WAVES)
+                if self.operating_point is None:
+                    self.operating_point = result["initial_common_mode"], result["initial_tail"]
+                start = Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
+            self.levels = start, result["amplitude"]
+        return self.levels[0]
+
+    def move_pilot(self, band):
+        """Pilot BAND from here on, from its levels seen so far.
+
+        The gates' offset goes as the square of the amplitude only roughly, so a band that runs
+        at another amplitude than the pilot band comes out some 0.5 MHz fast after 6 ns (at
+        ss_1v14_105C, band 22 against band 16). Every result so far is kept only as coarse.
+        """
+        if band != self.pilot_band:
+            amplitude, frequency, levels = self.seen(band, self.vdd / 2, 0.0)
+            self.pilot_band = band
+            self.levels = None
+            self.gates.clear()
+            for result in self.results.values():
+                result["fine"] = False
+            seed = Start(*levels, charge=TANK_F * (TANK_HZ / frequency) ** 2 * amplitude) if levels else None
+            self.level_start(seed)
+
+    def gate_pilot(self, vctrl):
+        """Wave file of the gate pilot at VCTRL and the rms amplitude in its window."""
+        if vctrl not in self.gates:
+            timing = Timing(stop=GATE_PILOT_S[1], start=GATE_PILOT_S[0], tolerance=math.inf)
+            path = self.transient(self.pilot_band, vctrl, 0.0, self.level_start(), timing,
+                                  GATE_NODES + BIAS_NODES + COUPLED_NODES, kind="gates")
+            wave = read_wrdata(path, POINT_WAVES + list(GATE_NODES + BIAS_NODES + COUPLED_NODES))
+            inside = (wave["time"] >= GATE_PILOT_S[0]) & (wave["time"] <= GATE_PILOT_S[1])
+            self.gates[vctrl] = path, float(np.sqrt(2 * np.mean((wave["tp"] - wave["tn"])[inside] ** 2)))
+        return self.gates[vctrl]
+
+    def warm_start(self, vctrl, amplitude, frequency, levels=None):
+        """Start with the gates held against their offset at VCTRL for AMPLITUDE, the tank and
+        tail at LEVELS (common mode, tail) or else at the pilot's, their distance from the
+        operating point scaled for AMPLITUDE, and a kick to that amplitude."""
+        pilot = self.level_start()
+        (common_mode, tail), pilot_amplitude = self.operating_point, self.levels[1]
+        if levels is None:
+            scale = (amplitude / pilot_amplitude) ** 2
+            levels = (common_mode + scale * (pilot.common_mode - common_mode), tail + scale * (pilot.tail - tail))
+        path, gate_amplitude = self.gate_pilot(vctrl)
+        held = gate_offsets(path, *GATE_PILOT_S, (amplitude / gate_amplitude) ** 2, columns=POINT_WAVES,
+                            coupled=COUPLED_NODES)
+        return Start(*levels, charge=TANK_F * (TANK_HZ / frequency) ** 2 * amplitude, held=held)
+
+    def seen(self, band, vctrl, push):
+        """Amplitude, frequency and levels last seen in BAND nearest VCTRL, else the pilot's.
+
+        The tank's amplitude follows its tail current, so a point pushed otherwise than the one
+        seen takes its amplitude times the tail's share left.
+        """
+        here = [(abs(key[1] - vctrl), abs(key[2] - push), key) for key in self.results if key[0] == band]
+        if not here:
+            self.level_start()
+            return self.levels[1], TANK_HZ, None
+        key = min(here)[2]
+        result = self.results[key]
+        amplitude = result["amplitude"] * (1 - (push - key[2]) / DIODE_A)
+        return amplitude, result["frequency"], (result["common_mode"], result["tail"])
+
+    @staticmethod
+    def clear(result, margin):
+        """True when a coarse RESULT lies more than MARGIN beyond its settling from the lock frequency."""
+        return bool(margin) and result["settled"] and abs(result["frequency"] - F_VCO) > margin + result["settle"]
+
+    def point(self, band, vctrl, push=0.0, margin=0.0):
+        """Settled point at (BAND, VCTRL) with PUSH fed into i_vco.
+
+        A point that only decides which side of the lock frequency a band lies on first runs
+        short, and that run is taken when it lies more than MARGIN beyond its settling from
+        the lock frequency.
+        """
+        key = (band, round(vctrl, 5), push)
+        known = self.results.get(key)
+        if known and (known["fine"] or self.clear(known, margin)):
+            return known
+        amplitude, frequency, levels = self.seen(band, vctrl, push)
+        for timing in ((COARSE,) if margin else ()) + (POINT, POINT, LONG):
+            start = self.warm_start(vctrl, amplitude, frequency, levels)
+            path = self.transient(band, vctrl, push, start, timing)
+            result = measure(path, timing, POINT_WAVES)
+            off = abs(result["amplitude"] / amplitude - 1)
+            moved = abs(result["common_mode"] - start.common_mode)
+            if timing is COARSE and self.clear(result, margin):
+                fine = False
+                break
+            if timing is not COARSE and result["settled"] and off <= AMPLITUDE_TOLERANCE \
+                    and moved <= COMMON_MODE_TOLERANCE_V:
+                fine = True
+                break
+            amplitude, frequency = result["amplitude"], result["frequency"]
+            levels = result["common_mode"], result["tail"]
+        else:
+            raise WaveformError(f"{path}: band {band} at {vctrl:.4f} V, {push * 1e6:+.1f} uA pushed, settles "
+                                f"within {result['settle'] / 1e6:.2f} MHz, its amplitude {off:.1%} and its "
+                                f"common mode {moved * 1e3:.1f} mV off its start")
+        self.results[key] = dict(result, long=timing is LONG, fine=fine)
+        return self.results[key]
+
+    def start(self, vctrl, band):
+        """Start for another deck of BAND at VCTRL, at the levels of the point there."""
+        result = self.point(band, vctrl)
+        return self.warm_start(vctrl, result["amplitude"], result["frequency"],
+                               (result["common_mode"], result["tail"]))
 
 
-def frequencies(run, band, vctrl_points, vdd, name, push=0.0):
-    run(name, tuning_deck(band, [(vctrl, push) for vctrl in vctrl_points], vdd, f"{name}_"))
-    return [oscillation_frequency(run.folder / f"{name}_{index}.dat") for index in range(len(vctrl_points))]
+def nearer_by(pair):
+    """How much nearer the lock frequency the second of PAIR lies than the first, Hz."""
+    return abs(pair[0]["frequency"] - F_VCO) - abs(pair[1]["frequency"] - F_VCO)
 
 
-def lock_point(run, vdd):
-    """Band nearest the lock frequency at vdd/2 by binary search, then the control voltage and Kvco."""
+def lock_point(oscillator, vdd):
+    """Band nearest the lock frequency at vdd/2 by binary search, then the control voltage and Kvco.
+
+    The search's decisions and the choice between the band found and the one above are taken
+    from short runs where they are clear, and the chosen band becomes the pilot band.
+    """
     band = 0
     for bit in reversed(range(5)):
         trial = band | 1 << bit
-        if frequencies(run, trial, [vdd / 2], vdd, f"search{trial}")[0] <= F_VCO:
+        if oscillator.point(trial, vdd / 2, margin=SIDE_MARGIN_HZ)["frequency"] <= F_VCO:
             band = trial
-    sweep = [vdd / 2 - KVCO_DELTA_V, vdd / 2, vdd / 2 + KVCO_DELTA_V]
-    near = frequencies(run, band, sweep, vdd, f"band{band}")
     if band < 31:
-        above = frequencies(run, band + 1, [vdd / 2], vdd, f"band{band + 1}")[0]
-        if abs(above - F_VCO) < abs(near[1] - F_VCO):
+        pair = [oscillator.point(each, vdd / 2, margin=SIDE_MARGIN_HZ) for each in (band, band + 1)]
+        doubt = sum(result["settle"] + SIDE_MARGIN_HZ for result in pair if not result["fine"])
+        if abs(nearer_by(pair)) <= doubt:
+            pair = [oscillator.point(each, vdd / 2) for each in (band, band + 1)]
+        if nearer_by(pair) > 0:
             band += 1
-            near = frequencies(run, band, sweep, vdd, f"band{band}")
+    oscillator.move_pilot(band)
+
+    near = [oscillator.point(band, vctrl)["frequency"]
+            for vctrl in (vdd / 2 - KVCO_DELTA_V, vdd / 2, vdd / 2 + KVCO_DELTA_V)]
     kvco = (near[2] - near[0]) / (2 * KVCO_DELTA_V)
     if not kvco > 0:
         raise spice.SimulationError(f"band {band} has a Kvco of {kvco / 1e6:.1f} MHz/V")
@@ -174,16 +332,9 @@ def lock_point(run, vdd):
     return band, vctrl, kvco
 
 
-def pushing(run, band, vctrl, vdd):
-    """Oscillator frequency per ampere of the bias's i_vco sink, at the lock point.
-
-    The varactor gates are AC-coupled through 20 kohm and settle over tens of nanoseconds, and
-    the pushing after them is about half of that in the first few, so these runs are long. Only
-    the difference matters, so they take a coarser step.
-    """
-    run("push", tuning_deck(band, [(vctrl, PUSH_A), (vctrl, -PUSH_A)], vdd, "push_", step=PUSH_STEP_S,
-                            stop=PUSH_STOP_S))
-    less, more = (oscillation_frequency(run.folder / f"push_{index}.dat", settle=PUSH_SETTLE_S) for index in (0, 1))
+def pushing(oscillator, band, vctrl):
+    """Oscillator frequency per ampere of the bias's i_vco sink, at the lock point."""
+    less, more = (oscillator.point(band, vctrl, push)["frequency"] for push in (PUSH_A, -PUSH_A))
     return (more - less) / (2 * PUSH_A)
 
 
@@ -193,21 +344,22 @@ def kick_times():
     return [ISF_SETTLE_S + slot * SLOT_CYCLES * period + (slot + 0.5) / KICKS * period for slot in range(KICKS)]
 
 
-def isf_deck(band, vctrl, vdd, data_path):
-    """Oscillator at the lock point with differential charge kicks from a PWL current source."""
+def isf_deck(band, vctrl, start, data_path):
+    """Oscillator at the lock point, started at its running levels, with differential charge kicks
+    from a PWL current source."""
     current = KICK_CHARGE / (2 * KICK_EDGE)
     pwl = ["0 0"]
     for centre in kick_times():
-        start = centre - 1.5 * KICK_EDGE
-        pwl += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {current:.6e}",
-                f"{start + 2 * KICK_EDGE:.6e} {current:.6e}", f"{start + 3 * KICK_EDGE:.6e} 0"]
+        begin = centre - 1.5 * KICK_EDGE
+        pwl += [f"{begin:.6e} 0", f"{begin + KICK_EDGE:.6e} {current:.6e}",
+                f"{begin + 2 * KICK_EDGE:.6e} {current:.6e}", f"{begin + 3 * KICK_EDGE:.6e} 0"]
     step = 1 / F_VCO / ISF_STEPS_PER_CYCLE
     stop = ISF_SETTLE_S + (KICKS * SLOT_CYCLES + 1) / F_VCO
     lines = head("HYDEX oscillator impulse sensitivity") + oscillator_core(band) + control_input(vctrl)
     lines += [
         "* CHARGE KICKS, INTO TP AND OUT OF TN",
         "ikick tn tp pwl(" + " ".join(pwl) + ")",
-        f".ic v(tp)={vdd / 2 + 0.1:.4f} v(tn)={vdd / 2 - 0.1:.4f}",
+        *tank.start_lines(start, kick="istart"),
         ".options method=trap",
         ".control",
         "set num_threads=1",
@@ -526,16 +678,25 @@ def oscillator_run(folder, vdd):
     output = wave["bufp"][settled] - wave["bufn"][settled]
     out_time = time[settled]
     slopes = []
+    # A tank at the lock frequency keeps its crossings at one place on the 100-step grid, so a
+    # fixed window around them can hold two samples every time. The three nearest are taken.
     for rising_edge in (True, False):
         for edge in crossings(out_time, output, 0.0, rising=rising_edge):
-            near = (out_time > edge - 4e-12) & (out_time < edge + 4e-12)
-            if np.count_nonzero(near) >= 3:
-                slopes.append(abs(np.polyfit(out_time[near], output[near], 1)[0]))
+            near = np.argsort(np.abs(out_time - edge))[:3]
+            slopes.append(abs(np.polyfit(out_time[near], output[near], 1)[0]))
     if len(slopes) < 4:
         raise WaveformError("output buffer: too few crossings in the settled window")
+
+    # frequency before the first kick and after the last, which a settled start holds equal
+    windows = isf_windows(period)
+    ends = []
+    for begin, end in (windows[0], windows[-1]):
+        inside = rising[(rising >= begin) & (rising < end)]
+        ends.append(1 / np.polyfit(np.arange(inside.size), inside, 1)[0])
     return {
         "phase": phase, "sensitivity": sensitivity, "period": fitted_period, "bias_phase": bias_phase,
         "bias_points": bias_points, "tank_cm": tank_cm, "swing": swing, "buffer_slope": float(np.mean(slopes)),
+        "frequency_first": ends[0], "frequency_last": ends[1],
     }
 
 
@@ -568,17 +729,19 @@ def main():
     frequency = budget.grid()
 
     # LOCK POINT
-    band, vctrl, kvco = lock_point(run, vdd)
+    points = Oscillator(run, vdd)
+    band, vctrl, kvco = lock_point(points, vdd)
+    lock = points.point(band, vctrl)
 
     # OSCILLATOR
-    run("isf", isf_deck(band, vctrl, vdd, folder / "isf.dat"))
+    run("isf", isf_deck(band, vctrl, points.start(vctrl, band), folder / "isf.dat"))
     oscillator = oscillator_run(folder, vdd)
     tank_log = run("tank", tank_noise_deck(band, vctrl, oscillator["bias_points"], vdd, "tank"))
     vco_phase = budget.oscillator_phase_noise(frequency, oscillator["phase"], oscillator["sensitivity"],
                                               oscillator["bias_phase"], *tank_spectra(folder, frequency))
 
     # BIAS OF THE OSCILLATOR
-    push = pushing(run, band, vctrl, vdd)
+    push = pushing(points, band, vctrl)
     run("bias", bias_noise_deck(printed(tank_log, "v(i_vco)"), "bias"))
     bias_frequency, bias_vectors = budget.read_noise_raw(folder / "bias.raw")
     ivco_current = budget.on_grid(bias_frequency, budget.group_density(bias_vectors, BIAS_GROUPS,
@@ -682,10 +845,18 @@ def main():
         "reset_ps": reset_width * 1e12,
         "vco_pn_1mhz_dbc": free_running,
         "pushing_mhz_per_ua": push / 1e12,
+        "lock_offset_mhz": (lock["frequency"] - F_VCO) / 1e6,
+        "isf_offset_mhz": (oscillator["frequency_first"] - F_VCO) / 1e6,
+        "isf_drift_mhz": (oscillator["frequency_last"] - oscillator["frequency_first"]) / 1e6,
+        "settle_mhz": max(result["settle"] for result in points.results.values() if result["fine"]) / 1e6,
+        "points": len(points.results),
+        "point_runs": sum(1 for name in run.decks if name.startswith("point")),
         "isf_rms": float(np.sqrt(budget.periodic_mean(oscillator["phase"], oscillator["sensitivity"]**2))
                          * KICK_CHARGE * 1e3),
         "dline_edge_fs": dline_sigma * 1e15,
         "obuf_edge_fs": buffer_sigma * 1e15,
+        "cpu_points_s": sum(cpu for name, cpu in run.decks.items() if name.startswith(("pilot", "gates", "point"))),
+        "cpu_isf_s": run.decks["isf"],
         "cpu_s": run.cpu_s,
     }
     summary = {
@@ -695,6 +866,12 @@ def main():
         "isf_phase": oscillator["phase"].tolist(), "isf_rad_per_c": oscillator["sensitivity"].tolist(),
         "charge_curve": {"lateness_s": lateness_points.tolist(), "charge_c": charges.tolist()},
         "mash_shift_s": shift, "pump_duty": duty, "tank_swing_v": oscillator["swing"],
+        "oscillator_points": [
+            {"band": band_key, "vctrl_v": vctrl_key, "push_a": push_key, "frequency_hz": result["frequency"],
+             "settle_hz": result["settle"], "amplitude_v": result["amplitude"], "common_mode_v": result["common_mode"],
+             "long": result["long"], "fine": result["fine"]}
+            for (band_key, vctrl_key, push_key), result in points.results.items()],
+        "cpu_by_deck_s": run.decks,
     }
     (folder / "noise_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     for name, value in figures.items():
