@@ -12,8 +12,9 @@ each one to the output through the loop's transfer functions and integrates it f
 specification's row asks. Every figure in this note is an estimate from the schematic.
 
 The loop is the one at the lock point of that corner. The bench finds the band nearest
-3.117 GHz at vdd/2 with the search's binary rule, measures Kvco there with two more
-transients, and sets vctrl to the lock voltage. The pump gain is the slope of its
+3.117 GHz at vdd/2 with the search's binary rule, measures Kvco there from two more
+points 50 mV either side, and sets vctrl to the lock voltage. Every one of these
+frequencies is read from a settled tank (see Oscillator points). The pump gain is the slope of its
 simulated charge curve, and the filter is hydex_lf's own transimpedance from an AC run,
 so G, H = G/(1 + G) and E = 1/(1 + G) are formed from simulated parts through
 ``model/loop.py``'s definitions. Each source is then a timing noise density at the output
@@ -47,7 +48,11 @@ fitted with their own straight lines, and the step between the two lines at the 
 crossing after the kick gives h(θ) in rad/C. Each window gets its own period because the
 varactor gates are AC-coupled through 20 kΩ and their bias drifts for tens of
 nanoseconds after start-up. A single common period turned that drift into a false
-constant step in every kick (see Design failures).
+constant step in every kick (see Design failures). The run now starts at the lock point's
+running levels, like the oscillator points, and its frequency moves by less than 0.25 MHz
+from the window before the first kick to the one after the last (``isf_drift_mhz``). It
+runs at 100 steps a cycle, where trap's numerical frequency error is smaller than at
+5.2 ps, so it runs about 1.8 MHz above the lock point's own reading (``isf_offset_mhz``).
 
 The cycle's bias points are 16 samples of tp and tn over one undisturbed cycle before the
 first kick. At each one the tank nodes are held by voltage sources and .noise gives the
@@ -60,11 +65,62 @@ for that modulation, so this term is an upper bound.
 
 The tail current of the oscillator comes from hydex_bias through a 20:1 PMOS mirror, so
 the bias's noise reaches the tank as a slow change of the tail current. It is converted
-by the pushing, the change of frequency with 5 µA fed into i_vco, from two 40 ns transients
-at the lock point measured over their last 10 ns. The varactor gates settle slowly, and at
-typical the pushing over the first 6 ns was -0.39 MHz/µA against -0.20 MHz/µA once they had
-settled, so the settled value is used for the offsets of the band, most of which lie below
-their corner near 9 MHz. The bias devices are left out of the tank's noise current.
+by the pushing, the change of frequency with 5 µA fed into or taken from i_vco, from two
+settled points at the lock voltage. Each starts at the amplitude that its tail current
+leaves, 5% below or above the lock point's. Started at the lock point's own amplitude
+instead, the pushed points read a third less pushing at typical, because their varactor
+gates and vctrl then carry the offset of the wrong swing and settle over about 100 ns. The
+settled value is used for the offsets of the band, most of which lie below their corner
+near 9 MHz. The bias devices are left out of the tank's noise current.
+
+Oscillator points
+-----------------
+
+A tank kicked from its operating point runs fast for about 100 ns. The kick leaves its
+AC-coupled varactor gates and vctrl off their bias, since the varactors are nonlinear, and
+they return through 20 kΩ and R3 while the swing settles. The first bench read each
+frequency 3 to 6 ns after such a kick. At typical it put band 16 at vdd/2 2.9 MHz above
+the frequency that a 120 ns run settles at, the lock voltage 23 mV low and Kvco 17% high.
+
+Each point now starts at the tank's running levels in the way of the vco bench
+(``hydex/tank.py``):
+
+- Two pilots in band 16 at vdd/2 give the running common mode, tail level and amplitude.
+- A 1.6 ns gate pilot at each control voltage gives the offset that the swing leaves on
+  the varactor gates and on vctrl. A point holds these nodes against it while the
+  operating point is found, scaled by the square of its amplitude over the gate pilot's.
+- A point runs 6 ns at 5.2 ps steps and its frequency is read from 3 to 6 ns. It is kept
+  when the settling estimate of three windows from 1.5 ns is within 0.5 MHz and its
+  amplitude and common mode are within 3% and 3 mV of the ones it was started at.
+  Otherwise it runs again from its own levels, then once for 14 ns, and a point that still
+  misses stops the bench.
+- The search's decisions take a 4 ns point where it lies more than 1 MHz beyond its
+  settling estimate from 3.117 GHz, and so does the choice between the band found and the
+  one above when it is as clear. The chosen band is then piloted itself, because the
+  square law holds only roughly: piloted in band 16, band 22 at ss_1v14_105C read
+  0.5 MHz fast.
+
+The gates' slow return is not seen by three windows of 1.5 ns, so the readings were checked
+against 120 ns runs of the same points (noise bench at each corner, schematic, MHz above
+3 GHz):
+
+============================== =============== =============== ===============
+Point                          tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C
+============================== =============== =============== ===============
+vdd/2 - 50 mV                  105.15 / 104.94 117.44 / 117.42 110.00 / 109.89
+vdd/2                          111.63 / 111.41 124.94 / 124.90 115.55 / 115.44
+vdd/2 + 50 mV                  118.61 / 118.40 133.21 / 133.11 120.90 / 120.75
+lock voltage                   117.33 / 117.11 117.61 / 117.53 117.14 / 117.02
+lock, 5 µA less tail current   117.95 / 117.76 117.24 / 117.34 118.37 / 118.20
+lock, 5 µA more tail current   116.34 / 116.11 117.74 / 117.52 115.52 / 115.43
+============================== =============== =============== ===============
+
+Each pair is the bench's reading and the 120 ns run's last 10 ns. Kvco comes within 0.5%
+of the settled tank's at every corner. The lock voltage, which the bench takes from the
+vdd/2 point along Kvco, sits within 2.2 mV of the settled tank's lock voltage (the lock
+point's own reading, ``lock_offset_mhz``, shows the same). The pushing is within 3% at
+tt_1v20_27C and ff_1v26_m40C. At ss_1v14_105C it is small, +0.05 MHz/µA in the bench
+against +0.02 MHz/µA settled, and that difference moves jitter_ps by about 0.01 ps.
 
 Pump and bias
 -------------
@@ -116,31 +172,37 @@ are estimates.
 ===================== =============== =============== ===============
 Figure                tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C
 ===================== =============== =============== ===============
-jitter_ps, total      1.65            1.63            2.02
-VCO tank              0.53            0.41            0.66
-bias, i_vco           0.78            0.24            1.22
-pump                  0.67            0.80            0.54
-bias, i_cp            0.49            0.64            0.36
-filter                0.18            0.21            0.13
-delay line            0.011           0.019           0.007
+jitter_ps, total      1.57            1.46            2.00
+VCO tank              0.60            0.44            0.72
+bias, i_vco           0.69            0.21            1.29
+pump                  0.64            0.78            0.52
+bias, i_cp            0.47            0.62            0.34
+filter                0.16            0.20            0.12
+delay line            0.010           0.018           0.006
 output buffer         0.011           0.013           0.009
-MASH, folded          1.05            1.14            1.31
-MASH, straight pump   0.79            0.74            0.76
-reference             0.075           0.080           0.068
-band                  16              21              10
-Kvco (MHz/V)          158             173             126
-Icp, slope (µA)       84.7            80.1            92.7
-bandwidth (MHz)       1.36            1.63            1.05
-reset overlap (ps)    453             623             344
-pushing (MHz/µA)      -0.20           +0.06           -0.29
-VCO L(1 MHz) (dBc/Hz) -101            -107            -99
-CPU (s)               264             256             296
+MASH, folded          0.98            0.93            1.18
+MASH, straight pump   0.69            0.69            0.67
+reference             0.070           0.076           0.064
+band                  16              22              10
+lock voltage (mV)     641             521             645
+Kvco (MHz/V)          135             158             109
+Icp, slope (µA)       84.7            79.9            93.0
+bandwidth (MHz)       1.14            1.46            0.92
+reset overlap (ps)    453             622             344
+pushing (MHz/µA)      -0.16           +0.05           -0.28
+VCO L(1 MHz) (dBc/Hz) -102            -107            -99
+oscillator runs       11              15              11
+CPU (s)               106             118             114
 ===================== =============== =============== ===============
 
-The worst corner is ff_1v26_m40C at 2.02 ps, against the specification's 2.5 ps. The pump
-runs at icp code 3 at every corner. The gain step that would trim it against Kvco is not
-applied, so the ss loop is wider than it would be after the trim. The band is the one
-nearest 3.117 GHz at vdd/2, which is the search's aim but not its count rule.
+These come from the noise bench at commit 6c9092c, one corner at a time on a machine
+shared with other runs. The bench before its points were settled (at 1465fef) gave 1.66,
+1.63 and 2.02 ps, bands 16, 21 and 10, lock voltages of 618, 613 and 638 mV, Kvco of 158,
+173 and 126 MHz/V and pushing of -0.20, +0.06 and -0.29 MHz/µA, in 121, 123 and 126 s of
+CPU. The worst corner is ff_1v26_m40C at 2.00 ps, against the specification's 2.5 ps. The
+pump runs at icp code 3 at every corner. The gain step that would trim it against Kvco is
+not applied, so the loop's bandwidth follows Kvco from corner to corner. The band is the
+one nearest 3.117 GHz at vdd/2, which is the search's aim but not its count rule.
 
 ``doc/plots/phase_noise.png`` shows the output phase noise by source from the tt run,
 made by ``benches/plot_noise.py`` from that run's ``noise_summary.json``.
@@ -149,13 +211,13 @@ made by ``benches/plot_noise.py`` from that run's ``noise_summary.json``.
 
 The largest terms are the modulator, folded through the pump's curve, and the bias's
 i_vco noise. The pump gives about 18% more charge a nanosecond for a late fb than for an
-early one at 1.3 ns (ff), so the folded modulator noise rises from 0.76 to 1.31 ps there
+early one at 1.3 ns (ff), so the folded modulator noise rises from 0.67 to 1.18 ps there
 and the loop settles with fb about 0.2 ns early at every corner. The i_vco sink carries about 50 pA/√Hz at
 1 MHz, mostly from the constant-gm core (its PMOS mirror pair, the core resistor and the
 mirror devices) scaled by the mirrors, and the tail mirror and the pushing turn it into
 phase noise. A low-pass filter on the oscillator's tail gate would remove most of it. The
-tank's own noise at 1 MHz is -120 dBc/Hz from its white part and -106 dBc/Hz with the upper
-bound for flicker (tt).
+tank's own noise at 1 MHz was -120 dBc/Hz from its white part and -106 dBc/Hz with the upper
+bound for flicker in the tt run before the points were settled.
 
 Checks
 ------
