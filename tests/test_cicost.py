@@ -30,7 +30,7 @@ def test_total_counts_every_bench_and_the_fault_reruns(run):
     unit = cicost.deck_ns(run)
     assert unit[0] == pytest.approx(UNIT_S)
     assert sum(each.cpu_s for each in runs if each.fault is None) == pytest.approx(MAIN_S)
-    assert sum(each.cpu_s for each in runs if each.fault == "lf_r1_short") == pytest.approx(FAULT_S)
+    assert sum(each.cpu_s for each in runs if each.fault == "lf_preset_swapped") == pytest.approx(FAULT_S)
 
     # a log under a bench's own sub-folder is not a run
     assert len(runs) == 7
@@ -56,11 +56,11 @@ def test_rows_put_each_corner_in_its_column(run):
     assert header[1:3] == ["tt_1v20_27C", "ss_1v14_105C"]
     rows = {line.split("  ")[0].strip(): line.split() for line in lines[1:-3]}
     assert rows["model"][1:4] == ["400.0", "380.5", "780.5"]
-    assert rows["fault lf_r1_short: model"][-4:-1] == ["390.0", "370.0", "760.0"]
+    assert rows["fault lf_preset_swapped: noise"][-4:-1] == ["390.0", "370.0", "760.0"]
     assert rows["logic"][1:3] == ["50.0", "-"]
 
 
-@pytest.mark.parametrize("where", ["spec/model/ss_1v14_105C", "faults/lf_r1_short/run/spec/model/ss_1v14_105C"])
+@pytest.mark.parametrize("where", ["spec/model/ss_1v14_105C", "faults/lf_preset_swapped/run/spec/noise/ss_1v14_105C"])
 def test_a_bench_without_cpu_fails(run, where):
     shutil.copy(CASES / "no_cpu.log", run / where / "command.log")
     with pytest.raises(CostError, match="printed no cpu_s"):
@@ -101,7 +101,7 @@ def test_a_missing_report_or_log_fails(run):
 
 def test_a_fault_without_its_rerun_fails(run):
     shutil.rmtree(run / "faults")
-    with pytest.raises(CostError, match="lf_r1_short left no bench run"):
+    with pytest.raises(CostError, match="lf_preset_swapped left no bench run"):
         cicost.config_runs(run)
 
 

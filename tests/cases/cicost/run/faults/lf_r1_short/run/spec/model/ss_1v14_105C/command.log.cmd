@@ -1,1 +1,0 @@
-bash -e -o pipefail -c 'python3 benches/model.py'
