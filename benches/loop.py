@@ -37,7 +37,10 @@ SHORT_CYCLES = 10
 SHORT_SIGNS = {"late": 1, "early": -1}  # fb late or early by SHORT_PHASE_ERROR
 WHOLE_COLUMNS = ["ref_d", "fb", "tp", "tn", "vctrl", "tail"]
 # The settling run has no analog node at the oscillator's rate, so its steps follow the pump's edges
-SETTLE_STEP = 100e-12
+# The kit flip-flops of the PFD can collapse trap's time step when fb and ref_d edges nearly meet, at a
+# place that moves with any change of the step grid (1.03 us at typical once, 1.12 us at 200 ps). A run
+# that stops so is run once more on a grid 3% finer, and the bench prints how many it took.
+SETTLE_STEPS = (100e-12, 97e-12)
 
 # BAND TABLE AND FIT
 # The band is chosen by the logic's search from a table at vdd/2. A band's plates settle through
@@ -409,7 +412,8 @@ def gains_deck(band, vctrl, vdd):
     return "\n".join(lines) + "\n"
 
 
-def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, t_stop, data_path):
+def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, t_stop, data_path,
+                  step=SETTLE_STEPS[0]):
     """Transistor bias, delay line, sampler, PFD, pump and filter around a fitted oscillator and divider."""
     levels, frequencies = oscillator.table()
     curve = ", ".join(f"{level:.4f},{value:.6e}" for level, value in zip(levels, frequencies))
@@ -456,10 +460,11 @@ def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, 
         ".control",
         "option method=trap",
         "option klu",
-        "* At typical the step collapsed at 1.03 us on a PFD reset shortly after an fb edge. 1 Tohm from every",
-        "* node to ground carried it through, and its 1 pA is a thousandth of the pump's allowed leakage.",
+        "* 1 Tohm from every node to ground carried the typical run past a collapsed step at 1.03 us. It is no",
+        "* cure, so a stopped run is repeated on a finer grid. Its 1 pA is a ten-thousandth of the pump's",
+        "* allowed leakage.",
         "option rshunt=1e12",
-        f"tran {SETTLE_STEP:.4e} {t_stop:.4e} 0 {SETTLE_STEP:.4e}",
+        f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}",
         f"wrdata {data_path} v(ref_d) v(fb) v(vctrl) v(phase)",
         ".endc",
         ".end",
@@ -884,8 +889,10 @@ def settling_run(folder, oscillator, table_fb, rises, vdd):
     ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, PHASE_ERROR)
     data = folder / "settle.data"
     t_hold_release = first_fb + 0.5e-9
-    cpu = simulate(folder, "settle", settling_deck(oscillator, table_fb, vctrl, ref_delay, t_hold_release,
-                                                   T_SETTLE, data))
+    decks = [settling_deck(oscillator, table_fb, vctrl, ref_delay, t_hold_release, T_SETTLE, data, step)
+             for step in SETTLE_STEPS]
+    cpu, attempts = run_through(folder, "settle", decks)
+    print(f"settle_attempts = {attempts}")
     wave = edges.read_wrdata(data, columns)
     figures, ref_edges, fb_edges = lock_from(wave, vdd)
     divider_error, fb_spread = check_divider(wave, fb_edges, rises)
@@ -895,6 +902,21 @@ def settling_run(folder, oscillator, table_fb, rises, vdd):
     run = {"wave": wave, "ref_edges": ref_edges, "fb_edges": fb_edges, "response": response,
            "divider_error": divider_error, "fb_spread": fb_spread}
     return figures, run, float(wave["vctrl"][-1]), pre_cpu, cpu
+
+
+def run_through(folder, name, decks, run=simulate):
+    """Run DECKS in turn until one is not stopped by a collapsed time step, and return the CPU of every
+    attempt and their count. Any other failure, or the last deck's, is raised."""
+    cpu = 0.0
+    for attempt, deck in enumerate(decks, 1):
+        try:
+            return cpu + run(folder, f"{name}{attempt}", deck), attempt
+        except spice.SimulationError as failure:
+            cpu += failure.cpu_s
+            if "Timestep too small" not in str(failure) or attempt == len(decks):
+                raise
+            print(f"{name} attempt {attempt} stopped: {failure}", file=sys.stderr)
+    raise spice.SimulationError(f"{name}: no deck to run")
 
 
 def whole_pre(folder, band, oscillator, start, vdd):

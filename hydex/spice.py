@@ -20,7 +20,11 @@ FATAL = re.compile(r"^\s*(Error|ERROR)\b|doAnalyses: |Timestep too small|simulat
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed, with the CPU seconds it spent where ngspice ran."""
+
+    def __init__(self, message, cpu_s=0.0):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 def signoff_paths():
@@ -65,12 +69,13 @@ def run(deck, folder, name="run"):
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    if child.returncode != 0:
-        raise SimulationError(f"ngspice exited {child.returncode} on {deck_path}, see {log_path}")
+    cpu = usage.ru_utime + usage.ru_stime
     bad = FATAL.search(text)
     if bad:
-        raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' on {deck_path}, see {log_path}")
-    return usage.ru_utime + usage.ru_stime
+        raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' on {deck_path}, see {log_path}", cpu)
+    if child.returncode != 0:
+        raise SimulationError(f"ngspice exited {child.returncode} on {deck_path}, see {log_path}", cpu)
+    return cpu
 
 
 def header_and_cells(kit_cells=False):

@@ -116,3 +116,37 @@ def test_point_reads_its_mean_control_voltage(tmp_path):
     assert result["vctrl"] == pytest.approx(0.655, abs=1e-4)
     assert result["frequency"] == pytest.approx(3.1e9, rel=1e-5)
     assert "vctrl" not in tank.measure(path, loop.POINT, ["tp", "tn", "tail", "other"])
+
+
+# SETTLING RUN ATTEMPTS
+
+def failing(messages):
+    """Stand-in for the deck runner that fails with each of MESSAGES in turn, then runs for 10 s."""
+    calls = []
+
+    def run(folder, name, deck):
+        calls.append(name)
+        if len(calls) <= len(messages):
+            raise spice.SimulationError(messages[len(calls) - 1], cpu_s=7.0)
+        return 10.0
+    return run, calls
+
+
+def test_a_collapsed_step_is_run_again_on_the_next_grid_and_both_are_counted():
+    run, calls = failing(["ngspice reported 'Timestep too small' on settle1.sp"])
+    assert loop.run_through("folder", "settle", ["deck a", "deck b"], run) == (17.0, 2)
+    assert calls == ["settle1", "settle2"]
+
+
+def test_a_run_that_goes_through_is_not_repeated():
+    run, calls = failing([])
+    assert loop.run_through("folder", "settle", ["deck a", "deck b"], run) == (10.0, 1)
+    assert calls == ["settle1"]
+
+
+@pytest.mark.parametrize("messages", [["ngspice exited 1 on settle1.sp"],
+                                      ["ngspice reported 'Timestep too small'"] * 2])
+def test_any_other_failure_or_the_last_attempt_is_raised(messages):
+    run, _ = failing(messages)
+    with pytest.raises(spice.SimulationError):
+        loop.run_through("folder", "settle", ["deck a", "deck b"], run)
