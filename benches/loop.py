@@ -735,6 +735,7 @@ def print_pre(pre):
     print(f"whole_settle_mhz = {pre['settle'] / 1e6:.3f}")
     print(f"whole_vctrl_v = {pre['vctrl']:.4f}")
     print(f"fit_offset_mhz = {pre['offset'] / 1e6:.3f}")
+    print(f"fit_offset_abs_mhz = {abs(pre['offset']) / 1e6:.3f}")
     print(f"short_vctrl_start_v = {pre['vctrl_start']:.4f}")
 
 

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the specification and the plan, each
 working concrete cases through it with numbers and no circuit simulation. A second reading of the plan added six more cases (R2-1 to R2-6), and a
-review of the revised plan after the first loop added DR-11 to DR-16. The table keeps each finding that held, its severity, the fix now in the design, and the test or run that covers it.
+review of the revised plan after the first loop added DR-11 to DR-16. A third review, of the built design at three corners,
+found R3-1 to R3-8. R3-8 is fixed and has its row below. R3-1 to R3-7 are not fixed yet and stand together in
+``signoff/pending``. The table keeps each finding that held, its severity, the fix now in the design, and the test or run that covers it.
 Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -191,3 +193,17 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        +17% of the mean there. The vco bench samples seven control voltages on the kept bands and their neighbours,
        and its kvco_spread row reads 15.7% and 27.4% at tt and ff, where the drift widens the reach, so the row
        stands in ``signoff/pending``.
+   * - R3-8
+     - The settling run's oscillator was fitted from points read 8 ns after a kick, before the varactor gates and the
+       swing had settled, so it ran about 5.5 MHz faster than the whole transistor deck, whose 2 µs run from those
+       presets was still settling (drift 13.2 ps). The transistor run started fb late from that frequency error, so
+       its correction could not come out with the wrong sign.
+     - Can void the lock rows' evidence
+     - Every point of the loop bench's band table and fit starts at the tank's running levels and must settle within
+       0.25 MHz. A pre-run of the whole deck at the fit's lock voltage checks the fit, and the transistor runs start
+       where the whole deck itself runs at the lock frequency, with fb late and with fb early. The noise and model
+       benches read their oscillator points in the same way.
+     - The loop bench prints fit_offset_mhz (the fit 0.06 MHz below the whole deck at tt_1v20_27C, 0.11 MHz above it at
+       ss_1v14_105C) and both corrections, each of its own sign, at every corner. ``make loop-whole`` at tt_1v20_27C
+       on the mended fit is recorded in ``runs/``.
+

@@ -168,8 +168,18 @@ Noise bench
 - **Pump rails with both currents on.** With up and down both steered to vcp the dummy node takes nothing, and
   the DC solution put the replica amplifier on its rail and 404 µA into vcp. The noise run with both currents
   on holds vgp at the value that the amplifier sets with both currents off.
-- **Pushing twice too high.** Over the first 6 ns the oscillator moved -0.39 MHz/µA of i_vco at typical, and
-  -0.20 MHz/µA once the varactor gates had settled. The pushing runs last 40 ns.
+- **Lock point read from a kicked tank.** Each frequency was read 3 to 6 ns after a kick from the operating point,
+  while the AC-coupled varactor gates and vctrl, which the varactors' channel charge steps by about 5 mV, were
+  still settling. At typical band 16 at vdd/2 read 2.9 MHz fast, the lock voltage came out 23 mV low and Kvco 17%
+  high, and at ss_1v14_105C the search kept band 21 instead of 22. Each point now starts at the tank's running
+  levels, with the gates and vctrl held against their kick offset, and is checked on its settling estimate,
+  amplitude and common mode. The chosen band is piloted itself. Runs of 120 ns agree within 0.2 MHz.
+- **Pushing from the wrong start.** Pushed points started at the unpushed amplitude, or at a common mode scaled
+  from the pilot, and read a third less pushing at typical. Each pushed point now starts at the amplitude that its
+  tail current leaves and at its own levels.
+- **Buffer slope without samples.** With the tank at the lock frequency its crossings stay at one place on the
+  100-step grid, and at ss_1v14_105C a ±4 ps window held two samples every time and the bench stopped. The slope
+  is now taken from the three nearest samples.
 
 Model bench
 -----------
@@ -447,3 +457,44 @@ Divider bench run time, second pass
 - **Open: first period after reset at the slow corner.** At ss_1v14_105C and 3.43 GHz the divider's first period
   after its reset lasted 17.74 input periods with 16 commanded, while every later period counted right. Whether it
   miscounts or its delay is still settling is not resolved, and the relock budget assumes a clean restart.
+
+Loop bench, fourth pass
+-----------------------
+
+- **Settling run locked a faster oscillator than the product's.** The fit read each control voltage 8 ns after a
+  kick from the operating point. The varactor gates, AC-coupled and biased through 20 kΩ from a high-impedance
+  ladder, and the swing settle over about 100 ns, so the tank read about 5 MHz fast, and the whole transistor deck,
+  run for 2 µs from those presets, was still settling (drift 13.2 ps). Each band and fit point now starts at the
+  tank's running levels from two pilots, with the gates held against the kick's offset from a short pilot at the
+  point's control voltage, and reads three windows from 4 to 16 ns that must agree within 0.25 MHz. The point sits
+  at its mean control voltage, which the tank's rectified pull moves by about 1 mV. At tt_1v20_27C the search
+  now keeps band 17 (3.1235 GHz at vdd/2) instead of band 16, and the lock voltage moved from 0.656 to 0.553 V.
+- **No check against the whole deck.** The fit was never compared with the deck it stands for. A pre-run of the
+  whole transistor deck, pump held, now reads the tank over the same windows at the fit's lock voltage, each window
+  against the fit at that window's mean control voltage, because the tank's pull steps vctrl by about 4 mV and R3
+  takes about 10 ns to return it. The fit was 0.06 MHz below the whole deck at tt_1v20_27C and 0.11 MHz above it at
+  ss_1v14_105C. The transistor runs start at the voltage where the whole deck itself runs at the lock frequency.
+- **Correction sign that could not fail.** The transistor run started fb late from a pre-run several MHz off, so
+  vctrl rose from the frequency error as well as from the phase error. It now runs twice from the whole deck's own
+  lock voltage, fb late and fb early, and each correction must have its own sign (+4.4 and -7.1 mV at
+  tt_1v20_27C, +9.9 and -17.8 mV at ss_1v14_105C).
+- **Time step collapsed in the settling run.** With the new presets the typical run stopped at 1.03 µs with a time
+  step of 1e-22 s, shortly after nearly coincident fb and ref_d edges had clocked the PFD's kit flip-flops. The
+  stop moves with any change of the grid (it came at 1.12 µs on a 200 ps grid, with or without 1 TΩ from every
+  node to ground and with itl4 at 50), so it is a solver failure rather than a circuit one. A run that stops so is
+  run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts.
+
+Divider bench run time, third pass
+----------------------------------
+
+- **Every ratio at every frequency.** The bench ran the full sweep of 16 to 31 and the modulator sequence at all
+  three frequencies. The row needs them at the highest band's top only, where the cells' windows are tightest, so
+  the lowest band's bottom now runs the search's ratio 16 alone with the word held, and the lock frequency the
+  search's 16, the monitor's 25 and the modulator's 21 to 29. The bench took 624 s of CPU at tt_1v20_27C against
+  1190 s for the old bench in the same session, with 0 miscounts at every corner.
+- **Stopping the settling run at the first rise.** ``stop when`` cut the 3.117 GHz settling run from 14.3 to 10.1 s,
+  but ngspice 45 then reports "Too many iterations without convergence", which is rightly fatal, so the settling
+  run keeps its fixed stop.
+- **Looser Newton tolerances.** On a 30 ns slice at 3.54 GHz every step ran at the 50-a-cycle maximum with none
+  rejected, and reltol 1e-2 saved 3 to 6% of the iterations without saving CPU, so the defaults stay.
+
