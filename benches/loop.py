@@ -35,7 +35,7 @@ PRE_WINDOWS = (4e-9, 16e-9)
 PRE_TOLERANCE = 0.25e6
 SHORT_CYCLES = 10
 SHORT_SIGNS = {"late": 1, "early": -1}  # fb late or early by SHORT_PHASE_ERROR
-WHOLE_COLUMNS = ["ref_d", "fb", "tp", "tn", "vctrl", "tail"]
+WHOLE_COLUMNS = ["ref_d", "fb", "tp", "tn", "vctrl", "tail", "c1top", "vcp"]
 # The settling run has no analog node at the oscillator's rate, so its steps follow the pump's edges
 # The kit flip-flops of the PFD can collapse trap's time step when fb and ref_d edges nearly meet, at a
 # place that moves with any change of the step grid (1.03 us at typical once, 1.12 us at 200 ps). A run
@@ -52,6 +52,7 @@ SETTLE_STEPS = (100e-12, 97e-12)
 WINDOW_MARGIN = 0.3  # control window vdd/2 +- (vdd/2 - 0.3), as the vco bench sweeps it
 FIRST_BANDS = (0, 8, 16, 24, 31)
 FIT_POINTS = 7
+LOCK_POINTS_V = (-0.03, 0.0, 0.03)  # about the first fit's lock voltage
 TANK_F = 1.7e-12  # differential tank capacitance near 3.1 GHz, sizes the kicks
 PILOT_KICK_V = 0.6  # differential, near the running amplitude
 PILOT = tank.Timing(stop=6e-9, start=3e-9, tolerance=math.inf)  # only its levels and amplitude are used
@@ -183,7 +184,8 @@ def transistor_loop(band, vctrl, start, ref_delay, t_hold_release, t_stop, data_
         "* ngspice cuts trtol to 1 for the modulator's bridges, and the step cap holds the accuracy",
         "set xtrtol=7",
         f"tran {1 / F_VCO / STEPS_PER_CYCLE:.4e} {t_stop:.4e} 0 {1 / F_VCO / STEPS_PER_CYCLE:.4e}",
-        f"wrdata {data_path} v(ref_d) v(fb) v(xpll.tp) v(xpll.tn) v(vctrl) v(xpll.xvco.tail)",
+        f"wrdata {data_path} v(ref_d) v(fb) v(xpll.tp) v(xpll.tn) v(vctrl) v(xpll.xvco.tail) v(xpll.xlf.c1top)"
+        " v(xpll.vcp)",
         ".endc",
         ".end",
     ]
@@ -529,6 +531,12 @@ def choose_band(runs, vdd):
     raise spice.SimulationError("band run: the search's choice did not settle")
 
 
+def fit_points(found, band):
+    """Mean control voltages and frequencies of BAND's points in FOUND, in order of the voltage."""
+    points = sorted((result["vctrl"], result["frequency"]) for (each, _), result in found.items() if each == band)
+    return [volts for volts, _ in points], [frequency for _, frequency in points]
+
+
 def fit_oscillator(levels, frequencies, vctrl_load):
     """Shape-preserving curve through the fit's points, the lock voltage on it and its slope there."""
     levels = tuple(float(value) for value in levels)
@@ -640,26 +648,29 @@ def check_divider(wave, fb_edges, rises):
 
 # MEASUREMENTS
 
-def sequence_offset():
-    """Mean lag of fb edges behind the first one from the divider's ratios alone, in seconds.
+def sequence_offset(cycles=lockmeas.WINDOW_CYCLES):
+    """Mean lag of fb edges behind the first one from the divider's ratios alone over CYCLES periods, in seconds.
 
-    A phase error is set against the mean over one modulator pattern after the first period, which
-    divides by the integer part alone, rather than against the first edge.
+    A phase error is set against the mean over the periods after the first one, which divides by the
+    integer part alone, rather than against the first edge. The settling run takes one modulator
+    pattern. A short run takes its own judged periods, because the pattern's lag over ten periods
+    alone can carry more charge than the phase error.
     """
-    pattern = np.array(mash.divider_ratios(RATIO_INT, RATIO_FRAC, 32)) - RATIO
+    pattern = np.array(mash.divider_ratios(RATIO_INT, RATIO_FRAC, cycles)) - RATIO
     lag = np.cumsum(pattern) / F_VCO
     return float(lag.mean())
 
 
-def first_alignment(wave, vdd, phase_error):
-    """Reference delay that puts fb's edges PHASE_ERROR after ref_d on the pattern's mean, and fb's first edge."""
+def first_alignment(wave, vdd, phase_error, cycles=lockmeas.WINDOW_CYCLES):
+    """Reference delay that puts fb's edges PHASE_ERROR after ref_d on their mean over CYCLES periods, and
+    fb's first edge."""
     fb_edges = edges.crossings(wave["time"], wave["fb"], vdd / 2)
     ref_edges = edges.crossings(wave["time"], wave["ref_d"], vdd / 2)
     if fb_edges.size == 0 or ref_edges.size == 0:
         raise spice.SimulationError("pre-run: the divider or the reference path never switched")
     first_fb = fb_edges[0]
     nearest_ref = ref_edges[0] + T_REF * round((first_fb - ref_edges[0]) / T_REF)
-    ref_delay = 1e-9 + (first_fb + sequence_offset() - phase_error) - nearest_ref
+    ref_delay = 1e-9 + (first_fb + sequence_offset(cycles) - phase_error) - nearest_ref
     while ref_delay < 0.5e-9:
         ref_delay += T_REF
     return ref_delay, first_fb
@@ -782,10 +793,16 @@ def presets(folder, vdd):
     print(f"band_f_ghz = {table[band] / 1e9:.5f}")
     print(f"bands_simulated = {len(simulated)}")
 
+    # The window's points leave the curve up to 0.4 MHz off between them where Kvco bends, so three more
+    # points close round the first fit's lock voltage pin it there.
     levels = [round(level, 4) for level in np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, FIT_POINTS)]
     found = runs.points([(band, level) for level in levels], band)
+    oscillator = fit_oscillator(*fit_points(found, band), vctrl_load=0.0)
+    near = [round(oscillator.vctrl_lock + offset, 4) for offset in LOCK_POINTS_V]
+    found.update(runs.points([(band, level) for level in near if (band, level) not in found], band))
+    levels = sorted({level for _, level in found})
     frequencies = [found[(band, level)]["frequency"] for level in levels]
-    oscillator = fit_oscillator([found[(band, level)]["vctrl"] for level in levels], frequencies, vctrl_load=0.0)
+    oscillator = fit_oscillator(*fit_points(found, band), vctrl_load=0.0)
     lock = round(oscillator.vctrl_lock, 4)
     start = runs.warm_starts(band, [lock])[lock]
     cpu["tank"] = runs.cpu
@@ -819,7 +836,7 @@ def two_runs(folder, vdd, summary):
     # side by side, each as one single-threaded ngspice.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, folder, oscillator, table_fb, rises, vdd)
-        transistor = pool.submit(transistor_runs, folder, band, oscillator, start, vdd)
+        transistor = pool.submit(transistor_runs, folder, band, oscillator, start, gains, vdd)
         figures, run, vctrl_settled, cpu["settle_pre"], cpu["settle"] = settling.result()
         # A failed transistor run still leaves the settling run's figures printed.
         try:
@@ -864,7 +881,7 @@ def two_runs(folder, vdd, summary):
         sign = SHORT_SIGNS[name]
         right.append(correction * np.sign(oscillator.kvco) * sign > 0)
         print(f"{name}_miscounts = {miscounts}")
-        print(f"{name}_correction_mv = {correction * 1e3:.3f}")
+        print(f"{name}_correction_mv = {correction * 1e3:.4f}")
     print(f"short_miscounts = {max(result[0] for result in shorts.values())}")
     print(f"short_correction_right = {int(all(right))}")
     for name, value in cpu.items():
@@ -961,25 +978,36 @@ def mean_over(time, value, begin, end):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def transistor_short(folder, name, band, vctrl, start, pre_wave, phase_error, vdd):
+def transistor_short(folder, name, band, vctrl, start, pre_wave, phase_error, gains, vdd):
     """Ten reference cycles of the whole transistor deck from VCTRL, fb PHASE_ERROR late."""
-    ref_delay, first_fb = first_alignment(pre_wave, vdd, phase_error)
+    ref_delay, first_fb = first_alignment(pre_wave, vdd, phase_error, SHORT_CYCLES)
     data = folder / f"{name}.data"
     t_stop = first_fb + (SHORT_CYCLES + 0.5) * T_REF
     cpu = simulate(folder, name, transistor_loop(band, vctrl, start, ref_delay, first_fb + 0.5e-9, t_stop, data))
     wave = edges.read_wrdata(data, WHOLE_COLUMNS)
     miscounts, counts = count_check(wave, vdd)
-    release = np.searchsorted(wave["time"], first_fb + 0.5e-9)
-    correction = float(wave["vctrl"][-1] - wave["vctrl"][release])
-    return miscounts, counts, correction, cpu
+    release = int(np.searchsorted(wave["time"], first_fb + 0.5e-9))
+    return miscounts, counts, filter_correction(wave, release, gains), cpu
 
 
-def transistor_runs(folder, band, oscillator, start, vdd):
+def filter_correction(wave, release, gains):
+    """Change of the filter's charge from sample RELEASE to the end, as the voltage it settles to on the
+    filter's whole capacitance.
+
+    vctrl at the end of a short run follows the last few pump pulses, which the modulator's pattern
+    moves by tens of millivolts, so the pump's net charge is read from every capacitor of the filter.
+    """
+    parts = {"c1top": gains["c1"], "vcp": gains["c2"], "vctrl": gains["c3"] + gains["vctrl_load"]}
+    charge = sum(capacitance * (wave[node][-1] - wave[node][release]) for node, capacitance in parts.items())
+    return float(charge / sum(parts.values()))
+
+
+def transistor_runs(folder, band, oscillator, start, gains, vdd):
     """The pre-run, then fb late and fb early side by side from the whole deck's own lock voltage."""
     pre = whole_pre(folder, band, oscillator, start, vdd)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(SHORT_SIGNS)) as pool:
         jobs = {name: pool.submit(transistor_short, folder, name, band, pre["vctrl_start"], start, pre["wave"],
-                                  sign * SHORT_PHASE_ERROR, vdd)
+                                  sign * SHORT_PHASE_ERROR, gains, vdd)
                 for name, sign in SHORT_SIGNS.items()}
         return pre, {name: job.result() for name, job in jobs.items()}
 

@@ -150,3 +150,36 @@ def test_any_other_failure_or_the_last_attempt_is_raised(messages):
     run, _ = failing(messages)
     with pytest.raises(spice.SimulationError):
         loop.run_through("folder", "settle", ["deck a", "deck b"], run)
+
+
+# SHORT RUNS
+
+GAINS = {"c1": 93e-12, "c2": 1.2e-12, "c3": 0.9e-12, "vctrl_load": 0.8e-12}
+
+
+def filter_wave(c1top, vcp, vctrl):
+    """Two samples of each filter node, from the first to the second value of each pair."""
+    return {"time": np.array([0.0, 1e-9]), "c1top": np.array(c1top), "vcp": np.array(vcp),
+            "vctrl": np.array(vctrl)}
+
+
+def test_filter_correction_weighs_each_node_by_its_capacitance():
+    total = sum(GAINS.values())
+    assert loop.filter_correction(filter_wave([0.5, 0.501], [0.5, 0.5], [0.5, 0.5]), 0, GAINS) == \
+        pytest.approx(1e-3 * 93e-12 / total)
+    # A pulse still on C2 at the end counts at C2's share, not as a change of vctrl
+    assert loop.filter_correction(filter_wave([0.5, 0.5], [0.5, 0.56], [0.5, 0.53]), 0, GAINS) == \
+        pytest.approx((1.2e-12 * 0.06 + 1.7e-12 * 0.03) / total)
+
+
+def test_filter_correction_follows_the_charge_in_both_directions():
+    up = loop.filter_correction(filter_wave([0.5, 0.5008], [0.5, 0.52], [0.5, 0.51]), 0, GAINS)
+    down = loop.filter_correction(filter_wave([0.5008, 0.5], [0.52, 0.5], [0.51, 0.5]), 0, GAINS)
+    assert up > 0 and down == pytest.approx(-up)
+
+
+def test_short_runs_align_on_their_own_judged_periods():
+    lag = np.cumsum(np.array(loop.mash.divider_ratios(loop.RATIO_INT, loop.RATIO_FRAC, 32)) - loop.RATIO)
+    assert loop.sequence_offset(10) == pytest.approx(lag[:10].mean() / loop.F_VCO)
+    assert loop.sequence_offset() == pytest.approx(lag.mean() / loop.F_VCO)
+    assert abs(loop.sequence_offset(10) - loop.sequence_offset()) > 1e-12

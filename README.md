@@ -54,24 +54,25 @@ prints its own figures.
 | logic_bench failures | 0 of 112 checks in 15 cases | | | 0 | logic (RTL with the model, no corner) |
 | reset_unknowns | 0 | | | 0 | reset (Icarus, no corner) |
 
-The loop bench runs the specification's two-run form, because the whole transistor deck costs about 10 s of CPU
-for each nanosecond, so 2 µs would need over five hours a corner:
+The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
+for each simulated nanosecond, depending on the machine, so 2 µs would need hours a corner:
 
+- The band table and the fit are read from settled tanks. Each point starts at the tank's running levels, with
+  the varactor gates held against the kick's offset, and three windows from 4 to 16 ns must agree within
+  0.25 MHz. The band is chosen by the search's own rule.
+- A pre-run of the whole transistor deck, pump held, reads the tank at the fit's lock voltage and prints the
+  fit's offset from it (row loop_fit_offset, within 0.5 MHz).
 - The settling run has the transistor bias, delay line, sampler, PFD, charge pump and filter around an oscillator
-  whose phase is an integrated node and a counting divider, both fitted at the same corner. Its band and lock
-  voltage come from the bench's own fit. It starts with fb 0.2 ns late and runs 2 µs. The lock figures come from
-  this run, and the model's response to the same step is compared with it. The lock transient is
-  `doc/plots/lock_transient.png`.
-- The transistor run starts at the fit's lock voltage with fb 0.1 ns late, and runs ten reference cycles with
-  every analog block as transistors and the modulator acting through d_cosim. It checks the count of VCO cycles in
-  each fb period against the modulator's ratios, and that the pump moves vctrl the way that removes the phase
-  error.
+  whose phase is an integrated node and a counting divider, both fitted at the same corner. It starts with fb
+  0.2 ns late and runs 2 µs. The lock figures come from this run, and the model's response to the same step is
+  compared with it. The lock transient is `doc/plots/lock_transient.png`.
+- Two transistor runs start where the whole deck itself runs at the lock frequency, one with fb 0.1 ns late and
+  one with fb 0.1 ns early, and each runs ten reference cycles with every analog block as transistors and the
+  modulator acting through d_cosim. They check the count of VCO cycles in each fb period against the modulator's
+  ratios, and that the pump moves vctrl the way that removes each phase error.
 
-The loop bench's figures come from runs of this state at each corner. It took 2224, 2180 and 2260 s of CPU at
-tt, ss and ff (settling run about 1250 s and transistor run about 700 s beside it). The model bench took about
-840 to 950 s a corner, the divider bench 2811 s at ss (three runs side by side), the vco bench 1030 to 1100 s, and the noise bench about 230 s. Rows that are not met yet, and parts
-not built yet, stand in
-`signoff/pending`, which CI prints.
+`make loop-whole` runs the whole transistor deck for 2 µs from the same presets, and its output is recorded in
+`runs/`. Rows that are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -88,6 +89,9 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus and `signoff`
   pending list. CI runs `bash .ci/run`, which installs the Python packages first and then calls `make check`.
 
 `make loop-whole` runs the whole transistor deck for 2 µs. It needs hours of CPU a corner, so it stays out of CI.
+`make ci-cost`, run by hand after `make check`, prints every bench's CPU at every corner and each fault's reruns
+from that run's logs, in seconds and in deck-ns (the CPU of one nanosecond of the whole transistor deck at
+typical in the same run, the loop bench's slice), against the budget of 2,000 deck-ns. It gates nothing.
 `make plots` remakes the tuning and lock plots in `doc/plots/`, and `python3 benches/plot_noise.py` the phase noise by
 source from a noise run at typical.
 
@@ -99,9 +103,10 @@ source from a noise run at typical.
 | `rtl/` | synthesisable SystemVerilog of the control logic, top hydex_ctrl |
 | `model/` | real-number SystemVerilog models of the analog blocks (top hydex_pll_model), the loop equations, the jitter budget, the monitor's correlator and fit |
 | `benches/` | ngspice decks and Python command benches, the co-simulation wrappers, plot generators |
-| `hydex/` | measurement code used by the benches (edge times, lock figures, modulator model) |
+| `hydex/` | measurement code used by the benches (edge times, settled tank points, lock figures, modulator model, CI cost) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | block notes, design review, design failures, plots |
+| `runs/` | recorded results of runs outside CI (the whole transistor deck, CI's cost) |
 
 Python packages: numpy, scipy, matplotlib and pytest, installed by `.ci/run` from PyPI.
