@@ -72,7 +72,8 @@ def run(deck, folder, name="run"):
     cpu = usage.ru_utime + usage.ru_stime
     bad = FATAL.search(text)
     if bad:
-        raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' on {deck_path}, see {log_path}", cpu)
+        line = text[bad.start():].split("\n", 1)[0].strip()[:200]
+        raise SimulationError(f"ngspice reported '{line}' on {deck_path}, see {log_path}", cpu)
     if child.returncode != 0:
         raise SimulationError(f"ngspice exited {child.returncode} on {deck_path}, see {log_path}", cpu)
     return cpu

@@ -11,3 +11,21 @@ def test_a_missing_cosimulation_image_is_fatal():
 def test_a_clean_log_is_not_fatal():
     log = "Note: Starting dynamic gmin stepping\nUsing KLU as Direct Linear Solver\nNo. of Data Rows : 14819\n"
     assert spice.FATAL.search(log) is None
+
+
+def test_a_collapsed_step_is_named_in_the_failure_with_the_cpu_spent(tmp_path, monkeypatch):
+    # A stand-in for ngspice that prints a stopped transient as ngspice 45 does, on one line with its progress
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nprintf ' Reference value :  1.0e-06doAnalyses: TRAN:  Timestep too small; "
+                    "time = 1.19e-06, timestep = 1.25e-22: trouble with node \"mid\"\\n\\ntran simulation(s) aborted\\n'\n"
+                    "exit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    try:
+        spice.run("* deck\n.end\n", tmp_path / "run", name="settle")
+    except spice.SimulationError as failure:
+        assert "Timestep too small; time = 1.19e-06" in str(failure)
+        assert failure.cpu_s >= 0
+    else:
+        raise AssertionError("a stopped transient passed")
