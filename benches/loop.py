@@ -34,7 +34,8 @@ T_PRE = 16e-9
 PRE_WINDOWS = (4e-9, 16e-9)
 PRE_TOLERANCE = 0.25e6
 SHORT_CYCLES = 10
-SHORT_SIGNS = {"late": 1, "early": -1}  # fb late or early by SHORT_PHASE_ERROR
+# The short run's periods after the release: fb late by SHORT_PHASE_ERROR up to the first end, then early
+SHORT_SEGMENTS = (("late", 1, 5), ("early", -1, SHORT_CYCLES))
 WHOLE_COLUMNS = ["ref_d", "fb", "tp", "tn", "vctrl", "tail", "c1top", "vcp"]
 # The settling run has no analog node at the oscillator's rate, so its steps follow the pump's edges
 # The kit flip-flops of the PFD can collapse trap's time step when fb and ref_d edges nearly meet, at a
@@ -109,9 +110,19 @@ def head(title, levels=True):
 
 
 def reference(ref_delay):
+    """Reference source behind the pad driver: a pulse train from REF_DELAY, or a rising edge at each of
+    the times in REF_DELAY when it is a sequence."""
+    if np.ndim(ref_delay) == 0:
+        source = f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"
+    else:
+        corners = ["0 0"]
+        for rise in ref_delay:
+            corners += [f"{rise:.6e} 0", f"{rise + 50e-12:.6e} {{vdd}}", f"{rise + T_REF / 2:.6e} {{vdd}}",
+                        f"{rise + T_REF / 2 + 50e-12:.6e} 0"]
+        source = "vref refsrc 0 pwl(" + " ".join(corners) + ")"
     return [
         "* REFERENCE THROUGH A PAD DRIVER AND THE REFERENCE PIN",
-        f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
+        source,
         "rref refsrc refdrv 100",
         f"xcw_refdrv refdrv 0 cparasitic c={REF_PIN_LOAD:.4e}",
         "xrefinv1 refmid refdrv vdd 0 sg13g2_inv_2",
@@ -872,17 +883,15 @@ def two_runs(folder, vdd, summary):
     print(f"step_error_pct = {step_error * 100:.2f}")
     if isinstance(short, Exception):
         raise short
-    pre, shorts = short
+    pre, (miscounts, counts, corrections, cpu["short"]) = short
     cpu["pre"] = pre["cpu"]
     print_pre(pre)
     # fb late must raise the control voltage to speed the oscillator up, and fb early lower it
     right = []
-    for name, (miscounts, counts, correction, cpu[name]) in shorts.items():
-        sign = SHORT_SIGNS[name]
-        right.append(correction * np.sign(oscillator.kvco) * sign > 0)
-        print(f"{name}_miscounts = {miscounts}")
-        print(f"{name}_correction_mv = {correction * 1e3:.4f}")
-    print(f"short_miscounts = {max(result[0] for result in shorts.values())}")
+    for name, sign, _ in SHORT_SEGMENTS:
+        right.append(corrections[name] * np.sign(oscillator.kvco) * sign > 0)
+        print(f"{name}_correction_mv = {corrections[name] * 1e3:.4f}")
+    print(f"short_miscounts = {miscounts}")
     print(f"short_correction_right = {int(all(right))}")
     for name, value in cpu.items():
         print(f"cpu_s_{name} = {value:.0f}")
@@ -891,8 +900,7 @@ def two_runs(folder, vdd, summary):
                    vctrl_lock=oscillator.vctrl_lock, vctrl_settled=vctrl_settled, kvco=oscillator.kvco,
                    oscillator=dataclasses.asdict(oscillator), gains=gains, model=dataclasses.asdict(params),
                    step_error=step_error, step_s=step, settled_error_s=list(settled),
-                   short_counts={name: [int(value) for value in result[1]] for name, result in shorts.items()},
-                   short_correction_v={name: result[2] for name, result in shorts.items()},
+                   short_counts=[int(value) for value in counts], short_correction_v=corrections,
                    fit_offset_hz=pre["offset"], whole_frequency_hz=pre["frequency"],
                    short_vctrl_start=pre["vctrl_start"], cpu_s=cpu)
 
@@ -978,38 +986,67 @@ def mean_over(time, value, begin, end):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def transistor_short(folder, name, band, vctrl, start, pre_wave, phase_error, gains, vdd):
-    """Ten reference cycles of the whole transistor deck from VCTRL, fb PHASE_ERROR late."""
-    ref_delay, first_fb = first_alignment(pre_wave, vdd, phase_error, SHORT_CYCLES)
-    data = folder / f"{name}.data"
+def transistor_short(folder, band, vctrl, start, pre_wave, gains, vdd):
+    """Ten reference cycles of the whole transistor deck from VCTRL, fb late for the first periods of
+    SHORT_SEGMENTS and early for the rest, with the correction of each part."""
+    rises, first_fb = short_reference(pre_wave, vdd)
+    data = folder / "short.data"
+    release = first_fb + 0.5e-9
     t_stop = first_fb + (SHORT_CYCLES + 0.5) * T_REF
-    cpu = simulate(folder, name, transistor_loop(band, vctrl, start, ref_delay, first_fb + 0.5e-9, t_stop, data))
+    cpu = simulate(folder, "short", transistor_loop(band, vctrl, start, rises, release, t_stop, data))
     wave = edges.read_wrdata(data, WHOLE_COLUMNS)
     miscounts, counts = count_check(wave, vdd)
-    release = int(np.searchsorted(wave["time"], first_fb + 0.5e-9))
-    return miscounts, counts, filter_correction(wave, release, gains), cpu
+    bounds = [release] + [first_fb + (end + 0.5) * T_REF for _, _, end in SHORT_SEGMENTS]
+    samples = [int(np.searchsorted(wave["time"], bound)) for bound in bounds]
+    samples[-1] = wave["time"].size - 1
+    corrections = {name: filter_correction(wave, begin, gains, end)
+                   for (name, _, _), begin, end in zip(SHORT_SEGMENTS, samples[:-1], samples[1:])}
+    return miscounts, counts, corrections, cpu
 
 
-def filter_correction(wave, release, gains):
-    """Change of the filter's charge from sample RELEASE to the end, as the voltage it settles to on the
+def short_reference(pre_wave, vdd):
+    """Rising edges of the reference source that put fb each segment's phase error after ref_d, on the
+    mean of that segment's own periods, and fb's first edge.
+
+    The reference path's delay comes from the pre-run, whose source rose at 1 ns and every period after.
+    """
+    fb_edges = edges.crossings(pre_wave["time"], pre_wave["fb"], vdd / 2)
+    ref_edges = edges.crossings(pre_wave["time"], pre_wave["ref_d"], vdd / 2)
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise spice.SimulationError("pre-run: the divider or the reference path never switched")
+    first_fb = fb_edges[0]
+    path_delay = (ref_edges[0] - 1e-9) % T_REF
+    pattern = np.array(mash.divider_ratios(RATIO_INT, RATIO_FRAC, SHORT_CYCLES)) - RATIO
+    lag = np.cumsum(pattern) / F_VCO
+    targets = []
+    begin = 0
+    for _, sign, end in SHORT_SEGMENTS:
+        offset = lag[begin:end].mean() - sign * SHORT_PHASE_ERROR
+        targets += [first_fb + period * T_REF + offset for period in range(begin + 1, end + 1)]
+        begin = end
+    first = targets[0] - T_REF
+    while first - T_REF - path_delay > 0.5e-9:
+        first -= T_REF
+    earlier = list(np.arange(first, targets[0] - T_REF / 2, T_REF))
+    return [target - path_delay for target in earlier + targets + [targets[-1] + T_REF]], first_fb
+
+
+def filter_correction(wave, release, gains, end=-1):
+    """Change of the filter's charge from sample RELEASE to sample END, as the voltage it settles to on the
     filter's whole capacitance.
 
     vctrl at the end of a short run follows the last few pump pulses, which the modulator's pattern
     moves by tens of millivolts, so the pump's net charge is read from every capacitor of the filter.
     """
     parts = {"c1top": gains["c1"], "vcp": gains["c2"], "vctrl": gains["c3"] + gains["vctrl_load"]}
-    charge = sum(capacitance * (wave[node][-1] - wave[node][release]) for node, capacitance in parts.items())
+    charge = sum(capacitance * (wave[node][end] - wave[node][release]) for node, capacitance in parts.items())
     return float(charge / sum(parts.values()))
 
 
 def transistor_runs(folder, band, oscillator, start, gains, vdd):
-    """The pre-run, then fb late and fb early side by side from the whole deck's own lock voltage."""
+    """The pre-run, then the short run from the whole deck's own lock voltage."""
     pre = whole_pre(folder, band, oscillator, start, vdd)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SHORT_SIGNS)) as pool:
-        jobs = {name: pool.submit(transistor_short, folder, name, band, pre["vctrl_start"], start, pre["wave"],
-                                  sign * SHORT_PHASE_ERROR, gains, vdd)
-                for name, sign in SHORT_SIGNS.items()}
-        return pre, {name: job.result() for name, job in jobs.items()}
+    return pre, transistor_short(folder, band, pre["vctrl_start"], start, pre["wave"], gains, vdd)
 
 
 def main():

@@ -1,4 +1,3 @@
-import os
 import pathlib
 import sys
 
@@ -183,3 +182,36 @@ def test_short_runs_align_on_their_own_judged_periods():
     assert loop.sequence_offset(10) == pytest.approx(lag[:10].mean() / loop.F_VCO)
     assert loop.sequence_offset() == pytest.approx(lag.mean() / loop.F_VCO)
     assert abs(loop.sequence_offset(10) - loop.sequence_offset()) > 1e-12
+
+
+def pre_wave(first_fb, first_ref, stop=30e-9, step=1e-12):
+    """fb and ref_d of a pre-run, each rising once a reference period from the given first edge."""
+    time = np.arange(0.0, stop, step)
+    wave = {"time": time}
+    for name, first in (("fb", first_fb), ("ref_d", first_ref)):
+        phase = (time - first) % loop.T_REF
+        wave[name] = np.where((time >= first) & (phase < loop.T_REF / 2), 1.2, 0.0)
+    return wave
+
+
+def test_short_reference_puts_each_segment_its_own_phase_error_on_its_own_periods():
+    path_delay = 0.37e-9
+    rises, first_fb = loop.short_reference(pre_wave(3.8e-9, 1e-9 + path_delay), 1.2)
+    assert first_fb == pytest.approx(3.8e-9, abs=2e-12)
+    lag = np.cumsum(np.array(loop.mash.divider_ratios(loop.RATIO_INT, loop.RATIO_FRAC, loop.SHORT_CYCLES))
+                    - loop.RATIO) / loop.F_VCO
+    fb = first_fb + np.arange(1, loop.SHORT_CYCLES + 1) * loop.T_REF + lag
+    ref_d = np.array(rises) + path_delay
+    judged = ref_d[np.searchsorted(ref_d, fb - loop.T_REF / 2)]
+    begin = 0
+    for _, sign, end in loop.SHORT_SEGMENTS:
+        assert (fb - judged)[begin:end].mean() == pytest.approx(sign * loop.SHORT_PHASE_ERROR, abs=2e-12)
+        begin = end
+    assert rises[0] > 0.5e-9 and np.all(np.diff(rises) > 0.9 * loop.T_REF)
+
+
+def test_short_reference_without_edges_fails():
+    wave = pre_wave(3.8e-9, 1.4e-9)
+    wave["fb"] = np.zeros_like(wave["time"])
+    with pytest.raises(spice.SimulationError):
+        loop.short_reference(wave, 1.2)

@@ -66,10 +66,10 @@ for each simulated nanosecond, depending on the machine, so 2 µs would need hou
   whose phase is an integrated node and a counting divider, both fitted at the same corner. It starts with fb
   0.2 ns late and runs 2 µs. The lock figures come from this run, and the model's response to the same step is
   compared with it. The lock transient is `doc/plots/lock_transient.png`.
-- Two transistor runs start where the whole deck itself runs at the lock frequency, one with fb 0.1 ns late and
-  one with fb 0.1 ns early, and each runs ten reference cycles with every analog block as transistors and the
-  modulator acting through d_cosim. They check the count of VCO cycles in each fb period against the modulator's
-  ratios, and that the pump moves vctrl the way that removes each phase error.
+- The transistor run starts where the whole deck itself runs at the lock frequency and runs ten reference cycles
+  with every analog block as transistors and the modulator acting through d_cosim, fb 0.1 ns late over the first
+  five periods and 0.1 ns early over the last five. It checks the count of VCO cycles in each fb period against
+  the modulator's ratios, and that the pump's charge into the filter moves the way that removes each phase error.
 
 `make loop-whole` runs the whole transistor deck for 2 µs from the same presets, and its output is recorded in
 `runs/`. Rows that are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
