@@ -201,9 +201,10 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
      - Can void the lock rows' evidence
      - Every point of the loop bench's band table and fit starts at the tank's running levels and must settle within
        0.25 MHz. A pre-run of the whole deck at the fit's lock voltage checks the fit, and the transistor runs start
-       where the whole deck itself runs at the lock frequency, with fb late and with fb early. The noise and model
+       where the whole deck itself runs at the lock frequency, with fb late and then early. The noise and model
        benches read their oscillator points in the same way.
-     - The loop bench prints fit_offset_mhz (the fit 0.06 MHz below the whole deck at tt_1v20_27C, 0.11 MHz above it at
-       ss_1v14_105C) and both corrections, each of its own sign, at every corner. ``make loop-whole`` at tt_1v20_27C
-       on the mended fit is recorded in ``runs/``.
+     - The loop bench's project row loop_fit_offset holds the fit within 0.5 MHz of the whole deck (0.09, 0.10 and
+       0.12 MHz at tt, ss and ff on the schematic), and lock_transistor_correction requires both halves of the
+       transistor run, fb late and fb early, to correct with their own sign at every corner. ``make loop-whole`` at
+       tt_1v20_27C on the mended fit is recorded in ``runs/``.
 

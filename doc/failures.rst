@@ -472,12 +472,23 @@ Loop bench, fourth pass
 - **No check against the whole deck.** The fit was never compared with the deck it stands for. A pre-run of the
   whole transistor deck, pump held, now reads the tank over the same windows at the fit's lock voltage, each window
   against the fit at that window's mean control voltage, because the tank's pull steps vctrl by about 4 mV and R3
-  takes about 10 ns to return it. The fit was 0.06 MHz below the whole deck at tt_1v20_27C and 0.11 MHz above it at
-  ss_1v14_105C. The transistor runs start at the voltage where the whole deck itself runs at the lock frequency.
-- **Correction sign that could not fail.** The transistor run started fb late from a pre-run several MHz off, so
-  vctrl rose from the frequency error as well as from the phase error. It now runs twice from the whole deck's own
-  lock voltage, fb late and fb early, and each correction must have its own sign (+4.4 and -7.1 mV at
-  tt_1v20_27C, +9.9 and -17.8 mV at ss_1v14_105C).
+  takes about 10 ns to return it. The transistor run starts at the voltage where the whole deck itself runs at the
+  lock frequency.
+- **Fit 0.48 MHz off at the fast corner.** At ff_1v26_m40C the first such check read the fit 0.48 MHz above the
+  whole deck, while a single settled point at the same voltage was within 0.11 MHz of it. The seven points across
+  the window are 0.1 V apart, and the curve through them missed the bend of Kvco between them. Three more points
+  at the first fit's lock voltage and 30 mV either side now pin it, and the offset is 0.09, 0.10 and 0.12 MHz at
+  tt_1v20_27C, ss_1v14_105C and ff_1v26_m40C.
+- **Correction sign that could not fail, then one that failed for the wrong reason.** The transistor run started
+  fb late from a pre-run several MHz off, so vctrl rose from the frequency error as well as from the phase error.
+  Run from the whole deck's own lock voltage with fb early as well, the early run at ff_1v26_m40C still ended
+  with vctrl 3.1 mV up. vctrl's last value follows the last few pump pulses, and the modulator's pattern over ten
+  periods alone carries more charge than 0.1 ns of phase error, while the error was set on the mean of a whole
+  32-period pattern. The run now puts fb late over its first five periods and early over the last five, each half
+  aligned on the mean of its own periods, and judges each half on the change of the filter's charge (every
+  capacitor of the filter, as the voltage that it settles to). The halves read +0.89 and -0.50 mV at tt_1v20_27C,
+  +0.34 and -0.17 mV at ss_1v14_105C and +0.69 and -0.15 mV at ff_1v26_m40C, against about ±0.8 mV for 0.1 ns
+  of pump current over five periods; the pump's static phase of 5 to 19 ps takes part of it.
 - **Time step collapsed in the settling run.** With the new presets the typical run stopped at 1.03 µs with a time
   step of 1e-22 s, shortly after nearly coincident fb and ref_d edges had clocked the PFD's kit flip-flops. The
   stop moves with any change of the grid (it came at 1.12 µs on a 200 ps grid, with or without 1 TΩ from every
