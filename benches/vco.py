@@ -1,11 +1,17 @@
 import concurrent.futures
+import contextlib
 import csv
 import dataclasses
+import functools
 import json
 import math
 import os
 import pathlib
+import re
 import sys
+import threading
+
+import numpy as np
 
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -13,8 +19,8 @@ from hydex import bandsearch, spice  # noqa: E402
 from hydex.bandsearch import BANDS, BandSearchError  # noqa: E402
 from hydex import tank  # noqa: E402
 from hydex.edges import WaveformError  # noqa: E402
-from hydex.tank import (NoOscillation, Start, Timing, gate_offsets, growth_rate, kick_source,  # noqa: E402
-                        measure)
+from hydex.tank import (NoOscillation, Start, Timing, envelope, gate_offsets, growth_rate,  # noqa: E402
+                        kick_source, measure)
 
 SPAN_LOW_HZ = 3.103e9
 SPAN_HIGH_HZ = 3.125e9
@@ -32,18 +38,26 @@ COLD_C, HOT_C = -40.0, 105.0
 SUPPLY_LOW, SUPPLY_HIGH = 1.14, 1.26
 CHOICE_POINTS = 41
 WORKERS = min(2, int(os.environ.get("HYDEX_VCO_WORKERS", "2")))  # ngspice sessions side by side
+SESSION_POINTS = 6  # a group of more points is split over the workers
 
 
-# Points far from the target only feed the search's far decisions and the overlap, so a
-# coarser tolerance is enough there. A point that has not settled is run once more, long.
-COARSE = Timing(stop=4e-9, start=1e-9, tolerance=3e6, noise=0.3e6)
-FINE = Timing(stop=6e-9, start=1.5e-9, tolerance=1e6)
+# Each kind of point is one transient, judged by its windows at each stop in turn. It ends at the
+# first stop whose windows have settled, or at the last, and a point that has not settled there is
+# run once more, long. Points far from the target only feed the search's far decisions and the
+# overlap, so a coarser tolerance is enough there. The first coarse windows start at 0.4 ns, so
+# that each holds two cycles down to 2.5 GHz.
+COARSE = tuple(Timing(stop=stop, start=start, tolerance=3e6, noise=0.3e6)
+               for stop, start in ((2.8e-9, 0.4e-9), (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9), (4e-9, 1e-9)))
+FINE = (Timing(stop=5e-9, start=0.5e-9, tolerance=1e6), Timing(stop=6e-9, start=1.5e-9, tolerance=1e6))
 LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
-PILOT = Timing(stop=6e-9, start=3e-9, tolerance=math.inf)  # only its levels and amplitude are used
+PILOT = (Timing(stop=6e-9, start=3e-9, tolerance=math.inf),)  # only its levels and amplitude are used
 GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
 GATE_NODES = tank.gate_nodes()
 BIAS_NODES = tank.bias_nodes()
 START = Timing(stop=6e-9, start=1.5e-9, tolerance=0.0)  # envelope growth from a small kick
+START_CEILING_V = 0.2  # the envelope leaves the linear range
+SEED_DECAY = 0.75  # a pilot from known levels that loses more of its amplitude runs a second time
+WAVES = ("v(tp)", "v(tn)", "i(vown)", "v(xvco.tail)")
 
 
 # DECK
@@ -89,11 +103,10 @@ def band_alters(band, vdd):
     return [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
 
 
-def bench_deck(points, temp, vdd, start, timing, probes=()):
-    """Deck that runs every (band, vctrl) or (band, vctrl, charge) point at one condition as its
-    own transient. A point without its own charge gets the start's."""
+def bench_deck(temp, vdd, start, nodesets=(), probes=()):
+    """Deck of one condition and start, whose points the session then runs one by one."""
     lines = ["hydex_vco tuning by transient", spice.header_and_cells()] + supplies_and_loads(vdd)
-    waves = " ".join(["v(tp) v(tn) i(vown) v(xvco.tail)"] + [f"v({node})" for node in probes])
+    lines += [f".nodeset v({node})={volts:.6g}" for node, volts in nodesets]
     lines += tank.start_lines(start)
     lines += [
         ".options method=trap",
@@ -101,87 +114,260 @@ def bench_deck(points, temp, vdd, start, timing, probes=()):
         ".control",
         "set num_threads=1",
         f"option temp={temp}",
-        "save " + waves,
+        "save " + " ".join(waves(probes)),
+        ".endc",
+        ".end",
+        "",
     ]
-    for index, (band, vctrl, *charge) in enumerate(points):
-        lines += band_alters(band, vdd)
-        lines.append(f"alter vvc dc={vctrl:.5f}")
-        if start.charge:
-            level = charge[0] if charge and charge[0] else start.charge
-            lines.append("alter @ikick[pulse] = [ " + kick_source(level)[6:-1] + " ]")
-        lines.append(f"tran {STEP_S} {timing.stop} 0 {STEP_S}")
-        lines.append(f"wrdata point{index}.dat {waves}")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def waves(probes=()):
+    return list(WAVES) + [f"v({node})" for node in probes]
+
+
+def point_commands(band, vctrl, vdd, start, charge=None):
+    """Commands that set one point's band, control voltage and kick. A point without its own
+    charge gets the start's."""
+    lines = band_alters(band, vdd) + [f"alter vvc dc={vctrl:.5f}"]
+    if start.charge:
+        lines.append("alter @ikick[pulse] = [ " + kick_source(charge or start.charge)[6:-1] + " ]")
+    return lines
+
+
+def operating_point(output):
+    """Every node voltage of the initial transient solution that ngspice prints, as (node, volts)."""
+    table = re.search(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n\s*-+\s+-+\s*\n(.*?)\n\s*\n",
+                      output, re.S)
+    if table is None:
+        raise spice.SimulationError("ngspice printed no initial transient solution")
+    nodes = []
+    for line in table.group(1).splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise spice.SimulationError(f"unreadable line in the initial transient solution: {line!r}")
+        if not fields[0].endswith("#branch"):
+            nodes.append((fields[0], float(fields[1])))
+    return tuple(nodes)
+
+
+def printed_values(output, names):
+    """Values that ngspice's print command gave for NAMES."""
+    values = {}
+    for name in names:
+        found = re.search(rf"^{re.escape(name)} = (\S+)$", output, re.M)
+        if found is None:
+            raise spice.SimulationError(f"ngspice printed no value for {name}")
+        values[name] = float(found.group(1))
+    return values
 
 
 # RUNS
 
 class Runner:
-    """Runs points by condition, keeps every result by its point and adds up ngspice's CPU time."""
+    """Runs points by condition in ngspice sessions side by side, keeps every result by its point
+    and adds up ngspice's CPU time."""
 
     def __init__(self, folder, pilot_band=16):
         self.folder = folder
         self.pilot_band = pilot_band
         self.cpu = 0.0
+        self.simulated = 0.0
         self.results = {}
         self.levels = {}
+        self.seeds = {}
+        self.nodesets = {}
         self.warm = {}
+        self.dead = {}
         self.sessions = 0
         self.pilots = 0
+        self.log = []
+        self.lock = threading.Lock()
 
-    def level_start(self, temp, vdd):
+    # SESSIONS
+
+    @contextlib.contextmanager
+    def session(self, label, temp, vdd, start, nodesets=(), probes=()):
+        """An ngspice session at one condition and start, whose CPU time is counted however it ends."""
+        with self.lock:
+            self.sessions += 1
+            number = self.sessions
+        session = spice.Session(bench_deck(temp, vdd, start, nodesets, probes), self.folder / f"session_{number}",
+                                "points")
+        session.points, session.simulated = 0, 0.0
+        try:
+            yield session
+            session.close()
+        finally:
+            cpu = session.end()
+            with self.lock:
+                self.cpu += cpu
+                self.log.append((number, label, temp, vdd, session.points, session.simulated * 1e9, cpu))
+
+    def transient(self, session, index, commands, timings, judge=measure, probes=()):
+        """One point in SESSION, stopped at each of TIMINGS' stops until JUDGE finds its windows
+        settled. Returns the result, the wave file and what the first transient command printed."""
+        path = session.name.parent / f"point{index}.dat"
+        saved = " ".join(waves(probes))
+        session.command("\n".join(commands))
+        for number, timing in enumerate(timings):
+            stop = [f"stop when time > {timing.stop:.6g}"] if number < len(timings) - 1 else []
+            if number == 0:
+                output = session.command("\n".join(stop + [f"tran {STEP_S} {timings[-1].stop} 0 {STEP_S}"]))
+            else:
+                session.command("\n".join(["delete all", f"save {saved}"] + stop + ["resume"]))
+            session.command(f"wrdata {path.name} {saved}")
+            result = judge(path, timing) if judge else None
+            if result is None or result["settled"]:
+                break
+        session.command(f"delete all\nsave {saved}\ndestroy all")
+        session.points += 1
+        session.simulated += timing.stop
+        with self.lock:
+            self.simulated += timing.stop
+        return result, path, output
+
+    def parallel(self, tasks):
+        """Run TASKS, each a chain of sessions, WORKERS at a time, and return what they return."""
+        if not tasks:
+            return []
+        with concurrent.futures.ThreadPoolExecutor(min(WORKERS, len(tasks))) as pool:
+            futures = [pool.submit(task) for task in tasks]
+            concurrent.futures.wait(futures)
+        return [future.result() for future in futures]
+
+    # STARTS
+
+    def prepare(self, wanted):
+        """Level starts and varactor gate pilots for every (temp, vdd, vctrl) of WANTED that has none
+        yet, one chain of sessions a condition. A condition whose tank does not run goes to self.dead."""
+        chains = {}
+        for temp, vdd, vctrl in wanted:
+            if (temp, vdd) not in self.dead:
+                volts = chains.setdefault((temp, vdd), set())
+                if (temp, vdd, vctrl) not in self.warm:
+                    volts.add(vctrl)
+        seeds = {condition: self.seed(condition) for condition in chains if condition not in self.levels}
+        self.parallel([functools.partial(self.pilot_chain, condition, seeds.get(condition), sorted(volts))
+                       for condition, volts in sorted(chains.items()) if volts or condition in seeds])
+
+    def seed(self, condition):
+        """Known levels to start a pilot at CONDITION from: its own in an earlier pilot band, or
+        those at the same temperature and the nearest supply. None when there are none."""
+        if condition in self.seeds:
+            return condition, self.seeds[condition]
+        same = [other for other in self.levels if other[0] == condition[0]]
+        if not same:
+            return None
+        nearest = min(same, key=lambda other: (abs(other[1] - condition[1]), other[1]))
+        return nearest, self.levels[nearest]
+
+    def pilot_chain(self, condition, seed, volts):
+        try:
+            if condition not in self.levels:
+                self.level_pilots(condition, seed)
+            if volts:
+                self.gate_pilots(condition, volts)
+        except NoOscillation as failure:
+            with self.lock:
+                self.dead[condition] = str(failure)
+
+    def level_pilots(self, condition, seed):
         """Start that puts the tank and the tail at their running levels and the tank at its
-        running amplitude, from two pilot points.
+        running amplitude, from pilot points in the pilot band at vdd/2.
 
         The running tank sits up to 90 mV below its DC common mode and the tail node about
         70 mV below its DC level. Left to the operating point, the tail's step couples through
         the tail device onto pgate, which only the pass gate at i_vco restores, over some
-        30 ns at -40 C, and the varactor gates follow the tank's step through 20 kohm. The
-        first pilot leaves the free operating point with a large kick and gives rough levels.
-        The second starts from those, so it settles within a few nanoseconds, and its levels
-        start every other point at this condition.
+        30 ns at -40 C, and the varactor gates follow the tank's step through 20 kohm. Without
+        known levels, a first pilot leaves the free operating point with a large kick and gives
+        rough levels and the operating point. A second starts from those, so it settles within
+        a few nanoseconds, and its levels start every other point at this condition. Levels
+        known at the same temperature, or in an earlier pilot band, are as close as the first
+        pilot's, so there one pilot starts from them, after an operating point. A tank that
+        dies slowly could still swing by the end of that one pilot, so a pilot that has lost
+        over a quarter of the known amplitude is followed by a second, as the first pilot is.
         """
-        if (temp, vdd) not in self.levels:
-            start = Start(charge=TANK_F * PILOT_KICK_V)
-            for _ in range(2):
-                path, = self.session([(self.pilot_band, vdd / 2)], temp, vdd, PILOT, start)
-                try:
-                    result = measure(path, PILOT)
-                except WaveformError as failure:
-                    kind = NoOscillation if isinstance(failure, NoOscillation) else WaveformError
-                    raise kind(f"pilot band {self.pilot_band} at vdd/2, {temp:g} C and {vdd:g} V: {failure}") from None
+        temp, vdd = condition
+        band, vctrl = self.pilot_band, vdd / 2
+
+        def pilot(session, start):
+            try:
+                result, _, output = self.transient(session, 0, point_commands(band, vctrl, vdd, start), PILOT)
+            except WaveformError as failure:
+                kind = NoOscillation if isinstance(failure, NoOscillation) else WaveformError
+                raise kind(f"pilot band {band} at vdd/2, {temp:g} C and {vdd:g} V: {failure}") from None
+            with self.lock:
                 self.pilots += 1
-                if start.common_mode is None:
-                    operating_point = result["initial_common_mode"], result["initial_tail"]
-                start = Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
-            self.levels[(temp, vdd)] = (start, operating_point, result["amplitude"])
-        return self.levels[(temp, vdd)][0]
+            return result, output
+
+        if seed is None:
+            start = Start(charge=TANK_F * PILOT_KICK_V)
+            with self.session("free pilot", temp, vdd, start) as session:
+                result, output = pilot(session, start)
+            operating = result["initial_common_mode"], result["initial_tail"]
+            nodesets = operating_point(output)
+            again = True
+        else:
+            known, (levels, operating, amplitude) = seed
+            nodesets = self.nodesets[known]
+            with self.session("level pilot", temp, vdd, levels, nodesets) as session:
+                if known != condition:
+                    names = ("v(tp)", "v(tn)", "v(xvco.tail)")
+                    printed = printed_values(session.command(f"op\nprint {' '.join(names)}\ndestroy all"), names)
+                    operating = 0.5 * (printed["v(tp)"] + printed["v(tn)"]), printed["v(xvco.tail)"]
+                result, output = pilot(session, levels)
+            if known != condition:
+                nodesets = operating_point(output)
+            again = result["amplitude"] < SEED_DECAY * amplitude
+        start = Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
+        if again:
+            with self.session("level pilot", temp, vdd, start, nodesets) as session:
+                result, _ = pilot(session, start)
+            start = Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
+        with self.lock:
+            self.levels[condition] = (start, operating, result["amplitude"])
+            self.nodesets[condition] = nodesets
+
+    def gate_pilots(self, condition, volts):
+        """Short pilots of the pilot band at each of VOLTS, whose varactor gates give the offset to
+        hold them against, all in one session."""
+        temp, vdd = condition
+        start = self.levels[condition][0]
+        timing = (Timing(stop=GATE_PILOT_S[1], start=GATE_PILOT_S[0], tolerance=math.inf),)
+        probes = GATE_NODES + BIAS_NODES
+        with self.session("gate pilots", temp, vdd, start, self.nodesets[condition], probes) as session:
+            for index, vctrl in enumerate(volts):
+                _, path, _ = self.transient(session, index, point_commands(self.pilot_band, vctrl, vdd, start),
+                                            timing, judge=None, probes=probes)
+                with self.lock:
+                    self.warm[(temp, vdd, vctrl)] = path
+                    self.pilots += 1
 
     def forget_starts(self):
         """Drop every pilot's levels, so that the next points start from pilots in the pilot band.
 
         The varactor gates' offset grows with the tank's amplitude, which differs from band to
-        band, so points near the target start from pilots in a band near it.
+        band, so points near the target start from pilots in a band near it. The old levels
+        seed the new pilots.
         """
+        self.seeds = {condition: levels for condition, levels in self.levels.items()}
         self.levels.clear()
         self.warm.clear()
 
+    def level_start(self, temp, vdd):
+        if (temp, vdd) in self.dead:
+            raise NoOscillation(self.dead[(temp, vdd)])
+        return self.levels[(temp, vdd)][0]
+
     def warm_start(self, temp, vdd, vctrl, scale=1.0):
-        """Level start with the varactor gates held against their offset at VCTRL, from a short
-        pilot of the pilot band at that control voltage.
+        """Level start with the varactor gates held against their offset at VCTRL.
 
         Every level's distance from the operating point comes from the tank's swing and is
         taken times SCALE, the square of the amplitude ratio to the pilot's.
         """
         levels = self.level_start(temp, vdd)
         _, (common_mode, tail), _ = self.levels[(temp, vdd)]
-        if (temp, vdd, vctrl) not in self.warm:
-            timing = Timing(stop=GATE_PILOT_S[1], start=GATE_PILOT_S[0], tolerance=math.inf)
-            path, = self.session([(self.pilot_band, vctrl)], temp, vdd, timing, levels, GATE_NODES + BIAS_NODES)
-            self.pilots += 1
-            self.warm[(temp, vdd, vctrl)] = path
         return dataclasses.replace(
             levels, common_mode=common_mode + scale * (levels.common_mode - common_mode),
             tail=tail + scale * (levels.tail - tail),
@@ -197,58 +383,6 @@ class Runner:
             return 1.0
         return min(8, round(4 * (min(seen)[1] / self.levels[(temp, vdd)][2]) ** 2)) / 4
 
-    def session(self, points, temp, vdd, timing, start, probes=()):
-        """Run POINTS at one condition, split over WORKERS sessions, and return their wave files."""
-        chunks = [points[first::WORKERS] for first in range(min(WORKERS, len(points)))]
-        folders = []
-        for _ in chunks:
-            self.sessions += 1
-            folders.append(self.folder / f"session_{self.sessions}")
-        with concurrent.futures.ThreadPoolExecutor(len(chunks)) as pool:
-            runs = [pool.submit(spice.run, bench_deck(chunk, temp, vdd, start, timing, probes), folder, "points")
-                    for chunk, folder in zip(chunks, folders)]
-            self.cpu += sum(run.result() for run in runs)
-        paths = [None] * len(points)
-        for first, folder in enumerate(folders):
-            for index in range(len(chunks[first])):
-                paths[first + index * len(chunks)] = folder / f"point{index}.dat"
-        return paths
-
-    def run(self, points, timing=FINE):
-        """Simulate POINTS, (band, vctrl, temp, vdd), unless a result as fine is held already."""
-        wanted = [point for point in dict.fromkeys(points)
-                  if point not in self.results or self.results[point]["tolerance"] > timing.tolerance]
-        groups = {}
-        for point in wanted:
-            groups.setdefault((point[2], point[3], point[1], self.scale(point)), []).append(point)
-        for (temp, vdd, vctrl, scale), here in sorted(groups.items()):
-            start = self.warm_start(temp, vdd, vctrl, scale)
-            paths = self.session([point[:2] + (self.kick(point),) for point in here], temp, vdd, timing, start)
-            slow = []
-            for point, path in zip(here, paths):
-                result = measure(path, timing)
-                self.results[point] = dict(result, tolerance=timing.tolerance)
-                if not result["settled"]:
-                    slow.append(point)
-            if not slow:
-                continue
-
-            # A band far from the pilot's amplitude settles more slowly, so such a point runs again, long,
-            # kicked to its own amplitude and held to its own tolerance.
-            long = dataclasses.replace(LONG, tolerance=timing.tolerance, noise=timing.noise)
-            again = {}
-            for point in slow:
-                again.setdefault(self.scale(point), []).append(point)
-            for scale, slow in sorted(again.items()):
-                start = self.warm_start(temp, vdd, vctrl, scale)
-                paths = self.session([point[:2] + (self.kick(point),) for point in slow], temp, vdd, long, start)
-                for point, path in zip(slow, paths):
-                    result = measure(path, long)
-                    if not result["settled"]:
-                        raise WaveformError(f"{path}: band {point[0]} at {point[1]:.3f} V, {point[2]:g} C, "
-                                            f"{point[3]:g} V still settling by {result['settle'] / 1e6:.2f} MHz")
-                    self.results[point] = dict(result, tolerance=timing.tolerance, rerun=True)
-
     def kick(self, point):
         """Kick that brings the tank to the amplitude seen last in this band at this condition, or
         None for the pilot's. The tank's capacitance goes as 1/f**2."""
@@ -260,10 +394,78 @@ class Runner:
         _, amplitude, frequency = min(seen)
         return TANK_F * (TANK_HZ / frequency) ** 2 * amplitude
 
-    def start(self, band, vctrl, temp, vdd):
-        """Envelope growth rate from the DC operating point after a small kick, 1/s."""
-        path, = self.session([(band, vctrl)], temp, vdd, START, Start(charge=START_KICK_C))
-        return growth_rate(path, START.start, START.stop)
+    # POINTS
+
+    def run(self, points, kind=FINE):
+        """Simulate POINTS, (band, vctrl, temp, vdd), unless a result as fine is held already."""
+        tolerance = kind[-1].tolerance
+        wanted = [point for point in dict.fromkeys(points)
+                  if point not in self.results or self.results[point]["tolerance"] > tolerance]
+        self.prepare({(point[2], point[3], point[1]) for point in wanted})
+        for point in wanted:
+            self.level_start(point[2], point[3])
+        slow = self.run_groups(wanted, kind)
+        if not slow:
+            return
+
+        # A band far from the pilot's amplitude settles more slowly, so such a point runs again, long,
+        # kicked to its own amplitude and held to its own tolerance.
+        long = (dataclasses.replace(LONG, tolerance=tolerance, noise=kind[-1].noise),)
+        for point in self.run_groups(slow, long):
+            result = self.results[point]
+            raise WaveformError(f"band {point[0]} at {point[1]:.3f} V, {point[2]:g} C, {point[3]:g} V still "
+                                f"settling by {result['settle'] / 1e6:.2f} MHz after {LONG.stop * 1e9:g} ns")
+        for point in slow:
+            self.results[point]["rerun"] = True
+
+    def run_groups(self, points, kind):
+        """Run POINTS in a session for each condition, control voltage and amplitude class, side by
+        side, and return those that have not settled. Kicks and classes come from the results
+        held before, so the outcome does not hang on which session ends first."""
+        groups = {}
+        for point in points:
+            groups.setdefault((point[2], point[3], point[1], self.scale(point)), []).append(point)
+        kicks = {point: self.kick(point) for point in points}
+        tasks = []
+        for (temp, vdd, vctrl, scale), here in sorted(groups.items()):
+            count = min(WORKERS, math.ceil(len(here) / SESSION_POINTS))
+            for first in range(count):
+                tasks.append(functools.partial(self.run_group, temp, vdd, vctrl, scale, here[first::count], kicks,
+                                               kind))
+        return [point for slow in self.parallel(tasks) for point in slow]
+
+    def run_group(self, temp, vdd, vctrl, scale, points, kicks, kind):
+        start = self.warm_start(temp, vdd, vctrl, scale)
+        slow = []
+        label = "long" if kind[-1].stop == LONG.stop else "coarse" if kind is COARSE else "fine"
+        with self.session(label, temp, vdd, start, self.nodesets[(temp, vdd)]) as session:
+            for index, point in enumerate(points):
+                commands = point_commands(point[0], vctrl, vdd, start, kicks[point])
+                result, _, _ = self.transient(session, index, commands, kind)
+                with self.lock:
+                    self.results[point] = dict(result, tolerance=kind[-1].tolerance)
+                if not result["settled"]:
+                    slow.append(point)
+        return slow
+
+    def starts(self, points):
+        """Envelope growth rate of each (band, vctrl, temp, vdd) from the DC operating point after a
+        small kick, 1/s."""
+        # The rate comes from the envelope up to its first window past the ceiling, so a run
+        # stops at the first half nanosecond by which the envelope has got there.
+        stops = [dataclasses.replace(START, stop=float(stop)) for stop in np.arange(2.5e-9, START.stop, 0.5e-9)]
+
+        def reached(path, timing):
+            _, swings = envelope(path, START.start, timing.stop)
+            return {"settled": max(swings) >= START_CEILING_V, "stop": timing.stop}
+
+        def growth(band, vctrl, temp, vdd):
+            start = Start(charge=START_KICK_C)
+            with self.session("start", temp, vdd, start) as session:
+                result, path, _ = self.transient(session, 0, point_commands(band, vctrl, vdd, start),
+                                                 stops + [START], reached)
+            return growth_rate(path, START.start, result["stop"], START_CEILING_V)
+        return self.parallel([functools.partial(growth, *point) for point in points])
 
     def frequency(self, band, vctrl, temp, vdd):
         return self.results[key(band, vctrl, temp, vdd)]["frequency"]
@@ -310,14 +512,15 @@ def held_figures(held, conditions):
     return figures
 
 
-def simulate_choice(runner, temp, vdd, reference):
+def simulate_choice(runner, temp, vdd, reference, guide=1.0):
     """Table of every band at vdd/2 at one condition, with the bands near the target simulated.
 
-    Starts from the band nearest the target in REFERENCE and adds neighbours until the
-    centre band found at this condition has a simulated band on each side.
+    Starts from the band nearest the target in REFERENCE times GUIDE, the drift seen at this
+    temperature, and adds neighbours until the centre band found at this condition has a
+    simulated band on each side.
     """
     simulated = {}
-    wanted = {bandsearch.nominal_band(reference) + offset for offset in (-1, 0, 1)}
+    wanted = {bandsearch.nominal_band([value * guide for value in reference]) + offset for offset in (-1, 0, 1)}
     while True:
         wanted = {band for band in wanted if 0 <= band < BANDS} - set(simulated)
         if wanted:
@@ -338,6 +541,7 @@ def main():
     folder = spice.work_dir()
     runner = Runner(folder)
     low, mid, high = WINDOW_MARGIN_V, vdd / 2, vdd - WINDOW_MARGIN_V
+    curve_volts = sorted([low, mid, high] + [mid + offset for offset in CURVE_OFFSETS_V])
 
     def at_corner(band, vctrl):
         return runner.frequency(band, vctrl, temp, vdd)
@@ -349,6 +553,7 @@ def main():
     if near != runner.pilot_band:
         runner.pilot_band = near
         runner.forget_starts()
+    runner.prepare({(temp, vdd, round(vctrl, 5)) for vctrl in curve_volts})
     runner.run([key(band, mid, temp, vdd) for band in range(max(near - 2, 0), min(near + 3, BANDS))])
     mid_frequency = [at_corner(band, mid) for band in range(BANDS)]
 
@@ -359,13 +564,14 @@ def main():
         raise BandSearchError(f"band {nominal} leaves no two neighbours on each side for the held band")
     runner.pilot_band = nominal
 
-    # window ends of the far bands, tuning curves of the kept bands and their neighbours, drift at vdd/2
+    # window ends of every band, seven control voltages on the kept bands (fine) and their
+    # neighbours (coarse, as they feed only the overlap), drift at vdd/2
     curve_bands = sorted({band for chosen in kept + [nominal] for band in (chosen - 1, chosen, chosen + 1)}
                          & set(range(BANDS)))
-    curve_volts = sorted([low, mid, high] + [mid + offset for offset in CURVE_OFFSETS_V])
-    runner.run([key(band, vctrl, temp, vdd) for band in range(BANDS) if band not in curve_bands
-                for vctrl in (low, high)], COARSE)
-    runner.run([key(band, vctrl, temp, vdd) for band in curve_bands for vctrl in curve_volts])
+    runner.run([key(band, vctrl, temp, vdd) for band in range(BANDS) if band not in kept
+                for vctrl in (curve_volts if band in curve_bands else (low, high))], COARSE)
+    runner.run([key(band, mid, temp, vdd) for band in curve_bands]
+               + [key(band, vctrl, temp, vdd) for band in kept for vctrl in curve_volts])
     mid_frequency = [at_corner(band, mid) for band in range(BANDS)]
     if bandsearch.kept_bands(bandsearch.search(mid_frequency)) != kept:
         raise BandSearchError("the kept bands changed once their neighbours were simulated finely")
@@ -425,46 +631,57 @@ def main():
 
     # held band: chosen at one temperature and supply extreme, held at the other temperature
     conditions = [(COLD_C, SUPPLY_LOW), (COLD_C, SUPPLY_HIGH), (HOT_C, SUPPLY_LOW), (HOT_C, SUPPLY_HIGH)]
+    runner.prepare({(hold_temp, supply, round(vctrl, 5)) for hold_temp, supply in conditions
+                    for vctrl in (WINDOW_MARGIN_V, supply / 2, supply - WINDOW_MARGIN_V)})
     tables, scales, kept_at = {}, {}, {}
     for condition in conditions:
         hold_temp, supply = condition
+        drifted = key(nominal, mid, hold_temp, vdd)
+        guide = runner.results[drifted]["frequency"] / mid_frequency[nominal] if drifted in runner.results else 1.0
         try:
-            tables[condition], simulated, centre = simulate_choice(runner, hold_temp, supply, mid_frequency)
+            tables[condition], simulated, centre = simulate_choice(runner, hold_temp, supply, mid_frequency, guide)
         except NoOscillation as failure:
             dead[condition] = str(failure)
             continue
         scales[condition] = bandsearch.choice_scales(tables[condition], centre, CHOICE_POINTS)
         kept_at[condition] = bandsearch.held_kept(tables[condition], set(simulated), scales[condition])
     pairs = [(chosen, hold) for chosen in tables for hold in tables if chosen[0] != hold[0]]
-    held = {}
+    ends = {}
     for chosen, hold in pairs:
+        low_bands, high_bands = bandsearch.held_ends(tables[chosen], scales[chosen])
+        below, above = ends.setdefault(hold, (set(), set()))
+        below.update(low_bands)
+        above.update(high_bands)
+    window = {}
+    for hold, (below, above) in ends.items():
         hold_temp, supply = hold
         try:
-            runner.run([key(band, vctrl, hold_temp, supply) for band in kept_at[chosen]
-                        for vctrl in (WINDOW_MARGIN_V, supply - WINDOW_MARGIN_V)])
+            runner.run([key(band, WINDOW_MARGIN_V, hold_temp, supply) for band in sorted(below)]
+                       + [key(band, supply - WINDOW_MARGIN_V, hold_temp, supply) for band in sorted(above)])
         except NoOscillation as failure:
             dead.setdefault(hold, str(failure))
             continue
-        window_low = {band: runner.frequency(band, WINDOW_MARGIN_V, hold_temp, supply) for band in kept_at[chosen]}
-        window_high = {band: runner.frequency(band, supply - WINDOW_MARGIN_V, hold_temp, supply)
-                       for band in kept_at[chosen]}
-        held[(chosen, hold)] = bandsearch.held_margin(tables[chosen], window_low, window_high, scales[chosen],
-                                                      SPAN_LOW_HZ, SPAN_HIGH_HZ)
+        window[hold] = ({band: runner.frequency(band, WINDOW_MARGIN_V, hold_temp, supply) for band in below},
+                        {band: runner.frequency(band, supply - WINDOW_MARGIN_V, hold_temp, supply) for band in above})
+    held = {}
+    for chosen, hold in pairs:
+        if hold in window:
+            held[(chosen, hold)] = bandsearch.held_margin(tables[chosen], *window[hold], scales[chosen],
+                                                          SPAN_LOW_HZ, SPAN_HIGH_HZ)
     figures.update(held_figures(held, conditions))
     held_cpu = runner.cpu - sweep_cpu - drift_cpu
 
     # start-up from a small kick in the lowest band that the search can visit, at every extreme
+    lowest = {condition: min(bandsearch.visited_bands([value * scale for value in tables[condition]])[0]
+                             for scale in scales[condition]) for condition in tables}
+    rates = runner.starts([(lowest[condition], condition[1] / 2, *condition) for condition in tables])
     starts = {}
-    for condition in tables:
-        hold_temp, supply = condition
-        lowest = min(bandsearch.visited_bands([value * scale for value in tables[condition]])[0]
-                     for scale in scales[condition])
-        rate = runner.start(lowest, supply / 2, hold_temp, supply)
+    for (condition, band), rate in zip(lowest.items(), rates):
         if rate <= 0:
-            dead.setdefault(condition, f"band {lowest} at {hold_temp:g} C and {supply:g} V does not start "
+            dead.setdefault(condition, f"band {band} at {condition[0]:g} C and {condition[1]:g} V does not start "
                                        f"(envelope falls {-rate * 1e-9:.3f} per ns)")
             continue
-        starts[condition] = (rate, lowest)
+        starts[condition] = (rate, band)
     if starts:
         slowest = min(starts.values())
         figures["start_tau_ns"] = 1e9 / slowest[0] if math.isfinite(slowest[0]) else 0.0
@@ -473,7 +690,7 @@ def main():
         print(f"vco bench: the tank does not run at {condition[0]:g} C and {condition[1]:g} V: {reason}",
               file=sys.stderr)
 
-    fine = [result for result in runner.results.values() if result["tolerance"] <= FINE.tolerance]
+    fine = [result for result in runner.results.values() if result["tolerance"] <= FINE[-1].tolerance]
     figures.update({
         "dead_extremes": len(dead),
         "settle_mhz": max(result["settle"] for result in fine) / 1e6,
@@ -482,6 +699,8 @@ def main():
         "points": len(runner.results),
         "pilots": runner.pilots,
         "long_points": sum(1 for result in runner.results.values() if result.get("rerun")),
+        "sessions": runner.sessions,
+        "simulated_ns": runner.simulated * 1e9,
         "cpu_sweep_s": sweep_cpu,
         "cpu_drift_s": drift_cpu,
         "cpu_held_s": held_cpu,
@@ -489,6 +708,11 @@ def main():
         "cpu_s": runner.cpu,
     })
 
+    with open(folder / "vco_sessions.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["session", "kind", "temp_c", "vdd_v", "points", "simulated_ns", "cpu_s"])
+        for number, label, point_temp, point_vdd, count, simulated, cpu in sorted(runner.log):
+            writer.writerow([number, label, point_temp, point_vdd, count, f"{simulated:.2f}", f"{cpu:.2f}"])
     with open(folder / "vco_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "frequency_ghz", "swing_se_v"])
@@ -498,6 +722,7 @@ def main():
     summary = dict(figures, corner=corner_name, vdd=vdd, temp=temp, window=[low, high], kept=kept,
                    curve_bands=curve_bands, span_lines_ghz=[SPAN_LOW_HZ / 1e9, SPAN_HIGH_HZ / 1e9],
                    gain_half_span_v=GAIN_HALF_SPAN_V,
+                   held_kept=[{"condition": list(condition), "bands": bands} for condition, bands in kept_at.items()],
                    held=[{"chosen": list(chosen), "held": list(hold), "margin_mhz": margin / 1e6, "scale": scale,
                           "band": band} for (chosen, hold), (margin, scale, band) in held.items()],
                    starts=[{"condition": list(condition), "band": band,

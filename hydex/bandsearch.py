@@ -229,25 +229,60 @@ def held_kept(table, simulated, scales, far_steps=1.0):
     return sorted(kept)
 
 
+def kept_pairs(table, scales):
+    """Every (scale, band) that the search can keep at TABLE times one of SCALES."""
+    table = check_table(table)
+    if not scales:
+        raise BandSearchError("no scale to sweep")
+    return sorted({(scale, band) for scale in scales for band in kept_bands(search([scale * value for value in table]))})
+
+
+def held_ends(table, scales):
+    """Bands whose window ends can set the held margin over SCALES, as (low, high).
+
+    A band's frequency at either end of the window rises with the band, and every frequency
+    is taken times the scale. So a pair kept at a scale and band both at least those of
+    another pair reaches at least as high at the window's low end, and the other pair's low
+    end cannot set the margin. The high end is the mirror image.
+    """
+    pairs = kept_pairs(table, scales)
+    low = {band for scale, band in pairs
+           if not any(other >= scale and higher >= band and (other, higher) != (scale, band)
+                      for other, higher in pairs)}
+    high = {band for scale, band in pairs
+            if not any(other <= scale and lower <= band and (other, lower) != (scale, band)
+                       for other, lower in pairs)}
+    return sorted(low), sorted(high)
+
+
 def held_margin(table, low_frequency, high_frequency, scales, span_low, span_high):
     """Least margin of the spread inside the window of every band kept at TABLE over SCALES.
 
     LOW_FREQUENCY and HIGH_FREQUENCY map a band to its frequency at the window's ends at
-    the hold condition. Returns (margin, scale, band) of the worst case, margin negative when
-    span_low or span_high leaves the window.
+    the hold condition, and need to hold only the bands that held_ends names. Returns
+    (margin, scale, band) of the worst case, margin negative when span_low or span_high
+    leaves the window.
     """
-    table = check_table(table)
-    if not scales:
-        raise BandSearchError("no scale to sweep")
+    low_bands, high_bands = held_ends(table, scales)
+    for name, ends, needed in (("low", low_frequency, low_bands), ("high", high_frequency, high_bands)):
+        missing = sorted(set(needed) - set(ends))
+        if missing:
+            raise BandSearchError(f"band {missing[0]} can set the margin but was not simulated at the "
+                                  f"window's {name} end at the hold condition")
+        for band, value in ends.items():
+            if not math.isfinite(value):
+                raise BandSearchError(f"band {band} has a window {name} end that is not a number")
+        ordered = [ends[band] for band in sorted(ends)]
+        if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+            raise BandSearchError(f"the window's {name} end does not rise with the band at the hold condition")
     worst = None
-    for scale in scales:
-        for band in kept_bands(search([scale * value for value in table])):
-            if band not in low_frequency or band not in high_frequency:
-                raise BandSearchError(f"band {band} can be kept but was not simulated at the hold condition")
-            low, high = scale * low_frequency[band], scale * high_frequency[band]
-            if not (math.isfinite(low) and math.isfinite(high)):
-                raise BandSearchError(f"band {band} has a window end that is not a number")
-            margin = min(span_low - low, high - span_high)
+    for scale, band in kept_pairs(table, scales):
+        margins = []
+        if band in low_bands:
+            margins.append(span_low - scale * low_frequency[band])
+        if band in high_bands:
+            margins.append(scale * high_frequency[band] - span_high)
+        for margin in margins:
             if worst is None or margin < worst[0]:
                 worst = (margin, scale, band)
     return worst

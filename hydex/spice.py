@@ -89,3 +89,110 @@ def header_and_cells(kit_cells=False):
 
 def corner():
     return os.environ.get("SIGNOFF_CORNER", "tt_1v20_27C"), float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
+# SESSIONS
+
+# A transient stopped at a breakpoint reports itself through doAnalyses before it says that it was
+# interrupted, as a pause or, in some builds, with the message of an iteration limit.
+STOPPED = re.compile(r"condition met: stop[^\n]*\n"
+                     r"(doAnalyses: (pause requested|Too many iterations without convergence)\n)"
+                     r"\s*(\w+ )?simulation interrupted")
+
+
+def fatal(output):
+    """First message in OUTPUT that voids a run, or None. A transient stopped at a breakpoint
+    is not voided."""
+    stopped = STOPPED.search(output)
+    if stopped:
+        output = output[:stopped.start(1)] + output[stopped.end(1):]
+    bad = FATAL.search(output)
+    return bad.group(0).strip() if bad else None
+
+
+class Session:
+    """An ngspice process that takes its commands one at a time through a pipe, so that a transient
+    can stop at a breakpoint, be measured and go on. close() returns its CPU time."""
+
+    def __init__(self, deck, folder, name="session"):
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(folder)
+        deck_path = folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.name = folder / name
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            raise SimulationError("ngspice is not on PATH")
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        env.setdefault("PDK_ROOT", "/opt/pdk")
+        self.log = open(folder / f"{name}.log", "w")
+        self.child = subprocess.Popen([ngspice, "-p", deck_path.name], cwd=folder, env=env, text=True,
+                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+        self.cpu = None
+        try:
+            self.command("echo loaded")
+        except SimulationError:
+            self.end()
+            raise
+
+    def command(self, text):
+        """Run one command and return what ngspice printed for it. Raise on any ngspice failure."""
+        self.count += 1
+        marker = f"@@{self.count}@@"
+        try:
+            self.child.stdin.write(f"{text}\necho {marker}\n")
+            self.child.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice has ended before '{text}' in {self.name}.log") from None
+        lines = []
+        for line in self.child.stdout:
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.log.write("".join(lines))
+            raise SimulationError(f"ngspice ended during '{text}', see {self.name}.log")
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        bad = fatal(output)
+        if bad:
+            raise SimulationError(f"ngspice reported '{bad}' on '{text}', see {self.name}.log")
+        return output
+
+    def close(self):
+        """End the process, and return its CPU time in seconds. Raise when it did not end cleanly."""
+        if self.cpu is None:
+            try:
+                self.child.stdin.write("quit\n")
+                self.child.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.child.stdout.read())
+            _, status, usage = os.wait4(self.child.pid, 0)
+            self.child.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
+            self.log.close()
+            if self.child.returncode != 0:
+                raise SimulationError(f"ngspice exited {self.child.returncode}, see {self.name}.log")
+        return self.cpu
+
+    def __enter__(self):
+        return self
+
+    def end(self):
+        """Stop the process after a failure, and keep its CPU time."""
+        if self.cpu is None:
+            self.child.kill()
+            self.child.stdout.close()
+            _, _, usage = os.wait4(self.child.pid, 0)
+            self.cpu = usage.ru_utime + usage.ru_stime
+            self.log.close()
+        return self.cpu
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.end()
+        return False

@@ -166,24 +166,30 @@ def gate_offsets(path, begin, end, scale=1.0, vco="xvco", columns=WAVES):
     return tuple((node, float(volts)) for node, volts in held)
 
 
+def envelope(path, start, stop, columns=WAVES):
+    """Half the peak-to-peak differential swing in each 0.5 ns from START to STOP, with the window bounds."""
+    wave = read_wrdata(path, columns)
+    time, differential = wave["time"], wave["tp"] - wave["tn"]
+    if time[-1] < stop * 0.999:
+        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
+    bounds = np.arange(start, stop + 1e-15, 0.5e-9)
+    swings = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = differential[(time >= begin) & (time < end)]
+        swings.append(0.5 * (inside.max() - inside.min()))
+    return bounds, swings
+
+
 def growth_rate(path, start, stop, ceiling=0.2, columns=WAVES):
     """Growth rate of the differential envelope from a small kick, 1/s.
 
     The envelope is taken per 0.5 ns from START up to the first window that reaches CEILING,
     where the tank leaves its linear range. A tank that is past CEILING at START has started.
     """
-    wave = read_wrdata(path, columns)
-    time, differential = wave["time"], wave["tp"] - wave["tn"]
-    if time[-1] < stop * 0.999:
-        raise WaveformError(f"{path}: the transient ends at {time[-1] * 1e9:.2f} ns")
-    bounds = np.arange(start, stop + 1e-15, 0.5e-9)
-    envelope = []
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        inside = differential[(time >= begin) & (time < end)]
-        envelope.append(0.5 * (inside.max() - inside.min()))
-    if len(envelope) < 2 or envelope[0] <= 0:
+    bounds, swings = envelope(path, start, stop, columns)
+    if len(swings) < 2 or swings[0] <= 0:
         raise WaveformError(f"{path}: no envelope to measure")
-    if envelope[0] >= ceiling:
+    if swings[0] >= ceiling:
         return math.inf
-    last = next((index for index, value in enumerate(envelope) if value >= ceiling), len(envelope) - 1)
-    return math.log(envelope[last] / envelope[0]) / (bounds[last] - bounds[0])
+    last = next((index for index, value in enumerate(swings) if value >= ceiling), len(swings) - 1)
+    return math.log(swings[last] / swings[0]) / (bounds[last] - bounds[0])

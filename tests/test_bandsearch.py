@@ -263,3 +263,48 @@ def test_visited_bands_follow_the_binary_path():
     assert set(bandsearch.kept_bands(bandsearch.search(low))) <= set(bandsearch.visited_bands(low))
     with pytest.raises(BandSearchError):
         bandsearch.visited_bands(low[:31])
+
+
+def test_held_ends_keep_the_low_end_of_the_upper_bands_and_the_high_end_of_the_lower():
+    # Over a whole step band 15 is kept only with band 16 at the largest scales, and band 17
+    # only with band 16 at the smallest, so band 15's low end and band 17's high end cannot
+    # set the margin.
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=21)
+    pairs = bandsearch.kept_pairs(mid, scales)
+    assert {band for _, band in pairs} == {15, 16, 17}
+    low, high = bandsearch.held_ends(mid, scales)
+    assert (low, high) == ([16, 17], [15, 16])
+    # reversed scales give the same ends
+    assert bandsearch.held_ends(mid, scales[::-1]) == (low, high)
+
+
+def test_held_margin_needs_only_the_ends_that_can_set_it():
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=21)
+    for below in (12e6, 40e6):
+        low, high = _window(mid[16], below, 40e6)
+        full = bandsearch.held_margin(mid, low, high, scales, 3.103e9, 3.125e9)
+        needed_low, needed_high = bandsearch.held_ends(mid, scales)
+        part = bandsearch.held_margin(mid, {band: low[band] for band in needed_low},
+                                      {band: high[band] for band in needed_high}, scales, 3.103e9, 3.125e9)
+        assert part[0] == pytest.approx(full[0])
+        # the margin from every end, worked out here without held_ends
+        every = min(min(3.103e9 - scale * low[band], scale * high[band] - 3.125e9)
+                    for scale, band in bandsearch.kept_pairs(mid, scales))
+        assert part[0] == pytest.approx(every)
+    with pytest.raises(BandSearchError):
+        bandsearch.held_margin(mid, {16: low[16]}, high, scales, 3.103e9, 3.125e9)
+
+
+def test_held_margin_refuses_window_ends_that_do_not_rise_with_the_band():
+    mid = table(step=5.0)
+    scales = bandsearch.choice_scales(mid, 16, points=21)
+    low, high = _window(mid[16], 40e6, 40e6)
+    low[16], low[17] = low[17], low[16]
+    with pytest.raises(BandSearchError):
+        bandsearch.held_margin(mid, low, high, scales, 3.103e9, 3.125e9)
+    low, high = _window(mid[16], 40e6, 40e6)
+    high[15] = math.nan
+    with pytest.raises(BandSearchError):
+        bandsearch.held_margin(mid, low, high, scales, 3.103e9, 3.125e9)

@@ -109,20 +109,96 @@ def test_measure_refuses_a_dead_tank_and_a_short_run(tmp_path):
 
 def test_warm_start_holds_tank_and_tail_and_a_free_start_holds_none(monkeypatch):
     monkeypatch.setattr(bench.spice, "header_and_cells", lambda: "* models")
-    warm = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(0.4538, 0.9512, charge=1e-12), bench.FINE)
+    warm_start = bench.Start(0.4538, 0.9512, charge=1e-12)
+    warm = bench.bench_deck(27.0, 1.2, warm_start, nodesets=(("xvco.pgate", 0.41),))
     assert ".ic v(tp)=0.45380 v(tn)=0.45380" in warm
     assert ".ic v(xvco.tail)=0.95120" in warm
+    assert ".nodeset v(xvco.pgate)=0.41" in warm
     assert "ikick tn tp pulse(0 0.016667" in warm
-    own = bench.bench_deck([(16, 0.6), (2, 0.6, 0.5e-12)], 27.0, 1.2, bench.Start(0.45, charge=1e-12), bench.FINE)
-    alters = [line for line in own.splitlines() if line.startswith("alter @ikick")]
-    assert alters == ["alter @ikick[pulse] = [ 0 0.016667 0 10p 10p 5e-11 1 ]",
-                      "alter @ikick[pulse] = [ 0 0.0083333 0 10p 10p 5e-11 1 ]"]
-    free = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(charge=12e-15), bench.START)
-    assert ".ic" not in free
-    gates = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(held=(("xvco.g0p", 0.662),)), bench.FINE,
-                             bench.GATE_NODES)
+    assert "\ntran " not in warm
+    own = bench.point_commands(2, 0.6, 1.2, bench.Start(0.45, charge=1e-12), 0.5e-12)
+    assert own == ["alter vb0 dc=0", "alter vb1 dc=1.2", "alter vb2 dc=0", "alter vb3 dc=0", "alter vb4 dc=0",
+                   "alter vvc dc=0.60000", "alter @ikick[pulse] = [ 0 0.0083333 0 10p 10p 5e-11 1 ]"]
+    pilots = bench.point_commands(16, 0.6, 1.2, bench.Start(0.45, charge=1e-12))
+    assert pilots[-1] == "alter @ikick[pulse] = [ 0 0.016667 0 10p 10p 5e-11 1 ]"
+    free = bench.bench_deck(27.0, 1.2, bench.Start(charge=12e-15))
+    assert ".ic" not in free and ".nodeset" not in free
+    gates = bench.bench_deck(27.0, 1.2, bench.Start(held=(("xvco.g0p", 0.662),)), probes=bench.GATE_NODES)
     assert ".ic v(xvco.g0p)=0.66200" in gates
-    assert "v(xvco.g2n)" in gates.split("wrdata point0.dat")[1].splitlines()[0]
+    assert "v(xvco.g2n)" in gates.split("save ")[1].splitlines()[0]
+
+
+class FakeSession:
+    """Stands in for an ngspice session: each wrdata writes a tank whose frequency follows
+    FREQUENCY_OF up to the transient's present stop."""
+
+    def __init__(self, folder, frequency_of):
+        self.name = folder / "points"
+        self.frequency_of = frequency_of
+        self.commands = []
+        self.stops = []
+        self.time = 0.0
+        self.points, self.simulated = 0, 0.0
+
+    def command(self, text):
+        self.commands += text.splitlines()
+        for line in text.splitlines():
+            if line.startswith("stop when time > "):
+                self.stops.append(float(line.split()[-1]))
+            elif line.startswith("tran "):
+                self.final = float(line.split()[2])
+                self.time = self.stops[0] if self.stops else self.final
+            elif line == "resume":
+                self.time = self.stops[-1] if self.stops else self.final
+            elif line == "delete all":
+                self.stops = []
+            elif line.startswith("wrdata "):
+                write_point(self.name.parent / line.split()[1], self.frequency_of, stop=self.time)
+        return "Initial Transient Solution" if text.startswith("tran") else ""
+
+
+def test_a_point_ends_at_the_first_stop_whose_windows_settle(tmp_path):
+    runner = bench.Runner(tmp_path)
+    settled = FakeSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+    result, path, _ = runner.transient(settled, 0, ["alter vvc dc=0.6"], bench.COARSE)
+    assert result["settled"] and result["frequency"] == pytest.approx(3.1e9, rel=2e-5)
+    assert [line for line in settled.commands if line.startswith(("tran", "resume"))] == [
+        "tran 5.2e-12 4e-09 0 5.2e-12"]
+    assert runner.simulated == pytest.approx(2.8e-9)
+    assert settled.commands[-1] == "destroy all"
+
+    # 20 MHz falling with a 1 ns time constant settles within 3 MHz only at the third stop.
+    slow = FakeSession(tmp_path, lambda time: 3.1e9 + 20e6 * np.exp(-time / 1e-9))
+    result, _, _ = runner.transient(slow, 1, ["alter vvc dc=0.6"], bench.COARSE)
+    assert result["settled"]
+    assert [line for line in slow.commands if line == "resume"] == ["resume", "resume"]
+    assert runner.simulated == pytest.approx(2.8e-9 + 3.6e-9)
+
+    # A point that never settles runs to the last stop and comes back unsettled.
+    drifting = FakeSession(tmp_path, lambda time: 3.1e9 + 60e6 * time / 4e-9)
+    result, _, _ = runner.transient(drifting, 2, ["alter vvc dc=0.6"], bench.COARSE)
+    assert not result["settled"]
+    assert drifting.time == pytest.approx(4e-9)
+    assert sum(1 for line in drifting.commands if line == "resume") == 3
+
+
+def test_operating_point_reads_every_node_and_refuses_a_garbled_table():
+    printed = ("Initial Transient Solution\n--------------------------\n\n"
+               "Node                                   Voltage\n----                                   -------\n"
+               "vdd                                        1.2\nxvco.tail                              0.97046\n"
+               "vsup#branch                         -0.00576521\n\n Reference value :  0.00000e+00\n")
+    assert bench.operating_point(printed) == (("vdd", 1.2), ("xvco.tail", 0.97046))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.operating_point(printed.replace("0.97046", "0.97046 V"))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.operating_point("No. of Data Rows : 1\n")
+
+
+def test_printed_values_are_read_by_name():
+    printed = "v(tp) = 5.437409e-01\nv(tn) = 5.437409e-01\nv(xvco.tail) = 1.075028e+00\n"
+    assert bench.printed_values(printed, ("v(tp)", "v(xvco.tail)")) == {"v(tp)": 0.5437409, "v(xvco.tail)": 1.075028}
+    with pytest.raises(bench.spice.SimulationError):
+        bench.printed_values(printed, ("v(xvco.pgate)",))
 
 
 def test_growth_rate_of_a_growing_and_a_dying_tone(tmp_path):
