@@ -49,6 +49,7 @@ SESSION_POINTS = 6  # a group of more points is split over the workers
 COARSE = tuple(Timing(stop=stop, start=start, tolerance=3e6, noise=0.3e6)
                for stop, start in ((2.8e-9, 0.4e-9), (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9), (4e-9, 1e-9)))
 FINE = (Timing(stop=5e-9, start=0.5e-9, tolerance=1e6), Timing(stop=6e-9, start=1.5e-9, tolerance=1e6))
+SEARCH = FINE[-1:]  # fine points whose counts the band search reads, judged at the full length only
 LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
 PILOT = (Timing(stop=6e-9, start=3e-9, tolerance=math.inf),)  # only its levels and amplitude are used
 GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
@@ -175,7 +176,6 @@ class Runner:
         self.simulated = 0.0
         self.results = {}
         self.levels = {}
-        self.seeds = {}
         self.nodesets = {}
         self.warm = {}
         self.dead = {}
@@ -252,10 +252,8 @@ class Runner:
                        for condition, volts in sorted(chains.items()) if volts or condition in seeds])
 
     def seed(self, condition):
-        """Known levels to start a pilot at CONDITION from: its own in an earlier pilot band, or
-        those at the same temperature and the nearest supply. None when there are none."""
-        if condition in self.seeds:
-            return condition, self.seeds[condition]
+        """Known levels to start a pilot at CONDITION from, those at the same temperature and the
+        nearest supply, or None."""
         same = [other for other in self.levels if other[0] == condition[0]]
         if not same:
             return None
@@ -283,8 +281,8 @@ class Runner:
         known levels, a first pilot leaves the free operating point with a large kick and gives
         rough levels and the operating point. A second starts from those, so it settles within
         a few nanoseconds, and its levels start every other point at this condition. Levels
-        known at the same temperature, or in an earlier pilot band, are as close as the first
-        pilot's, so there one pilot starts from them, after an operating point. A tank that
+        known at the same temperature and another supply are as close as the first pilot's, so
+        there one pilot starts from them, after an operating point. A tank that
         dies slowly could still swing by the end of that one pilot, so a pilot that has lost
         over a quarter of the known amplitude is followed by a second, as the first pilot is.
         """
@@ -309,16 +307,14 @@ class Runner:
             nodesets = operating_point(output)
             again = True
         else:
-            known, (levels, operating, amplitude) = seed
+            known, (levels, _, amplitude) = seed
             nodesets = self.nodesets[known]
             with self.session("level pilot", temp, vdd, levels, nodesets) as session:
-                if known != condition:
-                    names = ("v(tp)", "v(tn)", "v(xvco.tail)")
-                    printed = printed_values(session.command(f"op\nprint {' '.join(names)}\ndestroy all"), names)
-                    operating = 0.5 * (printed["v(tp)"] + printed["v(tn)"]), printed["v(xvco.tail)"]
+                names = ("v(tp)", "v(tn)", "v(xvco.tail)")
+                printed = printed_values(session.command(f"op\nprint {' '.join(names)}\ndestroy all"), names)
+                operating = 0.5 * (printed["v(tp)"] + printed["v(tn)"]), printed["v(xvco.tail)"]
                 result, output = pilot(session, levels)
-            if known != condition:
-                nodesets = operating_point(output)
+            nodesets = operating_point(output)
             again = result["amplitude"] < SEED_DECAY * amplitude
         start = Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
         if again:
@@ -348,10 +344,8 @@ class Runner:
         """Drop every pilot's levels, so that the next points start from pilots in the pilot band.
 
         The varactor gates' offset grows with the tank's amplitude, which differs from band to
-        band, so points near the target start from pilots in a band near it. The old levels
-        seed the new pilots.
+        band, so points near the target start from pilots in a band near it.
         """
-        self.seeds = {condition: levels for condition, levels in self.levels.items()}
         self.levels.clear()
         self.warm.clear()
 
@@ -397,49 +391,52 @@ class Runner:
     # POINTS
 
     def run(self, points, kind=FINE):
-        """Simulate POINTS, (band, vctrl, temp, vdd), unless a result as fine is held already."""
-        tolerance = kind[-1].tolerance
-        wanted = [point for point in dict.fromkeys(points)
-                  if point not in self.results or self.results[point]["tolerance"] > tolerance]
+        """Simulate POINTS, (band, vctrl, temp, vdd), unless a result as fine is held already. POINTS
+        is a list of points of one KIND of timing, or maps each point to its own."""
+        kinds = points if isinstance(points, dict) else dict.fromkeys(points, kind)
+        wanted = {point: kind for point, kind in kinds.items()
+                  if point not in self.results or self.results[point]["tolerance"] > kind[-1].tolerance}
         self.prepare({(point[2], point[3], point[1]) for point in wanted})
         for point in wanted:
             self.level_start(point[2], point[3])
-        slow = self.run_groups(wanted, kind)
+        slow = self.run_groups(wanted)
         if not slow:
             return
 
         # A band far from the pilot's amplitude settles more slowly, so such a point runs again, long,
         # kicked to its own amplitude and held to its own tolerance.
-        long = (dataclasses.replace(LONG, tolerance=tolerance, noise=kind[-1].noise),)
-        for point in self.run_groups(slow, long):
+        long = {point: (dataclasses.replace(LONG, tolerance=wanted[point][-1].tolerance,
+                                            noise=wanted[point][-1].noise),) for point in slow}
+        for point in self.run_groups(long):
             result = self.results[point]
             raise WaveformError(f"band {point[0]} at {point[1]:.3f} V, {point[2]:g} C, {point[3]:g} V still "
                                 f"settling by {result['settle'] / 1e6:.2f} MHz after {LONG.stop * 1e9:g} ns")
         for point in slow:
             self.results[point]["rerun"] = True
 
-    def run_groups(self, points, kind):
-        """Run POINTS in a session for each condition, control voltage and amplitude class, side by
-        side, and return those that have not settled. Kicks and classes come from the results
-        held before, so the outcome does not hang on which session ends first."""
+    def run_groups(self, kinds):
+        """Run each point of KINDS with its timing, in a session for each condition, control voltage
+        and amplitude class, side by side, and return those that have not settled. Kicks and
+        classes come from the results held before, so the outcome does not hang on which session
+        ends first."""
         groups = {}
-        for point in points:
+        for point in kinds:
             groups.setdefault((point[2], point[3], point[1], self.scale(point)), []).append(point)
-        kicks = {point: self.kick(point) for point in points}
+        kicks = {point: self.kick(point) for point in kinds}
         tasks = []
         for (temp, vdd, vctrl, scale), here in sorted(groups.items()):
             count = min(WORKERS, math.ceil(len(here) / SESSION_POINTS))
             for first in range(count):
-                tasks.append(functools.partial(self.run_group, temp, vdd, vctrl, scale, here[first::count], kicks,
-                                               kind))
+                chosen = {point: kinds[point] for point in here[first::count]}
+                tasks.append(functools.partial(self.run_group, temp, vdd, vctrl, scale, chosen, kicks))
         return [point for slow in self.parallel(tasks) for point in slow]
 
-    def run_group(self, temp, vdd, vctrl, scale, points, kicks, kind):
+    def run_group(self, temp, vdd, vctrl, scale, kinds, kicks):
         start = self.warm_start(temp, vdd, vctrl, scale)
         slow = []
-        label = "long" if kind[-1].stop == LONG.stop else "coarse" if kind is COARSE else "fine"
+        label = "+".join(sorted({kind_name(kind) for kind in kinds.values()}))
         with self.session(label, temp, vdd, start, self.nodesets[(temp, vdd)]) as session:
-            for index, point in enumerate(points):
+            for index, (point, kind) in enumerate(kinds.items()):
                 commands = point_commands(point[0], vctrl, vdd, start, kicks[point])
                 result, _, _ = self.transient(session, index, commands, kind)
                 with self.lock:
@@ -473,6 +470,10 @@ class Runner:
 
 def key(band, vctrl, temp, vdd):
     return (band, round(vctrl, 5), temp, vdd)
+
+
+def kind_name(kind):
+    return {id(COARSE): "coarse", id(FINE): "fine", id(SEARCH): "search"}.get(id(kind), "long")
 
 
 # GAIN
@@ -554,7 +555,7 @@ def main():
         runner.pilot_band = near
         runner.forget_starts()
     runner.prepare({(temp, vdd, round(vctrl, 5)) for vctrl in curve_volts})
-    runner.run([key(band, mid, temp, vdd) for band in range(max(near - 2, 0), min(near + 3, BANDS))])
+    runner.run([key(band, mid, temp, vdd) for band in range(max(near - 1, 0), min(near + 2, BANDS))], SEARCH)
     mid_frequency = [at_corner(band, mid) for band in range(BANDS)]
 
     # A search that can run off the table is a calibration failure, whatever the span.
@@ -564,14 +565,12 @@ def main():
         raise BandSearchError(f"band {nominal} leaves no two neighbours on each side for the held band")
     runner.pilot_band = nominal
 
-    # window ends of every band, seven control voltages on the kept bands (fine) and their
-    # neighbours (coarse, as they feed only the overlap), drift at vdd/2
+    # window ends of every band, and seven control voltages on the kept bands (fine) and on their
+    # neighbours (coarse but for vdd/2, as the rest feeds only the overlap)
     curve_bands = sorted({band for chosen in kept + [nominal] for band in (chosen - 1, chosen, chosen + 1)}
                          & set(range(BANDS)))
-    runner.run([key(band, vctrl, temp, vdd) for band in range(BANDS) if band not in kept
-                for vctrl in (curve_volts if band in curve_bands else (low, high))], COARSE)
-    runner.run([key(band, mid, temp, vdd) for band in curve_bands]
-               + [key(band, vctrl, temp, vdd) for band in kept for vctrl in curve_volts])
+    runner.run({key(band, vctrl, temp, vdd): SEARCH if vctrl == mid else FINE if band in kept else COARSE
+                for band in range(BANDS) for vctrl in (curve_volts if band in curve_bands else (low, high))})
     mid_frequency = [at_corner(band, mid) for band in range(BANDS)]
     if bandsearch.kept_bands(bandsearch.search(mid_frequency)) != kept:
         raise BandSearchError("the kept bands changed once their neighbours were simulated finely")
