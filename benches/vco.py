@@ -44,10 +44,11 @@ SESSION_POINTS = 6  # a group of more points is split over the workers
 # Each kind of point is one transient, judged by its windows at each stop in turn. It ends at the
 # first stop whose windows have settled, or at the last, and a point that has not settled there is
 # run once more, long. Points far from the target only feed the search's far decisions and the
-# overlap, so a coarser tolerance is enough there. The first coarse windows start at 0.4 ns, so
-# that each holds two cycles down to 2.5 GHz.
+# overlap, so a coarser tolerance is enough there. The first coarse windows start 0.2 ns after the
+# kick, so that each holds two cycles down to 2.5 GHz.
 COARSE = tuple(Timing(stop=stop, start=start, tolerance=3e6, noise=0.3e6)
-               for stop, start in ((2.8e-9, 0.4e-9), (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9), (4e-9, 1e-9)))
+               for stop, start in ((2.6e-9, 0.2e-9), (2.8e-9, 0.4e-9), (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9),
+                                   (4e-9, 1e-9)))
 FINE = (Timing(stop=5e-9, start=0.5e-9, tolerance=1e6), Timing(stop=6e-9, start=1.5e-9, tolerance=1e6))
 SEARCH = FINE[-1:]  # fine points whose counts the band search reads, judged at the full length only
 LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
