@@ -278,14 +278,15 @@ class Runner:
         The running tank sits up to 90 mV below its DC common mode and the tail node about
         70 mV below its DC level. Left to the operating point, the tail's step couples through
         the tail device onto pgate, which only the pass gate at i_vco restores, over some
-        30 ns at -40 C, and the varactor gates follow the tank's step through 20 kohm. Without
-        known levels, a first pilot leaves the free operating point with a large kick and gives
+        30 ns at -40 C, and the varactor gates follow the tank's step through 20 kohm. At a new
+        temperature a first pilot leaves the free operating point with a large kick and gives
         rough levels and the operating point. A second starts from those, so it settles within
-        a few nanoseconds, and its levels start every other point at this condition. Levels
-        known at the same temperature and another supply are as close as the first pilot's, so
-        there one pilot starts from them, after an operating point. A tank that
-        dies slowly could still swing by the end of that one pilot, so a pilot that has lost
-        over a quarter of the known amplitude is followed by a second, as the first pilot is.
+        a few nanoseconds, and its levels start every other point at this condition.
+
+        Levels known at the same temperature and another supply are as close as the first
+        pilot's, so there one pilot starts from them, after an operating point of its own. A
+        tank that dies slowly could still swing at the end of that one pilot, so a pilot that
+        has lost over a quarter of the known amplitude is followed by a second one.
         """
         temp, vdd = condition
         band, vctrl = self.pilot_band, vdd / 2

@@ -71,13 +71,17 @@ The first cut's bench started every point 0.1 V either side of vdd/2 and read ba
 temperature and supply, in band 16 for the first sweep and in the band nearest the
 target after it:
 
-- A first pilot (6 ns) leaves the free operating point with a large kick and gives the
-  operating point and rough running levels.
-- A second pilot (6 ns) starts from those with the tank and the tail held at them while
-  the operating point is found, and gives the running common mode, tail level and
-  amplitude.
-- For every control voltage a third pilot (1.6 ns) measures each varactor gate's offset
-  from its bias between 0.3 and 1.6 ns.
+- At a temperature not met before, a first pilot (6 ns) leaves the free operating point
+  with a large kick and gives the operating point and rough running levels. A second
+  pilot (6 ns) starts from those with the tank and the tail held at them while the
+  operating point is found, and gives the running common mode, tail level and amplitude.
+- At a supply extreme whose temperature has run already, one pilot (6 ns) starts from
+  the levels at that temperature and the nearest supply, which are as close as the first
+  pilot's, and an operating point of its own is found first. A pilot that loses over a
+  quarter of that amplitude is followed by a second, so a tank that dies slowly is still
+  caught there as it is by the two pilots.
+- For every control voltage a gate pilot (1.6 ns) measures each varactor gate's offset
+  from its bias between 0.3 and 1.6 ns. The gate pilots of one condition share a session.
 
 A point then holds the tank, the tail, the varactor gates (against their offset) and the
 ladder nodes while its operating point is found, and a 60 ps differential current pulse
@@ -85,34 +89,53 @@ brings the tank to the amplitude last seen in its own band (the pilot's before t
 has run). The held levels' distances from the operating point come from the swing, so
 they are taken times the square of the amplitude ratio to the pilot's, in quarters. A
 weak band far from the target, started with the pilot's full levels, lost its swing. The
-pilots' own frequencies are not used.
+pilots' own frequencies are not used. The search for a held operating point starts from
+the node voltages of the condition's pilot (``.nodeset``). That takes about two thirds off
+its cost, and in a comparison of six points at typical it moved no frequency by 1 Hz.
 
 Frequency comes from the differential zero crossings. Three equal windows after the
 start judge the settling: the last step between them is taken as part of a geometric
 approach and the rest of that series is added, a step that does not shrink never
-settles, and small steps count as they are.
+settles, and small steps count as they are. Each point is judged at every stop of its
+kind in turn and ends at the first whose windows have settled. The bench drives ngspice
+through a pipe for this: the transient halts at a breakpoint, its waves are written and
+measured, and it resumes only when they have not settled.
 
-======= ======= ============ ========= =========== ==========================================
-Kind    Length  Windows from Tolerance Small steps Used for
-======= ======= ============ ========= =========== ==========================================
-coarse  4 ns    1 ns         3 MHz     0.3 MHz     bands far from the target, at 0.3 V, vdd/2
-                                                   and vdd - 0.3 V
-fine    6 ns    1.5 ns       1 MHz     0.1 MHz     bands near the target, curves, drift, held
-                                                   band
-long    14 ns   5 ns         as its    as its      a point that has not settled, kicked to the
-                             kind      kind        amplitude it ran at
-======= ======= ============ ========= =========== ==========================================
+======= ===================== ===================== ========= =========== ===========================
+Kind    Stops                 Windows from          Tolerance Small steps Used for
+======= ===================== ===================== ========= =========== ===========================
+coarse  2.6, 2.8, 3.2, 3.6,   0.2, 0.4, 0.8, 0.9,   3 MHz     0.3 MHz     bands far from the target,
+        4 ns                  1 ns                                        at 0.3 V, vdd/2 and vdd -
+                                                                          0.3 V, and the kept bands'
+                                                                          neighbours off vdd/2
+search  6 ns                  1.5 ns                1 MHz     0.1 MHz     the corner's points at vdd/2
+                                                                          near the target
+fine    5, 6 ns               0.5, 1.5 ns           1 MHz     0.1 MHz     kept bands' curves, drift,
+                                                                          held band
+long    14 ns                 5 ns                  as its    as its      a point that has not
+                                                    kind      kind        settled, kicked to the
+                                                                          amplitude it ran at
+======= ===================== ===================== ========= =========== ===========================
+
+The first coarse windows hold two cycles down to 2.5 GHz. The points at vdd/2 that the
+band search counts are judged only at the full fine length, because a count can turn on
+a tenth of a megahertz: at ss_1v14_105C band 22 sits 0.12 MHz above a count boundary, and
+a reading 0.2 MHz lower keeps band 22 alone instead of bands 21 and 22. For the same
+reason their pilots are run afresh in the band near the target.
 
 A long point that has not settled fails the bench, and so does a point or pilot whose
 tank does not run at the corner's own temperature and supply. At the other temperature and
 supply extremes such a tank is a result, not a bench failure: the bench counts the
 condition in dead_extremes, leaves out every figure that needs it (drift and Kvco spread
 for the cold point at the corner's supply, the held band for any extreme) and prints the
-rest. Points run in ``HYDEX_VCO_WORKERS`` ngspice sessions side by side (2
-unless set lower, never more than 2).
+rest. Points run in ``HYDEX_VCO_WORKERS`` ngspice sessions side by side (2 unless set
+lower, never more than 2). A session holds the points of one condition, control voltage
+and amplitude class, which share their held levels, and a group of over six points is
+split over the workers. Kicks and classes come from the results held before a batch, so
+the outcome does not depend on which session ends first.
 
-All 32 bands are run at vdd/2 first (coarse), and the five bands nearest the target
-again (fine). The band is chosen from that table as the logic's search chooses it
+All 32 bands are run at vdd/2 first (coarse), and the three bands nearest the target
+again (search). The band is chosen from that table as the logic's search chooses it
 (hydex/bandsearch.py). A binary search over band[4:0] at ratio 16 with ``vctrl`` at
 vdd/2 decides each bit on a 128-cycle reference count against 199.5 (ratio 24.9375),
 raising the bit when the count is lower. The chosen band is counted over 512 cycles, its
@@ -123,15 +146,17 @@ that can run off either end of the table fails the bench, as the logic raises ca
 there. overlap_steps is the least overlap of adjacent bands over all 32, as a share of
 the step between them at vdd/2.
 
-The kept bands and their neighbours get seven control voltages (fine): the window's
-ends, vdd/2 and vdd/2 -+ 0.1 and 0.25 V. The other bands get the window's ends
-(coarse), so no point runs twice but the five at vdd/2 and the long reruns. kvco_mhz_per_v is
-the slope between vdd/2 -+ 0.1 V, and kvco_mean_mhz_per_v the gain step's mean between
-vdd/2 -+ 0.25 V. The lock point can sit anywhere that the choice error (half a step and
-one 512-cycle count) and the drift move it, which is reach_low_v to reach_high_v.
-kvco_min_mhz_per_v and kvco_max_mhz_per_v are the least and largest slope between
-adjacent points over the segments that overlap that reach, and kvco_spread_pct the
-larger distance of the two from the mean, in percent.
+The kept bands and their neighbours get seven control voltages: the window's ends, vdd/2
+and vdd/2 -+ 0.1 and 0.25 V. Those of the kept bands are fine, and those of the
+neighbours are coarse but at vdd/2 (search), since they feed only the overlap and the step
+around the chosen band. The other bands get the window's ends (coarse), so no point runs
+twice but the three at vdd/2 and the long reruns. kvco_mhz_per_v is the slope between
+vdd/2 -+ 0.1 V, and kvco_mean_mhz_per_v the gain step's mean between vdd/2 -+ 0.25 V.
+The lock point can sit anywhere that the choice error (half a step and one 512-cycle
+count) and the drift move it, which is reach_low_v to reach_high_v. kvco_min_mhz_per_v
+and kvco_max_mhz_per_v are the least and largest slope between adjacent points over the
+segments that overlap that reach, and kvco_spread_pct the larger distance of the two from
+the mean, in percent.
 
 drift_ppm_per_c is the chosen band at vdd/2, at -40 C and 105 C at the corner's process
 and supply.
@@ -142,26 +167,36 @@ Held band
 held_band_margin_mhz checks that a band chosen at one temperature and supply extreme
 still covers 3.103 to 3.125 GHz inside the window at the other temperature, at either
 supply. At each of the four extremes the bench simulates the bands near the target at
-vdd/2 (fine), and takes the rest of the table from the corner's table, scaled at the
-nearest simulated band. To sweep the choice error across a whole step, every frequency
-at both extremes is scaled by 41 factors that move the target from half a step below
-the chosen band to half a step above. A band that was not simulated may take part only
-when it lies over a step from the target. The kept bands are then run at the window's
-ends at the hold extremes (fine). The margin is the least distance of 3.103 GHz above
-the band's frequency at 0.3 V, or of 3.125 GHz below its frequency at vdd - 0.3 V, over
-all factors, kept bands and pairs of extremes. held_cold_to_hot_mhz and
+vdd/2 (fine), starting from the band nearest the target in the corner's table times the
+drift measured at that temperature, and takes the rest of the table from the corner's
+table, scaled at the nearest simulated band. To sweep the choice error across a whole
+step, every frequency at both extremes is scaled by 41 factors that move the target from
+half a step below the chosen band to half a step above. A band that was not simulated may
+take part only when it lies over a step from the target. The margin is the least distance
+of 3.103 GHz above the band's frequency at 0.3 V, or of 3.125 GHz below its frequency at
+vdd - 0.3 V, over all factors, kept bands and pairs of extremes. held_cold_to_hot_mhz and
 held_hot_to_cold_mhz give the two directions, and held_band_margin_mhz the worse.
+
+Only the window ends that can set the margin are run at the hold extremes (fine). A
+band's frequency at either end rises with the band, and every frequency is taken times
+the factor, so a band kept at some factor cannot set the low end's margin when a higher
+band is kept at that factor or a larger one. The high end is the mirror image. That
+leaves about two thirds of the ends (16 of 24 at tt_1v20_27C), and the bench checks that
+the ends it ran rise with the band.
 
 Start-up is checked at each of the four extremes in the lowest band that the search can
 visit there, at vdd/2. That transient leaves the free operating point with a 12 fC
 differential pulse (about 7 mV). start_tau_ns is the slowest growth time constant of the
-differential envelope while it stays under 0.2 V, and a tank whose envelope falls fails
-the bench.
+differential envelope while it stays under 0.2 V, so the transient stops at the first
+half nanosecond by which the envelope has passed 0.2 V, or at 6 ns. A tank whose envelope
+falls is counted in dead_extremes.
 
 The tuning data goes to vco_tuning.csv and vco_summary.json in the run folder (the
 summary also lists every held pair and start-up). ``python3 benches/plot_vco.py
 RUN_FOLDER`` draws doc/plots/vco_tuning.png from them. cpu_s is the CPU time that the
-ngspice runs report, and cpu_sweep_s, cpu_held_s and cpu_start_s split it.
+ngspice runs report, and cpu_sweep_s, cpu_drift_s, cpu_held_s and cpu_start_s split it.
+sessions and simulated_ns count the ngspice sessions and the simulated time, and
+vco_sessions.csv gives each session's kind, condition, points, simulated time and CPU.
 
 Results
 -------
