@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 import math
 
 import numpy as np
@@ -325,3 +326,37 @@ def test_held_figures_are_left_out_when_an_extreme_is_dead():
             if (-40.0, 1.14) not in pair}
     assert len(held) == 4
     assert bench.held_figures(held, EXTREMES) == {}
+
+
+def test_a_start_up_stops_once_its_envelope_passes_the_ceiling_with_the_rate_of_a_full_run(tmp_path, monkeypatch):
+    # 20 mV differential growing by e every 2 ns passes 0.2 V at 4.6 ns.
+    def growing(time):
+        return 0.01 * np.exp(time / 2e-9)
+    runner = bench.Runner(tmp_path)
+    sessions = []
+
+    @bench.contextlib.contextmanager
+    def fake(label, temp, vdd, start, nodesets=(), probes=()):
+        session = FakeSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+        sessions.append(session)
+        yield session
+
+    monkeypatch.setattr(runner, "session", fake)
+    original = write_point
+
+    def write_growing(path, frequency_of, stop=6e-9, **_):
+        return original(path, frequency_of, stop=stop, amplitude_of=growing)
+    monkeypatch.setattr(sys.modules[__name__], "write_point", write_growing)
+    rate, = runner.starts([(8, 0.6, 27.0, 1.2)])
+    assert sessions[0].time == pytest.approx(5.0e-9)
+    full = write_growing(tmp_path / "full.dat", lambda time: np.full_like(time, 3.1e9))
+    assert rate == pytest.approx(tank.growth_rate(full, bench.START.start, bench.START.stop))
+    assert rate == pytest.approx(0.5e9, rel=0.05)
+
+
+def test_a_pilot_is_seeded_from_the_nearest_supply_at_its_own_temperature_only(tmp_path):
+    runner = bench.Runner(tmp_path)
+    runner.levels = {(-40.0, 1.2): "cold nominal", (-40.0, 1.26): "cold high", (105.0, 1.2): "hot"}
+    assert runner.seed((-40.0, 1.14)) == ((-40.0, 1.2), "cold nominal")
+    assert runner.seed((-40.0, 1.24)) == ((-40.0, 1.26), "cold high")
+    assert runner.seed((27.0, 1.2)) is None
