@@ -45,10 +45,11 @@ SESSION_POINTS = 6  # a group of more points is split over the workers
 # first stop whose windows have settled, or at the last, and a point that has not settled there is
 # run once more, long. Points far from the target only feed the search's far decisions and the
 # overlap, so a coarser tolerance is enough there. The first coarse windows start 0.2 ns after the
-# kick, so that each holds two cycles down to 2.5 GHz.
+# kick and hold two cycles down to 3 GHz, those of the third down to 2.5 GHz. A stop whose windows
+# cannot be measured counts as not settled, but the last.
 COARSE = tuple(Timing(stop=stop, start=start, tolerance=3e6, noise=0.3e6)
-               for stop, start in ((2.6e-9, 0.2e-9), (2.8e-9, 0.4e-9), (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9),
-                                   (4e-9, 1e-9)))
+               for stop, start in ((2.2e-9, 0.2e-9), (2.4e-9, 0.2e-9), (2.6e-9, 0.2e-9), (2.8e-9, 0.4e-9),
+                                   (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9), (4e-9, 1e-9)))
 FINE = (Timing(stop=5e-9, start=0.5e-9, tolerance=1e6), Timing(stop=6e-9, start=1.5e-9, tolerance=1e6))
 SEARCH = FINE[-1:]  # fine points whose counts the band search reads, judged at the full length only
 LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
@@ -218,7 +219,12 @@ class Runner:
             else:
                 session.command("\n".join(["delete all", f"save {saved}"] + stop + ["resume"]))
             session.command(f"wrdata {path.name} {saved}")
-            result = judge(path, timing) if judge else None
+            try:
+                result = judge(path, timing) if judge else None
+            except WaveformError:
+                if number == len(timings) - 1:
+                    raise
+                continue
             if result is None or result["settled"]:
                 break
         session.command(f"delete all\nsave {saved}\ndestroy all")

@@ -165,22 +165,30 @@ def test_a_point_ends_at_the_first_stop_whose_windows_settle(tmp_path):
     assert result["settled"] and result["frequency"] == pytest.approx(3.1e9, rel=2e-5)
     assert [line for line in settled.commands if line.startswith(("tran", "resume"))] == [
         "tran 5.2e-12 4e-09 0 5.2e-12"]
-    assert runner.simulated == pytest.approx(2.6e-9)
+    assert runner.simulated == pytest.approx(2.2e-9)
     assert settled.commands[-1] == "destroy all"
 
-    # 20 MHz falling with a 1 ns time constant settles within 3 MHz only at the fourth stop.
+    # 20 MHz falling with a 1 ns time constant settles within 3 MHz only at the sixth stop.
     slow = FakeSession(tmp_path, lambda time: 3.1e9 + 20e6 * np.exp(-time / 1e-9))
     result, _, _ = runner.transient(slow, 1, ["alter vvc dc=0.6"], bench.COARSE)
     assert result["settled"]
-    assert [line for line in slow.commands if line == "resume"] == ["resume"] * 3
-    assert runner.simulated == pytest.approx(2.6e-9 + 3.6e-9)
+    assert [line for line in slow.commands if line == "resume"] == ["resume"] * 5
+    assert runner.simulated == pytest.approx(2.2e-9 + 3.6e-9)
 
     # A point that never settles runs to the last stop and comes back unsettled.
     drifting = FakeSession(tmp_path, lambda time: 3.1e9 + 60e6 * time / 4e-9)
     result, _, _ = runner.transient(drifting, 2, ["alter vvc dc=0.6"], bench.COARSE)
     assert not result["settled"]
     assert drifting.time == pytest.approx(4e-9)
-    assert sum(1 for line in drifting.commands if line == "resume") == 4
+    assert sum(1 for line in drifting.commands if line == "resume") == 6
+
+    # At 2.6 GHz the first two stops hold too few crossings to judge, and the third settles.
+    low = FakeSession(tmp_path, lambda time: np.full_like(time, 2.6e9))
+    result, _, _ = runner.transient(low, 3, ["alter vvc dc=0.3"], bench.COARSE)
+    assert result["settled"] and low.time == pytest.approx(2.6e-9)
+    with pytest.raises(WaveformError):
+        runner.transient(FakeSession(tmp_path, lambda time: np.full_like(time, 2.6e9)), 4, [],
+                         (bench.Timing(stop=2.2e-9, start=0.2e-9, tolerance=3e6),))
 
 
 def test_operating_point_reads_every_node_and_refuses_a_garbled_table():
