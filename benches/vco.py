@@ -39,6 +39,7 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.14, 1.26
 CHOICE_POINTS = 41
 WORKERS = min(2, int(os.environ.get("HYDEX_VCO_WORKERS", "2")))  # ngspice sessions side by side
 SESSION_POINTS = 6  # a group of more points is split over the workers
+FAR_HZ = 10e6  # a held window end estimated this far above the least margin runs coarse
 
 
 # Each kind of point is one transient, judged by its windows at each stop in turn. It ends at the
@@ -521,6 +522,32 @@ def held_figures(held, conditions):
     return figures
 
 
+def held_end_margins(pairs, tables, scales, frequency_of, check=True):
+    """Least margin that each window end sets over the PAIRS of its hold condition, by the end's
+    point. FREQUENCY_OF gives the frequency of an end's point, and CHECK is end_margins'."""
+    margins = {}
+    for chosen, hold in pairs:
+        hold_temp, supply = hold
+        volts = {"low": WINDOW_MARGIN_V, "high": supply - WINDOW_MARGIN_V}
+        low_bands, high_bands = bandsearch.held_ends(tables[chosen], scales[chosen])
+        window_low = {band: frequency_of(key(band, volts["low"], hold_temp, supply)) for band in low_bands}
+        window_high = {band: frequency_of(key(band, volts["high"], hold_temp, supply)) for band in high_bands}
+        found = bandsearch.end_margins(tables[chosen], window_low, window_high, scales[chosen], SPAN_LOW_HZ,
+                                       SPAN_HIGH_HZ, check)
+        for (end, band), (margin, _) in found.items():
+            point = key(band, volts[end], hold_temp, supply)
+            margins[point] = min(margins.get(point, math.inf), margin)
+    return margins
+
+
+def least_by_direction(margins):
+    """Least margin of MARGINS, by point, for each hold temperature."""
+    least = {}
+    for point, margin in margins.items():
+        least[point[2]] = min(least.get(point[2], math.inf), margin)
+    return least
+
+
 def simulate_choice(runner, temp, vdd, reference, guide=1.0):
     """Table of every band at vdd/2 at one condition, with the bands near the target simulated.
 
@@ -653,28 +680,44 @@ def main():
         scales[condition] = bandsearch.choice_scales(tables[condition], centre, CHOICE_POINTS)
         kept_at[condition] = bandsearch.held_kept(tables[condition], set(simulated), scales[condition])
     pairs = [(chosen, hold) for chosen in tables for hold in tables if chosen[0] != hold[0]]
-    ends = {}
-    for chosen, hold in pairs:
-        low_bands, high_bands = bandsearch.held_ends(tables[chosen], scales[chosen])
-        below, above = ends.setdefault(hold, (set(), set()))
-        below.update(low_bands)
-        above.update(high_bands)
-    window = {}
-    for hold, (below, above) in ends.items():
-        hold_temp, supply = hold
+
+    # An end whose margin, estimated from the hold condition's table and the corner's curves,
+    # lies over FAR_HZ above the least in its direction runs coarse. One that then comes within
+    # both tolerances of the least runs again, fine, so that the figures rest on fine ends.
+    def estimate(point):
+        band, vctrl, hold_temp, supply = point
+        end = low if vctrl == WINDOW_MARGIN_V else high
+        return tables[(hold_temp, supply)][band] * at_corner(band, end) / at_corner(band, mid)
+
+    estimated = held_end_margins(pairs, tables, scales, estimate, check=False)
+    least = least_by_direction(estimated)
+    kinds = {point: COARSE if margin > least[point[2]] + FAR_HZ else FINE for point, margin in estimated.items()}
+    ran = set()
+    for hold in sorted({hold for _, hold in pairs}):
         try:
-            runner.run([key(band, WINDOW_MARGIN_V, hold_temp, supply) for band in sorted(below)]
-                       + [key(band, supply - WINDOW_MARGIN_V, hold_temp, supply) for band in sorted(above)])
+            runner.run({point: kind for point, kind in kinds.items() if point[2:] == hold})
         except NoOscillation as failure:
             dead.setdefault(hold, str(failure))
             continue
-        window[hold] = ({band: runner.frequency(band, WINDOW_MARGIN_V, hold_temp, supply) for band in below},
-                        {band: runner.frequency(band, supply - WINDOW_MARGIN_V, hold_temp, supply) for band in above})
+        ran.add(hold)
+    live = [(chosen, hold) for chosen, hold in pairs if hold in ran]
+    guard = (COARSE[-1].tolerance + FINE[-1].tolerance) * max([max(scales[chosen]) for chosen, _ in live] or [1.0])
+    while True:
+        margins = held_end_margins(live, tables, scales, lambda point: runner.frequency(*point))
+        least = least_by_direction(margins)
+        again = [point for point, margin in margins.items()
+                 if runner.results[point]["tolerance"] > FINE[-1].tolerance and margin <= least[point[2]] + guard]
+        if not again:
+            break
+        runner.run(again)
     held = {}
-    for chosen, hold in pairs:
-        if hold in window:
-            held[(chosen, hold)] = bandsearch.held_margin(tables[chosen], *window[hold], scales[chosen],
-                                                          SPAN_LOW_HZ, SPAN_HIGH_HZ)
+    for chosen, hold in live:
+        hold_temp, supply = hold
+        low_bands, high_bands = bandsearch.held_ends(tables[chosen], scales[chosen])
+        window_low = {band: runner.frequency(band, WINDOW_MARGIN_V, hold_temp, supply) for band in low_bands}
+        window_high = {band: runner.frequency(band, supply - WINDOW_MARGIN_V, hold_temp, supply) for band in high_bands}
+        held[(chosen, hold)] = bandsearch.held_margin(tables[chosen], window_low, window_high, scales[chosen],
+                                                      SPAN_LOW_HZ, SPAN_HIGH_HZ)
     figures.update(held_figures(held, conditions))
     held_cpu = runner.cpu - sweep_cpu - drift_cpu
 

@@ -255,13 +255,14 @@ def held_ends(table, scales):
     return sorted(low), sorted(high)
 
 
-def held_margin(table, low_frequency, high_frequency, scales, span_low, span_high):
-    """Least margin of the spread inside the window of every band kept at TABLE over SCALES.
+def end_margins(table, low_frequency, high_frequency, scales, span_low, span_high, check=True):
+    """Least margin that each window end named by held_ends sets over SCALES, as a map from
+    ("low" or "high", band) to (margin, scale).
 
     LOW_FREQUENCY and HIGH_FREQUENCY map a band to its frequency at the window's ends at
-    the hold condition, and need to hold only the bands that held_ends names. Returns
-    (margin, scale, band) of the worst case, margin negative when span_low or span_high
-    leaves the window.
+    the hold condition, and need to hold only the bands that held_ends names. A margin is
+    negative when span_low or span_high leaves the window. CHECK refuses ends that do not
+    rise with the band, which held_ends takes them to do.
     """
     low_bands, high_bands = held_ends(table, scales)
     for name, ends, needed in (("low", low_frequency, low_bands), ("high", high_frequency, high_bands)):
@@ -273,19 +274,27 @@ def held_margin(table, low_frequency, high_frequency, scales, span_low, span_hig
             if not math.isfinite(value):
                 raise BandSearchError(f"band {band} has a window {name} end that is not a number")
         ordered = [ends[band] for band in sorted(ends)]
-        if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+        if check and any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
             raise BandSearchError(f"the window's {name} end does not rise with the band at the hold condition")
-    worst = None
+    margins = {}
     for scale, band in kept_pairs(table, scales):
-        margins = []
+        found = []
         if band in low_bands:
-            margins.append(span_low - scale * low_frequency[band])
+            found.append((("low", band), span_low - scale * low_frequency[band]))
         if band in high_bands:
-            margins.append(scale * high_frequency[band] - span_high)
-        for margin in margins:
-            if worst is None or margin < worst[0]:
-                worst = (margin, scale, band)
-    return worst
+            found.append((("high", band), scale * high_frequency[band] - span_high))
+        for end, margin in found:
+            if end not in margins or margin < margins[end][0]:
+                margins[end] = (margin, scale)
+    return margins
+
+
+def held_margin(table, low_frequency, high_frequency, scales, span_low, span_high):
+    """Least margin of the spread inside the window of every band kept at TABLE over SCALES, as
+    (margin, scale, band) of the worst case. The arguments are those of end_margins."""
+    margins = end_margins(table, low_frequency, high_frequency, scales, span_low, span_high)
+    (_, band), (margin, scale) = min(margins.items(), key=lambda item: (item[1][0], item[0]))
+    return margin, scale, band
 
 
 # GAIN

@@ -368,3 +368,38 @@ def test_a_pilot_is_seeded_from_the_nearest_supply_at_its_own_temperature_only(t
     assert runner.seed((-40.0, 1.14)) == ((-40.0, 1.2), "cold nominal")
     assert runner.seed((-40.0, 1.24)) == ((-40.0, 1.26), "cold high")
     assert runner.seed((27.0, 1.2)) is None
+
+
+def test_held_end_margins_take_the_worse_pair_of_each_end_and_the_least_of_each_direction():
+    count_hz = 3.90625e6
+    table = [(798.0 + 5.0 * (band - 16)) * count_hz for band in range(bench.BANDS)]
+    cold_low, cold_high, hot_low = (-40.0, 1.14), (-40.0, 1.26), (105.0, 1.14)
+    tables = {cold_low: table, cold_high: [value * 1.001 for value in table], hot_low: table}
+    scales = {condition: bench.bandsearch.choice_scales(values, 16, points=21) for condition, values in tables.items()}
+    pairs = [(cold_low, hot_low), (cold_high, hot_low), (hot_low, cold_low), (hot_low, cold_high)]
+
+    def frequency_of(point):
+        band, vctrl, temp, vdd = point
+        shift = -25e6 if temp < 0 else -45e6  # held cold, the window sits 25 MHz higher than held hot
+        return table[band] + (shift if vctrl == 0.3 else shift + 80e6) + (10e6 if temp < 0 else 0.0)
+
+    margins = bench.held_end_margins(pairs, tables, scales, frequency_of)
+    low, high = bench.bandsearch.held_ends(table, scales[hot_low])
+    assert set(margins) == ({bench.key(band, 0.3, 105.0, 1.14) for band in low}
+                            | {bench.key(band, 1.14 - 0.3, 105.0, 1.14) for band in high}
+                            | {bench.key(band, 0.3, -40.0, vdd) for band in low for vdd in (1.14, 1.26)}
+                            | {bench.key(band, vdd - 0.3, -40.0, vdd) for band in high for vdd in (1.14, 1.26)})
+    # the hot hold serves both cold choices, and the one chosen at the higher table is worse at the low end
+    point = bench.key(low[-1], 0.3, 105.0, 1.14)
+    by_pair = [bench.bandsearch.end_margins(tables[chosen], {band: frequency_of(bench.key(band, 0.3, 105.0, 1.14))
+                                                             for band in low},
+                                            {band: frequency_of(bench.key(band, 0.84, 105.0, 1.14)) for band in high},
+                                            scales[chosen], bench.SPAN_LOW_HZ, bench.SPAN_HIGH_HZ)[("low", low[-1])][0]
+              for chosen in (cold_low, cold_high)]
+    assert margins[point] == pytest.approx(min(by_pair))
+    assert by_pair[0] != pytest.approx(by_pair[1])
+    least = bench.least_by_direction(margins)
+    assert least[105.0] == pytest.approx(min(margin for point, margin in margins.items() if point[2] == 105.0))
+    assert least[-40.0] == pytest.approx(min(margin for point, margin in margins.items() if point[2] == -40.0))
+    assert least[105.0] != pytest.approx(least[-40.0])
+    assert bench.least_by_direction(dict(reversed(list(margins.items())))) == least

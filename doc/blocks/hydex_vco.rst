@@ -104,20 +104,23 @@ measured, and it resumes only when they have not settled.
 ======= ===================== ===================== ========= =========== ===========================
 Kind    Stops                 Windows from          Tolerance Small steps Used for
 ======= ===================== ===================== ========= =========== ===========================
-coarse  2.6, 2.8, 3.2, 3.6,   0.2, 0.4, 0.8, 0.9,   3 MHz     0.3 MHz     bands far from the target,
-        4 ns                  1 ns                                        at 0.3 V, vdd/2 and vdd -
+coarse  2.2, 2.4, 2.6, 2.8,   0.2, 0.2, 0.2, 0.4,   3 MHz     0.3 MHz     bands far from the target,
+        3.2, 3.6, 4 ns        0.8, 0.9, 1 ns                              at 0.3 V, vdd/2 and vdd -
                                                                           0.3 V, and the kept bands'
                                                                           neighbours off vdd/2
 search  6 ns                  1.5 ns                1 MHz     0.1 MHz     the corner's points at vdd/2
                                                                           near the target
 fine    5, 6 ns               0.5, 1.5 ns           1 MHz     0.1 MHz     kept bands' curves, drift,
-                                                                          held band
+                                                                          held band (coarse where
+                                                                          far from the least)
 long    14 ns                 5 ns                  as its    as its      a point that has not
                                                     kind      kind        settled, kicked to the
                                                                           amplitude it ran at
 ======= ===================== ===================== ========= =========== ===========================
 
-The first coarse windows hold two cycles down to 2.5 GHz. The points at vdd/2 that the
+The first coarse windows hold two cycles down to 3 GHz and those of the third stop down to
+2.5 GHz. A stop whose windows hold too few crossings to be measured counts as not settled,
+and only at the last stop does that fail the bench. The points at vdd/2 that the
 band search counts are judged only at the full fine length, because a count can turn on
 a tenth of a megahertz: at ss_1v14_105C band 22 sits 0.12 MHz above a count boundary, and
 a reading 0.2 MHz lower keeps band 22 alone instead of bands 21 and 22. For the same
@@ -177,12 +180,19 @@ of 3.103 GHz above the band's frequency at 0.3 V, or of 3.125 GHz below its freq
 vdd - 0.3 V, over all factors, kept bands and pairs of extremes. held_cold_to_hot_mhz and
 held_hot_to_cold_mhz give the two directions, and held_band_margin_mhz the worse.
 
-Only the window ends that can set the margin are run at the hold extremes (fine). A
-band's frequency at either end rises with the band, and every frequency is taken times
-the factor, so a band kept at some factor cannot set the low end's margin when a higher
-band is kept at that factor or a larger one. The high end is the mirror image. That
-leaves about two thirds of the ends (16 of 24 at tt_1v20_27C), and the bench checks that
-the ends it ran rise with the band.
+Only the window ends that can set the margin are run at the hold extremes. A band's
+frequency at either end rises with the band, and every frequency is taken times the
+factor, so a band kept at some factor cannot set the low end's margin when a higher band
+is kept at that factor or a larger one. The high end is the mirror image. That leaves
+about two thirds of the ends (16 of 24 at tt_1v20_27C), and the bench checks that the
+ends it ran rise with the band.
+
+Those ends are fine where they can decide a figure. Each end's margin is first estimated
+from the hold extreme's table at vdd/2 and the corner's curve of that band, and an end
+estimated over 10 MHz above the least margin of its direction runs coarse. Once run, a
+coarse end whose margin lies within both tolerances (4 MHz) of the least runs again,
+fine, so both directions' figures come from fine ends. The margin of a pair listed in
+vco_summary.json can come from a coarse end where it is far from the least.
 
 Start-up is checked at each of the four extremes in the lowest band that the search can
 visit there, at vdd/2. That transient leaves the free operating point with a 12 fC
