@@ -53,7 +53,8 @@ COARSE = tuple(Timing(stop=stop, start=start, tolerance=3e6, noise=0.3e6)
                                    (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9), (4e-9, 1e-9)))
 FINE = (Timing(stop=5e-9, start=0.5e-9, tolerance=1e6), Timing(stop=6e-9, start=1.5e-9, tolerance=1e6))
 SEARCH = FINE[-1:]  # fine points whose counts the band search reads, judged at the full length only
-LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
+# the tolerance and small steps of a long point are those of its own kind
+LONG = tuple(Timing(stop=stop, start=stop * 5 / 14, tolerance=1e6) for stop in (7e-9, 10.5e-9, 14e-9))
 PILOT = (Timing(stop=6e-9, start=3e-9, tolerance=math.inf),)  # only its levels and amplitude are used
 GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
 GATE_NODES = tank.gate_nodes()
@@ -414,12 +415,12 @@ class Runner:
 
         # A band far from the pilot's amplitude settles more slowly, so such a point runs again, long,
         # kicked to its own amplitude and held to its own tolerance.
-        long = {point: (dataclasses.replace(LONG, tolerance=wanted[point][-1].tolerance,
-                                            noise=wanted[point][-1].noise),) for point in slow}
+        long = {point: tuple(dataclasses.replace(timing, tolerance=wanted[point][-1].tolerance,
+                                                 noise=wanted[point][-1].noise) for timing in LONG) for point in slow}
         for point in self.run_groups(long):
             result = self.results[point]
             raise WaveformError(f"band {point[0]} at {point[1]:.3f} V, {point[2]:g} C, {point[3]:g} V still "
-                                f"settling by {result['settle'] / 1e6:.2f} MHz after {LONG.stop * 1e9:g} ns")
+                                f"settling by {result['settle'] / 1e6:.2f} MHz after {LONG[-1].stop * 1e9:g} ns")
         for point in slow:
             self.results[point]["rerun"] = True
 

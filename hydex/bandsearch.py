@@ -234,7 +234,8 @@ def kept_pairs(table, scales):
     table = check_table(table)
     if not scales:
         raise BandSearchError("no scale to sweep")
-    return sorted({(scale, band) for scale in scales for band in kept_bands(search([scale * value for value in table]))})
+    return sorted({(scale, band) for scale in scales
+                   for band in kept_bands(search([scale * value for value in table]))})
 
 
 def held_ends(table, scales):

@@ -113,7 +113,7 @@ search  6 ns                  1.5 ns                1 MHz     0.1 MHz     the co
 fine    5, 6 ns               0.5, 1.5 ns           1 MHz     0.1 MHz     kept bands' curves, drift,
                                                                           held band (coarse where
                                                                           far from the least)
-long    14 ns                 5 ns                  as its    as its      a point that has not
+long    7, 10.5, 14 ns        2.5, 3.75, 5 ns       as its    as its      a point that has not
                                                     kind      kind        settled, kicked to the
                                                                           amplitude it ran at
 ======= ===================== ===================== ========= =========== ===========================
