@@ -211,60 +211,65 @@ vco_sessions.csv gives each session's kind, condition, points, simulated time an
 Results
 -------
 
-Schematic, ``signoff sim signoff/hydex.toml vco`` at each corner. The tt_1v20_27C and
-ff_1v26_m40C runs came before the bench counted a dead extreme instead of failing, which
-changes nothing where every extreme runs. The ss_1v14_105C run is of the bench as
-committed, except that it printed the held band's figures from the pairs that ran; the
-bench now leaves them out when a pair is missing.
+Schematic, ``signoff sim signoff/hydex.toml vco`` at each corner, on the bench as committed
+with this table (the held band's coarse ends and staged long reruns included). CPU is in
+the last rows: each corner ran with ``HYDEX_VCO_WORKERS=1`` beside the bench before these
+stops and sessions (commit 1465fef), so that both saw the same load on a shared machine.
+The earlier bench's figures agree with those below within 0.5 MHz at every fine point and
+within 1 MHz at the coarse ones.
 
 ======================= ============= ============= ============= ===========================
 Figure                  tt_1v20_27C   ss_1v14_105C  ff_1v26_m40C  Note
 ======================= ============= ============= ============= ===========================
-span_low_ghz            3.0724        3.0846        3.0757        at most 3.103
-span_high_ghz           3.1593        3.1479        3.1658        at least 3.125
-overlap_steps           2.82          2.33          3.56          at least 0.333
+span_low_ghz            3.0725        3.0845        3.0758        at most 3.103
+span_high_ghz           3.1595        3.1480        3.1660        at least 3.125
+overlap_steps           2.86          2.32          3.58          at least 0.333
 band, band_outcomes     16, 1         22, 2         10, 1         chosen by the search
-span_below_mhz          39.4          40.5          40.0          chosen band, from vdd/2
-span_above_mhz          47.5          45.8          50.1
-kvco_mhz_per_v          142.3         163.9         117.4         vdd/2 -+ 0.1 V
-kvco_mean_mhz_per_v     148.0         none          137.2         vdd/2 -+ 0.25 V
-kvco_min, max           124.7, 169.6  none          116.5, 174.8  over the reach
+span_below_mhz          39.3          40.6          39.9          chosen band, from vdd/2
+span_above_mhz          47.7          46.0          50.3
+kvco_mhz_per_v          142.4         163.7         117.4         vdd/2 -+ 0.1 V
+kvco_mean_mhz_per_v     148.2         none          137.3         vdd/2 -+ 0.25 V
+kvco_min, max           125.0, 170.3  none          115.8, 175.4  over the reach
 reach_low_v, high_v     0.34, 0.81    none          0.30, 0.96
-kvco_spread_pct         15.7          none          27.4
-step_mhz                20.8          22.4          17.0          around the chosen band
-f_min_ghz, f_max_ghz    2.805, 3.507  2.688, 3.396  2.922, 3.621  band 0 at 0.3 V, band 31
+kvco_spread_pct         15.7          none          27.7
+step_mhz                20.8          21.9          17.0          around the chosen band
+f_min_ghz, f_max_ghz    2.804, 3.508  2.687, 3.397  2.922, 3.622  band 0 at 0.3 V, band 31
                                                                   at the top
-drift_ppm_per_c         -43.6         none          -99.0         -40 C to 105 C at vdd/2
-drift_mhz               -19.7         none          -44.7
-held_cold_to_hot_mhz    0.6           (16.6)        -23.1         ss: the pairs that ran
-held_hot_to_cold_mhz    -10.6         (12.1)        -37.3
-held_band_margin_mhz    -10.6         none          -37.3         the worse direction
+drift_ppm_per_c         -43.2         none          -98.7         -40 C to 105 C at vdd/2
+drift_mhz               -19.5         none          -44.6
+held_cold_to_hot_mhz    0.9           (16.3)        -23.0         ss: the pairs that ran
+held_hot_to_cold_mhz    -10.2         (12.3)        -37.2
+held_band_margin_mhz    -10.2         none          -37.2         the worse direction
 dead_extremes           0             1             0             -40 C and 1.14 V at ss
-start_tau_ns, band      2.86, 8       3.89, 16      0.95, 8       slowest of the extremes
+start_tau_ns, band      2.87, 8       3.89, 16      0.95, 8       slowest of the extremes
                                                                   that run
 swing_se_v              0.324         0.276         0.327         chosen band at vdd/2
 tank_cm_v               0.452         0.480         0.430
 power_mw                2.28          1.91          2.41          VCO supply with the diode
-settle_mhz              0.89          0.72          0.54          largest of a fine point
-points, long_points     148, 2        129, 11       142, 0        pilots not counted
-pilots                  35            24            27
-cpu_s                   1081          1046          1033          sweep, drift and held
-                                                                  together: 1056, 1030, 1005
+settle_mhz              0.72          0.82          0.51          largest of a fine point
+points, long_points     138, 0        126, 5        133, 0        pilots not counted
+pilots                  31            22            25
+sessions, simulated_ns  48, 519       50, 537       42, 467       one worker
+cpu_s                   227           231           213           one worker, beside the
+                                                                  earlier bench
+cpu_s, earlier bench    413           393           399           1465fef, 97, 95 and 90
+                                                                  sessions, 908, 894 and
+                                                                  849 ns simulated
 ======================= ============= ============= ============= ===========================
 
-doc/plots/vco_tuning.png is the tt_1v20_27C run (generated by benches/plot_vco.py).
-Band 16's local slope at tt is 125 MHz/V in the lowest 50 mV of the window, 131 to
-134 MHz/V up to 0.6 V, 154 MHz/V from 0.6 to 0.7 V, 170 MHz/V from 0.7 to 0.85 V and
-133 MHz/V in the top 50 mV, against a gain-step mean of 148 MHz/V.
+doc/plots/vco_tuning.png is the tt_1v20_27C run of the earlier bench (generated by
+benches/plot_vco.py). Band 16's local slope at tt is 125 MHz/V in the lowest 50 mV of the
+window, 131 to 134 MHz/V up to 0.6 V, 154 MHz/V from 0.6 to 0.7 V, 170 MHz/V from 0.7 to
+0.85 V and 133 MHz/V in the top 50 mV, against a gain-step mean of 148 MHz/V.
 
 Both corners meet range_low, range_high and band_overlap with the band that the search
 keeps. Neither meets the held band or a Kvco spread of 15%, and both come from the drift.
-At tt_1v20_27C the band drifts 19.7 MHz, and a band chosen at 105 C and 1.26 V
-(band 18 at the worst factor) runs 10.6 MHz above 3.103 GHz at 0.3 V once held at
--40 C and 1.14 V. Chosen cold and held hot, band 15 keeps 0.6 MHz at worst. The lock
+At tt_1v20_27C the band drifts 19.5 MHz, and a band chosen at 105 C and 1.26 V
+(band 18 at the worst factor) runs 10.2 MHz above 3.103 GHz at 0.3 V once held at
+-40 C and 1.14 V. Chosen cold and held hot, band 15 keeps 0.9 MHz at worst. The lock
 point's reach (0.34 to 0.81 V) then takes in the lowest segment, at 15.7% below the mean.
-At ff_1v26_m40C the drift is 44.7 MHz, so the lock point's reach covers the
-whole window, and every held pair misses, by 13.8 to 37.3 MHz.
+At ff_1v26_m40C the drift is 44.6 MHz, so the lock point's reach covers the
+whole window, and every held pair misses, by about 13 to 37.2 MHz.
 
 At ss_1v14_105C the first cut does not oscillate at -40 C and 1.14 V, one of the held
 band's extremes. Band 22 at vdd/2 decays from 0.56 V to 0.06 V differential over the
@@ -273,7 +278,10 @@ tail node rises to within 45 mV of vdd. The pair's two gate-source voltages leav
 tail no headroom there. The first cut's bench read its ss drift figure (+21.9 ppm/C) at
 that extreme from 8 ns points started 0.1 V either side of vdd/2. At 105 C
 band 0 runs near 0.09 V differential at 0.3 V, and a small kick grows by e only every
-45 ns or so.
+45 ns or so. The kept bands there hang on band 22, 0.09 to 0.12 MHz above a count
+boundary in every run so far, and band 21 read 1.05 MHz apart between two runs whose only
+difference was the coarse point that set its kick, so the outcome at ss is not resolved
+by the bench's 1 MHz tolerance.
 
 Temperature drift
 -----------------
@@ -309,11 +317,13 @@ Not done
   temperature and supply.
 - The held band misses at tt and ff, and the Kvco spread is over 15% at both, because of
   the drift.
-- The bench takes about 1030 to 1100 s of CPU a corner against 5 minutes in the plan.
-  Coarse points over all 32 bands take about 40% of the simulated time, fine points near
-  the target about 45%, the pilots about 13% and the start-up runs 3%. Each control
-  voltage and amplitude class needs its own deck, because its held levels differ, and
-  each deck costs about 2 s to load.
+- The bench takes 213 to 231 s of CPU a corner on the shared machine, about 56% of the
+  earlier bench beside it, against 5 minutes in the plan. At tt_1v20_27C the coarse points
+  take 48% of the simulated time, the fine and search points 31%, the pilots 18% and the
+  start-up runs 3%. The count of coarse points is set by the overlap over all 32 bands and
+  their length by windows of two cycles, and the simulated time is about three quarters of
+  the CPU. Each control voltage and amplitude class needs its own session, because its held
+  levels differ, and each session costs about 0.6 s to load.
 - The bench holds nets inside hydex_vco by name (the tail, the varactor gates and the
   ladder nodes), so another VCO netlist needs its start adapted.
 - Supply pushing, phase noise and mismatch were not simulated.
