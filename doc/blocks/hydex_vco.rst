@@ -215,8 +215,9 @@ Schematic, ``signoff sim signoff/hydex.toml vco`` at each corner, on the bench a
 with this table (the held band's coarse ends and staged long reruns included). CPU is in
 the last rows: each corner ran with ``HYDEX_VCO_WORKERS=1`` beside the bench before these
 stops and sessions (commit 1465fef), so that both saw the same load on a shared machine.
-The earlier bench's figures agree with those below within 0.5 MHz at every fine point and
-within 1 MHz at the coarse ones.
+The earlier bench's spans and held margins agree with those below within 0.5 MHz. Its fine
+points at the corner agree within 0.22 MHz at tt and ff and within 1.1 MHz at ss, where
+two of them started from other kicks, and its coarse points within 2.7 MHz.
 
 ======================= ============= ============= ============= ===========================
 Figure                  tt_1v20_27C   ss_1v14_105C  ff_1v26_m40C  Note
