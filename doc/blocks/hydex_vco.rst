@@ -253,7 +253,7 @@ pilots                  31            22            25
 sessions, simulated_ns  48, 519       50, 537       42, 467       one worker
 cpu_s                   227           231           213           one worker, beside the
                                                                   earlier bench
-cpu_s, earlier bench    413           393           399           1465fef, 97, 95 and 90
+cpu_s, earlier bench    413           393           399           1465fef, 71, 67 and 63
                                                                   sessions, 908, 894 and
                                                                   849 ns simulated
 ======================= ============= ============= ============= ===========================
