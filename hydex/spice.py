@@ -101,13 +101,13 @@ STOPPED = re.compile(r"condition met: stop[^\n]*\n"
 
 
 def fatal(output):
-    """First message in OUTPUT that voids a run, or None. A transient stopped at a breakpoint
-    is not voided."""
+    """Line of OUTPUT from the first message that voids a run, or None. A transient stopped at a
+    breakpoint is not voided."""
     stopped = STOPPED.search(output)
     if stopped:
         output = output[:stopped.start(1)] + output[stopped.end(1):]
     bad = FATAL.search(output)
-    return bad.group(0).strip() if bad else None
+    return output[bad.start():].split("\n", 1)[0].strip()[:200] if bad else None
 
 
 class Session:

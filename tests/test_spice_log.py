@@ -18,6 +18,6 @@ def test_a_transient_stopped_at_a_breakpoint_is_not_fatal_but_an_aborted_one_is(
         stopped = (" Reference value :  2.79220e-09\n5 : condition met: stop  when time > 2.8e-09\n"
                    f"doAnalyses: {message}\n\ntran simulation interrupted\n")
         assert spice.fatal(stopped) is None
-        assert spice.fatal(stopped + "Error: no such vector v(tq)\n") == "Error"
+        assert spice.fatal(stopped + "Error: no such vector v(tq)\n") == "Error: no such vector v(tq)"
     aborted = "doAnalyses: Too many iterations without convergence\n\ntran simulation(s) aborted\n"
-    assert spice.fatal(aborted) == "doAnalyses:"
+    assert spice.fatal(aborted) == "doAnalyses: Too many iterations without convergence"
