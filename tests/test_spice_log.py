@@ -29,3 +29,12 @@ def test_a_collapsed_step_is_named_in_the_failure_with_the_cpu_spent(tmp_path, m
         assert failure.cpu_s >= 0
     else:
         raise AssertionError("a stopped transient passed")
+
+def test_a_transient_stopped_at_a_breakpoint_is_not_fatal_but_an_aborted_one_is():
+    for message in ("pause requested", "Too many iterations without convergence"):
+        stopped = (" Reference value :  2.79220e-09\n5 : condition met: stop  when time > 2.8e-09\n"
+                   f"doAnalyses: {message}\n\ntran simulation interrupted\n")
+        assert spice.fatal(stopped) is None
+        assert spice.fatal(stopped + "Error: no such vector v(tq)\n") == "Error: no such vector v(tq)"
+    aborted = "doAnalyses: Too many iterations without convergence\n\ntran simulation(s) aborted\n"
+    assert spice.fatal(aborted) == "doAnalyses: Too many iterations without convergence"

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 import math
 
 import numpy as np
@@ -109,20 +110,104 @@ def test_measure_refuses_a_dead_tank_and_a_short_run(tmp_path):
 
 def test_warm_start_holds_tank_and_tail_and_a_free_start_holds_none(monkeypatch):
     monkeypatch.setattr(bench.spice, "header_and_cells", lambda: "* models")
-    warm = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(0.4538, 0.9512, charge=1e-12), bench.FINE)
+    warm_start = bench.Start(0.4538, 0.9512, charge=1e-12)
+    warm = bench.bench_deck(27.0, 1.2, warm_start, nodesets=(("xvco.pgate", 0.41),))
     assert ".ic v(tp)=0.45380 v(tn)=0.45380" in warm
     assert ".ic v(xvco.tail)=0.95120" in warm
+    assert ".nodeset v(xvco.pgate)=0.41" in warm
     assert "ikick tn tp pulse(0 0.016667" in warm
-    own = bench.bench_deck([(16, 0.6), (2, 0.6, 0.5e-12)], 27.0, 1.2, bench.Start(0.45, charge=1e-12), bench.FINE)
-    alters = [line for line in own.splitlines() if line.startswith("alter @ikick")]
-    assert alters == ["alter @ikick[pulse] = [ 0 0.016667 0 10p 10p 5e-11 1 ]",
-                      "alter @ikick[pulse] = [ 0 0.0083333 0 10p 10p 5e-11 1 ]"]
-    free = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(charge=12e-15), bench.START)
-    assert ".ic" not in free
-    gates = bench.bench_deck([(16, 0.6)], 27.0, 1.2, bench.Start(held=(("xvco.g0p", 0.662),)), bench.FINE,
-                             bench.GATE_NODES)
+    assert "\ntran " not in warm
+    own = bench.point_commands(2, 0.6, 1.2, bench.Start(0.45, charge=1e-12), 0.5e-12)
+    assert own == ["alter vb0 dc=0", "alter vb1 dc=1.2", "alter vb2 dc=0", "alter vb3 dc=0", "alter vb4 dc=0",
+                   "alter vvc dc=0.60000", "alter @ikick[pulse] = [ 0 0.0083333 0 10p 10p 5e-11 1 ]"]
+    pilots = bench.point_commands(16, 0.6, 1.2, bench.Start(0.45, charge=1e-12))
+    assert pilots[-1] == "alter @ikick[pulse] = [ 0 0.016667 0 10p 10p 5e-11 1 ]"
+    free = bench.bench_deck(27.0, 1.2, bench.Start(charge=12e-15))
+    assert ".ic" not in free and ".nodeset" not in free
+    gates = bench.bench_deck(27.0, 1.2, bench.Start(held=(("xvco.g0p", 0.662),)), probes=bench.GATE_NODES)
     assert ".ic v(xvco.g0p)=0.66200" in gates
-    assert "v(xvco.g2n)" in gates.split("wrdata point0.dat")[1].splitlines()[0]
+    assert "v(xvco.g2n)" in gates.split("save ")[1].splitlines()[0]
+
+
+class FakeSession:
+    """Stands in for an ngspice session: each wrdata writes a tank whose frequency follows
+    FREQUENCY_OF up to the transient's present stop."""
+
+    def __init__(self, folder, frequency_of):
+        self.name = folder / "points"
+        self.frequency_of = frequency_of
+        self.commands = []
+        self.stops = []
+        self.time = 0.0
+        self.points, self.simulated = 0, 0.0
+
+    def command(self, text):
+        self.commands += text.splitlines()
+        for line in text.splitlines():
+            if line.startswith("stop when time > "):
+                self.stops.append(float(line.split()[-1]))
+            elif line.startswith("tran "):
+                self.final = float(line.split()[2])
+                self.time = self.stops[0] if self.stops else self.final
+            elif line == "resume":
+                self.time = self.stops[-1] if self.stops else self.final
+            elif line == "delete all":
+                self.stops = []
+            elif line.startswith("wrdata "):
+                write_point(self.name.parent / line.split()[1], self.frequency_of, stop=self.time)
+        return "Initial Transient Solution" if text.startswith("tran") else ""
+
+
+def test_a_point_ends_at_the_first_stop_whose_windows_settle(tmp_path):
+    runner = bench.Runner(tmp_path)
+    settled = FakeSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+    result, path, _ = runner.transient(settled, 0, ["alter vvc dc=0.6"], bench.COARSE)
+    assert result["settled"] and result["frequency"] == pytest.approx(3.1e9, rel=2e-5)
+    assert [line for line in settled.commands if line.startswith(("tran", "resume"))] == [
+        "tran 5.2e-12 4e-09 0 5.2e-12"]
+    assert runner.simulated == pytest.approx(2.2e-9)
+    assert settled.commands[-1] == "destroy all"
+
+    # 20 MHz falling with a 1 ns time constant settles within 3 MHz only at the sixth stop.
+    slow = FakeSession(tmp_path, lambda time: 3.1e9 + 20e6 * np.exp(-time / 1e-9))
+    result, _, _ = runner.transient(slow, 1, ["alter vvc dc=0.6"], bench.COARSE)
+    assert result["settled"]
+    assert [line for line in slow.commands if line == "resume"] == ["resume"] * 5
+    assert runner.simulated == pytest.approx(2.2e-9 + 3.6e-9)
+
+    # A point that never settles runs to the last stop and comes back unsettled.
+    drifting = FakeSession(tmp_path, lambda time: 3.1e9 + 60e6 * time / 4e-9)
+    result, _, _ = runner.transient(drifting, 2, ["alter vvc dc=0.6"], bench.COARSE)
+    assert not result["settled"]
+    assert drifting.time == pytest.approx(4e-9)
+    assert sum(1 for line in drifting.commands if line == "resume") == 6
+
+    # At 2.6 GHz the first two stops hold too few crossings to judge, and the third settles.
+    low = FakeSession(tmp_path, lambda time: np.full_like(time, 2.6e9))
+    result, _, _ = runner.transient(low, 3, ["alter vvc dc=0.3"], bench.COARSE)
+    assert result["settled"] and low.time == pytest.approx(2.6e-9)
+    with pytest.raises(WaveformError):
+        runner.transient(FakeSession(tmp_path, lambda time: np.full_like(time, 2.6e9)), 4, [],
+                         (bench.Timing(stop=2.2e-9, start=0.2e-9, tolerance=3e6),))
+
+
+def test_operating_point_reads_every_node_and_refuses_a_garbled_table():
+    printed = ("Initial Transient Solution\n--------------------------\n\n"
+               "Node                                   Voltage\n----                                   -------\n"
+               "vdd                                        1.2\nxvco.tail                              0.97046\n"
+               "vsup#branch                         -0.00576521\n\n Reference value :  0.00000e+00\n")
+    assert bench.operating_point(printed) == (("vdd", 1.2), ("xvco.tail", 0.97046))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.operating_point(printed.replace("0.97046", "0.97046 V"))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.operating_point("No. of Data Rows : 1\n")
+
+
+def test_printed_values_are_read_by_name():
+    printed = "v(tp) = 5.437409e-01\nv(tn) = 5.437409e-01\nv(xvco.tail) = 1.075028e+00\n"
+    assert bench.printed_values(printed, ("v(tp)", "v(xvco.tail)")) == {"v(tp)": 0.5437409, "v(xvco.tail)": 1.075028}
+    with pytest.raises(bench.spice.SimulationError):
+        bench.printed_values(printed, ("v(xvco.pgate)",))
 
 
 def test_growth_rate_of_a_growing_and_a_dying_tone(tmp_path):
@@ -249,3 +334,72 @@ def test_held_figures_are_left_out_when_an_extreme_is_dead():
             if (-40.0, 1.14) not in pair}
     assert len(held) == 4
     assert bench.held_figures(held, EXTREMES) == {}
+
+
+def test_a_start_up_stops_once_its_envelope_passes_the_ceiling_with_the_rate_of_a_full_run(tmp_path, monkeypatch):
+    # 20 mV differential growing by e every 2 ns passes 0.2 V at 4.6 ns.
+    def growing(time):
+        return 0.01 * np.exp(time / 2e-9)
+    runner = bench.Runner(tmp_path)
+    sessions = []
+
+    @bench.contextlib.contextmanager
+    def fake(label, temp, vdd, start, nodesets=(), probes=()):
+        session = FakeSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+        sessions.append(session)
+        yield session
+
+    monkeypatch.setattr(runner, "session", fake)
+    original = write_point
+
+    def write_growing(path, frequency_of, stop=6e-9, **_):
+        return original(path, frequency_of, stop=stop, amplitude_of=growing)
+    monkeypatch.setattr(sys.modules[__name__], "write_point", write_growing)
+    rate, = runner.starts([(8, 0.6, 27.0, 1.2)])
+    assert sessions[0].time == pytest.approx(5.0e-9)
+    full = write_growing(tmp_path / "full.dat", lambda time: np.full_like(time, 3.1e9))
+    assert rate == pytest.approx(tank.growth_rate(full, bench.START.start, bench.START.stop))
+    assert rate == pytest.approx(0.5e9, rel=0.05)
+
+
+def test_a_pilot_is_seeded_from_the_nearest_supply_at_its_own_temperature_only(tmp_path):
+    runner = bench.Runner(tmp_path)
+    runner.levels = {(-40.0, 1.2): "cold nominal", (-40.0, 1.26): "cold high", (105.0, 1.2): "hot"}
+    assert runner.seed((-40.0, 1.14)) == ((-40.0, 1.2), "cold nominal")
+    assert runner.seed((-40.0, 1.24)) == ((-40.0, 1.26), "cold high")
+    assert runner.seed((27.0, 1.2)) is None
+
+
+def test_held_end_margins_take_the_worse_pair_of_each_end_and_the_least_of_each_direction():
+    count_hz = 3.90625e6
+    table = [(798.0 + 5.0 * (band - 16)) * count_hz for band in range(bench.BANDS)]
+    cold_low, cold_high, hot_low = (-40.0, 1.14), (-40.0, 1.26), (105.0, 1.14)
+    tables = {cold_low: table, cold_high: [value * 1.001 for value in table], hot_low: table}
+    scales = {condition: bench.bandsearch.choice_scales(values, 16, points=21) for condition, values in tables.items()}
+    pairs = [(cold_low, hot_low), (cold_high, hot_low), (hot_low, cold_low), (hot_low, cold_high)]
+
+    def frequency_of(point):
+        band, vctrl, temp, vdd = point
+        shift = -25e6 if temp < 0 else -45e6  # held cold, the window sits 25 MHz higher than held hot
+        return table[band] + (shift if vctrl == 0.3 else shift + 80e6) + (10e6 if temp < 0 else 0.0)
+
+    margins = bench.held_end_margins(pairs, tables, scales, frequency_of)
+    low, high = bench.bandsearch.held_ends(table, scales[hot_low])
+    assert set(margins) == ({bench.key(band, 0.3, 105.0, 1.14) for band in low}
+                            | {bench.key(band, 1.14 - 0.3, 105.0, 1.14) for band in high}
+                            | {bench.key(band, 0.3, -40.0, vdd) for band in low for vdd in (1.14, 1.26)}
+                            | {bench.key(band, vdd - 0.3, -40.0, vdd) for band in high for vdd in (1.14, 1.26)})
+    # the hot hold serves both cold choices, and the one chosen at the higher table is worse at the low end
+    point = bench.key(low[-1], 0.3, 105.0, 1.14)
+    by_pair = [bench.bandsearch.end_margins(tables[chosen], {band: frequency_of(bench.key(band, 0.3, 105.0, 1.14))
+                                                             for band in low},
+                                            {band: frequency_of(bench.key(band, 0.84, 105.0, 1.14)) for band in high},
+                                            scales[chosen], bench.SPAN_LOW_HZ, bench.SPAN_HIGH_HZ)[("low", low[-1])][0]
+              for chosen in (cold_low, cold_high)]
+    assert margins[point] == pytest.approx(min(by_pair))
+    assert by_pair[0] != pytest.approx(by_pair[1])
+    least = bench.least_by_direction(margins)
+    assert least[105.0] == pytest.approx(min(margin for point, margin in margins.items() if point[2] == 105.0))
+    assert least[-40.0] == pytest.approx(min(margin for point, margin in margins.items() if point[2] == -40.0))
+    assert least[105.0] != pytest.approx(least[-40.0])
+    assert bench.least_by_direction(dict(reversed(list(margins.items())))) == least
