@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 
@@ -8,10 +7,10 @@ import pytest
 from hydex import bandsearch, spice
 from hydex.edges import WaveformError
 from model import loop
+from benches.model import (common, divider, dline, loop_filter, model_run, oscillator, parameters, pfd, pump, sampler,
+                           spread)
+from benches.model.run import loop_limits
 
-_spec = importlib.util.spec_from_file_location("model_bench", spice.ROOT / "benches/model.py")
-bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(bench)
 
 PLAN_PARTS = [11.7e3, 93e-12, 1.2e-12, 5.9e3, 0.9e-12]
 
@@ -19,11 +18,11 @@ PLAN_PARTS = [11.7e3, 93e-12, 1.2e-12, 5.9e3, 0.9e-12]
 # NGSPICE RUNS
 
 def test_spice_slots_bound_the_runs_and_refuse_a_garbled_count():
-    slots = bench.spice_slots("1")
+    slots = common.spice_slots("1")
     assert slots.acquire(blocking=False) and not slots.acquire(blocking=False)
     for jobs in ("0", "two", "", "-1"):
-        with pytest.raises(bench.BenchError):
-            bench.spice_slots(jobs)
+        with pytest.raises(common.BenchError):
+            common.spice_slots(jobs)
 
 
 # NETLIST PORTS
@@ -32,16 +31,16 @@ def test_ports_read_across_continuation_lines(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt hydex_other a b\n.ends\n"
                        ".subckt hydex_lf vdd vss\n+ vcp vctrl preset\nxr1 vcp c1top vss rppd w=2u l=90u\n.ends\n")
-    assert bench.subcircuit_ports(netlist, "hydex_lf") == ["vdd", "vss", "vcp", "vctrl", "preset"]
-    with pytest.raises(bench.BenchError):
-        bench.subcircuit_ports(netlist, "hydex_cp")
+    assert common.subcircuit_ports(netlist, "hydex_lf") == ["vdd", "vss", "vcp", "vctrl", "preset"]
+    with pytest.raises(common.BenchError):
+        common.subcircuit_ports(netlist, "hydex_cp")
 
 
 def test_instance_wires_by_name_and_refuses_an_unknown_port():
     nets = {"vdd": "vdd", "vss": "0", "vcp": "a", "vctrl": "b"}
-    assert bench.instance("xlf", "hydex_lf", ["vcp", "vctrl", "vss"], nets) == "xlf a b 0 hydex_lf"
-    with pytest.raises(bench.BenchError, match="preset"):
-        bench.instance("xlf", "hydex_lf", ["vdd", "vss", "vcp", "vctrl", "preset"], nets)
+    assert common.instance("xlf", "hydex_lf", ["vcp", "vctrl", "vss"], nets) == "xlf a b 0 hydex_lf"
+    with pytest.raises(common.BenchError, match="preset"):
+        common.instance("xlf", "hydex_lf", ["vdd", "vss", "vcp", "vctrl", "preset"], nets)
 
 
 # BAND SEARCH
@@ -56,14 +55,14 @@ def test_searched_band_is_the_nominal_band(offset):
         asked.append(band)
         return table[band]
 
-    assert bench.searched_band(at_mid) == bandsearch.nominal_band(table)
+    assert oscillator.searched_band(at_mid) == bandsearch.nominal_band(table)
     assert len(set(asked)) <= 7
 
 
 def test_searched_band_runs_off_the_table():
     table = [3.3e9 + 1e6 * band for band in range(bandsearch.BANDS)]
     with pytest.raises(bandsearch.TargetOutOfRange):
-        bench.searched_band(lambda band: table[band])
+        oscillator.searched_band(lambda band: table[band])
 
 
 # GAIN STEP
@@ -75,46 +74,46 @@ COUNT_HZ = 3.90625e6  # one count of a 512-cycle window at ratio 16
                                               (22, 1), (23, 1), (24, 0), (25, 0), (26, 0)])
 def test_gain_step_code_follows_the_logic(difference, code):
     low = 790 * COUNT_HZ
-    assert bench.gain_step_code(low, low + difference * COUNT_HZ) == (code, True)
+    assert oscillator.gain_step_code(low, low + difference * COUNT_HZ) == (code, True)
 
 
 @pytest.mark.parametrize("difference", [14, 27, -19])
 def test_gain_step_out_of_reach(difference):
     low = 790 * COUNT_HZ
-    assert bench.gain_step_code(low, low + difference * COUNT_HZ) == (bench.ICP_NOMINAL_CODE, False)
+    assert oscillator.gain_step_code(low, low + difference * COUNT_HZ) == (common.ICP_NOMINAL_CODE, False)
 
 
 def test_gain_step_reads_nearest_counts():
     # 789.48 and 807.17 counts read 789 and 807
-    assert bench.gain_step_code(3.0839e9, 3.1530e9) == (4, True)
+    assert oscillator.gain_step_code(3.0839e9, 3.1530e9) == (4, True)
 
 
 # OSCILLATOR FREQUENCY
 
 def test_oscillator_frequency_of_a_known_sine(tmp_path):
-    time = np.arange(0, bench.STOP_S, 2e-12)
+    time = np.arange(0, oscillator.STOP_S, 2e-12)
     phase = 2 * math.pi * 3.117e9 * time
     rows = np.column_stack([time, 0.6 + 0.3 * np.sin(phase), time, 0.6 - 0.3 * np.sin(phase)])
     np.savetxt(tmp_path / "point.dat", rows)
-    assert bench.oscillator_frequency(tmp_path / "point.dat") == pytest.approx(3.117e9, rel=1e-5)
+    assert oscillator.oscillator_frequency(tmp_path / "point.dat") == pytest.approx(3.117e9, rel=1e-5)
 
 
 def test_oscillator_frequency_refuses_a_dead_tank(tmp_path):
-    time = np.arange(0, bench.STOP_S, 2e-12)
+    time = np.arange(0, oscillator.STOP_S, 2e-12)
     rows = np.column_stack([time, np.full_like(time, 0.6), time, np.full_like(time, 0.6)])
     np.savetxt(tmp_path / "point.dat", rows)
     with pytest.raises(WaveformError):
-        bench.oscillator_frequency(tmp_path / "point.dat")
+        oscillator.oscillator_frequency(tmp_path / "point.dat")
 
 
 # PUMP
 
 def pump_record(path, icp_a, offset_a=2e-6, swap=False):
     """Currents into vcp of the fb-early and fb-late pumps, rectangular pulses every cycle."""
-    time = np.arange(0, bench.PUMP_START_S + bench.PUMP_CYCLES * bench.T_REF, 5e-12)
-    phase = (time - bench.PUMP_START_S - bench.PUMP_OFFSET_S) % bench.T_REF
-    early = np.where(phase > bench.T_REF - bench.PUMP_OFFSET_S, -icp_a, 0.0) + offset_a
-    late = np.where(phase < bench.PUMP_OFFSET_S, icp_a, 0.0) + offset_a
+    time = np.arange(0, pump.PUMP_START_S + pump.PUMP_CYCLES * common.T_REF, 5e-12)
+    phase = (time - pump.PUMP_START_S - pump.PUMP_OFFSET_S) % common.T_REF
+    early = np.where(phase > common.T_REF - pump.PUMP_OFFSET_S, -icp_a, 0.0) + offset_a
+    late = np.where(phase < pump.PUMP_OFFSET_S, icp_a, 0.0) + offset_a
     if swap:
         early, late = late, early
     np.savetxt(path, np.column_stack([time, early, time, late]))
@@ -123,26 +122,26 @@ def pump_record(path, icp_a, offset_a=2e-6, swap=False):
 @pytest.mark.parametrize("icp", [75e-6, 90e-6])
 def test_pump_current_from_charge(tmp_path, icp):
     pump_record(tmp_path / "pump.dat", icp)
-    assert bench.pump_current(tmp_path / "pump.dat") == pytest.approx(icp, rel=0.02)
+    assert pump.pump_current(tmp_path / "pump.dat") == pytest.approx(icp, rel=0.02)
 
 
 def test_pump_current_keeps_its_sign(tmp_path):
     pump_record(tmp_path / "pump.dat", 75e-6, swap=True)
-    assert bench.pump_current(tmp_path / "pump.dat") == pytest.approx(-75e-6, rel=0.02)
+    assert pump.pump_current(tmp_path / "pump.dat") == pytest.approx(-75e-6, rel=0.02)
 
 
 def test_pump_current_refuses_a_short_record(tmp_path):
     time = np.arange(0, 20e-9, 5e-12)
     np.savetxt(tmp_path / "pump.dat", np.column_stack([time, 0 * time, time, 0 * time]))
     with pytest.raises(WaveformError):
-        bench.pump_current(tmp_path / "pump.dat")
+        pump.pump_current(tmp_path / "pump.dat")
 
 
 # FILTER
 
 def filter_record(path, parts, frequency=None):
-    frequency = np.geomspace(bench.AC_START_HZ, bench.AC_STOP_HZ, 181) if frequency is None else frequency
-    impedance, transfer = bench.network(parts, 2j * math.pi * frequency)
+    frequency = np.geomspace(loop_filter.AC_START_HZ, loop_filter.AC_STOP_HZ, 181) if frequency is None else frequency
+    impedance, transfer = loop_filter.network(parts, 2j * math.pi * frequency)
     vctrl = impedance * transfer
     columns = [frequency, impedance.real, frequency, impedance.imag, frequency, vctrl.real, frequency, vctrl.imag]
     np.savetxt(path, np.column_stack(columns))
@@ -151,19 +150,19 @@ def filter_record(path, parts, frequency=None):
 @pytest.mark.parametrize("parts", [PLAN_PARTS, [10.4e3, 102e-12, 1.35e-12, 6.6e3, 1.6e-12]])
 def test_filter_fit_recovers_the_network(tmp_path, parts):
     filter_record(tmp_path / "filter.dat", parts)
-    found, error = bench.fit_filter(*bench.read_filter(tmp_path / "filter.dat"))
-    assert [found[name] for name in bench.PLAN_FILTER] == pytest.approx(parts, rel=1e-4)
+    found, error = loop_filter.fit_filter(*loop_filter.read_filter(tmp_path / "filter.dat"))
+    assert [found[name] for name in loop_filter.PLAN_FILTER] == pytest.approx(parts, rel=1e-4)
     assert error < 1e-6
 
 
 def test_filter_agreement_passes_the_same_network_and_refuses_another(tmp_path):
     filter_record(tmp_path / "filter.dat", PLAN_PARTS)
-    frequency, _, transimpedance = bench.read_filter(tmp_path / "filter.dat")
-    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=25, **dict(zip(bench.PLAN_FILTER, PLAN_PARTS)))
-    bandwidth_error, peaking_error = bench.filter_agreement(params, frequency, transimpedance)
+    frequency, _, transimpedance = loop_filter.read_filter(tmp_path / "filter.dat")
+    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=25, **dict(zip(loop_filter.PLAN_FILTER, PLAN_PARTS)))
+    bandwidth_error, peaking_error = loop_filter.filter_agreement(params, frequency, transimpedance)
     assert abs(bandwidth_error) < 0.005 and abs(peaking_error) < 0.02
-    with pytest.raises(bench.BenchError):
-        bench.filter_agreement(params.replace(r1=5.9e3), frequency, transimpedance)
+    with pytest.raises(common.BenchError):
+        loop_filter.filter_agreement(params.replace(r1=5.9e3), frequency, transimpedance)
 
 
 def test_filter_record_garbled(tmp_path):
@@ -171,41 +170,41 @@ def test_filter_record_garbled(tmp_path):
     rows = np.loadtxt(tmp_path / "filter.dat")
     np.savetxt(tmp_path / "short.dat", rows[:, :6])
     with pytest.raises(WaveformError):
-        bench.read_filter(tmp_path / "short.dat")
+        loop_filter.read_filter(tmp_path / "short.dat")
     rows[3, 2] *= 1.1
     np.savetxt(tmp_path / "skew.dat", rows)
     with pytest.raises(WaveformError):
-        bench.read_filter(tmp_path / "skew.dat")
+        loop_filter.read_filter(tmp_path / "skew.dat")
     rows[3, 2] = rows[3, 0]
     rows[5, 1] = np.nan
     np.savetxt(tmp_path / "nan.dat", rows)
     with pytest.raises(WaveformError):
-        bench.read_filter(tmp_path / "nan.dat")
+        loop_filter.read_filter(tmp_path / "nan.dat")
 
 
 # MODEL PARAMETERS
 
 def test_bandwidth_window_from_the_limits():
-    assert bench.loop_limits() == (pytest.approx(0.8e6), pytest.approx(1.6e6))
+    assert loop_limits() == (pytest.approx(0.8e6), pytest.approx(1.6e6))
 
 
 # SPREAD
 
-def triangle(depth, cycles=bench.SPREAD_CYCLES, half=2000):
+def triangle(depth, cycles=spread.SPREAD_CYCLES, half=2000):
     position = np.arange(cycles) % (2 * half)
     return 25 - depth * np.minimum(position, 2 * half - position) / half
 
 
 @pytest.mark.parametrize("depth, peak", [(0.125, 0.5), (0.25, 1.0)])
 def test_spread_peak_of_a_triangle(depth, peak):
-    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=24.9375, **dict(zip(bench.PLAN_FILTER, PLAN_PARTS)))
-    assert bench.spread_peak_pct(triangle(depth), params) == pytest.approx(peak, abs=0.005)
+    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=24.9375, **dict(zip(loop_filter.PLAN_FILTER, PLAN_PARTS)))
+    assert spread.spread_peak_pct(triangle(depth), params) == pytest.approx(peak, abs=0.005)
 
 
 def test_spread_peak_refuses_a_short_profile():
-    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=24.9375, **dict(zip(bench.PLAN_FILTER, PLAN_PARTS)))
-    with pytest.raises(bench.BenchError):
-        bench.spread_peak_pct(triangle(0.125)[:3000], params)
+    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=24.9375, **dict(zip(loop_filter.PLAN_FILTER, PLAN_PARTS)))
+    with pytest.raises(common.BenchError):
+        spread.spread_peak_pct(triangle(0.125)[:3000], params)
 
 
 def spread_log(path, ratios, done=True):
@@ -216,26 +215,26 @@ def spread_log(path, ratios, done=True):
 def test_read_spread_words(tmp_path):
     ratios = triangle(0.125)
     spread_log(tmp_path / "spread.log", ratios)
-    assert bench.read_spread(tmp_path / "spread.log") == pytest.approx(ratios, abs=1e-6)
+    assert spread.read_spread(tmp_path / "spread.log") == pytest.approx(ratios, abs=1e-6)
 
 
 def test_read_spread_refuses_a_cut_run(tmp_path):
     spread_log(tmp_path / "cut.log", triangle(0.125), done=False)
     with pytest.raises(WaveformError):
-        bench.read_spread(tmp_path / "cut.log")
+        spread.read_spread(tmp_path / "cut.log")
     spread_log(tmp_path / "short.log", triangle(0.125)[:100])
     with pytest.raises(WaveformError):
-        bench.read_spread(tmp_path / "short.log")
+        spread.read_spread(tmp_path / "short.log")
     (tmp_path / "garbled.log").write_text("RATIO 24 x 0\nDONE\n")
     with pytest.raises(WaveformError):
-        bench.read_spread(tmp_path / "garbled.log")
+        spread.read_spread(tmp_path / "garbled.log")
 
 
 # ECHOED FIGURES
 
 def test_echoed_reads_named_values(tmp_path):
     (tmp_path / "run.log").write_text("Circuit: x\ndelay_0 = 1.383000e-10\nnoise here\ndelay_63 = 2.85e-10\n")
-    assert bench.echoed(tmp_path / "run.log", ["delay_0", "delay_63"]) == {"delay_0": 1.383e-10, "delay_63": 2.85e-10}
+    assert common.echoed(tmp_path / "run.log", ["delay_0", "delay_63"]) == {"delay_0": 1.383e-10, "delay_63": 2.85e-10}
 
 
 @pytest.mark.parametrize("text", ["delay_0 = 1e-10\n", "delay_0 = 1e-10\ndelay_63 = $&delay\n",
@@ -244,18 +243,18 @@ def test_echoed_reads_named_values(tmp_path):
 def test_echoed_refuses_missing_garbled_or_repeated(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(WaveformError):
-        bench.echoed(tmp_path / "run.log", ["delay_0", "delay_63"])
+        common.echoed(tmp_path / "run.log", ["delay_0", "delay_63"])
 
 
 # DELAY LINE
 
-def line_delays(delay0, lsb, inl, codes=bench.DLINE_CODES):
+def line_delays(delay0, lsb, inl, codes=dline.DLINE_CODES):
     return {code: delay0 + lsb * (code + inl * (1 - ((code - 31.5) / 31.5) ** 2)) for code in codes}
 
 
 @pytest.mark.parametrize("lsb, inl", [(2.33e-12, 0.1), (1.6e-12, -0.4)])
 def test_dline_figures_recover_lsb_and_bow(lsb, inl):
-    found = bench.dline_figures(line_delays(138e-12, lsb, inl))
+    found = dline.dline_figures(line_delays(138e-12, lsb, inl))
     assert found["delay0"] == pytest.approx(138e-12 + lsb * inl * (1 - 1))
     assert found["lsb"] == pytest.approx(lsb, rel=1e-9)
     assert found["inl_lsb"] == pytest.approx(inl, abs=1e-6)
@@ -265,10 +264,10 @@ def test_dline_figures_recover_lsb_and_bow(lsb, inl):
 def test_dline_figures_refuse_a_falling_or_short_line():
     delays = line_delays(138e-12, 2.3e-12, 0.0)
     delays[33], delays[32] = delays[32], delays[33]
-    with pytest.raises(bench.BenchError):
-        bench.dline_figures(delays)
-    with pytest.raises(bench.BenchError):
-        bench.dline_figures({0: 1e-10, 32: 1.7e-10, 40: 1.9e-10})
+    with pytest.raises(common.BenchError):
+        dline.dline_figures(delays)
+    with pytest.raises(common.BenchError):
+        dline.dline_figures({0: 1e-10, 32: 1.7e-10, 40: 1.9e-10})
 
 
 # SAMPLER
@@ -276,11 +275,11 @@ def test_dline_figures_refuse_a_falling_or_short_line():
 def sampler_values(offset=-2.9e-12, step=1.5e-12, tau=25e-12, flip=False):
     """Echoes of a sampler whose decision flips at OFFSET, with a bisection as the deck runs it."""
     values = {"reference_noise_v": 1.5e-4, "clk_q": 190e-12, "slew_0": 3e10, "slew_16": 3e10, "slew_31": 3e10}
-    for trim in bench.SAMPLER_TRIMS:
+    for trim in sampler.SAMPLER_TRIMS:
         values[f"buffer_{trim}"] = 115e-12 + trim * step
-    leads = [bench.SAMPLER_LEAD_S, -bench.SAMPLER_LEAD_S]
-    one, zero = bench.SAMPLER_LEAD_S, -bench.SAMPLER_LEAD_S
-    for _ in range(bench.SAMPLER_STEPS):
+    leads = [sampler.SAMPLER_LEAD_S, -sampler.SAMPLER_LEAD_S]
+    one, zero = sampler.SAMPLER_LEAD_S, -sampler.SAMPLER_LEAD_S
+    for _ in range(sampler.SAMPLER_STEPS):
         lead = (one + zero) / 2
         leads.append(lead)
         if lead > offset:
@@ -297,7 +296,7 @@ def sampler_values(offset=-2.9e-12, step=1.5e-12, tau=25e-12, flip=False):
 
 @pytest.mark.parametrize("offset, step", [(-2.9e-12, 1.5e-12), (6.0e-12, 1.1e-12)])
 def test_sampler_figures_of_a_known_comparator(offset, step):
-    found = bench.sampler_figures(sampler_values(offset, step))
+    found = sampler.sampler_figures(sampler_values(offset, step))
     assert found["offset"] == pytest.approx(offset, abs=0.12e-12)
     assert found["trim"] == pytest.approx(step, rel=1e-9)
     assert found["tau"] == pytest.approx(25e-12, rel=1e-6)
@@ -306,34 +305,34 @@ def test_sampler_figures_of_a_known_comparator(offset, step):
 
 
 def test_sampler_figures_refuse_inverted_or_non_monotonic_decisions():
-    with pytest.raises(bench.BenchError):
-        bench.sampler_figures(sampler_values(flip=True))
+    with pytest.raises(common.BenchError):
+        sampler.sampler_figures(sampler_values(flip=True))
     values = sampler_values()
     values["decision_5"] = 1 - values["decision_5"]
-    with pytest.raises(bench.BenchError):
-        bench.sampler_figures(values)
+    with pytest.raises(common.BenchError):
+        sampler.sampler_figures(values)
     values = sampler_values()
     values["buffer_31"] = values["buffer_0"] - 1e-12
-    with pytest.raises(bench.BenchError):
-        bench.sampler_figures(values)
+    with pytest.raises(common.BenchError):
+        sampler.sampler_figures(values)
 
 
 # PHASE DETECTOR
 
 def test_pfd_figures():
     values = {"up_width": 430e-12, "dn_width": 440e-12, "wide_delay": 1.9e-9, "sample_delay": 0.85e-9, "wide_after": 1.2}
-    assert bench.pfd_figures(values, 1.2) == pytest.approx({"reset": 435e-12, "wide": 1.9e-9, "wide_sample": 0.85e-9})
-    with pytest.raises(bench.BenchError):
-        bench.pfd_figures(dict(values, wide_after=0.0), 1.2)
-    with pytest.raises(bench.BenchError):
-        bench.pfd_figures(dict(values, wide_delay=-1e-10), 1.2)
+    assert pfd.pfd_figures(values, 1.2) == pytest.approx({"reset": 435e-12, "wide": 1.9e-9, "wide_sample": 0.85e-9})
+    with pytest.raises(common.BenchError):
+        pfd.pfd_figures(dict(values, wide_after=0.0), 1.2)
+    with pytest.raises(common.BenchError):
+        pfd.pfd_figures(dict(values, wide_delay=-1e-10), 1.2)
 
 
 # OSCILLATOR START
 
-def growing_tank(rate, final=0.8, frequency=3.1e9, stop=bench.START_STOP_S):
+def growing_tank(rate, final=0.8, frequency=3.1e9, stop=oscillator.START_STOP_S):
     time = np.arange(0, stop, 2e-12)
-    swing = bench.START_KICK_V * np.exp(rate * time)
+    swing = oscillator.START_KICK_V * np.exp(rate * time)
     swing = swing * final / np.sqrt(final**2 + swing**2)
     return time, swing * np.sin(2 * math.pi * frequency * time)
 
@@ -341,10 +340,10 @@ def growing_tank(rate, final=0.8, frequency=3.1e9, stop=bench.START_STOP_S):
 @pytest.mark.parametrize("rate", [1.5e9, 3e9])
 def test_start_time_of_a_known_growth(rate):
     time, difference = growing_tank(rate)
-    start, tau = bench.start_time(time, difference, 3.1e9, 27.0)
+    start, tau = oscillator.start_time(time, difference, 3.1e9, 27.0)
     assert tau == pytest.approx(1 / rate, rel=0.05)
-    capacitance = 1 / ((2 * math.pi * 3.1e9) ** 2 * bench.COIL_H)
-    thermal = math.sqrt(bench.BOLTZMANN * 300.15 / capacitance)
+    capacitance = 1 / ((2 * math.pi * 3.1e9) ** 2 * oscillator.COIL_H)
+    thermal = math.sqrt(oscillator.BOLTZMANN * 300.15 / capacitance)
     expected = math.log(0.9 / math.sqrt(1 - 0.81) * 0.8 / thermal) / rate
     assert start == pytest.approx(expected, rel=0.05)
 
@@ -352,7 +351,7 @@ def test_start_time_of_a_known_growth(rate):
 def test_start_time_refuses_a_tank_that_never_settles():
     time, difference = growing_tank(0.15e9)
     with pytest.raises(WaveformError):
-        bench.start_time(time, difference, 3.1e9, 27.0)
+        oscillator.start_time(time, difference, 3.1e9, 27.0)
 
 
 # DIVIDER
@@ -364,93 +363,93 @@ def test_divider_figures_of_a_known_latency(first):
     start = 3e-9 + first / frequency + 0.55e-9
     values = {"released": 3e-9, "fb_rise": start, "fb_fall": start + 1.55e-9,
               "fb_next": start + period, "fb_last": start + 2 * period}
-    found = bench.divider_figures(values, frequency)
+    found = divider.divider_figures(values, frequency)
     assert found["latency"] == pytest.approx(0.55e-9 + (first % 25) / frequency)
     assert found["high"] == pytest.approx(1.55e-9)
     assert found["first_edge"] == pytest.approx(first / frequency + 0.55e-9)
-    with pytest.raises(bench.BenchError):
-        bench.divider_figures(dict(values, fb_last=values["fb_last"] - 1 / frequency), frequency)
+    with pytest.raises(common.BenchError):
+        divider.divider_figures(dict(values, fb_last=values["fb_last"] - 1 / frequency), frequency)
 
 
 # PUMP
 
 @pytest.mark.parametrize("low, high", [(79e-6, -1e-6), (-1e-6, 79e-6)])
 def test_headroom_refuses_a_pump_dead_at_either_end(low, high):
-    assert bench.headroom(80e-6, 71e-6, 76e-6) == bench.WINDOW_MARGIN
-    with pytest.raises(bench.BenchError):
-        bench.headroom(80e-6, low, high)
+    assert pump.headroom(80e-6, 71e-6, 76e-6) == common.WINDOW_MARGIN
+    with pytest.raises(common.BenchError):
+        pump.headroom(80e-6, low, high)
 
 
 @pytest.mark.parametrize("up, down", [(80e-6, 78e-6), (78e-6, 80e-6)])
 def test_pump_mismatch_from_the_charge_sum(tmp_path, up, down):
     leak = 2e-9
-    time = np.arange(0, bench.PUMP_START_S + bench.PUMP_CYCLES * bench.T_REF, 5e-12)
-    phase = (time - bench.PUMP_START_S - bench.PUMP_OFFSET_S) % bench.T_REF
-    edge, overlap, offset = bench.T_REF - bench.PUMP_OFFSET_S, bench.PUMP_RESET_S, bench.PUMP_OFFSET_S
+    time = np.arange(0, pump.PUMP_START_S + pump.PUMP_CYCLES * common.T_REF, 5e-12)
+    phase = (time - pump.PUMP_START_S - pump.PUMP_OFFSET_S) % common.T_REF
+    edge, overlap, offset = common.T_REF - pump.PUMP_OFFSET_S, pump.PUMP_RESET_S, pump.PUMP_OFFSET_S
     both = (phase < overlap)
     early = np.where(both, up - down, 0.0) - np.where((phase >= edge), down, 0.0) + leak
     late = np.where(both, up - down, 0.0) + np.where((phase >= edge), up, 0.0) + leak
     np.savetxt(tmp_path / "pump.dat", np.column_stack([time, early, time, late]))
-    assert bench.pump_current(tmp_path / "pump.dat") == pytest.approx((up + down) / 2, rel=0.02)
+    assert pump.pump_current(tmp_path / "pump.dat") == pytest.approx((up + down) / 2, rel=0.02)
     expected = (up - down) / ((up + down) / 2)
-    assert bench.pump_mismatch(tmp_path / "pump.dat", leak) == pytest.approx(expected, abs=0.003)
+    assert pump.pump_mismatch(tmp_path / "pump.dat", leak) == pytest.approx(expected, abs=0.003)
 
 
 @pytest.mark.parametrize("code", [4, 7])
 def test_pump_runs_keep_the_fine_step_for_the_lock_code(code):
-    runs = bench.pump_runs(1.2, 0.61, code)
-    assert {each for each, _, _ in runs.values()} == {0, bench.ICP_NOMINAL_CODE, 7, code}
-    assert [name for name, (_, _, step) in runs.items() if step == bench.PUMP_STEP_S] == [f"pump{code}"]
-    assert runs["pump_low"] == (code, bench.WINDOW_MARGIN, bench.PUMP_TRIM_STEP_S)
-    assert runs["pump_high"] == (code, 1.2 - bench.WINDOW_MARGIN, bench.PUMP_TRIM_STEP_S)
-    assert bench.PUMP_TRIM_STEP_S > bench.PUMP_STEP_S
+    runs = pump.pump_runs(1.2, 0.61, code)
+    assert {each for each, _, _ in runs.values()} == {0, common.ICP_NOMINAL_CODE, 7, code}
+    assert [name for name, (_, _, step) in runs.items() if step == pump.PUMP_STEP_S] == [f"pump{code}"]
+    assert runs["pump_low"] == (code, common.WINDOW_MARGIN, pump.PUMP_TRIM_STEP_S)
+    assert runs["pump_high"] == (code, 1.2 - common.WINDOW_MARGIN, pump.PUMP_TRIM_STEP_S)
+    assert pump.PUMP_TRIM_STEP_S > pump.PUMP_STEP_S
 
 
 def test_pump_deck_sets_code_vcp_and_step_of_each_run(monkeypatch):
-    monkeypatch.setattr(bench.spice, "header_and_cells", lambda kit_cells=False: "* models")
+    monkeypatch.setattr(pump.spice, "header_and_cells", lambda kit_cells=False: "* models")
     ports = ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "preset", "tap0", "tap1",
              "icp0", "icp1", "icp2"]
-    deck = bench.pump_deck(1.2, {"pump5": (5, 0.61, 1e-11), "pump_low": (2, 0.3, 4e-11)}, ports)
+    deck = pump.pump_deck(1.2, {"pump5": (5, 0.61, 1e-11), "pump_low": (2, 0.3, 4e-11)}, ports)
     control = deck.split(".control")[1]
     first, second = control.split("destroy all")[:2]
     assert "alter vicp0 dc=1.2" in first and "alter vicp1 dc=0" in first and "alter vicp2 dc=1.2" in first
     assert "alter vvcp_late dc=0.61000" in first and "tran 1e-11 " in first and "wrdata pump5.dat" in first
     assert "alter vicp0 dc=0" in second and "alter vicp1 dc=1.2" in second and "alter vicp2 dc=0" in second
     assert "alter vvcp_early dc=0.30000" in second and "tran 4e-11 " in second and "wrdata pump_low.dat" in second
-    with pytest.raises(bench.BenchError):
-        bench.pump_deck(1.2, {}, ports)
+    with pytest.raises(common.BenchError):
+        pump.pump_deck(1.2, {}, ports)
 
 
 def test_pfd_and_pump_share_the_drivers_and_the_trim_code():
     ports = {"hydex_pfd": ["vdd", "vss", "ref", "fb", "up", "upb", "dn", "dnb", "wide"],
              "hydex_cp": ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "preset", "tap0", "tap1",
                           "icp0", "icp1", "icp2"]}
-    lines = bench.pfd_and_pump("pulse(0 1.2 1n 30p 30p 4n 8n)", "pwl(0 0 1n 1.2)", 6, ports)
+    lines = pfd.pfd_and_pump("pulse(0 1.2 1n 30p 30p 4n 8n)", "pwl(0 0 1n 1.2)", 6, ports)
     assert lines[0] == "vref ref_src 0 pulse(0 1.2 1n 30p 30p 4n 8n)" and "vfb fb_src 0 pwl(0 0 1n 1.2)" in lines
     assert lines[-1].endswith(" 0 vdd vdd hydex_cp")
-    assert bench.pfd_and_pump("dc 0", "dc 0", 1, ports)[-1].endswith(" vdd 0 0 hydex_cp")
+    assert pfd.pfd_and_pump("dc 0", "dc 0", 1, ports)[-1].endswith(" vdd 0 0 hydex_cp")
 
 
 def test_trim_ratios_between_measured_codes():
-    ratios = bench.trim_ratios({0: 60e-6, 3: 78e-6, 7: 102e-6, 4: 84e-6})
+    ratios = pump.trim_ratios({0: 60e-6, 3: 78e-6, 7: 102e-6, 4: 84e-6})
     assert ratios[3] == 1 and ratios[0] == pytest.approx(60 / 78) and ratios[7] == pytest.approx(102 / 78)
     assert ratios[1] == pytest.approx(66 / 78) and ratios[5] == pytest.approx(90 / 78)
-    with pytest.raises(bench.BenchError):
-        bench.trim_ratios({0: 60e-6, 3: 78e-6})
-    with pytest.raises(bench.BenchError):
-        bench.trim_ratios({0: 80e-6, 3: 78e-6, 7: 102e-6})
+    with pytest.raises(common.BenchError):
+        pump.trim_ratios({0: 60e-6, 3: 78e-6})
+    with pytest.raises(common.BenchError):
+        pump.trim_ratios({0: 80e-6, 3: 78e-6, 7: 102e-6})
 
 
 # PRESET
 
 def test_preset_fit_recovers_switch_and_ladder():
-    parts = dict(zip(bench.PLAN_FILTER, PLAN_PARTS))
-    frequency = np.geomspace(bench.AC_START_HZ, bench.AC_STOP_HZ, 181)
+    parts = dict(zip(loop_filter.PLAN_FILTER, PLAN_PARTS))
+    frequency = np.geomspace(loop_filter.AC_START_HZ, loop_filter.AC_STOP_HZ, 181)
     s = 2j * math.pi * frequency
     series, ladder = 280.0, 1450.0
     admittance = (1 / (series + 1 / (s * parts["c1"])) + s * parts["c2"] + 1 / (parts["r3"] + 1 / (s * parts["c3"]))
                   + 1 / ladder)
-    found = bench.fit_preset(frequency, 1 / admittance, parts)
+    found = loop_filter.fit_preset(frequency, 1 / admittance, parts)
     assert found[0] == pytest.approx(series, rel=1e-4) and found[1] == pytest.approx(ladder, rel=1e-4)
 
 
@@ -467,13 +466,13 @@ def measured_tank(band=16, vdd=1.2, path=(16, 24, 20, 18, 17)):
     volts = [0.3, 0.35, 0.5, 0.6, 0.7, 0.85, 0.9]
     points = {(band, v): tank(band, v) for v in volts}
     points.update({(each, 0.6): tank(each, 0.6) for each in path})
-    for each, voltages in bench.extra_points(band, vdd).items():
+    for each, voltages in oscillator.extra_points(band, vdd).items():
         points.update({(each, round(v, 5)): tank(each, v) for v in voltages})
     return points
 
 
 def test_tank_table_fills_every_band():
-    volts, table, error = bench.tank_table(measured_tank(), 16, 1.2)
+    volts, table, error = oscillator.tank_table(measured_tank(), 16, 1.2)
     assert error < 1e3
     assert table.shape == (32, 7)
     for band in (3, 16, 29):
@@ -484,17 +483,17 @@ def test_tank_table_fills_every_band():
 def test_tank_table_refuses_bands_that_do_not_fix_the_bits():
     points = {(16, v): tank(16, v) for v in (0.3, 0.6, 0.9)}
     points[(0, 0.6)] = tank(0, 0.6)
-    with pytest.raises(bench.BenchError):
-        bench.tank_table(points, 16, 1.2)
+    with pytest.raises(common.BenchError):
+        oscillator.tank_table(points, 16, 1.2)
 
 
 def test_table_slope_on_a_line():
     volts = np.array([0.3, 0.6, 0.9])
     row = 3.0e9 + 150e6 * volts
-    vctrl, slope = bench.table_slope(volts, row, 3.0e9 + 150e6 * 0.7)
+    vctrl, slope = oscillator.table_slope(volts, row, 3.0e9 + 150e6 * 0.7)
     assert vctrl == pytest.approx(0.7) and slope == pytest.approx(150e6)
-    with pytest.raises(bench.BenchError):
-        bench.table_slope(volts, row, 3.2e9)
+    with pytest.raises(common.BenchError):
+        oscillator.table_slope(volts, row, 3.2e9)
 
 
 # PARAMETER FILE
@@ -508,7 +507,7 @@ def model_reads():
 
 
 def full_parameters():
-    parts = dict(zip(bench.PLAN_FILTER, PLAN_PARTS))
+    parts = dict(zip(loop_filter.PLAN_FILTER, PLAN_PARTS))
     blocks = {
         "bias_start": 17e-9, "vco_start": 40e-9, "icp": 81.8e-6, "headroom": 0.15, "ladder": 1500.0, "switch": 300.0,
         "dline": {"delay0": 138e-12, "lsb": 2.33e-12, "inl_lsb": 0.1},
@@ -519,12 +518,12 @@ def full_parameters():
         "taps": {0: 0.6, 1: 0.85, 2: 0.35},
         "divider": {"latency": 0.6e-9, "high": 1.6e-9},
     }
-    volts, table, _ = bench.tank_table(measured_tank(), 16, 1.2)
-    return bench.model_parameters(1.2, blocks, parts, volts, table)
+    volts, table, _ = oscillator.tank_table(measured_tank(), 16, 1.2)
+    return parameters.model_parameters(1.2, blocks, parts, volts, table)
 
 
 def test_parameters_hold_every_name_the_models_read(tmp_path):
-    bench.write_parameters(tmp_path / "params.txt", full_parameters(), ["tt"])
+    parameters.write_parameters(tmp_path / "params.txt", full_parameters(), ["tt"])
     lines = (tmp_path / "params.txt").read_text().splitlines()
     assert lines[0] == "# tt"
     read = {name: float(value) for name, value in (line.split() for line in lines[1:])}
@@ -545,10 +544,10 @@ def test_parameters_hold_every_name_the_models_read(tmp_path):
 
 
 def test_parameters_refuse_a_bad_value(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.write_parameters(tmp_path / "params.txt", {"icp_ua": float("nan")})
-    with pytest.raises(bench.BenchError):
-        bench.write_parameters(tmp_path / "params.txt", {"icp ua": 1.0})
+    with pytest.raises(common.BenchError):
+        parameters.write_parameters(tmp_path / "params.txt", {"icp_ua": float("nan")})
+    with pytest.raises(common.BenchError):
+        parameters.write_parameters(tmp_path / "params.txt", {"icp ua": 1.0})
 
 
 # MODEL RUN
@@ -556,7 +555,7 @@ def test_parameters_refuse_a_bad_value(tmp_path):
 def test_read_model_log(tmp_path):
     (tmp_path / "run.log").write_text("EVENT x\nFIGURE lock_us 28.6\nFIGURE relock_us_0 3.6\nMON MON_I0 -12\n"
                                       "MON MON_Q0 2806812\nDONE\n")
-    figures, registers = bench.read_model_log(tmp_path / "run.log")
+    figures, registers = model_run.read_model_log(tmp_path / "run.log")
     assert figures == {"lock_us": 28.6, "relock_us_0": 3.6}
     assert registers == {"MON_I0": -12, "MON_Q0": 2806812}
 
@@ -566,8 +565,8 @@ def test_read_model_log(tmp_path):
                                   "MON MON_I0 1\nMON MON_I0 2\nDONE\n"])
 def test_read_model_log_refuses_a_broken_run(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
-    with pytest.raises((bench.BenchError, WaveformError)):
-        bench.read_model_log(tmp_path / "run.log")
+    with pytest.raises((common.BenchError, WaveformError)):
+        model_run.read_model_log(tmp_path / "run.log")
 
 
 # BAND POSITION
@@ -575,48 +574,48 @@ def test_read_model_log_refuses_a_broken_run(tmp_path, text):
 def step_table(offset=0.0):
     """32 bands 20 MHz apart at the tap, each rising 150 MHz/V, band 16 OFFSET steps below the target."""
     volts = np.array([0.3, 0.6, 0.9])
-    mid = bench.F_TARGET + 20e6 * (np.arange(32) - 16 - offset)
+    mid = common.F_TARGET + 20e6 * (np.arange(32) - 16 - offset)
     return volts, mid[:, None] + 150e6 * (volts - 0.6)[None, :]
 
 
 @pytest.mark.parametrize("position", [-0.5, -0.25, 0.0, 0.25, 0.5])
 def test_position_scale_puts_the_target_a_fraction_of_a_step_above_the_band(position):
     volts, table = step_table(offset=0.3)
-    scale = bench.position_scale(volts, table, 16, 0.6, position)
+    scale = parameters.position_scale(volts, table, 16, 0.6, position)
     shifted = table[:, 1] * scale
     above = shifted[17] - shifted[16] if position >= 0 else shifted[16] - shifted[15]
-    assert (bench.F_TARGET - shifted[16]) / above == pytest.approx(position, abs=1e-9)
+    assert (common.F_TARGET - shifted[16]) / above == pytest.approx(position, abs=1e-9)
 
 
 def test_position_scale_steps_towards_the_target_on_an_uneven_table():
     volts, table = step_table()
     table[17] += 10e6
-    assert bench.F_TARGET / bench.position_scale(volts, table, 16, 0.6, 0.5) == pytest.approx(bench.F_TARGET + 15e6)
-    assert bench.F_TARGET / bench.position_scale(volts, table, 16, 0.6, -0.5) == pytest.approx(bench.F_TARGET - 10e6)
-    assert bench.F_TARGET / bench.position_scale(volts, table, 31, 0.6, 0.5) == pytest.approx(
+    assert common.F_TARGET / parameters.position_scale(volts, table, 16, 0.6, 0.5) == pytest.approx(common.F_TARGET + 15e6)
+    assert common.F_TARGET / parameters.position_scale(volts, table, 16, 0.6, -0.5) == pytest.approx(common.F_TARGET - 10e6)
+    assert common.F_TARGET / parameters.position_scale(volts, table, 31, 0.6, 0.5) == pytest.approx(
         table[31, 1] + 10e6)
 
 
 @pytest.mark.parametrize("band, tap, position", [(32, 0.6, 0.0), (16, 1.0, 0.0), (16, 0.6, 1.5)])
 def test_position_scale_refuses_a_band_tap_or_position_out_of_reach(band, tap, position):
     volts, table = step_table()
-    with pytest.raises(bench.BenchError):
-        bench.position_scale(volts, table, band, tap, position)
+    with pytest.raises(common.BenchError):
+        parameters.position_scale(volts, table, band, tap, position)
 
 
 def test_position_scale_refuses_a_garbled_table():
     volts, table = step_table()
     table[5, 1] = math.nan
-    with pytest.raises(bench.BenchError):
-        bench.position_scale(volts, table, 16, 0.6, 0.0)
+    with pytest.raises(common.BenchError):
+        parameters.position_scale(volts, table, 16, 0.6, 0.0)
     volts, table = step_table()
-    with pytest.raises(bench.BenchError):
-        bench.position_scale(volts, table[::-1], 16, 0.6, 0.0)
+    with pytest.raises(common.BenchError):
+        parameters.position_scale(volts, table[::-1], 16, 0.6, 0.0)
 
 
 def test_scaled_parameters_move_the_tuning_curves_alone():
     values = {"vco_points": 2, "vco_v_0": 0.3, "vco_ghz_16_0": 3.1, "vco_ghz_16_1": 3.2, "icp_ua": 80.0}
-    scaled = bench.scaled_parameters(values, 1.01)
+    scaled = parameters.scaled_parameters(values, 1.01)
     assert scaled["vco_ghz_16_0"] == pytest.approx(3.131) and scaled["vco_ghz_16_1"] == pytest.approx(3.232)
     assert {name: scaled[name] for name in ("vco_points", "vco_v_0", "icp_ua")} == \
         {"vco_points": 2, "vco_v_0": 0.3, "icp_ua": 80.0}
@@ -624,44 +623,44 @@ def test_scaled_parameters_move_the_tuning_curves_alone():
 
 def test_position_figures_refuse_a_run_without_lock():
     found = {"lock_us": 33.5, "band": 16, "vctrl_lock_v": 0.65, "relock_us_0": 3.6, "relock_us_1": 3.7}
-    assert bench.position_figures(found, phases=2) == {"lock_us": 33.5, "relock_us": 3.7, "band": 16, "vctrl_v": 0.65}
-    with pytest.raises(bench.BenchError):
-        bench.position_figures({name: value for name, value in found.items() if name != "lock_us"}, phases=2)
-    with pytest.raises(bench.BenchError):
-        bench.position_figures(found, phases=3)
+    assert model_run.position_figures(found, phases=2) == {"lock_us": 33.5, "relock_us": 3.7, "band": 16, "vctrl_v": 0.65}
+    with pytest.raises(common.BenchError):
+        model_run.position_figures({name: value for name, value in found.items() if name != "lock_us"}, phases=2)
+    with pytest.raises(common.BenchError):
+        model_run.position_figures(found, phases=3)
 
 
 @pytest.mark.parametrize("order", [(-0.5, 0.0, 0.5), (0.5, 0.0, -0.5)])
 def test_sweep_worst_in_either_order(order):
     times = {-0.5: 33.6, 0.0: 29.3, 0.5: 31.0}
     sweep = {position: {"lock_us": times[position], "relock_us": 4.0 - times[position] / 100} for position in order}
-    assert bench.sweep_worst(sweep, "lock_us") == (-0.5, 33.6)
-    assert bench.sweep_worst(sweep, "relock_us") == (0.0, pytest.approx(3.707))
-    with pytest.raises(bench.BenchError):
-        bench.sweep_worst({}, "lock_us")
+    assert model_run.sweep_worst(sweep, "lock_us") == (-0.5, 33.6)
+    assert model_run.sweep_worst(sweep, "relock_us") == (0.0, pytest.approx(3.707))
+    with pytest.raises(common.BenchError):
+        model_run.sweep_worst({}, "lock_us")
 
 
 @pytest.mark.parametrize("times", [[3.6, 4.1, 3.7], [4.1, 3.6, 3.7]])
 def test_relock_worst_in_either_order(times):
     figures = {f"relock_us_{k}": value for k, value in enumerate(times)}
     figures.update({f"relock_shift_ns_{k}": float(k) for k in range(len(times))})
-    assert bench.relock_worst(figures, phases=3) == (4.1, float(times.index(4.1)))
+    assert model_run.relock_worst(figures, phases=3) == (4.1, float(times.index(4.1)))
     del figures["relock_us_2"]
-    with pytest.raises(bench.BenchError):
-        bench.relock_worst(figures, phases=3)
+    with pytest.raises(common.BenchError):
+        model_run.relock_worst(figures, phases=3)
 
 
 def test_monitor_error_of_a_capture_from_the_loop():
     from model import fit, monitor
-    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=25, **dict(zip(bench.PLAN_FILTER, PLAN_PARTS)))
+    params = loop.LoopParameters(icp=75e-6, kvco=150e6, ratio=25, **dict(zip(loop_filter.PLAN_FILTER, PLAN_PARTS)))
     numerator, denominator = np.polydiv(loop.closed_loop_polynomials(params)[1], [1.0])[0], \
         loop.closed_loop_polynomials(params)[2]
     capture = monitor.capture(monitor.ErrorTransfer(tuple(numerator), tuple(denominator)))
     registers = {name: value for name, value in zip(fit.REGISTERS, [v for pair in zip(capture.i, capture.q) for v in pair])}
-    error, result, expected = bench.monitor_error(registers, params)
+    error, result, expected = model_run.monitor_error(registers, params)
     assert error < 1.0
-    far, _, _ = bench.monitor_error(registers, params.replace(kvco=75e6))
+    far, _, _ = model_run.monitor_error(registers, params.replace(kvco=75e6))
     assert far > error + 0.5
     del registers["MON_Q2"]
     with pytest.raises(fit.MonitorFitError):
-        bench.monitor_error(registers, params)
+        model_run.monitor_error(registers, params)

@@ -95,7 +95,7 @@ div_latency_ns              ns          last VCO cycle to fb
 div_high_ns                 ns          fb high time
 ==========================  ==========  ======================================================
 
-The model bench (``benches/model.py``) writes every entry from its ngspice runs at each corner
+The model bench (``benches/model/run.py``) writes every entry from its ngspice runs at each corner
 (see ``doc/blocks/hydex_model_bench.rst``). The logic testbench uses the sets in ``tests/cases/logic_*.txt``, written by
 ``benches/logic/make_cases.py``.
 

@@ -4,12 +4,32 @@ Model bench
 Design
 ------
 
-The model bench (``python3 benches/model.py``, bench ``model``) measures every parameter of the
+The model bench (``python3 benches/model/run.py``, bench ``model``) measures every parameter of the
 real-number models on transistor decks at the corner, writes them to ``model_params.txt`` in the
 run folder, closes the models around the real RTL in Icarus and prints the model rows. Every deck
 includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. At most two ngspice runs go at once, each
 with one thread, and the bench prints its whole CPU time (ngspice, Icarus and its own) as
 ``cpu_s``.
+
+Each block's deck, reading and figures sit in a file of their own in ``benches/model/``:
+
+==================  ==============================================================================
+File                Contents
+==================  ==============================================================================
+``run.py``          the bench: order of the measurements, loop figures, model runs, printed figures
+``common.py``       loop plan constants, port wiring, ngspice slots, echoed figures, PFD pin loads
+``oscillator.py``   tuning points, band search, gain step, start-up and the band table
+``pump.py``         pulsed gain, mismatch, leakage, headroom and the charge curve
+``loop_filter.py``  filter and preset sweeps and their fits
+``dline.py``        delay line over its code
+``sampler.py``      offset, trim, regeneration and noise
+``pfd.py``          reset width and wide detector, with the PFD and pump lines that the pump shares
+``bias.py``         bias start
+``divider.py``      divider latency and fb high time
+``spread.py``       spread profile from the RTL and its peak through the loop
+``parameters.py``   the parameter file and the band position tables
+``model_run.py``    Icarus runs of the model with the RTL, lock and monitor figures
+==================  ==============================================================================
 
 The loop figures (band choice, gain step, Kvco over the lock point's reach, pump current,
 filter fit, bandwidth, peaking and spread) are made as before and are not repeated here.
