@@ -7,8 +7,8 @@ import pytest
 from hydex import bandsearch, spice
 from hydex.edges import WaveformError
 from model import loop
-from benches.model import (common, divider, dline, loop_filter, model_run, oscillator, parameters, pfd, pump, sampler,
-                           spread)
+from benches.model import (bands, common, divider, dline, loop_filter, model_run, oscillator, parameters, pfd, pump,
+                           sampler, spread)
 from benches.model.run import loop_limits
 
 
@@ -55,14 +55,14 @@ def test_searched_band_is_the_nominal_band(offset):
         asked.append(band)
         return table[band]
 
-    assert oscillator.searched_band(at_mid) == bandsearch.nominal_band(table)
+    assert bands.searched_band(at_mid) == bandsearch.nominal_band(table)
     assert len(set(asked)) <= 7
 
 
 def test_searched_band_runs_off_the_table():
     table = [3.3e9 + 1e6 * band for band in range(bandsearch.BANDS)]
     with pytest.raises(bandsearch.TargetOutOfRange):
-        oscillator.searched_band(lambda band: table[band])
+        bands.searched_band(lambda band: table[band])
 
 
 # GAIN STEP
@@ -74,36 +74,144 @@ COUNT_HZ = 3.90625e6  # one count of a 512-cycle window at ratio 16
                                               (22, 1), (23, 1), (24, 0), (25, 0), (26, 0)])
 def test_gain_step_code_follows_the_logic(difference, code):
     low = 790 * COUNT_HZ
-    assert oscillator.gain_step_code(low, low + difference * COUNT_HZ) == (code, True)
+    assert bands.gain_step_code(low, low + difference * COUNT_HZ) == (code, True)
 
 
 @pytest.mark.parametrize("difference", [14, 27, -19])
 def test_gain_step_out_of_reach(difference):
     low = 790 * COUNT_HZ
-    assert oscillator.gain_step_code(low, low + difference * COUNT_HZ) == (common.ICP_NOMINAL_CODE, False)
+    assert bands.gain_step_code(low, low + difference * COUNT_HZ) == (common.ICP_NOMINAL_CODE, False)
 
 
 def test_gain_step_reads_nearest_counts():
     # 789.48 and 807.17 counts read 789 and 807
-    assert oscillator.gain_step_code(3.0839e9, 3.1530e9) == (4, True)
+    assert bands.gain_step_code(3.0839e9, 3.1530e9) == (4, True)
 
 
-# OSCILLATOR FREQUENCY
+# OSCILLATOR POINTS
 
-def test_oscillator_frequency_of_a_known_sine(tmp_path):
-    time = np.arange(0, oscillator.STOP_S, 2e-12)
-    phase = 2 * math.pi * 3.117e9 * time
-    rows = np.column_stack([time, 0.6 + 0.3 * np.sin(phase), time, 0.6 - 0.3 * np.sin(phase)])
-    np.savetxt(tmp_path / "point.dat", rows)
-    assert oscillator.oscillator_frequency(tmp_path / "point.dat") == pytest.approx(3.117e9, rel=1e-5)
+def tank_wave(path, frequency, stop, drift=0.0, settle_s=20e-9, amplitude=0.32, gates=False, step=4e-12):
+    """Differential sine whose frequency approaches FREQUENCY from FREQUENCY + DRIFT, with a tail level
+    and, with GATES, the varactor gates and biases at 0.5 V."""
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * math.pi * (frequency * time + drift * settle_s * (1 - np.exp(-time / settle_s)))
+    columns = [time, 0.6 + amplitude * np.sin(phase), time, 0.6 - amplitude * np.sin(phase), time,
+               np.full_like(time, 0.25)]
+    if gates:
+        for _ in range(8):
+            columns += [time, np.full_like(time, 0.5)]
+    np.savetxt(path, np.column_stack(columns))
 
 
-def test_oscillator_frequency_refuses_a_dead_tank(tmp_path):
-    time = np.arange(0, oscillator.STOP_S, 2e-12)
-    rows = np.column_stack([time, np.full_like(time, 0.6), time, np.full_like(time, 0.6)])
-    np.savetxt(tmp_path / "point.dat", rows)
+class FakeTank(oscillator.Oscillator):
+    """Oscillator whose sessions write known waves instead of running ngspice."""
+
+    def __init__(self, tmp_path, curve, drift=lambda band, vctrl: 0.0, settle_s=20e-9, swing=lambda band: 0.32):
+        super().__init__(1.2, tmp_path)
+        self.curve, self.drift, self.settle_s, self.swing = curve, drift, settle_s, swing
+        self.sessions = []
+
+    def session(self, points, timing, probes=()):
+        self.sessions.append((timing, [(band, vctrl) for band, vctrl, _ in points]))
+        paths = []
+        for index, (band, vctrl, _) in enumerate(points):
+            path = self.folder / f"s{len(self.sessions)}_{index}.dat"
+            tank_wave(path, self.curve(band, vctrl), timing.stop, self.drift(band, vctrl), self.settle_s,
+                      self.swing(band), gates=bool(probes))
+            paths.append(path)
+        return paths
+
+
+def test_points_read_a_settled_tank(tmp_path):
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 10e6 * band + 150e6 * vctrl)
+    found = vco.frequencies(16, [0.5, 0.7])
+    assert found == pytest.approx([3.235e9, 3.265e9], rel=2e-6)
+    assert vco.at_mid(16) == pytest.approx(3.25e9, rel=2e-6)
+    assert [timing for timing, _ in vco.sessions].count(oscillator.PILOT) == 2
+    assert vco.figures()["vco_long_points"] == 0 and vco.figures()["vco_settle_mhz"] < 0.1
+    assert vco.figures()["vco_steps_per_cycle"] >= 50
+
+
+def test_points_that_have_not_settled_run_long(tmp_path):
+    # 10 MHz away with a 3.5 ns time constant: still settling at 6 ns, settled by 14 ns
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.1e9, lambda band, vctrl: 10e6, settle_s=3.5e-9)
+    assert vco.frequencies(16, [0.6])[0] == pytest.approx(3.1e9, abs=0.6e6)
+    assert vco.figures()["vco_long_points"] == 1
+    assert vco.sessions[-1][0].stop == oscillator.LONG.stop
+
+
+def test_points_that_never_settle_fail(tmp_path):
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.1e9, lambda band, vctrl: 60e6, settle_s=40e-9)
     with pytest.raises(WaveformError):
-        oscillator.oscillator_frequency(tmp_path / "point.dat")
+        vco.frequencies(16, [0.6])
+
+
+def test_slopes_of_points_that_settle_alike(tmp_path):
+    # both points of a pair 0.5 MHz away and settling with 20 ns: the slope is exact
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 150e6 * vctrl, lambda band, vctrl: 0.5e6)
+    assert vco.slopes(16, [(0.55, 0.65), (0.8, 0.9)]) == pytest.approx([150e6, 150e6], rel=2e-3)
+    assert vco.figures()["vco_slope_settle_pct"] < 0.5 and vco.figures()["vco_long_points"] == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slopes_of_points_that_settle_apart_run_long_or_fail(tmp_path, sign):
+    # 0.6 MHz of drift at one end of the pair only, with 4 ns: long runs settle it
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 150e6 * vctrl,
+                   lambda band, vctrl: 0.6e6 * sign if vctrl > 0.6 else 0.0, settle_s=4e-9)
+    assert vco.slopes(16, [(0.55, 0.65)])[0] == pytest.approx(150e6, rel=0.02)
+    assert vco.figures()["vco_long_points"] == 2
+    # 5 MHz with 10 ns still settles after the long run
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 150e6 * vctrl,
+                   lambda band, vctrl: 5e6 * sign if vctrl > 0.6 else 0.0, settle_s=10e-9)
+    with pytest.raises(WaveformError):
+        vco.slopes(16, [(0.55, 0.65)])
+
+
+@pytest.mark.parametrize("order", [(16, 24), (24, 16)])
+def test_unseen_bands_start_on_the_line_through_the_nearest_two(tmp_path, order):
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 20e6 * band, swing=lambda band: 0.2 + 0.01 * band)
+    for band in order:
+        vco.frequencies(band, [0.6])
+    # the differential amplitude is twice the swing of each side
+    amplitude, frequency = vco.expected(20, 0.6)
+    assert amplitude == pytest.approx(0.80, abs=0.005) and frequency == pytest.approx(3.4e9, rel=1e-5)
+    amplitude, frequency = vco.expected(0, 0.6)
+    assert amplitude == pytest.approx(0.40, abs=0.005) and frequency == pytest.approx(3.0e9, rel=1e-5)
+    assert vco.expected(16, 0.9)[0] == pytest.approx(0.72, abs=0.005)
+    assert vco.scale(20, 0.6) == 1.25
+
+
+def test_repilot_measures_the_band_again(tmp_path):
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 10e6 * band)
+    vco.frequencies(16, [0.6])
+    vco.frequencies(17, [0.6])
+    vco.repilot(17)
+    assert set(vco.table) == {(16, 0.6)}
+    vco.at_mid(17)
+    assert [band for band, _ in vco.sessions[-1][1]] == [17] and vco.pilot_band == 17
+
+
+def test_points_deck_sets_each_start_band_and_control_voltage(monkeypatch):
+    monkeypatch.setattr(oscillator.spice, "header_and_cells", lambda kit_cells=False: "* models")
+    first = oscillator.Start(0.55, 0.25, charge=1e-15, held=(("xvco.g0p", 0.5),))
+    second = oscillator.Start(0.56, 0.26, charge=2e-15, held=(("xvco.g0p", 0.48),))
+    deck = oscillator.points_deck(1.2, [(16, 0.6, first), (5, 0.9, second)], oscillator.POINT)
+    control = deck.split(".control")[1]
+    one, two = control.split("destroy all")[:2]
+    assert ".ic v(xvco.g0p)={hold3}" in deck and ".ic v(tp)={hold0}" in deck
+    assert "alterparam hold3=0.48000" in two and "alterparam hold0=0.56000" in two and "reset" in two
+    assert "alter vband4 dc=1.2" in one and "alter vband4 dc=0" in two and "alter vband0 dc=1.2" in two
+    assert "alter vvc dc=0.90000" in two and f"tran {oscillator.STEP_S} {oscillator.POINT.stop} 0" in two
+    assert "wrdata point1.dat" in two
+    with pytest.raises(common.BenchError):
+        oscillator.points_deck(1.2, [(16, 0.6, first), (16, 0.7, oscillator.Start(charge=1e-15))], oscillator.POINT)
+
+
+def test_start_deck_kicks_the_tank_from_its_operating_point(monkeypatch):
+    monkeypatch.setattr(oscillator.spice, "header_and_cells", lambda kit_cells=False: "* models")
+    deck = oscillator.vco_start_deck(1.2, 21)
+    assert ".ic v(tp)=0.60050 v(tn)=0.59950" in deck and "vband0 band0_src 0 dc 1.2" in deck
+    assert f"tran {oscillator.STEP_S} {oscillator.START_STOP_S} 0" in deck and "wrdata start.dat" in deck
 
 
 # PUMP
@@ -466,13 +574,13 @@ def measured_tank(band=16, vdd=1.2, path=(16, 24, 20, 18, 17)):
     volts = [0.3, 0.35, 0.5, 0.6, 0.7, 0.85, 0.9]
     points = {(band, v): tank(band, v) for v in volts}
     points.update({(each, 0.6): tank(each, 0.6) for each in path})
-    for each, voltages in oscillator.extra_points(band, vdd).items():
+    for each, voltages in bands.extra_points(band, vdd).items():
         points.update({(each, round(v, 5)): tank(each, v) for v in voltages})
     return points
 
 
 def test_tank_table_fills_every_band():
-    volts, table, error = oscillator.tank_table(measured_tank(), 16, 1.2)
+    volts, table, error = bands.tank_table(measured_tank(), 16, 1.2)
     assert error < 1e3
     assert table.shape == (32, 7)
     for band in (3, 16, 29):
@@ -484,16 +592,16 @@ def test_tank_table_refuses_bands_that_do_not_fix_the_bits():
     points = {(16, v): tank(16, v) for v in (0.3, 0.6, 0.9)}
     points[(0, 0.6)] = tank(0, 0.6)
     with pytest.raises(common.BenchError):
-        oscillator.tank_table(points, 16, 1.2)
+        bands.tank_table(points, 16, 1.2)
 
 
 def test_table_slope_on_a_line():
     volts = np.array([0.3, 0.6, 0.9])
     row = 3.0e9 + 150e6 * volts
-    vctrl, slope = oscillator.table_slope(volts, row, 3.0e9 + 150e6 * 0.7)
+    vctrl, slope = bands.table_slope(volts, row, 3.0e9 + 150e6 * 0.7)
     assert vctrl == pytest.approx(0.7) and slope == pytest.approx(150e6)
     with pytest.raises(common.BenchError):
-        oscillator.table_slope(volts, row, 3.2e9)
+        bands.table_slope(volts, row, 3.2e9)
 
 
 # PARAMETER FILE
@@ -518,7 +626,7 @@ def full_parameters():
         "taps": {0: 0.6, 1: 0.85, 2: 0.35},
         "divider": {"latency": 0.6e-9, "high": 1.6e-9},
     }
-    volts, table, _ = oscillator.tank_table(measured_tank(), 16, 1.2)
+    volts, table, _ = bands.tank_table(measured_tank(), 16, 1.2)
     return parameters.model_parameters(1.2, blocks, parts, volts, table)
 
 

@@ -1,47 +1,43 @@
+import dataclasses
 import math
 
 import numpy as np
-from scipy import interpolate, optimize
 
-from hydex import bandsearch, spice
+from hydex import spice
 from hydex.edges import WaveformError, crossings, read_wrdata
-from benches.model.common import (F_TARGET, ICP_NOMINAL_CODE, WINDOW_MARGIN, BenchError, controls,
-                                  simulate)
+from hydex.tank import (Start, Timing, bias_nodes, gate_nodes, gate_offsets, kick_source, measure, settling_error,
+                        window_frequencies)
+from benches.model.common import BenchError, controls, simulate
 
-# GAIN STEP AND LOCK POINT
-GAIN_PRODUCT = 504  # 26.25 units of 75/26.25 uA times 19.2 counts, which are 150 MHz/V over the taps
-GAIN_REACH = (15, 26)  # count differences that the trim can bring within 5% of the product
-TAP_SHARE = 5 / 24  # preset ladder taps at vdd/2 +- 5/24 vdd
-
-# Lock point reach on each side of the chosen band's frequency at vdd/2: half the spread, the
-# search's choice error, and the drift over temperature.
-REACH_HZ = 7.8e6 + 14e6 + 9e6
-
-# OSCILLATOR POINTS
+# POINTS
+# Every point starts at the tank's running levels, taken from two pilots in the pilot band at vdd/2,
+# with the varactor gates held against the offset that a gate pilot at its control voltage shows.
+# Its frequency comes from the last two of three windows, and their settling estimate must be
+# within the point's tolerance, or the point runs again, long.
 STEP_S = 5.2e-12  # 50 steps a cycle up to 3.85 GHz
-STOP_S = 8e-9
-SETTLE_S = 4e-9
-SLOPE_DELTA_V = 0.05
+TANK_F = 1.7e-12  # differential tank capacitance at TANK_HZ, sizes the kicks
+TANK_HZ = 3.1e9
+PILOT_KICK_V = 0.6  # differential, near the running amplitude
+POINT = Timing(stop=6e-9, start=1.5e-9, tolerance=1e6)
+LONG = Timing(stop=14e-9, start=5e-9, tolerance=1e6)  # tolerance and noise: those of the point's own kind
+PILOT = Timing(stop=6e-9, start=3e-9, tolerance=math.inf)  # only its levels and amplitude are used
+GATE_PILOT = Timing(stop=1.6e-9, start=0.3e-9, tolerance=math.inf)  # the gates' offset, before it decays
+KVCO_TOLERANCE = 0.01  # settling of a slope pair's difference, as a share of that difference
+WAVES = ["tp", "tn", "tail"]
+HELD = gate_nodes() + bias_nodes()
 
 
-def icp_units(code):
-    """Pump units at a trim code: 20 base units and binary bits of 2, 4 and 8."""
-    return 20 + 2 * code
+# DECKS
 
-
-# OSCILLATOR
-
-def oscillator_deck(vdd, band, points):
-    """Every control voltage in POINTS as its own transient of BAND, in one session."""
+def circuit_lines(vdd, band):
+    """Tank with its bias and loads, the band and the control voltage on sources of their own."""
     lines = [
-        "hydex_vco tuning points for the loop model",
-        spice.header_and_cells(),
         "vsup vdd 0 {vdd}",
         "vaux vdd aux 0",
     ]
     lines += controls(["en"] + [f"band{bit}" for bit in range(5)],
                       dict({"en": 1}, **{f"band{bit}": band >> bit & 1 for bit in range(5)}), vdd)
-    lines += [
+    return lines + [
         "* control voltage behind about 1 kohm and the filter's third-pole capacitor",
         f"vvc vc_src 0 dc {vdd / 2}",
         "xrvc vc_src vctrl 0 rppd w=1u l=3u b=0",
@@ -55,131 +51,253 @@ def oscillator_deck(vdd, band, points):
         "xdiv1 vdd 0 tp tn div1p div1n 0 vdd div1mp div1mn 0 0 i_cml1 hydex_div23_cml",
         "xcdiv1p div1p 0 cparasitic c=26f",
         "xcdiv1n div1n 0 cparasitic c=26f",
-        f".ic v(tp)={vdd / 2 + 0.1:.4f} v(tn)={vdd / 2 - 0.1:.4f}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "save v(tp) v(tn)",
     ]
-    for index, vctrl in enumerate(points):
-        lines += [f"alter vvc dc={vctrl:.5f}", f"tran {STEP_S} {STOP_S} 0 {STEP_S}",
-                  f"wrdata point{index}.dat v(tp) v(tn)", "destroy all"]
+
+
+def start_levels(start):
+    """Nodes that START holds while the operating point is found, with their levels."""
+    levels = []
+    if start.common_mode is not None:
+        levels += [("tp", start.common_mode), ("tn", start.common_mode)]
+    if start.tail is not None:
+        levels.append(("xvco.tail", start.tail))
+    return levels + list(start.held)
+
+
+def points_deck(vdd, points, timing, probes=()):
+    """Every (band, vctrl, start) of POINTS as its own transient, in one session.
+
+    The held levels are parameters of the .ic lines, so each point sets its own and re-parses the
+    circuit. Every start must hold the same nodes, and every start but the first pilot's kicks
+    the tank.
+    """
+    if not points:
+        raise BenchError("the oscillator deck needs at least one point")
+    nodes = {tuple(node for node, _ in start_levels(start)) for _, _, start in points}
+    if len(nodes) != 1 or len({bool(start.charge) for _, _, start in points}) != 1:
+        raise BenchError("the points of one oscillator session start from different sets of held nodes")
+    band, _, first = points[0]
+    waves = " ".join(["v(tp) v(tn) v(xvco.tail)"] + [f"v({node})" for node in probes])
+    lines = ["hydex_vco tuning points for the loop model", spice.header_and_cells()] + circuit_lines(vdd, band)
+    levels = start_levels(first)
+    lines += [f".param hold{k}={volts:.5f}" for k, (_, volts) in enumerate(levels)]
+    lines += [f".ic v({node})={{hold{k}}}" for k, (node, _) in enumerate(levels)]
+    if first.charge:
+        lines.append(f"ikick tn tp {kick_source(first.charge)}")
+    lines += [".options method=trap", ".control", "set num_threads=1", "save " + waves]
+    for index, (band, vctrl, start) in enumerate(points):
+        lines += [f"alterparam hold{k}={volts:.5f}" for k, (_, volts) in enumerate(start_levels(start))]
+        if levels:
+            lines.append("reset")
+        lines.append("option klu")
+        lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
+        lines.append(f"alter vvc dc={vctrl:.5f}")
+        if start.charge:
+            lines.append("alter @ikick[pulse] = [ " + kick_source(start.charge)[6:-1] + " ]")
+        lines += [f"tran {STEP_S} {timing.stop} 0 {STEP_S}", f"wrdata point{index}.dat {waves}", "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def oscillator_frequency(path):
-    wave = read_wrdata(path, ["tp", "tn"])
-    edges = crossings(wave["time"], wave["tp"] - wave["tn"], 0.0)
-    edges = edges[edges >= SETTLE_S]
-    if edges.size < 9:
-        raise WaveformError(f"{path}: only {edges.size} oscillator cycles after start-up")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+# SETTLED POINTS
+
+def windows(path, timing):
+    """Frequency in each of TIMING's three windows, from both directions of the differential crossings."""
+    wave = read_wrdata(path, WAVES)
+    differential = wave["tp"] - wave["tn"]
+    both = np.sort(np.concatenate([crossings(wave["time"], differential, 0.0),
+                                   crossings(wave["time"], differential, 0.0, rising=False)]))
+    return window_frequencies(both, timing.start, timing.stop)
 
 
 class Oscillator:
-    """Frequencies of the transistor VCO, simulated point by point as they are asked for."""
+    """Frequencies of the transistor VCO, each from a settled tank, simulated as they are asked for."""
 
-    def __init__(self, vdd, folder):
+    def __init__(self, vdd, folder, pilot_band=16):
         self.vdd = vdd
         self.folder = folder
+        self.pilot_band = pilot_band
         self.cpu = 0.0
         self.runs = 0
-        self.table = {}
+        self.pilots = 0
+        self.results = {}
+        self.levels = None
+        self.warm = {}
+        self.slope_settle = 0.0
 
-    def frequencies(self, band, points):
-        wanted = [round(vctrl, 5) for vctrl in points]
-        missing = sorted({vctrl for vctrl in wanted if (band, vctrl) not in self.table})
+    @property
+    def table(self):
+        return {point: result["frequency"] for point, result in self.results.items()}
+
+    def session(self, points, timing, probes=()):
+        folder = self.folder / f"vco{self.runs}"
+        self.runs += 1
+        self.cpu += simulate(points_deck(self.vdd, points, timing, probes), folder, name="vco")
+        return [folder / f"point{index}.dat" for index in range(len(points))]
+
+    def level_start(self):
+        """Start at the tank's running common mode, tail level and amplitude, from two pilots.
+
+        The first pilot leaves the free operating point with a large kick and gives rough levels.
+        The second starts from those, so it settles within a few nanoseconds, and its levels start
+        every other point.
+        """
+        if self.levels is None:
+            start = Start(charge=TANK_F * PILOT_KICK_V)
+            for _ in range(2):
+                path, = self.session([(self.pilot_band, self.vdd / 2, start)], PILOT)
+                result = measure(path, PILOT, WAVES)
+                self.pilots += 1
+                if start.common_mode is None:
+                    operating_point = result["initial_common_mode"], result["initial_tail"]
+                start = Start(result["common_mode"], result["tail"], charge=TANK_F * result["amplitude"])
+            self.levels = start, operating_point, result["amplitude"]
+        return self.levels[0]
+
+    def repilot(self, band):
+        """Take the running levels and gate offsets from BAND from now on, and measure it again.
+
+        The gates' offset grows with the tank's amplitude, which differs from band to band, so the
+        points of the chosen band all start from pilots in that band.
+        """
+        self.pilot_band = band
+        self.levels = None
+        self.warm.clear()
+        self.results = {point: result for point, result in self.results.items() if point[0] != band}
+
+    def warm_starts(self, requests):
+        """Level start with the varactor gates held against their offset, for each (vctrl, scale).
+
+        The offsets come from short pilots of the pilot band at each control voltage. Every level's
+        distance from the operating point comes from the tank's swing and is taken times SCALE, the
+        square of the amplitude ratio to the pilot's.
+        """
+        levels = self.level_start()
+        _, (common_mode, tail), _ = self.levels
+        new = sorted({vctrl for vctrl, _ in requests} - set(self.warm))
+        if new:
+            paths = self.session([(self.pilot_band, vctrl, levels) for vctrl in new], GATE_PILOT, HELD)
+            self.pilots += len(new)
+            self.warm.update(zip(new, paths))
+        return {(vctrl, scale): dataclasses.replace(
+                    levels, common_mode=common_mode + scale * (levels.common_mode - common_mode),
+                    tail=tail + scale * (levels.tail - tail),
+                    held=gate_offsets(self.warm[vctrl], GATE_PILOT.start, GATE_PILOT.stop, scale, columns=WAVES))
+                for vctrl, scale in requests}
+
+    def expected(self, band, vctrl):
+        """Amplitude and frequency that BAND should run at near VCTRL, or None before any point.
+
+        A band seen before gives its point nearest VCTRL. Any other band is placed on the line
+        through the two nearest bands seen, each at its point nearest VCTRL, because the swing and
+        the frequency both grow steadily from band to band.
+        """
+        nearest = {}
+        for (other, volts), result in self.results.items():
+            if other not in nearest or abs(volts - vctrl) < nearest[other][0]:
+                nearest[other] = (abs(volts - vctrl), result["amplitude"], result["frequency"])
+        if band in nearest:
+            return nearest[band][1:]
+        if not nearest:
+            return None
+        near = sorted(nearest, key=lambda other: (abs(other - band), other))[:2]
+        if len(near) == 1:
+            return nearest[near[0]][1:]
+        (first, second) = near
+        share = (band - first) / (second - first)
+        amplitude, frequency = (nearest[first][k] + share * (nearest[second][k] - nearest[first][k]) for k in (1, 2))
+        return max(amplitude, 0.05), frequency
+
+    def scale(self, band, vctrl):
+        """Square of the amplitude ratio of BAND near VCTRL to the pilot's, in quarters."""
+        self.level_start()
+        seen = self.expected(band, vctrl)
+        if seen is None:
+            return 1.0
+        return min(8, round(4 * (seen[0] / self.levels[2]) ** 2)) / 4
+
+    def kick(self, band, vctrl, start):
+        """START with a kick that brings the tank to the amplitude expected of BAND near VCTRL. The
+        tank's capacitance goes as 1/f**2."""
+        seen = self.expected(band, vctrl)
+        if seen is None:
+            return start
+        amplitude, frequency = seen
+        return dataclasses.replace(start, charge=TANK_F * (TANK_HZ / frequency) ** 2 * amplitude)
+
+    def run(self, points, timing):
+        """Simulate every (band, vctrl) of POINTS once with TIMING, and return their results."""
+        requests = {point: self.scale(*point) for point in points}
+        starts = self.warm_starts({(vctrl, scale) for (_, vctrl), scale in requests.items()})
+        specs = [(band, vctrl, self.kick(band, vctrl, starts[(vctrl, requests[(band, vctrl)])]))
+                 for band, vctrl in points]
+        paths = self.session(specs, timing)
+        return {point: dict(measure(path, timing, WAVES), windows=windows(path, timing))
+                for point, path in zip(points, paths)}
+
+    def frequencies(self, band, points, tolerance=POINT.tolerance):
+        """Frequency of BAND at each control voltage of POINTS, settled within TOLERANCE (Hz)."""
+        wanted = [(band, round(vctrl, 5)) for vctrl in points]
+        missing = sorted({point for point in wanted
+                          if point not in self.results or self.results[point]["tolerance"] > tolerance})
         if missing:
-            folder = self.folder / f"vco{self.runs}"
-            self.runs += 1
-            self.cpu += simulate(oscillator_deck(self.vdd, band, missing), folder, name="vco")
-            for index, vctrl in enumerate(missing):
-                self.table[(band, vctrl)] = oscillator_frequency(folder / f"point{index}.dat")
-        return np.array([self.table[(band, vctrl)] for vctrl in wanted])
+            timing = dataclasses.replace(POINT, tolerance=tolerance)
+            found = self.run(missing, timing)
+            slow = [point for point, result in found.items() if not result["settled"]]
+            self.results.update({point: dict(result, tolerance=tolerance) for point, result in found.items()})
+
+            # A point far from the pilot's amplitude settles more slowly, so it runs again, long,
+            # kicked to its own amplitude and held to its own tolerance.
+            if slow:
+                timing = dataclasses.replace(LONG, tolerance=tolerance)
+                for point, result in self.run(slow, timing).items():
+                    if not result["settled"]:
+                        raise WaveformError(f"band {point[0]} at {point[1]:.3f} V still settling by "
+                                            f"{result['settle'] / 1e6:.2f} MHz after {LONG.stop * 1e9:.0f} ns")
+                    self.results[point] = dict(result, tolerance=tolerance, rerun=True)
+        return np.array([self.results[point]["frequency"] for point in wanted])
+
+    def slopes(self, band, pairs):
+        """Slope of BAND between each (below, above) control voltage of PAIRS, Hz/V.
+
+        The two points of a pair start alike, so what is left of their settling largely cancels in
+        the difference. That difference is held to its own settling estimate over the three
+        windows, within KVCO_TOLERANCE of itself, or the pair runs again, long.
+        """
+        self.frequencies(band, [vctrl for pair in pairs for vctrl in pair])
+        found = []
+        for below, above in pairs:
+            points = [(band, round(below, 5)), (band, round(above, 5))]
+            for attempt in range(2):
+                low, high = (self.results[point] for point in points)
+                difference = np.subtract(high["windows"], low["windows"])
+                share = settling_error(list(difference)) / abs(high["frequency"] - low["frequency"])
+                if share <= KVCO_TOLERANCE:
+                    break
+                if attempt:
+                    raise WaveformError(f"band {band} from {below:.3f} to {above:.3f} V: the slope still settles "
+                                        f"by {share:.1%} after {LONG.stop * 1e9:.0f} ns")
+                timing = dataclasses.replace(LONG, tolerance=POINT.tolerance)
+                for point, result in self.run(points, timing).items():
+                    if not result["settled"]:
+                        raise WaveformError(f"band {band} at {point[1]:.3f} V still settling by "
+                                            f"{result['settle'] / 1e6:.2f} MHz after {LONG.stop * 1e9:.0f} ns")
+                    self.results[point] = dict(result, tolerance=POINT.tolerance, rerun=True)
+            self.slope_settle = max(self.slope_settle, share)
+            found.append((high["frequency"] - low["frequency"]) / (above - below))
+        return found
 
     def at_mid(self, band):
         return float(self.frequencies(band, [self.vdd / 2])[0])
 
-
-def searched_band(at_mid):
-    """Band the logic's search keeps when every count reads its nearest integer.
-
-    This walks the same decisions as hydex.bandsearch but asks only for the bands it visits.
-    """
-    bit_target = bandsearch.target_count(bandsearch.BIT_CYCLES)
-    code = 0
-    for bit in reversed(range(bandsearch.BITS)):
-        trial = code | 1 << bit
-        reading, = bandsearch.nearest(bandsearch.count(at_mid(trial), bandsearch.BIT_CYCLES))
-        if reading < bit_target:
-            code = trial
-
-    final_target = bandsearch.target_count(bandsearch.FINAL_CYCLES)
-    own, = bandsearch.nearest(bandsearch.count(at_mid(code), bandsearch.FINAL_CYCLES))
-    if own == final_target:
-        return code
-    neighbour = code + 1 if own < final_target else code - 1
-    if not 0 <= neighbour < bandsearch.BANDS:
-        raise bandsearch.TargetOutOfRange(f"the search runs off the table at band {code}")
-    other, = bandsearch.nearest(bandsearch.count(at_mid(neighbour), bandsearch.FINAL_CYCLES))
-    return neighbour if abs(other - final_target) < abs(own - final_target) else code
-
-
-def tuning(oscillator, band, vdd):
-    """Lock point, the reach of the lock point, local slopes there, and the gain step's mean slope."""
-    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    tap_low, tap_high = vdd / 2 - TAP_SHARE * vdd, vdd / 2 + TAP_SHARE * vdd
-    grid = sorted({low, tap_low, vdd / 2 - 0.1, vdd / 2, vdd / 2 + 0.1, tap_high, high})
-    curve = oscillator.frequencies(band, grid)
-    if np.any(np.diff(curve) <= 0):
-        raise BenchError(f"band {band} does not rise over the window: {curve / 1e9}")
-    inverse = interpolate.PchipInterpolator(curve, grid)
-
-    def vctrl_at(frequency):
-        return float(np.clip(inverse(np.clip(frequency, curve[0], curve[-1])), low, high))
-
-    if not curve[0] <= F_TARGET <= curve[-1]:
-        raise BenchError(f"band {band} runs {curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz over the window,"
-                         f" which misses {F_TARGET / 1e9:.4f} GHz")
-    f_mid = oscillator.at_mid(band)
-    places = {"lock": vctrl_at(F_TARGET), "reach_low": vctrl_at(f_mid - REACH_HZ),
-              "reach_high": vctrl_at(f_mid + REACH_HZ)}
-    around = [vctrl + sign * SLOPE_DELTA_V for vctrl in places.values() for sign in (-1, 1)]
-    pairs = oscillator.frequencies(band, around).reshape(-1, 2)
-    slopes = {name: (above - below) / (2 * SLOPE_DELTA_V) for name, (below, above) in zip(places, pairs)}
-    taps = oscillator.frequencies(band, [tap_low, tap_high])
-
-    # Steps of the window's grid that overlap the reach show a steeper or flatter part between
-    # the three places.
-    segments = [(grid[k], grid[k + 1], (curve[k + 1] - curve[k]) / (grid[k + 1] - grid[k]))
-                for k in range(len(grid) - 1)
-                if grid[k + 1] > places["reach_low"] and grid[k] < places["reach_high"]]
-    return {
-        "f_mid": f_mid,
-        "places": places,
-        "slopes": slopes,
-        "segments": segments,
-        "mean_slope": (taps[1] - taps[0]) / (tap_high - tap_low),
-        "taps": list(taps),
-        "grid": grid,
-        "curve": list(curve),
-    }
-
-
-def gain_step_code(f_tap_low, f_tap_high):
-    """Trim code of the logic's gain step, and whether the count difference is within its reach.
-
-    The step counts 512 cycles at ratio 16 at each tap and takes the code whose (20 + 2 code)
-    units times the count difference is nearest GAIN_PRODUCT, ties to the lower code. Counts
-    read their nearest integer.
-    """
-    counts = [bandsearch.nearest(bandsearch.count(frequency, bandsearch.FINAL_CYCLES))[0]
-              for frequency in (f_tap_low, f_tap_high)]
-    difference = counts[1] - counts[0]
-    if not GAIN_REACH[0] <= difference <= GAIN_REACH[1]:
-        return ICP_NOMINAL_CODE, False
-    return min(range(8), key=lambda code: (abs(icp_units(code) * difference - GAIN_PRODUCT), code)), True
+    def figures(self):
+        """Largest settling estimate, fewest steps a cycle and the count of each kind of run."""
+        results = self.results.values()
+        return {"vco_settle_mhz": max(result["settle"] for result in results) / 1e6,
+                "vco_slope_settle_pct": 100 * self.slope_settle,
+                "vco_steps_per_cycle": min(result["steps_per_cycle"] for result in results),
+                "vco_points_measured": len(self.results),
+                "vco_long_points": sum(1 for result in results if result.get("rerun")),
+                "vco_pilots": self.pilots}
 
 
 # OSCILLATOR START
@@ -192,15 +310,22 @@ BOLTZMANN = 1.380649e-23
 
 
 def vco_start_deck(vdd, band):
-    deck = oscillator_deck(vdd, band, [vdd / 2])
-    deck = deck.replace(f".ic v(tp)={vdd / 2 + 0.1:.4f} v(tn)={vdd / 2 - 0.1:.4f}",
-                        f".ic v(tp)={vdd / 2 + START_KICK_V / 2:.5f} v(tn)={vdd / 2 - START_KICK_V / 2:.5f}")
-    deck = deck.replace(f"tran {STEP_S} {STOP_S} 0 {STEP_S}", f"tran {STEP_S} {START_STOP_S} 0 {STEP_S}")
-    deck = deck.replace("wrdata point0.dat", "wrdata start.dat")
-    kicked = f".ic v(tp)={vdd / 2 + START_KICK_V / 2:.5f}"
-    if "start.dat" not in deck or f"tran {STEP_S} {START_STOP_S} " not in deck or kicked not in deck:
-        raise BenchError("the oscillator deck no longer has the lines that the start deck changes")
-    return deck.replace("hydex_vco tuning points for the loop model", "hydex_vco start from a small kick")
+    """BAND at vdd/2 from its operating point with the tank split by START_KICK_V."""
+    lines = ["hydex_vco start from a small kick", spice.header_and_cells()] + circuit_lines(vdd, band)
+    lines += [
+        f".ic v(tp)={vdd / 2 + START_KICK_V / 2:.5f} v(tn)={vdd / 2 - START_KICK_V / 2:.5f}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "save v(tp) v(tn)",
+        f"alter vvc dc={vdd / 2:.5f}",
+        f"tran {STEP_S} {START_STOP_S} 0 {STEP_S}",
+        "wrdata start.dat v(tp) v(tn)",
+        "destroy all",
+        "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
 
 
 def envelope(time, difference):
@@ -229,65 +354,3 @@ def start_time(time, difference, frequency, temperature_c):
     capacitance = 1 / ((2 * math.pi * frequency) ** 2 * COIL_H)
     thermal = math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
     return float(times[reached[0]] + math.log(math.exp(log_start) / thermal) / rate), float(1 / rate)
-
-
-# BAND TABLE
-# 1 / f^2 of an LC tank is its capacitance over a constant: a fixed part, one weight for each
-# bank bit, and the varactors' part, which depends on vctrl alone. The chosen band gives the
-# varactor curve, bands along the search and at the ends give the bit weights.
-
-def extra_points(band, vdd):
-    """Bands and control voltages measured beyond the search and the chosen band's curve."""
-    ends = [WINDOW_MARGIN, vdd - WINDOW_MARGIN]
-    points = {each: [vdd / 2] for each in (0, bandsearch.BANDS - 1)}
-    for each in (band - 1, band + 1):
-        if 0 <= each < bandsearch.BANDS:
-            points[each] = points.get(each, []) + ends
-    points.pop(band, None)
-    return points
-
-
-def tank_table(points, band, vdd):
-    """Frequency of every band at the chosen band's control voltages, and the fit's worst error in Hz.
-
-    POINTS maps (band, vctrl) to measured frequency. The chosen band's own row is the measurement.
-    """
-    volts = sorted({vctrl for (each, vctrl) in points if each == band})
-    mid = round(vdd / 2, 5)
-    if mid not in volts or len(volts) < 2 or len(volts) > 32:
-        raise BenchError(f"the chosen band needs 2 to 32 control voltages including vdd/2, not {volts}")
-    others = [vctrl for vctrl in volts if vctrl != mid]
-    rows, targets, keys = [], [], []
-    for (each, vctrl), frequency in sorted(points.items()):
-        if vctrl not in volts:
-            continue
-        row = [1.0] + [float(each >> bit & 1) for bit in range(5)] + [float(vctrl == other) for other in others]
-        rows.append(row)
-        targets.append(1e18 / frequency**2)
-        keys.append((each, vctrl))
-    rows, targets = np.array(rows), np.array(targets)
-    if np.linalg.matrix_rank(rows) < rows.shape[1]:
-        raise BenchError("the measured bands do not fix every bank bit's weight")
-    solution, *_ = np.linalg.lstsq(rows, targets, rcond=None)
-    fitted = 1e9 / np.sqrt(rows @ solution)
-    error = max(abs(fitted[k] - points[key]) for k, key in enumerate(keys))
-
-    table = np.zeros((bandsearch.BANDS, len(volts)))
-    for each in range(bandsearch.BANDS):
-        for column, vctrl in enumerate(volts):
-            row = [1.0] + [float(each >> bit & 1) for bit in range(5)] + [float(vctrl == other) for other in others]
-            table[each, column] = 1e9 / math.sqrt(float(np.dot(row, solution)))
-    table[band] = [points[(band, vctrl)] for vctrl in volts]
-    if np.any(np.diff(table, axis=1) <= 0):
-        raise BenchError("a band of the fitted table does not rise with vctrl")
-    return np.array(volts), table, float(error)
-
-
-def table_slope(volts, row, frequency):
-    """Control voltage where ROW reaches FREQUENCY and the curve's slope there, on a monotone spline."""
-    spline = interpolate.PchipInterpolator(volts, row)
-    if not row[0] <= frequency <= row[-1]:
-        raise BenchError(f"the locked band runs {row[0] / 1e9:.4f} to {row[-1] / 1e9:.4f} GHz, "
-                         f"which misses {frequency / 1e9:.4f} GHz")
-    vctrl = optimize.brentq(lambda v: float(spline(v)) - frequency, volts[0], volts[-1], xtol=1e-9)
-    return float(vctrl), float(spline.derivative()(vctrl))

@@ -14,8 +14,8 @@ from hydex.bandsearch import BandSearchError  # noqa: E402
 from hydex.edges import WaveformError, read_wrdata  # noqa: E402
 from model import fit as monitor_fit  # noqa: E402
 from model import loop  # noqa: E402
-from benches.model import (bias, common, dline, divider, loop_filter, model_run, oscillator, parameters,  # noqa: E402
-                           pfd, pump, sampler, spread)
+from benches.model import (bands, bias, common, dline, divider, loop_filter, model_run, oscillator,  # noqa: E402
+                           parameters, pfd, pump, sampler, spread)
 from benches.model.common import (F_REF, F_TARGET, ICP_NOMINAL_CODE, NOMINAL_RATIO, RATIO, BenchError,  # noqa: E402
                                   DECK_CPU, simulate, subcircuit_ports)
 
@@ -55,11 +55,13 @@ def main():
 
         # OSCILLATOR, BAND CHOICE AND GAIN STEP
         vco = oscillator.Oscillator(vdd, folder)
-        band = oscillator.searched_band(vco.at_mid)
-        shape = oscillator.tuning(vco, band, vdd)
-        code, in_reach = oscillator.gain_step_code(*shape["taps"])
+        band = bands.searched_band(vco.at_mid)
+        if band != vco.pilot_band:
+            vco.repilot(band)
+        shape = bands.tuning(vco, band, vdd)
+        code, in_reach = bands.gain_step_code(*shape["taps"])
         vlock = shape["places"]["lock"]
-        for each, points in oscillator.extra_points(band, vdd).items():
+        for each, points in bands.extra_points(band, vdd).items():
             vco.frequencies(each, points)
 
         # The pool's two workers bound the ngspice runs from here on, so this thread only waits.
@@ -94,7 +96,7 @@ def main():
     spread_peak = spread.spread_peak_pct(spread.spread_ratios(folder / "spread"), loop_at(kvco["lock"]))
 
     # PARAMETER FILE
-    volts, table, table_error = oscillator.tank_table(vco.table, band, vdd)
+    volts, table, table_error = bands.tank_table(vco.table, band, vdd)
     blocks.update({"icp": icp[ICP_NOMINAL_CODE], "pump": static, "taps": filtered["taps"], "ladder": filtered["ladder"],
                    "switch": filtered["switch"], "headroom": static["headroom"],
                    "vco_start": vco_start})
@@ -178,11 +180,12 @@ def main():
         "vco_start_ns": values["vco_start_ns"],
         "vco_growth_ns": growth * 1e9,
         "vco_table_fit_error_mhz": table_error / 1e6,
-        "vco_points_measured": len(vco.table),
         "div_latency_ns": values["div_latency_ns"],
         "div_high_ns": values["div_high_ns"],
         "div_first_edge_ns": blocks["divider"]["first_edge"] * 1e9,
     }
+
+    figures.update(vco.figures())
 
     # MODEL WITH THE RTL
     # Every figure produced is printed, and a run that fails still ends the bench non-zero.
@@ -242,7 +245,7 @@ def main():
         figures.update({"model_band": locked_band, "model_icp_code": locked_code,
                         "monitor_trim": monitor_figures["monitor_trim"],
                         "monitor_rail": monitor_figures["monitor_rail"]})
-        monitor_vctrl, monitor_kvco = oscillator.table_slope(volts, table[locked_band], NOMINAL_RATIO * F_REF)
+        monitor_vctrl, monitor_kvco = bands.table_slope(volts, table[locked_band], NOMINAL_RATIO * F_REF)
         at_monitor = loop_at(monitor_kvco, current=values["icp_ua"] * 1e-6 * values[f"icp_trim_{locked_code}"],
                              ratio=NOMINAL_RATIO)
         figures["monitor_kvco_mhz_per_v"] = monitor_kvco / 1e6

@@ -49,7 +49,7 @@ bias_start_ns                        bias         en through two inverters, outp
                                                   loads, en to 90% of the final i_vco current
 vco_start_ns                         vco_start    chosen band at vdd/2 from a 1 mV kick, 90% of the final swing,
                                                   carried back to the tank's kT/C level by the growth rate
-vco_points, vco_v_K, vco_ghz_B_K     vco          tuning points and the tank fit below
+vco_points, vco_v_K, vco_ghz_B_K     vco          settled tuning points and the tank fit below
 dline_delay0_ps, dline_lsb_ps,       dline        codes 0, 8, 16, 24, 31, 32, 33, 40, 48, 56 and 63 from the pad
 dline_inl_lsb                                     buffer, loaded by the sampler and the PFD's ref pin. End-point
                                                   LSB, and the parabolic bow fitted to the other codes
@@ -105,11 +105,48 @@ other bands come from the tank
     1/f^2 = A + c0 b0 + c1 b1 + c2 b2 + c3 b3 + c4 b4 + g(vctrl)
 
 which is the LC tank's f = 1/(2π sqrt(L C)) with a fixed capacitance, one capacitance for each
-bank bit b_k and the varactors' part g. g is free at every control voltage of the chosen band and
-zero at vdd/2, and the whole set is one linear least-squares fit in 1/f^2. The chosen band's row
-of the table is its measurement, and the fit's largest error over every measured point is printed
-as ``vco_table_fit_error_mhz``. The table's control voltages are those of the chosen band, so the
+bank bit b_k and the varactors' part g. The chosen band's row of the table is its measurement, so
+it gives A and g at each of its control voltages. Every other band differs from it in 1/f^2 by
+the weights c_k of the bits in which the two bands differ, and the five weights are one linear
+least-squares fit to the other measured points. Each band of the table then rises with vctrl as
+the chosen band does. The fit's largest error over the other measured points is printed as
+``vco_table_fit_error_mhz``. The table's control voltages are those of the chosen band, so the
 model's Kvco is the slope between measured points there.
+
+An earlier form of the fit also left g free to the neighbours' points at the window's ends. With
+settled points at ss_1v14_105C, where the chosen band has points 33 mV apart near the top of
+the window, that gave a neighbouring band a falling step, and the bench stopped.
+
+Settled points
+--------------
+
+A tank kicked from its operating point runs several MHz fast for about 100 ns, while the
+varactor gate biases charge through their 20 kΩ and the swing falls. Every point is therefore
+started at its running levels, as the vco bench does (``hydex/tank.py``):
+
+- Two pilots of the pilot band at vdd/2 give the tank's running common mode, the tail level and
+  the amplitude. The second starts from the first one's levels.
+- A 1.6 ns gate pilot at each control voltage gives the offset that the kick leaves on the
+  AC-coupled varactor gates, and every point at that voltage starts with the gates held that
+  offset the other way and the biases at their operating point. A band that runs at another
+  amplitude than the pilot takes the offsets times the square of the amplitude ratio, and its
+  kick is sized to its own amplitude. A band not measured yet takes the amplitude and frequency
+  on the line through the two nearest bands that were.
+- A point runs 6 ns, and its frequency is read over the last 4 ns. Three 1.5 ns windows from
+  1.5 ns give a settling estimate, which must be within 1 MHz. A point that has not settled runs
+  again for 14 ns, with its windows from 5 ns, and fails the bench if it is still settling.
+- The search starts with its pilots in band 16. Once it has chosen another band, that band gets
+  its own pilots and all of its points are measured again from them.
+- Each Kvco comes from two points of the chosen band 0.05 V either side of its place, or from two
+  neighbouring points of the grid. Both start alike, so their difference settles faster than
+  either point. The settling estimate of the difference over the three windows must be within
+  1% of the difference, or both points run long.
+
+The bench prints the largest settling estimate of any point (``vco_settle_mhz``), that of any
+Kvco pair (``vco_slope_settle_pct``), the fewest steps a VCO cycle (``vco_steps_per_cycle``), the
+points that ran long (``vco_long_points``) and the pilots (``vco_pilots``). The settling estimate
+sees a drift over the 4.5 ns of its windows only. At tt_1v20_27C, points started this way and run
+for 60 ns read 0.34 to 0.48 MHz below their 6 ns reading, and Kvco at the lock point 1% lower.
 
 Band position
 -------------
