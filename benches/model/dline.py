@@ -10,7 +10,7 @@ from benches.model.common import (BenchError, alter_lines, bits, controls, echoe
 DLINE_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 DLINE_TOP = 63
 DLINE_EDGE_S = 0.3e-9
-DLINE_STOP_S = 1.2e-9
+DLINE_STOP_S = 1.0e-9  # code 63 delivers its edge by 0.8 ns at ss_1v14_105C
 
 
 def dline_deck(vdd, codes, ports):
