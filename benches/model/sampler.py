@@ -8,9 +8,12 @@ from benches.model.common import T_REF, BenchError, controls, echoed, instance, 
 SAMPLER_TRIMS = (0, 16, 31)
 SAMPLER_LEAD_S = 100e-12      # bisection bracket on each side of the strobe
 SAMPLER_STEPS = 9             # 0.4 ps bracket at the end
-SAMPLER_STOP_S = 1.6e-9
-SAMPLER_TRIM_STOP_S = 1.0e-9  # the trim runs time fb alone, which starts at 0.1 ns
-SAMPLER_Q_AT_S = 1.55e-9
+# The last bisection run, 0.4 ps from balance, splits its sense nodes 0.53 ns after the strobe at
+# ss_1v14_105C, which leaves q more than 0.2 ns to settle before it is read. The runs stop soon after,
+# on the same time points as a longer run.
+SAMPLER_STOP_S = 1.45e-9
+SAMPLER_TRIM_STOP_S = 0.7e-9  # the trim runs time fb alone, which starts at 0.1 ns
+SAMPLER_Q_AT_S = 1.4e-9
 NOISE_BAND_HZ = (1e3, 1e11)
 
 
