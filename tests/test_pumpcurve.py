@@ -11,22 +11,41 @@ ICP = 80e-6
 FIRST = 2e-9
 
 
-def waveform(points=POINTS, hold=HOLD, gain=ICP, offset=0.0):
-    """ref as a square wave, and a pump current of gain times each cycle's lateness after each ref edge."""
-    lateness = pumpcurve.schedule(points, hold)
-    time = np.arange(0.0, FIRST + len(lateness) * PERIOD, 5e-12)
-    phase = (time - FIRST) % PERIOD
-    ref = np.where((time >= FIRST) & (phase < PERIOD / 2), 1.2, 0.0)
+def waveform(points=POINTS, hold=HOLD, gain=ICP, offset=0.0, warmup=pumpcurve.WARMUP_CYCLES, step=5e-12):
+    """ref as a square wave, and a pump current of gain times each cycle's lateness after each ref edge.
+
+    Every edge falls on a sample, so each 1 ns pulse integrates exactly.
+    """
+    lateness = pumpcurve.schedule(points, hold, warmup)
+    samples = round((FIRST + len(lateness) * PERIOD) / step)
+    time = np.arange(samples) * step
+    index = np.arange(samples)
+    first, period = round(FIRST / step), round(PERIOD / step)
+    ref = np.where((index >= first) & ((index - first) % period < period // 2), 1.2, 0.0)
     current = np.zeros_like(time)
-    for index, late in enumerate(lateness):
-        start = FIRST + index * PERIOD + 0.1e-9
-        inside = (time >= start) & (time < start + 1e-9)
-        current[inside] = (gain * late + offset) / 1e-9
+    for cycle, late in enumerate(lateness):
+        start = first + cycle * period + round(0.1e-9 / step)
+        current[start:start + round(1e-9 / step)] = (gain * late + offset) / 1e-9
     return time, ref, current
 
 
 def test_schedule_warms_up_then_holds_each_point():
     assert pumpcurve.schedule((1.0, 2.0), 3) == [0.0, 0.0, 1.0, 1.0, 1.0, 2.0, 2.0, 2.0]
+
+
+def test_schedule_without_warm_up_starts_on_the_first_point():
+    assert pumpcurve.schedule((1.0, 2.0), 2, warmup=0) == [1.0, 1.0, 2.0, 2.0]
+
+
+@pytest.mark.parametrize("warmup", [0, 1])
+def test_charges_without_the_usual_warm_up(warmup):
+    time, ref, current = waveform(warmup=warmup)
+    charges = pumpcurve.cycle_charges(time, ref, current, 1.2, POINTS, HOLD, PERIOD, warmup=warmup)
+    assert charges == pytest.approx(ICP * np.array(POINTS), abs=2e-17)
+    _, _, stop = pumpcurve.edge_sources(POINTS, HOLD, FIRST, PERIOD, level="1.2", warmup=warmup)
+    assert stop == pytest.approx(FIRST + (warmup + len(POINTS) * HOLD) * PERIOD)
+    with pytest.raises(WaveformError):
+        pumpcurve.cycle_charges(time, ref, current, 1.2, POINTS, HOLD, PERIOD, warmup=warmup + 1)
 
 
 def test_sources_place_fb_late_by_each_point():

@@ -21,9 +21,12 @@ PUMP_STEP_S = 10e-12
 PUMP_TRIM_STEP_S = 40e-12
 # The modulator moves fb by up to about four VCO periods (1.3 ns) in lock. A 20 ps step left every
 # point within 0.11 fC of its 10 ps value at tt_1v20_27C, but moved monitor_error_db from 1.38 to
-# 1.41 dB, so the curve keeps 10 ps.
+# 1.41 dB, so the curve keeps 10 ps. It starts on its first point: two cycles at zero phase before
+# it moved no point by more than 0.006 fC and monitor_error_db by no more than 0.003 dB at the
+# three corners.
 CURVE_POINTS_S = (-1.3e-9, -0.3e-9, -0.1e-9, 0.0, 0.1e-9, 0.3e-9, 1.3e-9)
 CURVE_HOLD = 2
+CURVE_WARMUP = 0
 CURVE_STEP_S = 10e-12
 
 
@@ -122,7 +125,8 @@ def pump_mismatch(path, leak):
 
 def pump_curve_deck(vdd, vcp, code, ports):
     """PFD and pump at the lock voltage with fb stepped through the curve's phases against ref."""
-    ref_pwl, fb_pwl, stop = pumpcurve.edge_sources(CURVE_POINTS_S, CURVE_HOLD, 2e-9, T_REF, level=f"{vdd}")
+    ref_pwl, fb_pwl, stop = pumpcurve.edge_sources(CURVE_POINTS_S, CURVE_HOLD, 2e-9, T_REF, level=f"{vdd}",
+                                                   warmup=CURVE_WARMUP)
     lines = [
         "hydex_pfd and hydex_cp charge against phase for the pump model",
         spice.header_and_cells(kit_cells=True),
@@ -150,7 +154,7 @@ def pump_curve(path, vdd):
     wave = read_wrdata(path, ["ref", "icp"])
     try:
         charges = pumpcurve.cycle_charges(wave["time"], wave["ref"], wave["icp"], vdd, CURVE_POINTS_S, CURVE_HOLD,
-                                          T_REF)
+                                          T_REF, warmup=CURVE_WARMUP)
     except WaveformError as failure:
         raise WaveformError(f"{path}: {failure}") from None
     if np.any(np.diff(charges) <= 0):
