@@ -11,6 +11,8 @@ DLINE_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 DLINE_TOP = 63
 DLINE_EDGE_S = 0.3e-9
 DLINE_STOP_S = 1.0e-9  # code 63 delivers its edge by 0.8 ns at ss_1v14_105C
+# Against a 2 ps step the LSB moved by 0.03% at most and the bow by 0.003 LSB at the three corners.
+DLINE_STEP_S = 4e-12
 
 
 def dline_deck(vdd, codes, ports):
@@ -42,7 +44,7 @@ def dline_deck(vdd, codes, ports):
     ]
     for code in codes:
         lines += alter_lines(bits("code", 6, code), vdd)
-        lines += [f"tran 2p {DLINE_STOP_S:.4e}",
+        lines += [f"tran {DLINE_STEP_S:g} {DLINE_STOP_S:.4e}",
                   f"meas tran delay trig v(ref) val={vdd / 2} rise=1 targ v(ref_d) val={vdd / 2} rise=1",
                   f'echo "delay_{code} = $&delay"', "destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
