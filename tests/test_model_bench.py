@@ -195,11 +195,14 @@ def test_points_deck_sets_each_start_band_and_control_voltage(monkeypatch):
     monkeypatch.setattr(oscillator.spice, "header_and_cells", lambda kit_cells=False: "* models")
     first = oscillator.Start(0.55, 0.25, charge=1e-15, held=(("xvco.g0p", 0.5),))
     second = oscillator.Start(0.56, 0.26, charge=2e-15, held=(("xvco.g0p", 0.48),))
-    deck = oscillator.points_deck(1.2, [(16, 0.6, first), (5, 0.9, second)], oscillator.POINT)
+    kicked = oscillator.dataclasses.replace(second, charge=3e-15)
+    deck = oscillator.points_deck(1.2, [(16, 0.6, first), (5, 0.9, second), (6, 0.9, kicked)], oscillator.POINT)
     control = deck.split(".control")[1]
-    one, two = control.split("destroy all")[:2]
-    assert ".ic v(xvco.g0p)={hold3}" in deck and ".ic v(tp)={hold0}" in deck
+    one, two, three = control.split("destroy all")[:3]
+    assert ".ic v(xvco.g0p)={hold3}" in deck and ".ic v(tp)={hold0}" in deck and ".param hold3=0.50000" in deck
+    assert "reset" not in one and "alterparam" not in one
     assert "alterparam hold3=0.48000" in two and "alterparam hold0=0.56000" in two and "reset" in two
+    assert "reset" not in three and "alter @ikick[pulse] = [ 0 5e-05 " in three
     assert "alter vband4 dc=1.2" in one and "alter vband4 dc=0" in two and "alter vband0 dc=1.2" in two
     assert "alter vvc dc=0.90000" in two and f"tran {oscillator.STEP_S} {oscillator.POINT.stop} 0" in two
     assert "wrdata point1.dat" in two

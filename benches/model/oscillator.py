@@ -67,9 +67,9 @@ def start_levels(start):
 def points_deck(vdd, points, timing, probes=()):
     """Every (band, vctrl, start) of POINTS as its own transient, in one session.
 
-    The held levels are parameters of the .ic lines, so each point sets its own and re-parses the
-    circuit. Every start must hold the same nodes, and every start but the first pilot's kicks
-    the tank.
+    The held levels are parameters of the .ic lines. A point whose levels differ from the point
+    before sets its own and re-parses the circuit, which costs about a fifth of a 6 ns point.
+    Every start must hold the same nodes, and every start but the first pilot's kicks the tank.
     """
     if not points:
         raise BenchError("the oscillator deck needs at least one point")
@@ -84,12 +84,14 @@ def points_deck(vdd, points, timing, probes=()):
     lines += [f".ic v({node})={{hold{k}}}" for k, (node, _) in enumerate(levels)]
     if first.charge:
         lines.append(f"ikick tn tp {kick_source(first.charge)}")
-    lines += [".options method=trap", ".control", "set num_threads=1", "save " + waves]
+    lines += [".options method=trap", ".control", "set num_threads=1", "option klu", "save " + waves]
+    held = [f"{volts:.5f}" for _, volts in levels]
     for index, (band, vctrl, start) in enumerate(points):
-        lines += [f"alterparam hold{k}={volts:.5f}" for k, (_, volts) in enumerate(start_levels(start))]
-        if levels:
-            lines.append("reset")
-        lines.append("option klu")
+        wanted = [f"{volts:.5f}" for _, volts in start_levels(start)]
+        if wanted != held:
+            lines += [f"alterparam hold{k}={volts}" for k, volts in enumerate(wanted)]
+            lines += ["reset", "option klu"]
+            held = wanted
         lines += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
         lines.append(f"alter vvc dc={vctrl:.5f}")
         if start.charge:
