@@ -48,7 +48,10 @@ def filter_deck(vdd, vlock, band, code, lf_ports, cp_ports, preset=False):
         lines += ["* A DC path to the lock voltage that is open at every measured frequency",
                   f"vlock lock 0 dc {vlock:.5f}",
                   "lbias lock vcp 1e6"]
-    lines += ["iin 0 vcp dc 0 ac 1", ".control", "set num_threads=1"]
+    # Gmin stepping fails on these operating points at tt_1v20_27C and ff_1v26_m40C before source
+    # stepping finds them, so it is left out. The taps came out the same, and the preset fit within
+    # 0.01%.
+    lines += ["iin 0 vcp dc 0 ac 1", ".options gminsteps=0", ".control", "set num_threads=1"]
     if preset:
         for index, (tap0, tap1) in PRESET_TAPS.items():
             lines += [f"alter vtap0 dc={vdd * tap0}", f"alter vtap1 dc={vdd * tap1}", "op", "let tap = v(vcp)",
