@@ -494,6 +494,10 @@ Loop bench, fourth pass
   stop moves with any change of the grid (it came at 1.12 µs on a 200 ps grid, with or without 1 TΩ from every
   node to ground and with itl4 at 50), so it is a solver failure rather than a circuit one. A run that stops so is
   run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts.
+- **Open: the other benches' tanks lack the top level's wiring.** hydex_pll adds an estimated 12 fF to each tank
+  node, which the loop bench's tank carries and its check against the whole deck confirms (within 0.12 MHz). The
+  vco, model and noise benches leave it out, so their bands read about 5 MHz high, and at tt_1v20_27C they keep
+  band 16 where the loop bench keeps band 17. It stands in ``signoff/pending`` as tank_wiring.
 
 Divider bench run time, third pass
 ----------------------------------
@@ -508,4 +512,3 @@ Divider bench run time, third pass
   run keeps its fixed stop.
 - **Looser Newton tolerances.** On a 30 ns slice at 3.54 GHz every step ran at the 50-a-cycle maximum with none
   rejected, and reltol 1e-2 saved 3 to 6% of the iterations without saving CPU, so the defaults stay.
-
