@@ -81,9 +81,11 @@ lf_r1_kohm to lf_c3_pf               filter       AC fit of the five-element fil
 div_latency_ns, div_high_ns          divider      hydex_div at 3.117 GHz, ratio 25, released from reset. Latency
                                                   of the steady fb train behind the release, modulo one period
 cp_q_points, cp_q_ps_K, cp_q_fc_K,  pump_curve   charge a reference cycle at seven phases of fb against ref
-cp_q_code                                         (-1.3 to +1.3 ns) at the lock voltage and code 3, vcp held
-                                                  through about 100 ohm and 0.3 pF. The model scales it by the
-                                                  trim ratio of the code in use
+cp_q_code                                         (-1.3 to +1.3 ns) at the lock voltage and the chosen code,
+                                                  each held two cycles and read in the second, from the
+                                                  operating point on, at a 10 ps step. vcp is held through
+                                                  about 100 ohm and 0.3 pF. The model scales it by the trim
+                                                  ratio of the code in use
 ===================================  ===========  ===============================================================
 
 Note that the transistor divider gives its first fb edge about 1 ns after the release of
@@ -132,7 +134,7 @@ started at its running levels, as the vco bench does (``hydex/tank.py``):
   amplitude than the pilot takes the offsets times the square of the amplitude ratio, and its
   kick is sized to its own amplitude. A band not measured yet takes the amplitude and frequency
   on the line through the two nearest bands that were.
-- A point runs 6 ns, and its frequency is read over the last 4 ns. Three 1.5 ns windows from
+- A point runs 6 ns, and its frequency is read over the last 3 ns. Three 1.5 ns windows from
   1.5 ns give a settling estimate, which must be within 1 MHz. A point that has not settled runs
   again for 14 ns, with its windows from 5 ns, and fails the bench if it is still settling.
 - The search starts with its pilots in band 16. Once it has chosen another band, that band gets
@@ -144,9 +146,13 @@ started at its running levels, as the vco bench does (``hydex/tank.py``):
 
 The bench prints the largest settling estimate of any point (``vco_settle_mhz``), that of any
 Kvco pair (``vco_slope_settle_pct``), the fewest steps a VCO cycle (``vco_steps_per_cycle``), the
-points that ran long (``vco_long_points``) and the pilots (``vco_pilots``). The settling estimate
-sees a drift over the 4.5 ns of its windows only. At tt_1v20_27C, points started this way and run
-for 60 ns read 0.34 to 0.48 MHz below their 6 ns reading, and Kvco at the lock point 1% lower.
+points that ran long (``vco_long_points``) and the pilots (``vco_pilots``).
+
+The settling estimate sees a drift over the 4.5 ns of its windows only, and a slower one passes.
+We checked that once outside the bench, at tt_1v20_27C in band 16 with the bench's points code:
+three points started as above and run for 60 ns, read over their last 20 ns, came out 0.34 to
+0.48 MHz below their 6 ns readings, and the Kvco pair around the lock point gave 146.5 MHz/V
+against 147.9 MHz/V from 6 ns.
 
 Band position
 -------------
@@ -182,25 +188,27 @@ is refused leaves its figure out, and the bench then exits non-zero after printi
 Results
 -------
 
-Model bench on the schematic (``signoff sim signoff/hydex.toml model --corner C``), so every
-figure below comes from the real-number model with parameters from schematic decks, with the
-real RTL. The ss_1v14_105C and ff_1v26_m40C columns come from the bench as committed. The
-tt_1v20_27C column comes from a run with the pump curve at a 20 ps step, which moved
-the monitor's figures (monitor_error_db from 1.38 to 1.41 dB) and no other row's figure, so the
-table gives 1.38 dB, which the model gave with that run's parameters and the 10 ps curve that
-the bench keeps.
+Model bench on the schematic (``signoff sim signoff/hydex.toml model --corner C``) at commit 102dfcb,
+so every figure below comes from the real-number model with parameters from schematic decks, with
+the real RTL. The cpu_s row comes from those runs, with two ngspice runs at a time as CI has them.
 
 =============================  ==============  ==============  ==============  ===================
 Figure                         tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C    Limit
 =============================  ==============  ==============  ==============  ===================
 lock_us (worst of six tables)  33.56 µs        33.56 µs        33.56 µs        at most 40
 relock_us                      3.601 µs        3.601 µs        3.601 µs        at most 5
-bandwidth_mhz                  1.525 MHz       1.592 MHz       1.483 MHz       0.8 to 1.6
-peaking_db                     1.18 dB         0.97 dB         1.54 dB         at most 2
-monitor_error_db               1.38 dB         0.62 dB         0.29 dB         at most 1.5
-spread_peak_pct                0.502%          0.502%          0.503%          0.45 to 0.55 (stretch)
-band, icp code                 16, 4           21, 3           10, 5
-cpu_s                          838 s (20 ps)   895 s           908 s
+bandwidth_mhz                  1.462 MHz       1.589 MHz       0.914 MHz       0.8 to 1.6
+peaking_db                     1.18 dB         0.92 dB         1.61 dB         at most 2
+monitor_error_db               0.93 dB         0.87 dB         0.82 dB         at most 1.5
+spread_peak_pct                0.503%          0.503%          0.503%          0.45 to 0.55 (stretch)
+band, icp code                 16, 3           22, 3           10, 3
+Kvco at the lock point         147.9 MHz/V     149.7 MHz/V     109.1 MHz/V
+Kvco over the reach            129.9 to 169.5  149.7 to 177.7  109.1 to 176.5
+vctrl at lock                  0.637 V         0.518 V         0.643 V
+vco_settle_mhz                 0.40 MHz        0.55 MHz        0.27 MHz        at most 1
+vco_slope_settle_pct           0.33%           0.51%           0.25%           at most 1
+points run long                0 of 23         4 of 23         0 of 23
+cpu_s                          402 s           386 s           350 s
 =============================  ==============  ==============  ==============  ===================
 
 Parameters measured at the three corners:
@@ -208,19 +216,19 @@ Parameters measured at the three corners:
 ===========================  ============  ============  ============
 Parameter                    tt_1v20_27C   ss_1v14_105C  ff_1v26_m40C
 ===========================  ============  ============  ============
-dline_lsb_ps                 2.361         3.187         1.853
-dline_inl_lsb                -0.004        -0.028        0.205
+dline_lsb_ps                 2.361         3.186         1.853
+dline_inl_lsb                -0.001        -0.028        0.205
 sampler_offset_ps            0.98          -0.98         2.54
 sampler_trim_ps              1.59          1.77          1.55
 sampler_clk_q_ps             265           366           198
 pfd_reset_ps                 433           615           316
 pfd_wide_ns                  1.93          2.69          1.42
-icp_ua (code in use)         88.0          75.0          102.5
-cp_mismatch_pct              0.38          0.15          0.42
-Icp at 0.3 V, vdd - 0.3 V    90%, 100%     90%, 98%      90%, 101%
+icp_ua (code in use)         82.0          74.3          89.6
+cp_mismatch_pct              0.35          0.24          0.42
+Icp at 0.3 V, vdd - 0.3 V    90%, 100%     91%, 99%      89%, 101%
 div_latency_ns               1.10          1.38          0.91
-vco_start_ns                 10.2          29.2          6.3
-vco_table_fit_error_mhz      2.9           0.9           0.9
+vco_start_ns                 10.2          27.6          6.3
+vco_table_fit_error_mhz      3.9           2.9           1.3
 ===========================  ============  ============  ============
 
 Notes on these figures:
@@ -230,9 +238,26 @@ Notes on these figures:
   neighbour, which every place of the band sweep makes it do.
 - sampler_aperture_ps is the fb lead at which regeneration would outlast a whole reference period,
   so it prints as an astronomically small number. The model keeps it to stay exact.
-- At typical the decks took about 690 s of CPU in ngspice (pump curve 120 s at 20 ps and about
-  230 s at 10 ps, the pulsed pump 117 s, the sampler 89 s, the divider 78 s, the oscillator
-  points about 230 s) and the model runs about 150 s.
+- Against the earlier points, read from 4 to 8 ns after a kick, the settled chosen band reads 5 to
+  7.5 MHz lower at 0.3 V and 2 to 6.5 MHz lower at vdd/2. At vdd - 0.3 V it reads 1.6 MHz higher at
+  tt_1v20_27C, 0.5 MHz higher at ff_1v26_m40C and 3 MHz lower at ss_1v14_105C. The curves are
+  steeper on the whole, the search keeps band 22 rather than 21 at ss_1v14_105C, and the gain step
+  takes code 3 at every corner (4, 3 and 5 before).
+- At ff_1v26_m40C Kvco at the lock point is 109 MHz/V, 21% below the gain step's mean of 137 MHz/V
+  over the taps, so the loop there runs at 0.91 MHz. The vco bench's kvco_spread row holds the
+  same spread of the tuning curve.
+- Other benches ran on the machine at the same time, and one deck's CPU changed by up to a factor
+  of 2 from run to run. For a fair comparison the bench was run once more at each corner beside
+  the bench before the split (1465fef), one ngspice run each at a time: 401 s against 418 s at
+  tt_1v20_27C, 436 s against 410 s at ss_1v14_105C and 454 s against 478 s at ff_1v26_m40C.
+- In those runs the settled oscillator points took 105 to 131 s against 89 to 97 s for the points
+  read after a kick. The pilots, the gate pilots, the re-parse before each point with held levels
+  of its own and, at ss_1v14_105C, four points that ran long make the difference. The pump charge
+  curve runs 2 cycles fewer (about 12% less), the sampler's runs stop sooner (about 12%), the
+  delay line takes half the steps and stops sooner (about 55%), and the filter and preset decks
+  skip gmin stepping. Together these cuts about pay for the settled points.
+- The pump's 10 ps records and charge curve (100 to 145 s), the settled oscillator points and the
+  monitor's model run in Icarus (about 30 s) take most of what is left.
 
 Not done
 --------
@@ -241,4 +266,5 @@ Not done
 - sampler_sigma_ps holds the noise of the sampler's reference node only, not the comparator's own
   noise during regeneration. ngspice has no noise in transient, so this is an estimate.
 - The monitor's figure is one capture with one sampler seed.
-- The bench's CPU is over the plan's 8 minutes.
+- The bench takes 350 to 450 s of CPU a corner on this machine, which is about what it took before
+  its oscillator points were settled.
