@@ -194,6 +194,16 @@ Model bench
   peak of 40%. It now holds spread off for four fb cycles first, as the sequencer does.
 - **Oscillator start cut short.** At ss_1v14_105C the tank's swing grows with a 2.9 ns time constant from the
   start run's kick, so it had not settled within 15 ns. The start run is 30 ns long.
+- **Oscillator points read from an unsettled tank.** The band table and Kvco came from edges 4 to 8 ns after a
+  0.2 V kick, while the varactor gate biases and the swing settle over about 100 ns, so the chosen band read 2 to
+  6.5 MHz fast at vdd/2 and 5 to 7.5 MHz fast at 0.3 V. Each point now starts at its running levels with the
+  varactor gates held against their offset, its three windows must agree within 1 MHz and a Kvco pair's difference
+  within 1%, and a point that has not settled runs 14 ns. At ss_1v14_105C the search now keeps band 22 instead of
+  21, and the gain step takes code 3 at every corner.
+- **Band table stopped on settled points.** At ss_1v14_105C the tank fit left the varactor part free to the
+  neighbours' points at the window's ends, which gave a neighbouring band a falling step between the chosen band's
+  points at 0.8075 and 0.84 V, and the bench stopped. The chosen band's measured curve now gives the varactor part
+  and only the five bank-bit weights are fitted, so every band rises as the chosen band does.
 
 Divider at the slow corner
 --------------------------
