@@ -26,33 +26,39 @@ monitor's correlator and fit.
 ## Results
 
 No block is drawn yet, so every transistor figure comes from the schematic. Model figures come from the real-number
-model with its parameters measured on the schematic at the same corner. Each row names its bench, run with
-`signoff sim signoff/hydex.toml BENCH --corner CORNER` while the blocks were built. CI runs the same benches and
-prints its own figures.
+model with its parameters measured on the schematic at the same corner. Every figure below comes from the clean-clone
+CI run of this state (`bash .ci/run`, which runs the same benches that `signoff sim signoff/hydex.toml BENCH --corner
+CORNER` runs one at a time). Every oscillator point is read from a settled tank.
 
 | Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
 |---|---|---|---|---|---|
-| span_low_ghz of the bands the search can keep (seven control voltages on the kept bands) | 3.0724 (band 16) | 3.0846 (bands 21 and 22) | 3.0757 (band 10) | at most 3.103 | vco (schematic) |
-| span_high_ghz of those bands | 3.1593 | 3.1479 | 3.1658 | at least 3.125 | vco (schematic) |
-| held_band_margin_mhz, band chosen at one temperature and supply extreme, held at the other, both directions | -10.6 (unmet) | no figure: the tank does not run at -40 °C and 1.14 V (pairs that run: 12.1 or more) | -37.3 (unmet) | at least 0 | vco (schematic) |
-| kvco_spread_pct, local Kvco against the gain step's mean over the lock point's reach | 15.7 (unmet) | no figure (drift's cold point does not run) | 27.4 (unmet) | at most 15 | vco (schematic) |
+| span_low_ghz of the bands the search can keep (seven control voltages on the kept bands) | 3.0725 (band 16) | 3.0845 (bands 21 and 22) | 3.0758 (band 10) | at most 3.103 | vco (schematic) |
+| span_high_ghz of those bands | 3.1595 | 3.1480 | 3.1660 | at least 3.125 | vco (schematic) |
+| held_band_margin_mhz, band chosen at one temperature and supply extreme, held at the other, both directions | -10.2 (unmet) | no figure: the tank does not run at -40 °C and 1.14 V (pairs that run: 12.3 or more) | -37.2 (unmet) | at least 0 | vco (schematic) |
+| kvco_spread_pct, local Kvco against the gain step's mean over the lock point's reach | 15.7 (unmet) | no figure (drift's cold point does not run) | 27.7 (unmet) | at most 15 | vco (schematic) |
 | dead_extremes, temperature and supply extremes where the tank does not run | 0 | 1 (unmet, -40 °C and 1.14 V) | 0 | 0 | vco (schematic) |
-| divider miscounts, every ratio and a MASH sequence at three frequencies | 0 of 72 | 0 of 72 | 0 of 72 | 0 | divider (schematic) |
-| jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.66 | 1.63 | 2.02 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
+| divider miscounts, every ratio and a MASH sequence at the highest band's top, the search, monitor and modulator ratios at the other two frequencies | 0 of 39 | 0 of 39 | 0 of 39 | 0 | divider (schematic) |
+| jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.57 | 1.46 | 2.00 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
 | lock_us, enable to lock, worst of the measured band table and five band positions across one step | 33.56 | 33.56 | 33.56 | at most 40 | model |
 | relock_us after 2 µs without reference, worst of 8 return phases and 2 at each band position | 3.60 | 3.60 | 3.60 | at most 5 | model |
-| bandwidth_mhz, worst over the lock point's reach | 1.52 | 1.59 | 1.48 | 0.8 to 1.6 | model |
-| peaking_db, worst over the reach | 1.18 | 0.97 | 1.54 | at most 2 | model |
-| monitor_error_db | 1.38 | 0.62 | 0.29 | at most 1.5 | model with the schematic sampler, delay line and pump charge curve |
-| spread_peak_pct (stretch) | 0.502 | 0.502 | 0.503 | 0.45 to 0.55 | model |
+| bandwidth_mhz, worst over the lock point's reach | 1.46 | 1.59 | 0.91 | 0.8 to 1.6 | model |
+| peaking_db, worst over the reach | 1.18 | 0.92 | 1.61 | at most 2 | model |
+| monitor_error_db | 0.93 | 0.87 | 0.82 | at most 1.5 | model with the schematic sampler, delay line and pump charge curve |
+| spread_peak_pct (stretch) | 0.503 | 0.503 | 0.503 | 0.45 to 0.55 | model |
+| fit_offset_mhz, the loop's fitted oscillator against the whole transistor deck at the lock voltage | 0.086 (band 17) | 0.103 (band 22) | 0.117 (band 10) | within 0.5 | loop, pre-run on transistors |
 | count_error | 0 | 0 | 0 | at most 1 | loop, settling run |
-| phase_error_ps | 2.3 | 11.3 | 4.1 | at most 100 | loop, settling run |
-| phase_drift_ps | 3.4 | 1.0 | 2.1 | at most 10 | loop, settling run |
-| step_error_pct, model against the settling run | 13.4 | 24.8 (unmet) | 21.6 (unmet) | at most 20 | loop |
+| phase_error_ps | 5.9 | 10.9 | 8.6 | at most 100 | loop, settling run |
+| phase_drift_ps | 3.5 | 0.5 | 3.7 | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 8.9 | 23.8 (unmet) | 28.2 (unmet) | at most 20 | loop |
 | short_miscounts, ten cycles on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
-| short_correction_mv, fb started 0.1 ns late | +31.2 | +11.8 | +22.2 | rising | loop, transistor run |
-| logic_bench failures | 0 of 112 checks in 15 cases | | | 0 | logic (RTL with the model, no corner) |
+| correction_mv on the filter's charge, fb 0.1 ns late then early | +0.89, -0.50 | +0.34, -0.17 | +0.69, -0.15 | of the error's sign | loop, transistor run |
+| logic_bench failures | 0 | | | 0 | logic (RTL with the model, no corner) |
 | reset_unknowns | 0 | | | 0 | reset (Icarus, no corner) |
+
+The loop bench chooses band 17 at tt_1v20_27C where the vco and model benches choose band 16, because only its
+tank carries the 12 fF of wiring that hydex_pll puts on each tank node. That difference stands in `signoff/pending`.
+The whole transistor deck run for 2 µs by `make loop-whole` is recorded in `runs/`, and CI's CPU by bench and corner
+in `runs/ci_cost.txt`.
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
 for each simulated nanosecond, depending on the machine, so 2 µs would need hours a corner:
@@ -71,8 +77,7 @@ for each simulated nanosecond, depending on the machine, so 2 µs would need hou
   five periods and 0.1 ns early over the last five. It checks the count of VCO cycles in each fb period against
   the modulator's ratios, and that the pump's charge into the filter moves the way that removes each phase error.
 
-`make loop-whole` runs the whole transistor deck for 2 µs from the same presets, and its output is recorded in
-`runs/`. Rows that are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
+Rows that are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
