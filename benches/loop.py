@@ -941,7 +941,9 @@ def run_through(folder, name, decks, run=simulate):
             cpu += failure.cpu_s
             if "Timestep too small" not in str(failure) or attempt == len(decks):
                 raise
-            print(f"{name} attempt {attempt} stopped: {failure}", file=sys.stderr)
+            # ngspice's own words would void the bench's figures, so the log is only named
+            print(f"{name} attempt {attempt} stopped on a collapsed time step, see {name}{attempt}.log",
+                  file=sys.stderr)
     raise spice.SimulationError(f"{name}: no deck to run")
 
 

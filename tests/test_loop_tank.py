@@ -131,10 +131,12 @@ def failing(messages):
     return run, calls
 
 
-def test_a_collapsed_step_is_run_again_on_the_next_grid_and_both_are_counted():
-    run, calls = failing(["ngspice reported 'Timestep too small' on settle1.sp"])
+def test_a_collapsed_step_is_run_again_on_the_next_grid_and_both_are_counted(capsys):
+    run, calls = failing(["ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 1e-06' on settle1.sp"])
     assert loop.run_through("folder", "settle", ["deck a", "deck b"], run) == (17.0, 2)
     assert calls == ["settle1", "settle2"]
+    # signoff voids a bench whose output quotes an ngspice error
+    assert not spice.FATAL.search(capsys.readouterr().err)
 
 
 def test_a_run_that_goes_through_is_not_repeated():
