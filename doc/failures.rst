@@ -503,7 +503,10 @@ Loop bench, fourth pass
   step of 1e-22 s, shortly after nearly coincident fb and ref_d edges had clocked the PFD's kit flip-flops. The
   stop moves with any change of the grid (it came at 1.12 µs on a 200 ps grid, with or without 1 TΩ from every
   node to ground and with itl4 at 50), so it is a solver failure rather than a circuit one. A run that stops so is
-  run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts.
+  run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts. The first CI
+  run with the repeat voided every loop figure at ff_1v26_m40C although the second attempt went through, because
+  the bench's note quoted ngspice's error line, which signoff takes as a failed simulation. The note now names the
+  attempt's log only.
 - **Open: the other benches' tanks lack the top level's wiring.** hydex_pll adds an estimated 12 fF to each tank
   node, which the loop bench's tank carries and its check against the whole deck confirms (within 0.12 MHz). The
   vco, model and noise benches leave it out, so their bands read about 5 MHz high, and at tt_1v20_27C they keep
