@@ -57,8 +57,9 @@ CORNER` runs one at a time). Every oscillator point is read from a settled tank.
 
 The loop bench chooses band 17 at tt_1v20_27C where the vco and model benches choose band 16, because only its
 tank carries the 12 fF of wiring that hydex_pll puts on each tank node. That difference stands in `signoff/pending`.
-The whole transistor deck run for 2 µs by `make loop-whole` is recorded in `runs/`, and CI's CPU by bench and corner
-in `runs/ci_cost.txt`.
+The whole transistor deck run for 2 µs by `make loop-whole` at tt_1v20_27C is recorded in `runs/`: from the loop
+bench's presets it counted every fb period right, settled 27.7 ps from ref_d and drifted 3.7 ps over the last two
+patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt`.
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
 for each simulated nanosecond, depending on the machine, so 2 µs would need hours a corner:
