@@ -37,10 +37,9 @@ SHORT_CYCLES = 10
 # The short run's periods after the release: fb late by SHORT_PHASE_ERROR up to the first end, then early
 SHORT_SEGMENTS = (("late", 1, 5), ("early", -1, SHORT_CYCLES))
 WHOLE_COLUMNS = ["ref_d", "fb", "tp", "tn", "vctrl", "tail", "c1top", "vcp"]
-# The settling run has no analog node at the oscillator's rate, so its steps follow the pump's edges
-# The kit flip-flops of the PFD can collapse trap's time step when fb and ref_d edges nearly meet, at a
-# place that moves with any change of the step grid (1.03 us at typical once, 1.12 us at 200 ps). A run
-# that stops so is run once more on a grid 3% finer, and the bench prints how many it took.
+# The settling run has no analog node at the oscillator's rate, so its steps follow the pump's edges.
+# A run whose time step still collapses is run once more on a grid 3% finer, and the bench prints how
+# many it took.
 SETTLE_STEPS = (100e-12, 97e-12)
 
 # BAND TABLE AND FIT
@@ -74,7 +73,8 @@ DIVIDER_RATIOS = ROOT / "build/cosim/hydex_divmodel_ratios.vvp"
 TABLE_POINTS = 41  # control voltages of the fitted curve in the deck
 FB_EDGE_CYCLES = 0.2  # fb source ramp, about 64 ps ahead of its kit buffer
 GUARD_CYCLES = 0.06  # growth of the guard node towards each fb rising edge
-PHASE_SCALE = 1e-12  # farad of the phase node, so its current is this times the frequency
+PHASE = f"v(slip)+{F_VCO:.10e}*max(time-{T_DIV_RELEASE:.4e},0)"
+PHASE_SCALE = 1e-12  # farad of the slip node, so its current is this times the frequency offset
 
 # REFERENCE PIN
 # Estimated capacitance of the reference pin: an 80 um bond pad and its top-metal stack about 50 fF,
@@ -435,7 +435,6 @@ def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, 
                  levels=False)
     lines += reference(ref_delay)
     lines += ["", "* CONTROLS"]
-    lines += step_input("div_rst", T_DIV_RELEASE)
     lines += step_input("hold", t_hold_release)
     lines += [
         "",
@@ -450,12 +449,14 @@ def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, 
         f"xcw_vctrl_vco vctrl 0 cparasitic c={oscillator.vctrl_load:.4e}",
         "",
         "* FITTED OSCILLATOR AND COUNTING DIVIDER",
-        "* The phase, in oscillator cycles from the divider's release, is the charge on cphase. fb's source",
-        "* is high between the cycles at which the counting divider raises and drops fb.",
-        f"bphase 0 phase i={PHASE_SCALE:.1e}*u({{vdd}}/2-v(div_rst))*pwl(v(vctrl), {curve})",
-        f"cphase phase 0 {PHASE_SCALE:.1e}",
+        "* The phase, in oscillator cycles from the divider's release, is a clock at the nominal frequency",
+        "* plus the slip, the charge on cslip. A phase node of its own would reach thousands of volts, where",
+        "* round-off in its capacitor current kept Newton from converging and collapsed the time step.",
+        "* fb's source is high between the cycles at which the counting divider raises and drops fb.",
+        f"bslip 0 slip i={PHASE_SCALE:.1e}*u(time-{T_DIV_RELEASE:.4e})*(pwl(v(vctrl), {curve})-{F_VCO:.10e})",
+        f"cslip slip 0 {PHASE_SCALE:.1e}",
     ]
-    lines += pwl_source("bfbsrc fbsrc 0 v={vdd}*pwl(v(phase),", fb_level)
+    lines += pwl_source(f"bfbsrc fbsrc 0 v={{vdd}}*pwl({PHASE},", fb_level)
     lines += [
         "xfbbuf fb fbsrc vdd 0 sg13g2_buf_4",
         "xcw_fb fb 0 cparasitic c=8f",
@@ -464,11 +465,11 @@ def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, 
         "* The guard is exp(-d / GUARD_CYCLES) with d the cycles to the end of the nearest rising ramp, so",
         "* the truncation error of cguard shortens the time steps towards each rising edge.",
     ]
-    lines += pwl_source("bguard guard 0 v=exp(-pwl(v(phase),", guard_distance, f")/{GUARD_CYCLES})")
+    lines += pwl_source(f"bguard guard 0 v=exp(-pwl({PHASE},", guard_distance, f")/{GUARD_CYCLES})")
     lines += [
         "cguard guard 0 1p",
         "",
-        f".ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.c1top)={vctrl:.4f} v(phase)=0",
+        f".ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlf.c1top)={vctrl:.4f} v(slip)=0",
         "",
         ".control",
         "option method=trap",
@@ -478,7 +479,7 @@ def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, 
         "* allowed leakage.",
         "option rshunt=1e12",
         f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}",
-        f"wrdata {data_path} v(ref_d) v(fb) v(vctrl) v(phase)",
+        f"wrdata {data_path} v(ref_d) v(fb) v(vctrl) v(slip)",
         ".endc",
         ".end",
     ]
@@ -905,21 +906,27 @@ def two_runs(folder, vdd, summary):
                    short_vctrl_start=pre["vctrl_start"], cpu_s=cpu)
 
 
+def read_settling(path):
+    """A settling run's waves, with the fitted oscillator's phase in cycles from the divider's release."""
+    wave = edges.read_wrdata(path, ["ref_d", "fb", "vctrl", "slip"])
+    wave["phase"] = wave["slip"] + F_VCO * np.maximum(wave["time"] - T_DIV_RELEASE, 0.0)
+    return wave
+
+
 def settling_run(folder, oscillator, table_fb, rises, vdd):
     """2 us from a 0.2 ns phase error on the fitted oscillator and divider."""
-    columns = ["ref_d", "fb", "vctrl", "phase"]
     vctrl = oscillator.vctrl_lock
     pre_data = folder / "settle_pre.data"
     t_pre = T_DIV_RELEASE + (rises[0] + 8) / F_VCO
     pre_cpu = simulate(folder, "settle_pre", settling_deck(oscillator, table_fb, vctrl, 1e-9, 1.0, t_pre, pre_data))
-    ref_delay, first_fb = first_alignment(edges.read_wrdata(pre_data, columns), vdd, PHASE_ERROR)
+    ref_delay, first_fb = first_alignment(read_settling(pre_data), vdd, PHASE_ERROR)
     data = folder / "settle.data"
     t_hold_release = first_fb + 0.5e-9
     decks = [settling_deck(oscillator, table_fb, vctrl, ref_delay, t_hold_release, T_SETTLE, data, step)
              for step in SETTLE_STEPS]
     cpu, attempts = run_through(folder, "settle", decks)
     print(f"settle_attempts = {attempts}")
-    wave = edges.read_wrdata(data, columns)
+    wave = read_settling(data)
     figures, ref_edges, fb_edges = lock_from(wave, vdd)
     divider_error, fb_spread = check_divider(wave, fb_edges, rises)
     if divider_error > 0.5:
