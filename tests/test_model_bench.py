@@ -181,6 +181,18 @@ def test_unseen_bands_start_on_the_line_through_the_nearest_two(tmp_path, order)
     assert vco.scale(20, 0.6) == 1.25
 
 
+def test_band_points_take_every_band_in_one_session(tmp_path):
+    vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 10e6 * band + 150e6 * vctrl)
+    vco.at_mid(16)
+    before = len(vco.sessions)
+    found = vco.band_points({0: [0.6], 17: [0.3, 0.9], 15: [0.9]})
+    assert len(vco.sessions) == before + 2  # the new control voltages' gate pilots, then the points
+    assert sorted(vco.sessions[-1][1]) == [(0, 0.6), (15, 0.9), (17, 0.3), (17, 0.9)]
+    assert found[17] == pytest.approx([3.215e9, 3.305e9], rel=2e-6)
+    assert found[0] == pytest.approx([3.09e9], rel=2e-6) and found[15] == pytest.approx([3.285e9], rel=2e-6)
+    assert vco.band_points({17: [0.9]})[17] == pytest.approx([3.305e9], rel=2e-6) and len(vco.sessions) == before + 2
+
+
 def test_repilot_measures_the_band_again(tmp_path):
     vco = FakeTank(tmp_path, lambda band, vctrl: 3.0e9 + 10e6 * band)
     vco.frequencies(16, [0.6])
@@ -388,7 +400,7 @@ def sampler_values(offset=-2.9e-12, step=1.5e-12, tau=25e-12, flip=False):
     values = {"reference_noise_v": 1.5e-4, "clk_q": 190e-12, "slew_0": 3e10, "slew_16": 3e10, "slew_31": 3e10}
     for trim in sampler.SAMPLER_TRIMS:
         values[f"buffer_{trim}"] = 115e-12 + trim * step
-    leads = [sampler.SAMPLER_LEAD_S, -sampler.SAMPLER_LEAD_S]
+    leads = [sampler.SAMPLER_LEAD_S]
     one, zero = sampler.SAMPLER_LEAD_S, -sampler.SAMPLER_LEAD_S
     for _ in range(sampler.SAMPLER_STEPS):
         lead = (one + zero) / 2
@@ -426,6 +438,24 @@ def test_sampler_figures_refuse_inverted_or_non_monotonic_decisions():
     values["buffer_31"] = values["buffer_0"] - 1e-12
     with pytest.raises(common.BenchError):
         sampler.sampler_figures(values)
+
+
+@pytest.mark.parametrize("offset", [-130e-12, 130e-12])
+def test_sampler_figures_refuse_a_flip_outside_the_bracket(offset):
+    with pytest.raises(common.BenchError, match="does not flip"):
+        sampler.sampler_figures(sampler_values(offset))
+
+
+def test_sampler_deck_places_the_strobe_from_the_bisection_trim(monkeypatch):
+    monkeypatch.setattr(sampler.spice, "header_and_cells", lambda kit_cells=False: "* cells")
+    ports = {"hydex_dline": ["vdd", "vss", "in", "out"] + [f"code{b}" for b in range(6)],
+             "hydex_sampler": ["vdd", "vss", "clk", "dp", "dn", "q", "qb"] + [f"trim{b}" for b in range(5)]}
+    deck = sampler.sampler_deck(1.2, ports)
+    runs = deck.split("destroy all")
+    placed = [run for run in runs if "let zero_start[0]" in run]
+    assert len(placed) == 1 and "alterparam trim4=1" in placed[0] and "alterparam trim0=0" in placed[0]
+    assert deck.count("tran 2p") == len(sampler.SAMPLER_TRIMS) + 2
+    assert f"while run < {sampler.SAMPLER_STEPS + 1}" in deck
 
 
 # PHASE DETECTOR

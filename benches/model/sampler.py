@@ -6,34 +6,37 @@ from hydex import spice
 from benches.model.common import T_REF, BenchError, controls, echoed, instance, pfd_pin_loads, simulate
 
 SAMPLER_TRIMS = (0, 16, 31)
+SAMPLER_BISECTION_TRIM = 16
 SAMPLER_LEAD_S = 100e-12      # bisection bracket on each side of the strobe
 SAMPLER_STEPS = 9             # 0.4 ps bracket at the end
-# The last bisection run, 0.4 ps from balance, splits its sense nodes 0.53 ns after the strobe at
-# ss_1v14_105C, which leaves q more than 0.2 ns to settle before it is read. The runs stop soon after,
-# on the same time points as a longer run.
-SAMPLER_STOP_S = 1.45e-9
-SAMPLER_TRIM_STOP_S = 0.7e-9  # the trim runs time fb alone, which starts at 0.1 ns
-SAMPLER_Q_AT_S = 1.4e-9
+# ref leaves its source 50 ps into every run, as nothing moves before it. The last bisection run,
+# 0.4 ps from balance, splits its sense nodes 0.53 ns after the strobe at ss_1v14_105C, which leaves
+# q more than 0.2 ns to settle before it is read. The runs stop soon after.
+SAMPLER_REF_S = 0.05e-9
+SAMPLER_STOP_S = 1.3e-9
+SAMPLER_TRIM_STOP_S = 0.55e-9  # fb starts at 0.1 ns, and the strobe comes by 0.45 ns
+SAMPLER_TRIM_FB_S = 0.1e-9
+SAMPLER_Q_AT_S = 1.25e-9
 NOISE_BAND_HZ = (1e3, 1e11)
 
 
 def sampler_deck(vdd, ports):
     """Sampler strobed by ref_d from the delay line at code 32, fb from a kit inverter.
 
-    The trim runs time fb through the sampler's own edge buffer to the comparator's input. The
-    bisection then finds the fb lead at which the decision flips at trim 16, and every run echoes its
-    lead, decision, resolution and clock-to-q. The reference node's noise comes from .noise with
-    the comparator precharged.
+    The trim runs time fb through the sampler's own edge buffer to the comparator's input, and the
+    run at the bisection's trim places the strobe. The bisection then finds the fb lead at which the
+    decision flips at trim 16, and every run echoes its lead, decision and resolution. The reference
+    node's noise comes from .noise with the comparator precharged.
     """
     half = vdd / 2
     lines = [
         "hydex_sampler offset, trim, regeneration and noise for the loop model",
         spice.header_and_cells(kit_cells=True),
-        ".param fb_start=0.45n",
+        f".param fb_start={SAMPLER_TRIM_FB_S:.4e}",
         ".param trim0=0 trim1=0 trim2=0 trim3=0 trim4=1",
         "* the AC value only names the supply as the noise analysis's input",
         "vsup vdd 0 dc {vdd} ac 1",
-        f"vref refsrc 0 pulse({vdd} 0 0.2n 100p 100p 3.9n 8n)",
+        f"vref refsrc 0 pulse({vdd} 0 {SAMPLER_REF_S:.4e} 100p 100p 3.9n 8n)",
         "rref refsrc refpad 200",
         "xpad ref refpad vdd 0 sg13g2_inv_4",
     ]
@@ -67,10 +70,14 @@ def sampler_deck(vdd, ports):
         "destroy all",
     ]
 
-    # TRIM
+    # TRIM AND STROBE POSITION
+    # Vectors that outlive a run sit in the const plot and are set by index, as a plain let
+    # would make a new one in the run's own plot.
+    lines += ["setplot const", "let zero_start = 0", "let start_one = 0", "let start_zero = 0", "let start = 0",
+              "let run = 0"]
     for trim in SAMPLER_TRIMS:
         lines += [f"alterparam trim{bit}={trim >> bit & 1}" for bit in range(5)]
-        lines += ["alterparam fb_start=0.1n", "reset", f"tran 2p {SAMPLER_TRIM_STOP_S}",
+        lines += [f"alterparam fb_start={SAMPLER_TRIM_FB_S:.4e}", "reset", f"tran 2p {SAMPLER_TRIM_STOP_S}",
                   f"meas tran tdp when v(fb)={half} rise=1",
                   f"meas tran tin when v(xdut.fb_i)={half} rise=1",
                   f"meas tran tin_low when v(xdut.fb_i)={half - 0.1 * vdd} rise=1",
@@ -78,23 +85,17 @@ def sampler_deck(vdd, ports):
                   f"let slew = {0.2 * vdd} / (tin_high - tin_low)",
                   "let buffer = tin - tdp",
                   f'echo "buffer_{trim} = $&buffer"',
-                  f'echo "slew_{trim} = $&slew"',
-                  "destroy all"]
-    lines += [f"alterparam trim{bit}={16 >> bit & 1}" for bit in range(5)]
-
-    # STROBE POSITION
-    # Vectors that outlive a run sit in the const plot and are set by index, as a plain let
-    # would make a new one in the run's own plot.
-    lines += ["setplot const", "let zero_start = 0", "let start_one = 0", "let start_zero = 0", "let start = 0",
-              "let run = 0",
-              "alterparam fb_start=0.45n", "reset", f"tran 2p {SAMPLER_STOP_S}",
-              f"meas tran tclk when v(clk)={half} rise=1",
-              f"meas tran tfb when v(fb)={half} rise=1",
-              "let zero_start[0] = 0.45e-9 + tclk - tfb",
-              "destroy all"]
+                  f'echo "slew_{trim} = $&slew"']
+        if trim == SAMPLER_BISECTION_TRIM:
+            lines += [f"meas tran tclk when v(clk)={half} rise=1",
+                      f"let zero_start[0] = {SAMPLER_TRIM_FB_S:.4e} + tclk - tdp"]
+        lines.append("destroy all")
+    lines += [f"alterparam trim{bit}={SAMPLER_BISECTION_TRIM >> bit & 1}" for bit in range(5)]
 
     # BISECTION
-    # lead = tclk - tfb, so an earlier fb start is a larger lead. Runs 0 and 1 are the bracket's ends.
+    # lead = tclk - tfb, so an earlier fb start is a larger lead. Run 0 is the bracket's early end
+    # and gives the clock-to-q. Its late end is not run, because a comparator that does not flip
+    # inside the bracket leaves every bisection run on one side, which the figures refuse.
     run_lines = [
         "alterparam fb_start = $&start",
         "reset",
@@ -117,14 +118,10 @@ def sampler_deck(vdd, ports):
         "let clkq = tq - tclk",
         'echo "clk_q = $&clkq"',
         "destroy all",
-        "let run[0] = 1",
-        f"let start[0] = zero_start + {SAMPLER_LEAD_S}",
-    ] + run_lines + [
-        "destroy all",
         f"let start_one[0] = zero_start - {SAMPLER_LEAD_S}",
         f"let start_zero[0] = zero_start + {SAMPLER_LEAD_S}",
-        "let run[0] = 2",
-        f"while run < {SAMPLER_STEPS + 2}",
+        "let run[0] = 1",
+        f"while run < {SAMPLER_STEPS + 1}",
         "  let start[0] = (start_one + start_zero)/2",
     ] + ["  " + line for line in run_lines] + [
         "  if decided",
@@ -144,13 +141,13 @@ def sampler_figures(values):
     step = (values["buffer_31"] - values["buffer_0"]) / 31
     if not step > 0:
         raise BenchError(f"trim 31 does not delay fb against trim 0 ({step * 1e12:.3f} ps a step)")
-    runs = SAMPLER_STEPS + 2
+    runs = SAMPLER_STEPS + 1
     leads = np.array([values[f"lead_{run}"] for run in range(runs)])
     decisions = np.array([values[f"decision_{run}"] for run in range(runs)])
     resolves = np.array([values[f"resolve_{run}"] for run in range(runs)])
     if not np.all(np.isin(decisions, (0, 1))):
         raise BenchError(f"sampler decisions {decisions} are not 0 or 1")
-    if decisions[0] != 1 or decisions[1] != 0:
+    if decisions[0] != 1 or decisions.all():
         raise BenchError(f"the sampler does not flip within {SAMPLER_LEAD_S * 1e12:.0f} ps of the strobe")
     ones, zeros = leads[decisions == 1], leads[decisions == 0]
     if ones.min() <= zeros.max():
@@ -162,7 +159,7 @@ def sampler_figures(values):
     # distance, so they are left out.
     bracket = ones.min() - zeros.max()
     distance = np.abs(leads - offset)
-    use = (np.arange(runs) >= 2) & (distance > 4 * bracket)
+    use = (np.arange(runs) >= 1) & (distance > 4 * bracket)
     if np.count_nonzero(use) < 3:
         raise BenchError("too few bisection runs away from the balance point to time the regeneration")
     slope, intercept = np.polyfit(np.log(distance[use]), resolves[use], 1)
@@ -188,7 +185,7 @@ def sampler_figures(values):
 
 def sampler_names():
     names = ["reference_noise_v", "clk_q"] + [f"{kind}_{trim}" for trim in SAMPLER_TRIMS for kind in ("buffer", "slew")]
-    return names + [f"{kind}_{run}" for run in range(SAMPLER_STEPS + 2) for kind in ("lead", "decision", "resolve")]
+    return names + [f"{kind}_{run}" for run in range(SAMPLER_STEPS + 1) for kind in ("lead", "decision", "resolve")]
 
 
 def measure(vdd, ports, folder):
