@@ -3,14 +3,17 @@ from benches.model.common import (F_TARGET, NOMINAL_RATIO, BenchError, bits, con
                                   pfd_pin_loads, simulate)
 
 DIVIDER_RATIO = NOMINAL_RATIO
-DIVIDER_RESET_S = 3e-9
+# The fb train keeps the phase of the input sine at the release, so the release sits a whole
+# number of cycles plus 0.35 into the sine. Released 6 cycles sooner, the latency moved by 0.3 ps.
+DIVIDER_RESET_CYCLES = 3.35
 
 
 def divider_deck(vdd, frequency, ports):
     """hydex_div on tank-level sines behind 100 ohm, released from reset, at a fixed ratio."""
     step = 1 / frequency / 50
+    reset = DIVIDER_RESET_CYCLES / frequency
     # the first edge comes about 1 ns after the release, then two whole periods
-    stop = DIVIDER_RESET_S + 2 * DIVIDER_RATIO / frequency + 2.5e-9
+    stop = reset + 2 * DIVIDER_RATIO / frequency + 2.5e-9
     lines = [
         "hydex_div latency and fb high time for the loop model",
         spice.header_and_cells(kit_cells=True),
@@ -24,7 +27,7 @@ def divider_deck(vdd, frequency, ports):
         "rtn tn_src inn 100",
         "xcw_inp inp 0 cparasitic c=12f",
         "xcw_inn inn 0 cparasitic c=12f",
-        f"vrst rst_src 0 pwl(0 {vdd} {DIVIDER_RESET_S - 0.1e-9:.4e} {vdd} {DIVIDER_RESET_S:.4e} 0)",
+        f"vrst rst_src 0 pwl(0 {vdd} {reset - 0.1e-9:.4e} {vdd} {reset:.4e} 0)",
         "rrst rst_src rst_r 200",
         "xrstbuf rst rst_r vdd 0 sg13g2_buf_1",
     ]

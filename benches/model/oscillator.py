@@ -238,7 +238,11 @@ class Oscillator:
 
     def frequencies(self, band, points, tolerance=POINT.tolerance):
         """Frequency of BAND at each control voltage of POINTS, settled within TOLERANCE (Hz)."""
-        wanted = [(band, round(vctrl, 5)) for vctrl in points]
+        return self.band_points({band: points}, tolerance)[band]
+
+    def band_points(self, points, tolerance=POINT.tolerance):
+        """Frequencies of every band of POINTS at its control voltages, the missing ones in one session."""
+        wanted = [(band, round(vctrl, 5)) for band, volts in points.items() for vctrl in volts]
         missing = sorted({point for point in wanted
                           if point not in self.results or self.results[point]["tolerance"] > tolerance})
         if missing:
@@ -256,7 +260,8 @@ class Oscillator:
                         raise WaveformError(f"band {point[0]} at {point[1]:.3f} V still settling by "
                                             f"{result['settle'] / 1e6:.2f} MHz after {LONG.stop * 1e9:.0f} ns")
                     self.results[point] = dict(result, tolerance=tolerance, rerun=True)
-        return np.array([self.results[point]["frequency"] for point in wanted])
+        return {band: np.array([self.results[(band, round(vctrl, 5))]["frequency"] for vctrl in volts])
+                for band, volts in points.items()}
 
     def slopes(self, band, pairs):
         """Slope of BAND between each (below, above) control voltage of PAIRS, Hz/V.

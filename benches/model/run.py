@@ -61,8 +61,7 @@ def main():
         shape = bands.tuning(vco, band, vdd)
         code, in_reach = bands.gain_step_code(*shape["taps"])
         vlock = shape["places"]["lock"]
-        for each, points in bands.extra_points(band, vdd).items():
-            vco.frequencies(each, points)
+        vco.band_points(bands.extra_points(band, vdd))
 
         # The pool's two workers bound the ngspice runs from here on, so this thread only waits.
         pumping = pool.submit(pump.measure, vdd, vlock, code, ports, folder)
