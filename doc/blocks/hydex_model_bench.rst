@@ -54,7 +54,8 @@ dline_delay0_ps, dline_lsb_ps,       dline        codes 0, 8, 16, 24, 31, 32, 33
 dline_inl_lsb                                     buffer, loaded by the sampler and the PFD's ref pin. End-point
                                                   LSB, and the parabolic bow fitted to the other codes
 sampler_offset_ps                    sampler      lead of fb at which the decision flips at trim 16, by nine
-                                                  bisection runs over ±100 ps (0.4 ps bracket)
+                                                  bisection runs over ±100 ps (0.4 ps bracket). The bracket is
+                                                  centred by the trim run at trim 16, and only its early end is run
 sampler_trim_ps                      sampler      delay of the fb edge buffer at trims 0, 16 and 31, (d31 - d0)/31
 sampler_clk_q_ps                     sampler      strobe to q at a lead of 100 ps
 sampler_aperture_ps                  sampler      lead window in which regeneration (time constant from the
@@ -258,6 +259,23 @@ Notes on these figures:
   skip gmin stepping. Together these cuts about pay for the settled points.
 - The pump's 10 ps records and charge curve (100 to 145 s), the settled oscillator points and the
   monitor's model run in Icarus (about 30 s) take most of what is left.
+
+Cost of the decks
+-----------------
+
+We tried these cuts of the charge curve and the pump at tt_1v20_27C, on the bench's decks run
+outside the bench, and kept none of them:
+
+- Holding each curve phase one cycle instead of two moved the +1.3 ns point from 122 to 107 fC
+  and the -0.1 ns point by 2.2 fC, because the pump remembers the previous cycle's pulse.
+- A 15 ps or 20 ps fixed step moved the zero-phase charge from 0.81 to 0.73 or 0.74 fC and every
+  other point by 0.08 fC or less. With the 20 ps curve the monitor's trim turned from 22 to 21 and
+  monitor_error_db from 0.93 to 0.88 dB, while four sampler seeds scatter that figure by 0.005 dB. A 20 ps run with
+  three cycles a phase also wrote repeated time points, which the waveform reader refuses.
+- A 10 ps step with a 50 ps or 100 ps largest step moved the points by about 1 fC.
+- Five cycles of the pump deck still drift: the code 7 current falls by 0.9% a cycle and the
+  mismatch by about 20%, so its window stays.
+- KLU left the pump deck's figures the same to 1e-9 and its CPU within 6%.
 
 Not done
 --------
