@@ -503,7 +503,15 @@ Loop bench, fourth pass
   step of 1e-22 s, shortly after nearly coincident fb and ref_d edges had clocked the PFD's kit flip-flops. The
   stop moves with any change of the grid (it came at 1.12 µs on a 200 ps grid, with or without 1 TΩ from every
   node to ground and with itl4 at 50), so it is a solver failure rather than a circuit one. A run that stops so is
-  run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts. The first CI
+  run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts. The cause was
+  found later at ff_1v26_m40C, where the first attempt stopped at 1.19 µs on the delay line's input node in every
+  CI run: the fitted oscillator's phase was a node of its own, in cycles, and reached thousands of volts, so
+  round-off in its capacitor's current swamped Newton's tolerances once a step had been cut, and the solver took
+  about twice the iterations of the typical run before it. The phase is now a clock at the nominal frequency
+  plus a slip node of a few cycles. Run outside the bench on the same deck, the ff run went past 1.3 µs with 129
+  thousand iterations against 240 thousand to the stop, and the loop bench at ff_1v26_m40C then ran its
+  settling run in one attempt (668 s of CPU, 1297 s for the bench against 1766 s in CI). The repeat stays as a
+  guard. At tt_1v20_27C, where no stop came, the change left the iterations the same (194,527 against 195,379). The first CI
   run with the repeat voided every loop figure at ff_1v26_m40C although the second attempt went through, because
   the bench's note quoted ngspice's error line, which signoff takes as a failed simulation. The note now names the
   attempt's log only.

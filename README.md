@@ -70,7 +70,8 @@ for each simulated nanosecond, depending on the machine, so 2 µs would need hou
 - A pre-run of the whole transistor deck, pump held, reads the tank at the fit's lock voltage and prints the
   fit's offset from it (row loop_fit_offset, within 0.5 MHz).
 - The settling run has the transistor bias, delay line, sampler, PFD, charge pump and filter around an oscillator
-  whose phase is an integrated node and a counting divider, both fitted at the same corner. It starts with fb
+  and a counting divider, both fitted at the same corner. The oscillator's phase is a clock at the nominal
+  frequency plus a slip node that integrates the fitted frequency's offset from it. It starts with fb
   0.2 ns late and runs 2 µs. The lock figures come from this run, and the model's response to the same step is
   compared with it. The lock transient is `doc/plots/lock_transient.png`.
 - The transistor run starts where the whole deck itself runs at the lock frequency and runs ten reference cycles
