@@ -40,20 +40,23 @@ OFFSET_LIMIT = 0.25
 # Newton iteration. The rppd's length lands the word between 40% and 50% of the shortest period
 # (ratio 16 at the highest frequency) at each corner.
 LATE_RESISTOR_UM = {"tt_1v20_27C": 21, "ss_1v14_105C": 12, "ff_1v26_m40C": 26}
-FIXED = list(range(16, 32))
 # Modulator-like walk over 21..29, with both full-range jumps
 SEQUENCE = [25, 21, 29, 21, 27, 23, 28, 24]
 HELD_PERIODS = 3
 
 # Each frequency runs the ratios that the logic uses there. The cells' windows are tightest at the
-# highest band's top, so it takes every ratio and the modulator sequence. The band search counts at
-# 16 in every band with the word held, which is all that the lowest band's bottom sees. Near the lock
-# frequency the search and the gain step count at 16, the monitor runs at 25 and the modulator walks
-# over 21..29, so the sequence there also takes 22 and 26, which it lacks.
+# highest band's top, so it takes every ratio and every change of word in the modulator sequence.
+# The band search counts at 16 in every band with the word held, which is all that the lowest band's
+# bottom sees. Near the lock frequency the search and the gain step count at 16, the monitor runs at
+# 25 and the modulator walks over 21..29, so the sequence there also takes 22 and 26, which it lacks.
+# The highest walk takes each change of the sequence once and runs every other ratio once, except 21,
+# which the sequence enters from both 25 and 29 and so runs twice. No walk with those changes is
+# shorter. The ratios that the sequence lacks run in rising order with the sequence after 20, so
+# that every bit of the word rises and falls on each of the two paths.
 WORDS = {
     "lowest": [16] * HELD_PERIODS,
     "lock": [16] + SEQUENCE + [22, 26],
-    "highest": FIXED + SEQUENCE,
+    "highest": [16, 17, 18, 19, 20] + SEQUENCE + [22, 26, 30, 31],
 }
 READ_BEFORE_EDGE = 0.1e-9
 # The path select and the flip-flops' inputs move where both paths already hold the same word.

@@ -238,10 +238,53 @@ def test_path_levels_send_the_first_judged_word_change_late():
 
 # RATIOS AT EACH FREQUENCY
 
-def test_highest_frequency_runs_every_ratio_and_the_sequence():
+def lacking(walk):
+    """Ratios from 16 to 31 and changes of the sequence that WALK does not take."""
+    ratios = set(range(16, 32)) - set(walk)
+    steps = set(zip(divider.SEQUENCE, divider.SEQUENCE[1:])) - set(zip(walk, walk[1:]))
+    return ratios, steps
+
+
+def shortest(steps):
+    """Fewest input periods of a walk over every ratio that holds STEPS. A period follows one word
+    and leads to one, so a ratio runs as often as it is entered or left, and at least once."""
+    entered = {ratio: sum(new == ratio for _, new in steps) for ratio in range(16, 32)}
+    left = {ratio: sum(old == ratio for old, _ in steps) for ratio in range(16, 32)}
+    return sum(ratio * max(1, entered[ratio], left[ratio]) for ratio in range(16, 32))
+
+
+def bit_moves(walk):
+    """(bit, new level, late path) for every bit that moves between two words of WALK."""
+    levels = divider.path_levels(len(walk), 0)
+    moves = set()
+    for index, (old, new) in enumerate(zip(walk, walk[1:])):
+        for bit in range(4):
+            level = (new - 16) >> bit & 1
+            if level != (old - 16) >> bit & 1:
+                moves.add((bit, level, levels[index]))
+    return moves
+
+
+def test_highest_frequency_runs_every_ratio_and_every_change_of_the_sequence():
     words = divider.WORDS["highest"]
-    assert words == list(range(16, 32)) + divider.SEQUENCE
+    assert lacking(words) == (set(), set())
     assert (21, 29) in zip(words, words[1:]) and (29, 21) in zip(words, words[1:])
+    assert sum(words) == shortest(list(zip(divider.SEQUENCE, divider.SEQUENCE[1:]))) == 397
+
+
+@pytest.mark.parametrize("walk, missing", [
+    ([16, 17, 18, 19, 20] + divider.SEQUENCE + [22, 26, 30], ({31}, set())),
+    ([16, 17, 18, 19, 20, 25, 21, 29, 27, 23, 28, 24, 21, 22, 26, 30, 31], (set(), {(29, 21), (21, 27)})),
+    (list(range(16, 32)), (set(), set(zip(divider.SEQUENCE, divider.SEQUENCE[1:])))),
+])
+def test_lacking_names_what_a_walk_leaves_out(walk, missing):
+    assert lacking(walk) == missing
+
+
+def test_highest_walk_moves_every_bit_both_ways_on_both_paths():
+    assert len(bit_moves(divider.WORDS["highest"])) == 16
+    # the full sweep moved bit 0 up only on the late path
+    assert (0, 1, 0) not in bit_moves(list(range(16, 32)) + divider.SEQUENCE)
 
 
 def test_lock_frequency_runs_the_search_monitor_and_modulator_ratios():
