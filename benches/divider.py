@@ -25,9 +25,12 @@ SETTLE_EDGES = 2
 # the first fb rise comes within a period of 16 and the divider's latency after reset
 FIRST_RISE_MARGIN = 2e-9
 # The unjudged periods can run long (by 1.74 input periods at ss_1v14_105C and 3.43 GHz), which
-# moves every later rise, so the run goes on 2 ns past the last rise of the schedule. A run that
-# ends before that rise leaves a word unjudged, which the coverage check refuses.
+# moves every later rise, so the run may go on up to 2 ns past the last rise of the schedule. A run
+# that ends before that rise leaves a word unjudged, which the coverage check refuses.
 END_MARGIN = 2e-9
+# The run pauses every two input periods while it looks for the first rise after reset and for
+# the rise that closes the last word's period, and ends at the pause that finds it.
+STOP_PERIODS = 2
 # share of an input period by which a period may differ from a whole count before it is undecided
 OFFSET_LIMIT = 0.25
 
@@ -65,19 +68,22 @@ DATA_SHARE = 0.5
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COLUMNS = ["fb", "p0", "p1", "p2", "p3", "late"]
+SAVED = " ".join(f"v({column})" for column in COLUMNS)
 
 
-def source(name, points, vdd):
-    """Voltage source at node NAME_source that follows POINTS (time, share of vdd).
+def source(name, points, vdd, origin=None):
+    """Voltage source at node NAME_source that follows POINTS (time, share of vdd), with the times
+    counted from the voltage of node ORIGIN in ns if one is given.
 
     A behavioural source, because a PWL source places two breakpoints on every edge and the
     solver restarts from a tenth of its step after each. The 50 ps edges still get eight steps.
     """
     text = ", ".join(f"{t:.6e}, {v * vdd:.3f}" for t, v in points)
-    return f"b{name} {name}_source 0 v=pwl(time, {text})"
+    time = "time" if origin is None else f"time - 1e-9 * v({origin})"
+    return f"b{name} {name}_source 0 v=pwl({time}, {text})"
 
 
-def level_source(name, node, levels, times, vdd, buffered=True):
+def level_source(name, node, levels, times, vdd, buffered=True, origin=None):
     """Source behind 200 ohm, and a kit buffer if BUFFERED: levels[k] from times[k - 1], levels[0] from the start."""
     points = [(0, levels[0])]
     for start, (old, new) in zip(times, zip(levels, levels[1:])):
@@ -86,20 +92,24 @@ def level_source(name, node, levels, times, vdd, buffered=True):
     # a single level still needs two points
     points.append((points[-1][0] + 1.0, points[-1][1]))
     if not buffered:
-        return (f"{source(name, points, vdd)}\n"
+        return (f"{source(name, points, vdd, origin)}\n"
                 f"r{name} {name}_source {node} 200")
-    return (f"{source(name, points, vdd)}\n"
+    return (f"{source(name, points, vdd, origin)}\n"
             f"r{name} {name}_source {name}_r 200\n"
             f"x{name}buf {node} {name}_r vdd 0 sg13g2_buf_1")
 
 
 def word_path(words, data_times, select_levels, select_times, late_um, vdd):
-    """The modulator's output flip-flops, each bit's short and late paths, and the wire to the divider."""
-    lines = [level_source("late", "late", select_levels, select_times, vdd)]
+    """The modulator's output flip-flops, each bit's short and late paths, and the wire to the divider.
+
+    The times count from fb's first rise after reset, which node first_rise holds in ns.
+    """
+    lines = [level_source("late", "late", select_levels, select_times, vdd, origin="first_rise")]
     for bit in range(4):
         levels = [(ratio - 16) >> bit & 1 for ratio in words]
         # The flip-flops' data move in mid-period, away from any edge, so they need no buffer.
-        lines.append(level_source(f"d{bit}", f"d{bit}", levels, data_times, vdd, buffered=False))
+        lines.append(level_source(f"d{bit}", f"d{bit}", levels, data_times, vdd, buffered=False,
+                                  origin="first_rise"))
         lines.append(f"xword{bit} q{bit} mash_clk d{bit} rst_n vdd 0 sg13g2_dfrbpq_1")
         lines.append(f"xlate{bit} q{bit} q{bit}_late 0 rppd w=0.5u l={late_um}u b=0")
         lines.append(f"xlate{bit}_c q{bit}_late 0 cap_cmim w=10u l=10u")
@@ -108,8 +118,7 @@ def word_path(words, data_times, select_levels, select_times, late_um, vdd):
     return "\n".join(lines)
 
 
-def deck(frequency, path, tstop, vdd):
-    step = 1 / frequency / STEPS_PER_CYCLE
+def deck(frequency, path, vdd):
     return f"""* HYDEX divider count
 {spice.header_and_cells(kit_cells=True)}.include "{ROOT / 'spice' / 'hydex_div.sp'}"
 
@@ -135,6 +144,9 @@ xrstbuf rst rst_r vdd 0 sg13g2_buf_1
 xrstinv rst_n rst vdd 0 sg13g2_inv_1
 
 * RATIO WORD
+* The word sources count from first_rise in ns. It holds them at their first level until the run
+* has found fb's first rise after reset and set it there, at least nine input periods before any moves.
+vfirst_rise first_rise 0 1000
 * 20 fF a bit for the route from the logic
 {path}
 
@@ -154,9 +166,7 @@ xcw_fb fb 0 cparasitic c=8f
 set num_threads=1
 option method=trap
 option klu
-save v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
-tran {step:.4e} {tstop:.4e} 0 {step:.4e}
-wrdata waves.dat v(fb) v(p0) v(p1) v(p2) v(p3) v(late)
+save {SAVED}
 .endc
 .end
 """
@@ -269,43 +279,79 @@ def judge(label, waves, rises, period_in, words, vdd):
     return miscounts, len(commanded_seen), float(np.max(np.abs(offsets))), delays, notes
 
 
+def first_move(words, data_times, select_levels, select_times):
+    """Time of the earliest edge of any word source, or None when no source moves."""
+    moves = [time for time, (old, new) in zip(data_times, zip(words, words[1:])) if old != new]
+    moves += [time for time, (old, new) in zip(select_times, zip(select_levels, select_levels[1:])) if old != new]
+    return min(moves) - 50e-12 if moves else None
+
+
+def pauses(start, stop, step):
+    """Times from START + STEP on at each STEP before STOP, and STOP."""
+    return list(np.arange(start + step, stop - step / 4, step)) + [stop]
+
+
+def run_until(session, stops, count, vdd, tran=None):
+    """Pause SESSION at each time of STOPS in turn until fb has risen COUNT times after reset, and
+    start the transient with the command TRAN if one is given.
+
+    Returns the rises after reset and the time at which the run stands.
+    """
+    for number, stop in enumerate(stops):
+        if number or tran is None:
+            session.command(f"delete all\nsave {SAVED}\nstop when time > {stop:.6e}\nresume")
+        else:
+            session.command(f"stop when time > {stop:.6e}\n{tran}")
+        session.command("wrdata rises.dat v(fb)")
+        waves = read_wrdata(session.name.parent / "rises.dat", ["fb"])
+        rises = crossings(waves["time"], waves["fb"], vdd / 2)
+        rises = rises[rises > RESET_END]
+        if rises.size >= count:
+            break
+    return rises, float(waves["time"][-1])
+
+
 def count_at(label, frequency, words, late_um, vdd, work):
     """judge()'s figures, the first period after reset in input periods, and the CPU seconds at one input frequency."""
     period_in = 1 / frequency
-    held_path = word_path([16], [], [1], [], late_um, vdd)
-    cpu = 0.0
+    step = period_in / STEPS_PER_CYCLE
+    pause = STOP_PERIODS * period_in
 
-    # HELD WORD
-    # Nothing to schedule, so a single run goes on to the settling run's bound for the first rise.
-    if set(words) == {16}:
-        words = [16] * (SETTLE_EDGES + len(words))
-        tstop = RESET_END + 16 * period_in + FIRST_RISE_MARGIN + sum(words) * period_in + END_MARGIN
-        cpu += spice.run(deck(frequency, held_path, tstop, vdd), work / label / "main", name="main")
-        return judged_at(label, work / label / "main", period_in, words, vdd) + (cpu,)
-
-    # SETTLING RUN
-    # Ratio 16 alone, up to the first fb rise after reset, which the main run repeats exactly. The
-    # rise came 2.8 to 7.9 input periods after reset over the corners and frequencies, so the first
-    # try stops 12 periods after reset, and only a run without a rise goes on to the full bound.
-    for settle_stop in (RESET_END + 12 * period_in, RESET_END + 16 * period_in + FIRST_RISE_MARGIN):
-        cpu += spice.run(deck(frequency, held_path, settle_stop, vdd), work / label / "settle", name="settle")
-        _, edges = fb_edges(work / label / "settle", vdd)
-        edges = edges[edges > RESET_END]
-        if edges.size:
-            break
-    else:
-        raise spice.SimulationError(f"{label}: fb never rose after reset in the settling run")
-
-    # MAIN RUN
+    # SCHEDULE
     # words[k] divides the period opened by fb edge k. The flip-flops take it at edge k - 1 and
-    # present it during period k - 1. words[0] is 16, which they hold from reset.
+    # present it during period k - 1. words[0] is 16, which they hold from reset. The schedule
+    # counts from the first rise, which the run finds before any word moves.
     words = [16] * SETTLE_EDGES + words
-    starts, data_times, select_times = schedule(edges[0], words, period_in)
-    select_levels = path_levels(len(words), SETTLE_EDGES)
+    starts, data_times, select_times = schedule(0.0, words, period_in)
+    select_levels = path_levels(len(words), SETTLE_EDGES) if changes(words) else [1] * len(words)
+    moves_from = first_move(words, data_times, select_levels, select_times)
     path = word_path(words, data_times, select_levels, select_times, late_um, vdd)
-    tstop = starts[-1] + words[-1] * period_in + END_MARGIN
-    cpu += spice.run(deck(frequency, path, tstop, vdd), work / label / "main", name="main")
-    return judged_at(label, work / label / "main", period_in, words, vdd) + (cpu,)
+    first_bound = RESET_END + 16 * period_in + FIRST_RISE_MARGIN
+    end = starts[-1] + words[-1] * period_in
+    tstop = first_bound + end + END_MARGIN + 16 * period_in
+
+    folder = work / label / "main"
+    session = spice.Session(deck(frequency, path, vdd), folder, "main")
+    try:
+        # FIRST RISE
+        stops = pauses(RESET_END, first_bound, pause)
+        rises, now = run_until(session, stops, 1, vdd, tran=f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}")
+        if not rises.size:
+            raise spice.SimulationError(f"{label}: fb never rose after reset by {first_bound * 1e9:.2f} ns")
+        first = rises[0]
+        if moves_from is not None and now >= first + moves_from:
+            raise spice.SimulationError(f"{label}: the run stood at {now * 1e9:.3f} ns, past the first word "
+                                        f"move at {(first + moves_from) * 1e9:.3f} ns")
+        session.command(f"alter vfirst_rise dc = {first * 1e9:.6f}")
+
+        # LAST RISE
+        stops = pauses(first + end, first + end + END_MARGIN, pause)
+        run_until(session, stops, len(words) + 1, vdd)
+        session.command(f"wrdata waves.dat {SAVED}")
+        session.close()
+    finally:
+        cpu = session.end()
+    return judged_at(label, folder, period_in, words, vdd) + (cpu,)
 
 
 def judged_at(label, folder, period_in, words, vdd):

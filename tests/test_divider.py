@@ -196,8 +196,8 @@ def test_judge_refuses_a_word_after_half_the_period():
 
 def source_points(text):
     """(time, volts) pairs of the pwl() in a behavioural source line."""
-    inside = text.split("pwl(time,", 1)[1].split(")", 1)[0]
-    values = [float(value) for value in inside.split(",")]
+    inside = text.split("pwl(", 1)[1].rsplit(")", 1)[0]
+    values = [float(value) for value in inside.split(",")[1:]]
     return list(zip(values[0::2], values[1::2]))
 
 
@@ -225,6 +225,24 @@ def test_word_path_puts_the_slow_path_on_the_select_high_input():
     # 21 - 16 sets bits 0 and 2
     last = {line.split()[0]: source_points(line)[-1][1] for line in text.splitlines() if line.startswith("bd")}
     assert last == pytest.approx({"bd0": 1.2, "bd1": 0.0, "bd2": 1.2, "bd3": 0.0})
+    # every word source counts from the first rise, which node first_rise holds in ns
+    sources = [line for line in text.splitlines() if line.startswith("b")]
+    assert len(sources) == 5 and all("v=pwl(time - 1e-9 * v(first_rise), 0.0" in line for line in sources)
+
+
+def test_source_counts_from_the_start_without_an_origin():
+    assert divider.source("rst", [(0, 1), (1e-9, 0)], 1.2).startswith("brst rst_source 0 v=pwl(time, 0.0")
+
+
+def test_first_move_is_the_earliest_edge_of_a_word_source():
+    words = [16, 16, 16, 17, 20]
+    starts, data_times, select_times = divider.schedule(0.0, words, PERIOD)
+    levels = divider.path_levels(len(words), 2)
+    # the select falls at three quarters of the first period, before the data's first move
+    assert divider.first_move(words, data_times, levels, select_times) == pytest.approx(3e-9 - 50e-12, abs=1e-18)
+    assert divider.first_move(words, data_times, [1] * 5, select_times) == pytest.approx(
+        starts[1] + 2e-9 - 50e-12, abs=1e-18)
+    assert divider.first_move([16] * 5, data_times, [1] * 5, select_times) is None
 
 
 def test_path_levels_send_the_first_judged_word_change_late():
@@ -298,6 +316,48 @@ def test_lowest_frequency_holds_the_search_ratio():
     assert set(divider.WORDS["lowest"]) == {16} and len(divider.WORDS["lowest"]) >= 2
     assert not divider.changes(divider.WORDS["lowest"])
     assert divider.changes([16, 16, 17]) and not divider.changes([16])
+
+
+# PAUSES
+
+def test_pauses_step_to_the_bound():
+    assert divider.pauses(3e-9, 5e-9, 0.6e-9) == pytest.approx([3.6e-9, 4.2e-9, 4.8e-9, 5e-9], abs=1e-18)
+    assert divider.pauses(3e-9, 4.2e-9, 0.6e-9) == pytest.approx([3.6e-9, 4.2e-9], abs=1e-18)
+
+
+class FakeSession:
+    """Stands in for spice.Session: fb rises at RISES, and each stop command moves the run's time."""
+
+    def __init__(self, folder, rises):
+        self.name = folder / "main"
+        self.rises = rises
+        self.now = 0.0
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        for line in text.splitlines():
+            if line.startswith("stop when time > "):
+                self.now = float(line.split(">")[1])
+        if text.startswith("wrdata rises.dat"):
+            time = np.arange(0, self.now + 5e-12, 10e-12)
+            fb = np.zeros_like(time)
+            for rise in self.rises:
+                fb[time >= rise] = 1.2 - fb[time >= rise]
+                fb[time >= rise + 1e-9] = 1.2 - fb[time >= rise + 1e-9]
+            np.savetxt(self.name.parent / "rises.dat", np.column_stack([time, fb]), fmt="%.9e")
+        return ""
+
+
+def test_run_until_stops_at_the_first_pause_past_the_rises(tmp_path):
+    session = FakeSession(tmp_path, [1e-9, 4.3e-9, 8.3e-9])
+    rises, now = divider.run_until(session, [4e-9, 5e-9, 6e-9, 7e-9], 1, 1.2, tran="tran x")
+    # the rise inside reset does not count
+    assert rises == pytest.approx([4.3e-9], abs=1e-11) and now == pytest.approx(5e-9, abs=1e-11)
+    assert session.commands[0].endswith("tran x") and session.commands[2].endswith("resume")
+    rises, now = divider.run_until(session, [9e-9, 10e-9], 3, 1.2)
+    # one rise short at the last pause, which the judging then refuses
+    assert rises.size == 2 and now == pytest.approx(10e-9, abs=1e-11)
 
 
 # FIRST PERIOD AFTER RESET
