@@ -62,28 +62,40 @@ The stimulus sources are behavioural PWL sources, because a PWL voltage source p
 
 Each frequency runs the ratios that the logic uses there:
 
-- The highest band's top, where the cells' windows are tightest, runs one period each of 16 to 31, then 25, 21, 29, 21, 27, 23, 28, 24 with the jumps 21 to 29 and 29 to 21.
+- The highest band's top, where the cells' windows are tightest, runs one period each of 16 to 20, then 25, 21, 29, 21, 27, 23, 28, 24 with the jumps 21 to 29 and 29 to 21, then 22, 26, 30 and 31. That takes every ratio and every change of word in the sequence in 397 input periods, the fewest that such a walk allows, because 21 is entered from both 25 and 29 and so runs twice. In this order every bit of the word also rises and falls on each of the two paths. The bench used to run 16 to 31 and then the sequence, 574 input periods, which moved bit 0 up only on the late path, for one.
 - Near the lock frequency the band search and the gain step count at 16, the monitor runs at 25 and the modulator walks over 21 to 29. That run takes one period at 16, the same sequence, then 22 and 26, which the sequence lacks.
 - The band search counts at 16 in every band with the word held, so the lowest band's bottom runs 16 alone and no bit moves.
 
-For the two runs whose words change, a short settling run at ratio 16 finds the first fb edge after reset, and stops 12 input periods after reset unless fb has not risen by then. The main run repeats it, and each word reaches the pins during the period before the one it divides. The run at the lowest frequency needs no schedule, so it runs on from reset past the settling run's bound for the first edge by five periods at 16. Every run leaves two periods at 16 after reset unjudged and prints the first of them in input periods. Each fb period is counted by its length in input periods, and compared with the word on p0..p3 just before the edge that opens the period. A period more than a quarter of an input period off a whole count is a miss too. The testbench measures the delay from each fb edge to the first bit that moves, for each path, and prints the longest. It also fails when the words commanded period by period differ from the schedule, when either path carried no word in a run whose words change, or when a word arrived after half its period. The three frequencies run side by side, each as one ngspice at a time, with trap at 50 steps an input cycle.
+Each frequency is a single ngspice run, which pauses every two input periods after reset until fb has risen. The word sources count their times from a node that the run then sets to that first rise, at least nine input periods before any source moves, so each word reaches the pins during the period before the one it divides. The run then goes on to the end of the schedule and pauses every two input periods from there, for at most 2 ns, until the rise that closes the last word's period. A separate settling run used to find the first rise before a main run repeated it, each run went on 2 ns past the end of its schedule, and the run at the lowest frequency also went past the bound for the first rise. Every run leaves two periods at 16 after reset unjudged and prints the first of them in input periods. Each fb period is counted by its length in input periods, and compared with the word on p0..p3 just before the edge that opens the period. A period more than a quarter of an input period off a whole count is a miss too. The testbench measures the delay from each fb edge to the first bit that moves, for each path, and prints the longest. It also fails when the words commanded period by period differ from the schedule, when either path carried no word in a run whose words change, or when a word arrived after half its period. The three frequencies run side by side, with trap at 50 steps an input cycle.
 
 Results
 -------
 
-Schematic, bench divider, runs of the bench as committed. The counts are the periods whose length differs from the commanded ratio, out of those judged at that frequency. The word delays are the longest from an fb edge to the first moving bit at the divider's pins, on each path, and the offset is the largest distance of a judged period from a whole count of input periods.
+Schematic, bench divider at commit 9e14f8b, one `signoff sim` a corner, run one after the other on a machine shared with other runs (load average 4 to 8). The counts are the periods whose length differs from the commanded ratio, out of those judged at that frequency. The word delays are the longest from an fb edge to the first moving bit at the divider's pins, on each path, and the offset is the largest distance of a judged period from a whole count of input periods.
 
 =============  ==================  ===========  ===================  ===============  ===========  ==========  ======  =====
 Corner         lowest band         3.117 GHz    highest band         periods checked  early word   late word   offset  CPU
 =============  ==================  ===========  ===================  ===============  ===========  ==========  ======  =====
-tt_1v20_27C    0 of 4 (2.784 GHz)  0 of 11      0 of 24 (3.54 GHz)   39               0.49 ns      2.15 ns     0.104   624 s
-ss_1v14_105C   0 of 4 (2.67 GHz)   0 of 11      0 of 24 (3.43 GHz)   39               0.80 ns      2.18 ns     0.162   601 s
-ff_1v26_m40C   0 of 4 (2.898 GHz)  0 of 11      0 of 24 (3.65 GHz)   39               0.34 ns      1.87 ns     0.067   634 s
+tt_1v20_27C    0 of 3 (2.784 GHz)  0 of 11      0 of 17 (3.54 GHz)   31               0.49 ns      2.15 ns     0.104   667 s
+ss_1v14_105C   0 of 3 (2.67 GHz)   0 of 11      0 of 17 (3.43 GHz)   31               0.80 ns      2.18 ns     0.162   611 s
+ff_1v26_m40C   0 of 3 (2.898 GHz)  0 of 11      0 of 17 (3.65 GHz)   31               0.34 ns      1.87 ns     0.067   711 s
 =============  ==================  ===========  ===================  ===============  ===========  ==========  ======  =====
 
-The late words reached up to 48% (tt_1v20_27C), 47% (ss_1v14_105C) and 43% (ff_1v26_m40C) of their period, all at the highest frequency. The run at the highest frequency took 353 to 374 s of CPU, the one near the lock frequency 187 to 203 s and the one at the lowest 59 to 72 s, on a machine shared with other runs (load average 5 to 8). The divider and bias are 446 of the bench's 718 transistors, and the CPU follows the simulated input cycles, about 1100 a corner.
+The late words reached up to 48% (tt_1v20_27C), 47% (ss_1v14_105C) and 43% (ff_1v26_m40C) of their period, all at the highest frequency. The run at the highest frequency took 305 to 369 s of CPU, the one near the lock frequency 227 to 261 s and the one at the lowest 78 to 81 s. The divider and bias are 446 of the bench's 718 transistors, and the CPU follows the simulated input cycles.
 
-When every frequency ran every ratio and the sequence, the bench took 1190 s at tt_1v20_27C in the same session (397, 399 and 394 s for the three frequencies), and 2673 to 2811 s in earlier, more loaded sessions. At tt_1v20_27C the run at the highest frequency is the same deck as then and gave the same figures, and the runs at the other two frequencies gave the same first three periods. The fb loads as in the PLL, the RC late path in place of four to six delay cells a bit, and sources without breakpoints had already made the bench about a quarter cheaper for each simulated nanosecond (Design failures, divider bench run time).
+Before the highest walk was shortened and each frequency's runs were merged (commit 99687c5), the bench judged 24 periods at the highest band's top and 4 at the lowest, whose run went one period past its three held words, 39 in all, and took 601 to 634 s a corner in an earlier session. The offsets, word delays and first periods were the same as above. The two forms and the walk alone (commit aed7660) ran side by side at ss_1v14_105C, one frequency at a time through the bench's own count_at, so that each saving was measured under the same load. The time points are those of every ngspice run at that frequency and do not depend on the load.
+
+=================  ====================  ===================  ====================
+Frequency          99687c5               aed7660, walk only   9e14f8b, one run
+=================  ====================  ===================  ====================
+3.43 GHz           468 s, 32565 points   341 s, 23716 points  332 s, 22360 points
+3.117 GHz          277 s, 16815 points   as 99687c5           259 s, 15537 points
+2.67 GHz           95 s, 5743 points     as 99687c5           83 s, 4740 points
+=================  ====================  ===================  ====================
+
+The walk saves 177 of the highest run's 606 input periods. The single run saves the settling run (about 1100 time points at each of the two higher frequencies), and each run now ends at the pause that finds its last rise instead of 2 ns past its schedule. At the lowest frequency the run also no longer waits out the bound for the first rise. Each time point of the single runs cost 1 to 5% more CPU than in the separate runs, which was not examined further.
+
+When every frequency ran every ratio and the sequence, the bench took 1190 s at tt_1v20_27C in the same session (397, 399 and 394 s for the three frequencies), and 2673 to 2811 s in earlier, more loaded sessions. At tt_1v20_27C the run at the highest frequency of the form that followed was the same deck as then and gave the same figures, and the runs at the other two frequencies gave the same first three periods. The fb loads as in the PLL, the RC late path in place of four to six delay cells a bit, and sources without breakpoints had already made the bench about a quarter cheaper for each simulated nanosecond (Design failures, divider bench run time).
 
 The first period after reset, which the bench prints and does not judge, lasted these input periods with 16 commanded:
 
