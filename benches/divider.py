@@ -52,7 +52,7 @@ HELD_PERIODS = 3
 # The band search counts at 16 in every band with the word held, which is all that the lowest band's
 # bottom sees. Near the lock frequency the search and the gain step count at 16, the monitor runs at
 # 25 and the modulator walks over 21..29, so the sequence there also takes 22 and 26, which it lacks.
-# The highest walk takes each change of the sequence once and runs every other ratio once, except 21,
+# The highest walk holds each change of the sequence once and runs every ratio once, except 21,
 # which the sequence enters from both 25 and 29 and so runs twice. No walk with those changes is
 # shorter. The ratios that the sequence lacks run in rising order with the sequence after 20, so
 # that every bit of the word rises and falls on each of the two paths.
