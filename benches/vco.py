@@ -45,17 +45,26 @@ FAR_HZ = 10e6  # a held window end estimated this far above the least margin run
 # Each kind of point is one transient, judged by its windows at each stop in turn. It ends at the
 # first stop whose windows have settled, or at the last, and a point that has not settled there is
 # run once more, long. Points far from the target only feed the search's far decisions and the
-# overlap, so a coarser tolerance is enough there. The first coarse windows start 0.2 ns after the
-# kick and hold two cycles down to 3 GHz, those of the third down to 2.5 GHz. A stop whose windows
+# overlap, so a coarser tolerance is enough there. The first coarse windows start as the kick ends
+# and hold two cycles down to 3.3 GHz, those of the fifth down to 2.5 GHz. A stop whose windows
 # cannot be measured counts as not settled, but the last.
 COARSE = tuple(Timing(stop=stop, start=start, tolerance=3e6, noise=0.3e6)
-               for stop, start in ((2.2e-9, 0.2e-9), (2.4e-9, 0.2e-9), (2.6e-9, 0.2e-9), (2.8e-9, 0.4e-9),
-                                   (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9), (4e-9, 1e-9)))
-FINE = (Timing(stop=5e-9, start=0.5e-9, tolerance=1e6), Timing(stop=6e-9, start=1.5e-9, tolerance=1e6))
+               for stop, start in ((1.9e-9, 0.07e-9), (2e-9, 0.07e-9), (2.2e-9, 0.2e-9), (2.4e-9, 0.2e-9),
+                                   (2.6e-9, 0.2e-9), (2.8e-9, 0.4e-9), (3.2e-9, 0.8e-9), (3.6e-9, 0.9e-9),
+                                   (4e-9, 1e-9)))
+FINE = tuple(Timing(stop=stop, start=stop / 10, tolerance=1e6) for stop in (3e-9, 3.5e-9, 4e-9, 4.5e-9, 5e-9)) + (
+    Timing(stop=6e-9, start=1.5e-9, tolerance=1e6),)
 SEARCH = FINE[-1:]  # fine points whose counts the band search reads, judged at the full length only
+# The kept bands' curves are read no earlier than 5 ns, as before the early fine stops, because their
+# 50 mV segments set the Kvco figures, and 0.1 MHz there is 2 MHz/V.
+CURVE = FINE[-2:]
 # the tolerance and small steps of a long point are those of its own kind
 LONG = tuple(Timing(stop=stop, start=stop * 5 / 14, tolerance=1e6) for stop in (7e-9, 10.5e-9, 14e-9))
-PILOT = (Timing(stop=6e-9, start=3e-9, tolerance=math.inf),)  # only its levels and amplitude are used
+# Only a pilot's levels and amplitude are used. It ends early only where its frequency has settled
+# and its envelope holds, so a tank that dies slowly still runs the full 6 ns to be caught.
+PILOT = (Timing(stop=4e-9, start=2e-9, tolerance=1e6), Timing(stop=5e-9, start=2.5e-9, tolerance=1e6),
+         Timing(stop=6e-9, start=3e-9, tolerance=math.inf))
+PILOT_FADE = 0.02  # largest change of a pilot's envelope over its windows that ends it early
 GATE_PILOT_S = (0.3e-9, 1.6e-9)  # the varactor gates' offset, before it decays through 20 kohm
 GATE_NODES = tank.gate_nodes()
 BIAS_NODES = tank.bias_nodes()
@@ -154,6 +163,14 @@ def operating_point(output):
         if not fields[0].endswith("#branch"):
             nodes.append((fields[0], float(fields[1])))
     return tuple(nodes)
+
+
+def pilot_judge(path, timing):
+    """measure, with a pilot counted as settled only where its envelope also holds within PILOT_FADE."""
+    result = measure(path, timing)
+    _, swings = envelope(path, timing.start, timing.stop)
+    steady = min(swings) >= (1 - PILOT_FADE) * max(swings)
+    return dict(result, settled=result["settled"] and steady)
 
 
 def printed_values(output, names):
@@ -301,7 +318,8 @@ class Runner:
 
         def pilot(session, start):
             try:
-                result, _, output = self.transient(session, 0, point_commands(band, vctrl, vdd, start), PILOT)
+                result, _, output = self.transient(session, 0, point_commands(band, vctrl, vdd, start), PILOT,
+                                                   judge=pilot_judge)
             except WaveformError as failure:
                 kind = NoOscillation if isinstance(failure, NoOscillation) else WaveformError
                 raise kind(f"pilot band {band} at vdd/2, {temp:g} C and {vdd:g} V: {failure}") from None
@@ -434,8 +452,9 @@ class Runner:
             groups.setdefault((point[2], point[3], point[1], self.scale(point)), []).append(point)
         kicks = {point: self.kick(point) for point in kinds}
         tasks = []
+        # Each session costs about 0.8 s of CPU to load, so a group is split only to keep both workers busy.
         for (temp, vdd, vctrl, scale), here in sorted(groups.items()):
-            count = min(WORKERS, math.ceil(len(here) / SESSION_POINTS))
+            count = min(WORKERS, math.ceil(len(here) / SESSION_POINTS)) if len(groups) < WORKERS else 1
             for first in range(count):
                 chosen = {point: kinds[point] for point in here[first::count]}
                 tasks.append(functools.partial(self.run_group, temp, vdd, vctrl, scale, chosen, kicks))
@@ -466,13 +485,19 @@ class Runner:
             _, swings = envelope(path, START.start, timing.stop)
             return {"settled": max(swings) >= START_CEILING_V, "stop": timing.stop}
 
-        def growth(band, vctrl, temp, vdd):
-            start = Start(charge=START_KICK_C)
-            with self.session("start", temp, vdd, start) as session:
-                result, path, _ = self.transient(session, 0, point_commands(band, vctrl, vdd, start),
+        # These runs hold no levels, so all of them share one session, which sets each point's
+        # temperature and supply before its transient.
+        if not points:
+            return []
+        start = Start(charge=START_KICK_C)
+        rates = []
+        with self.session("start", *points[0][2:], start) as session:
+            for index, (band, vctrl, temp, vdd) in enumerate(points):
+                session.command(f"option temp={temp}\nalter vsup dc={vdd}\nalter ven dc={vdd}")
+                result, path, _ = self.transient(session, index, point_commands(band, vctrl, vdd, start),
                                                  stops + [START], reached)
-            return growth_rate(path, START.start, result["stop"], START_CEILING_V)
-        return self.parallel([functools.partial(growth, *point) for point in points])
+                rates.append(growth_rate(path, START.start, result["stop"], START_CEILING_V))
+        return rates
 
     def frequency(self, band, vctrl, temp, vdd):
         return self.results[key(band, vctrl, temp, vdd)]["frequency"]
@@ -483,7 +508,7 @@ def key(band, vctrl, temp, vdd):
 
 
 def kind_name(kind):
-    return {id(COARSE): "coarse", id(FINE): "fine", id(SEARCH): "search"}.get(id(kind), "long")
+    return {id(COARSE): "coarse", id(FINE): "fine", id(CURVE): "curve", id(SEARCH): "search"}.get(id(kind), "long")
 
 
 # GAIN
@@ -601,11 +626,11 @@ def main():
         raise BandSearchError(f"band {nominal} leaves no two neighbours on each side for the held band")
     runner.pilot_band = nominal
 
-    # window ends of every band, and seven control voltages on the kept bands (fine) and on their
+    # window ends of every band, and seven control voltages on the kept bands (curve) and on their
     # neighbours (coarse but for vdd/2, as the rest feeds only the overlap)
     curve_bands = sorted({band for chosen in kept + [nominal] for band in (chosen - 1, chosen, chosen + 1)}
                          & set(range(BANDS)))
-    runner.run({key(band, vctrl, temp, vdd): SEARCH if vctrl == mid else FINE if band in kept else COARSE
+    runner.run({key(band, vctrl, temp, vdd): SEARCH if vctrl == mid else CURVE if band in kept else COARSE
                 for band in range(BANDS) for vctrl in (curve_volts if band in curve_bands else (low, high))})
     mid_frequency = [at_corner(band, mid) for band in range(BANDS)]
     if bandsearch.kept_bands(bandsearch.search(mid_frequency)) != kept:

@@ -160,35 +160,72 @@ class FakeSession:
 
 def test_a_point_ends_at_the_first_stop_whose_windows_settle(tmp_path):
     runner = bench.Runner(tmp_path)
-    settled = FakeSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+    settled = FakeSession(tmp_path, lambda time: np.full_like(time, 3.4e9))
     result, path, _ = runner.transient(settled, 0, ["alter vvc dc=0.6"], bench.COARSE)
-    assert result["settled"] and result["frequency"] == pytest.approx(3.1e9, rel=2e-5)
+    assert result["settled"] and result["frequency"] == pytest.approx(3.4e9, rel=2e-5)
     assert [line for line in settled.commands if line.startswith(("tran", "resume"))] == [
         "tran 5.2e-12 4e-09 0 5.2e-12"]
-    assert runner.simulated == pytest.approx(2.2e-9)
+    assert runner.simulated == pytest.approx(1.9e-9)
     assert settled.commands[-1] == "destroy all"
 
-    # 20 MHz falling with a 1 ns time constant settles within 3 MHz only at the sixth stop.
+    # 20 MHz falling with a 1 ns time constant settles within 3 MHz only at the eighth stop.
     slow = FakeSession(tmp_path, lambda time: 3.1e9 + 20e6 * np.exp(-time / 1e-9))
     result, _, _ = runner.transient(slow, 1, ["alter vvc dc=0.6"], bench.COARSE)
     assert result["settled"]
-    assert [line for line in slow.commands if line == "resume"] == ["resume"] * 5
-    assert runner.simulated == pytest.approx(2.2e-9 + 3.6e-9)
+    assert [line for line in slow.commands if line == "resume"] == ["resume"] * 7
+    assert runner.simulated == pytest.approx(1.9e-9 + 3.6e-9)
 
     # A point that never settles runs to the last stop and comes back unsettled.
     drifting = FakeSession(tmp_path, lambda time: 3.1e9 + 60e6 * time / 4e-9)
     result, _, _ = runner.transient(drifting, 2, ["alter vvc dc=0.6"], bench.COARSE)
     assert not result["settled"]
     assert drifting.time == pytest.approx(4e-9)
-    assert sum(1 for line in drifting.commands if line == "resume") == 6
+    assert sum(1 for line in drifting.commands if line == "resume") == 8
 
-    # At 2.6 GHz the first two stops hold too few crossings to judge, and the third settles.
+    # At 3.1 GHz the first stop's windows hold too few crossings to judge, and the second settles.
+    mid = FakeSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+    result, _, _ = runner.transient(mid, 3, ["alter vvc dc=0.6"], bench.COARSE)
+    assert result["settled"] and mid.time == pytest.approx(2e-9)
+
+    # At 2.6 GHz the first four stops hold too few crossings, and the fifth settles.
     low = FakeSession(tmp_path, lambda time: np.full_like(time, 2.6e9))
     result, _, _ = runner.transient(low, 3, ["alter vvc dc=0.3"], bench.COARSE)
     assert result["settled"] and low.time == pytest.approx(2.6e-9)
+
+    # A fine point that has settled ends at 3 ns, and one still moving at the last fine stop.
+    steady = FakeSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+    result, _, _ = runner.transient(steady, 5, ["alter vvc dc=0.6"], bench.FINE)
+    assert result["settled"] and steady.time == pytest.approx(3e-9)
+    moving = FakeSession(tmp_path, lambda time: 3.1e9 + 20e6 * np.exp(-time / 1e-9))
+    result, _, _ = runner.transient(moving, 6, ["alter vvc dc=0.6"], bench.FINE)
+    assert moving.time == pytest.approx(6e-9)
     with pytest.raises(WaveformError):
         runner.transient(FakeSession(tmp_path, lambda time: np.full_like(time, 2.6e9)), 4, [],
                          (bench.Timing(stop=2.2e-9, start=0.2e-9, tolerance=3e6),))
+
+
+def test_a_pilot_ends_early_only_on_a_steady_envelope(tmp_path):
+    steady = write_point(tmp_path / "steady.dat", lambda time: np.full_like(time, 3.1e9), stop=4e-9)
+    first = bench.PILOT[0]
+    result = bench.pilot_judge(steady, first)
+    assert result["settled"] and result["frequency"] == pytest.approx(3.1e9, rel=2e-5)
+
+    # about 5% lost over the windows by a tank dying with a time constant of 40 ns, and as much gained
+    for sign in (-1, 1):
+        fading = write_point(tmp_path / "fading.dat", lambda time: np.full_like(time, 3.1e9), stop=4e-9,
+                             amplitude_of=lambda time: 0.2 * np.exp(sign * time / 40e-9))
+        result = bench.pilot_judge(fading, first)
+        assert not result["settled"]
+        assert tank.measure(fading, first)["settled"]
+
+    # frequency still moving while the envelope holds
+    moving = write_point(tmp_path / "moving.dat", lambda time: 3.1e9 + 20e6 * np.exp(-time / 1e-9), stop=4e-9)
+    assert not bench.pilot_judge(moving, first)["settled"]
+    with pytest.raises(WaveformError):
+        bench.pilot_judge(tmp_path / "missing.dat", first)
+    with pytest.raises(WaveformError):
+        bench.pilot_judge(write_point(tmp_path / "short.dat", lambda time: np.full_like(time, 3.1e9), stop=3e-9),
+                          first)
 
 
 def test_operating_point_reads_every_node_and_refuses_a_garbled_table():
