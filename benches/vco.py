@@ -58,8 +58,10 @@ SEARCH = FINE[-1:]  # fine points whose counts the band search reads, judged at 
 # The kept bands' curves are read no earlier than 5 ns, as before the early fine stops, because their
 # 50 mV segments set the Kvco figures, and 0.1 MHz there is 2 MHz/V.
 CURVE = FINE[-2:]
-# the tolerance and small steps of a long point are those of its own kind
-LONG = tuple(Timing(stop=stop, start=stop * 5 / 14, tolerance=1e6) for stop in (7e-9, 10.5e-9, 14e-9))
+# The tolerance and small steps of a long point are those of its own kind. Kicked to its own
+# amplitude, such a point has mostly settled by 3.5 ns, so it is judged from there.
+LONG = tuple(Timing(stop=stop, start=stop * 5 / 14, tolerance=1e6)
+             for stop in (3.5e-9, 5e-9, 7e-9, 10.5e-9, 14e-9))
 # Only a pilot's levels and amplitude are used. It ends early only where its frequency has settled
 # and its envelope holds, so a tank that dies slowly still runs the full 6 ns to be caught.
 PILOT = (Timing(stop=4e-9, start=2e-9, tolerance=1e6), Timing(stop=5e-9, start=2.5e-9, tolerance=1e6),
