@@ -204,6 +204,7 @@ class Runner:
         self.dead = {}
         self.sessions = 0
         self.pilots = 0
+        self.resumes = 0  # points run again after a failed resume
         self.log = []
         self.lock = threading.Lock()
 
@@ -227,7 +228,7 @@ class Runner:
                 self.cpu += cpu
                 self.log.append((number, label, temp, vdd, session.points, session.simulated * 1e9, cpu))
 
-    def transient(self, session, index, commands, timings, judge=measure, probes=()):
+    def transient(self, session, index, commands, timings, judge=measure, probes=(), again=False):
         """One point in SESSION, stopped at each of TIMINGS' stops until JUDGE finds its windows
         settled. Returns the result, the wave file and what the first transient command printed."""
         path = session.name.parent / f"point{index}.dat"
@@ -238,7 +239,20 @@ class Runner:
             if number == 0:
                 output = session.command("\n".join(stop + [f"tran {STEP_S} {timings[-1].stop} 0 {STEP_S}"]))
             else:
-                session.command("\n".join(["delete all", f"save {saved}"] + stop + ["resume"]))
+                try:
+                    session.command("\n".join(["delete all", f"save {saved}"] + stop + ["resume"]))
+                except spice.SimulationError as failure:
+                    # ngspice now and then cannot resume from the time point just past a stop's
+                    # breakpoint and gives up on a step of one rounding error. The point then runs
+                    # once more from its start, with the stops from the one it was heading for.
+                    if again or "Timestep too small" not in str(failure):
+                        raise
+                    session.command(f"delete all\nsave {saved}\ndestroy all")
+                    session.simulated += timings[number - 1].stop
+                    with self.lock:
+                        self.resumes += 1
+                        self.simulated += timings[number - 1].stop
+                    return self.transient(session, index, commands, timings[number:], judge, probes, again=True)
             session.command(f"wrdata {path.name} {saved}")
             try:
                 result = judge(path, timing) if judge else None
@@ -798,6 +812,7 @@ def main():
             if point_temp == temp and point_vdd == vdd:
                 writer.writerow([band, f"{vctrl:.4f}", f"{result['frequency'] / 1e9:.6f}", f"{result['swing']:.4f}"])
     summary = dict(figures, corner=corner_name, vdd=vdd, temp=temp, window=[low, high], kept=kept,
+                   resumed_points=runner.resumes,
                    curve_bands=curve_bands, span_lines_ghz=[SPAN_LOW_HZ / 1e9, SPAN_HIGH_HZ / 1e9],
                    gain_half_span_v=GAIN_HALF_SPAN_V,
                    held_kept=[{"condition": list(condition), "bands": bands} for condition, bands in kept_at.items()],

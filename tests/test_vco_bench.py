@@ -204,6 +204,43 @@ def test_a_point_ends_at_the_first_stop_whose_windows_settle(tmp_path):
                          (bench.Timing(stop=2.2e-9, start=0.2e-9, tolerance=3e6),))
 
 
+class StuckSession(FakeSession):
+    """FakeSession whose first FAILURES resumes fail as ngspice's do, with MESSAGE."""
+
+    def __init__(self, folder, frequency_of, failures=1, message="Timestep too small; time = 1.90052e-09"):
+        super().__init__(folder, frequency_of)
+        self.failures = failures
+        self.message = message
+
+    def command(self, text):
+        if text.endswith("resume") and self.failures:
+            self.failures -= 1
+            self.commands += text.splitlines()
+            raise bench.spice.SimulationError(f"ngspice reported 'doAnalyses: TRAN:  {self.message}'")
+        return super().command(text)
+
+
+def test_a_failed_resume_runs_the_point_again_from_the_next_stop_once(tmp_path):
+    # 3.1 GHz is first judged at the second coarse stop, so the resume towards it fails.
+    runner = bench.Runner(tmp_path)
+    stuck = StuckSession(tmp_path, lambda time: np.full_like(time, 3.1e9))
+    result, _, _ = runner.transient(stuck, 0, ["alter vvc dc=0.6"], bench.COARSE)
+    assert result["settled"] and result["frequency"] == pytest.approx(3.1e9, rel=2e-5)
+    trans = [line for line in stuck.commands if line.startswith("tran")]
+    assert trans == ["tran 5.2e-12 4e-09 0 5.2e-12"] * 2
+    assert [line for line in stuck.commands if line.startswith("stop when")][:2] == [
+        "stop when time > 1.9e-09", "stop when time > 2e-09"]
+    assert stuck.commands.count("alter vvc dc=0.6") == 2
+    assert runner.resumes == 1
+    assert runner.simulated == pytest.approx(1.9e-9 + 2e-9)
+
+    # At 2.6 GHz the point runs on past its rerun's first stop, and fails there the second time.
+    for failures, message in ((2, "Timestep too small; time = 1.90052e-09"), (1, "Too many iterations")):
+        with pytest.raises(bench.spice.SimulationError):
+            runner.transient(StuckSession(tmp_path, lambda time: np.full_like(time, 2.6e9), failures, message), 1,
+                             [], bench.COARSE)
+
+
 def test_a_pilot_ends_early_only_on_a_steady_envelope(tmp_path):
     steady = write_point(tmp_path / "steady.dat", lambda time: np.full_like(time, 3.1e9), stop=4e-9)
     first = bench.PILOT[0]
