@@ -71,15 +71,21 @@ The first cut's bench started every point 0.1 V either side of vdd/2 and read ba
 temperature and supply, in band 16 for the first sweep and in the band nearest the
 target after it:
 
-- At a temperature not met before, a first pilot (6 ns) leaves the free operating point
+- At a temperature not met before, a first pilot leaves the free operating point
   with a large kick and gives the operating point and rough running levels. A second
-  pilot (6 ns) starts from those with the tank and the tail held at them while the
+  pilot starts from those with the tank and the tail held at them while the
   operating point is found, and gives the running common mode, tail level and amplitude.
-- At a supply extreme whose temperature has run already, one pilot (6 ns) starts from
+- At a supply extreme whose temperature has run already, one pilot starts from
   the levels at that temperature and the nearest supply, which are as close as the first
   pilot's, and an operating point of its own is found first. A pilot that loses over a
   quarter of that amplitude is followed by a second, so a tank that dies slowly is still
   caught there as it is by the two pilots.
+- A pilot stops at 4, 5 or 6 ns, and its levels come from the second half of its run. It
+  stops before 6 ns only where its frequency has settled within 1 MHz and its envelope
+  has moved by under 2% over that half. A tank that is dying or still growing therefore
+  runs the full 6 ns, as every pilot did before, and is judged there. Cut short at 4 ns,
+  the pilots of the bench before these stops gave levels at tt_1v20_27C within 2.5 mV and
+  1.2% of amplitude of their 6 ns levels.
 - For every control voltage a gate pilot (1.6 ns) measures each varactor gate's offset
   from its bias between 0.3 and 1.6 ns. The gate pilots of one condition share a session.
 
@@ -99,32 +105,47 @@ approach and the rest of that series is added, a step that does not shrink never
 settles, and small steps count as they are. Each point is judged at every stop of its
 kind in turn and ends at the first whose windows have settled. The bench drives ngspice
 through a pipe for this: the transient halts at a breakpoint, its waves are written and
-measured, and it resumes only when they have not settled.
+measured, and it resumes only when they have not settled. Now and then ngspice cannot
+resume from the time point just past a stop's breakpoint and gives up on a step of one
+rounding error (once at ff_1v26_m40C, resuming from 1.9 ns). Such a point runs once more
+from its start with the stops from the one it was heading for, and a second failure fails
+the bench. vco_summary.json counts these points as resumed_points.
 
 ======= ===================== ===================== ========= =========== ===========================
 Kind    Stops                 Windows from          Tolerance Small steps Used for
 ======= ===================== ===================== ========= =========== ===========================
-coarse  2.2, 2.4, 2.6, 2.8,   0.2, 0.2, 0.2, 0.4,   3 MHz     0.3 MHz     bands far from the target,
-        3.2, 3.6, 4 ns        0.8, 0.9, 1 ns                              at 0.3 V, vdd/2 and vdd -
-                                                                          0.3 V, and the kept bands'
+coarse  1.9, 2, 2.2, 2.4,     0.07, 0.07, 0.2, 0.2, 3 MHz     0.3 MHz     bands far from the target,
+        2.6, 2.8, 3.2, 3.6,   0.2, 0.4, 0.8, 0.9,                         at 0.3 V, vdd/2 and vdd -
+        4 ns                  1 ns                                        0.3 V, and the kept bands'
                                                                           neighbours off vdd/2
 search  6 ns                  1.5 ns                1 MHz     0.1 MHz     the corner's points at vdd/2
                                                                           near the target
-fine    5, 6 ns               0.5, 1.5 ns           1 MHz     0.1 MHz     kept bands' curves, drift,
-                                                                          held band (coarse where
-                                                                          far from the least)
-long    7, 10.5, 14 ns        2.5, 3.75, 5 ns       as its    as its      a point that has not
-                                                    kind      kind        settled, kicked to the
+curve   5, 6 ns               0.5, 1.5 ns           1 MHz     0.1 MHz     kept bands' curves
+fine    3, 3.5, 4, 4.5,       a tenth of the stop,  1 MHz     0.1 MHz     drift, held band (coarse
+        5, 6 ns               1.5 ns at 6 ns                              where far from the least)
+long    3.5, 5, 7, 10.5,      5/14 of the stop      as its    as its      a point that has not
+        14 ns                                       kind      kind        settled, kicked to the
                                                                           amplitude it ran at
 ======= ===================== ===================== ========= =========== ===========================
 
-The first coarse windows hold two cycles down to 3 GHz and those of the third stop down to
-2.5 GHz. A stop whose windows hold too few crossings to be measured counts as not settled,
+The first coarse windows start as the kick ends (70 ps) and hold two cycles down to
+3.3 GHz, those of the second stop down to 3.1 GHz and those of the fifth down to 2.5 GHz.
+A stop whose windows hold too few crossings to be measured counts as not settled,
 and only at the last stop does that fail the bench. The points at vdd/2 that the
 band search counts are judged only at the full fine length, because a count can turn on
 a tenth of a megahertz: at ss_1v14_105C band 22 sits 0.12 MHz above a count boundary, and
 a reading 0.2 MHz lower keeps band 22 alone instead of bands 21 and 22. For the same
 reason their pilots are run afresh in the band near the target.
+
+The fine stops before 5 ns and the coarse ones before 2.2 ns were added to cut the
+bench's CPU. We checked them on the waves of the bench before them at the three corners,
+cut short at each stop. Of the fine points that ran 5 ns there (28, 24 and 23 at tt, ss
+and ff), a reading at the first settled stop from 3 ns lay within 0.51 MHz of the 5 ns
+reading, and the coarse points' first settled stop from 1.9 ns lay within 0.89 MHz of
+theirs (94, 89 and 91 points). A first fine stop at 2.5 ns would have moved a reading by
+0.86 MHz at ss, too near the 1 MHz tolerance, so the fine stops start at 3 ns. The kept
+bands' curves keep their first stop at 5 ns (kind curve), because their 50 mV segments
+set the Kvco figures, and 0.1 MHz there is 2 MHz/V.
 
 A long point that has not settled fails the bench, and so does a point or pilot whose
 tank does not run at the corner's own temperature and supply. At the other temperature and
@@ -133,9 +154,10 @@ condition in dead_extremes, leaves out every figure that needs it (drift and Kvc
 for the cold point at the corner's supply, the held band for any extreme) and prints the
 rest. Points run in ``HYDEX_VCO_WORKERS`` ngspice sessions side by side (2 unless set
 lower, never more than 2). A session holds the points of one condition, control voltage
-and amplitude class, which share their held levels, and a group of over six points is
-split over the workers. Kicks and classes come from the results held before a batch, so
-the outcome does not depend on which session ends first.
+and amplitude class, which share their held levels. Loading a session costs about 0.8 s
+of CPU, so a group of over six points is split over the workers only when a batch holds
+fewer groups than workers. Kicks and classes come from the results held before a batch,
+so the outcome does not depend on which session ends first.
 
 All 32 bands are run at vdd/2 first (coarse), and the three bands nearest the target
 again (search). The band is chosen from that table as the logic's search chooses it
@@ -199,7 +221,11 @@ visit there, at vdd/2. That transient leaves the free operating point with a 12 
 differential pulse (about 7 mV). start_tau_ns is the slowest growth time constant of the
 differential envelope while it stays under 0.2 V, so the transient stops at the first
 half nanosecond by which the envelope has passed 0.2 V, or at 6 ns. A tank whose envelope
-falls is counted in dead_extremes.
+falls is counted in dead_extremes. These runs hold no levels, so the four share one
+session, which sets each run's temperature and supply before its transient, and
+vco_sessions.csv lists that session at the first run's condition. In a check at -40 C and
+1.14 V, a run that followed one at 105 C found the same operating point as a session of
+its own and ended 4 uV from it after 6 ns.
 
 The tuning data goes to vco_tuning.csv and vco_summary.json in the run folder (the
 summary also lists every held pair and start-up). ``python3 benches/plot_vco.py
@@ -212,51 +238,63 @@ Results
 -------
 
 Schematic, ``signoff sim signoff/hydex.toml vco`` at each corner, on the bench as committed
-with this table (the held band's coarse ends and staged long reruns included). CPU is in
-the last rows: each corner ran with ``HYDEX_VCO_WORKERS=1`` beside the bench before these
-stops and sessions (commit 1465fef), so that both saw the same load on a shared machine.
-The earlier bench's spans and held margins agree with those below within 0.5 MHz. Its fine
-points at the corner agree within 0.22 MHz at tt and ff and within 1.1 MHz at ss, where
-two of them started from other kicks, and its coarse points within 2.7 MHz.
+with this table (the earlier stops, one start-up session and the retried resume
+included). tt_1v20_27C ran with ``HYDEX_VCO_WORKERS=1`` beside the bench before these
+changes (commit 99687c5, also one worker), so that both saw the same load. ss_1v14_105C
+and ff_1v26_m40C ran alone with two workers. Against the bench before these changes
+(that paired run at tt, the clean-clone CI run at ss and ff) the spans, steps and Kvco
+figures agree within 0.1 MHz and 0.1 MHz/V, f_min and f_max (coarse points) within
+0.6 MHz, the overlap within 0.02 steps, the held margins within 0.8 MHz and the drift
+within 0.65 MHz.
 
 ======================= ============= ============= ============= ===========================
 Figure                  tt_1v20_27C   ss_1v14_105C  ff_1v26_m40C  Note
 ======================= ============= ============= ============= ===========================
 span_low_ghz            3.0725        3.0845        3.0758        at most 3.103
 span_high_ghz           3.1595        3.1480        3.1660        at least 3.125
-overlap_steps           2.86          2.32          3.58          at least 0.333
+overlap_steps           2.87          2.33          3.59          at least 0.333
 band, band_outcomes     16, 1         22, 2         10, 1         chosen by the search
-span_below_mhz          39.3          40.6          39.9          chosen band, from vdd/2
+span_below_mhz          39.3          40.5          39.9          chosen band, from vdd/2
 span_above_mhz          47.7          46.0          50.3
 kvco_mhz_per_v          142.4         163.7         117.4         vdd/2 -+ 0.1 V
 kvco_mean_mhz_per_v     148.2         none          137.3         vdd/2 -+ 0.25 V
-kvco_min, max           125.0, 170.3  none          115.8, 175.4  over the reach
-reach_low_v, high_v     0.34, 0.81    none          0.30, 0.96
+kvco_min, max           125.0, 170.2  none          115.9, 175.3  over the reach
+reach_low_v, high_v     0.35, 0.80    none          0.30, 0.96
 kvco_spread_pct         15.7          none          27.7
-step_mhz                20.8          21.9          17.0          around the chosen band
-f_min_ghz, f_max_ghz    2.804, 3.508  2.687, 3.397  2.922, 3.622  band 0 at 0.3 V, band 31
+step_mhz                20.8          21.8          17.0          around the chosen band
+f_min_ghz, f_max_ghz    2.804, 3.509  2.688, 3.397  2.922, 3.622  band 0 at 0.3 V, band 31
                                                                   at the top
-drift_ppm_per_c         -43.2         none          -98.7         -40 C to 105 C at vdd/2
-drift_mhz               -19.5         none          -44.6
-held_cold_to_hot_mhz    0.9           (16.3)        -23.0         ss: the pairs that ran
-held_hot_to_cold_mhz    -10.2         (12.3)        -37.2
-held_band_margin_mhz    -10.2         none          -37.2         the worse direction
+drift_ppm_per_c         -41.8         none          -97.8         -40 C to 105 C at vdd/2
+drift_mhz               -18.8         none          -44.2
+held_cold_to_hot_mhz    1.3           (16.1)        -22.7         ss: the pairs that ran
+held_hot_to_cold_mhz    -9.4          (12.6)        -37.0
+held_band_margin_mhz    -9.4          none          -37.0         the worse direction
 dead_extremes           0             1             0             -40 C and 1.14 V at ss
 start_tau_ns, band      2.87, 8       3.89, 16      0.95, 8       slowest of the extremes
                                                                   that run
 swing_se_v              0.324         0.276         0.327         chosen band at vdd/2
 tank_cm_v               0.452         0.480         0.430
-power_mw                2.28          1.91          2.41          VCO supply with the diode
-settle_mhz              0.72          0.82          0.51          largest of a fine point
-points, long_points     138, 0        126, 5        133, 0        pilots not counted
+power_mw                2.28          1.90          2.41          VCO supply with the diode
+settle_mhz              0.97          0.91          0.89          largest of a fine point
+points, long_points     138, 0        126, 8        133, 0        pilots not counted
 pilots                  31            22            25
-sessions, simulated_ns  48, 519       50, 537       42, 467       one worker
-cpu_s                   227           231           213           one worker, beside the
-                                                                  earlier bench
-cpu_s, earlier bench    413           393           399           1465fef, 71, 67 and 63
-                                                                  sessions, 908, 894 and
-                                                                  849 ns simulated
+sessions, simulated_ns  45, 437       49, 507       42, 391       tt one worker, ss and ff
+                                                                  two
+resumed points          0             0             1             vco_summary.json
+cpu_s                   239           251           259           tt beside the earlier
+                                                                  bench, ss and ff alone
+cpu_s, earlier bench    284           299           269           tt beside this one (48
+                                                                  sessions, 519 ns), ss and
+                                                                  ff from the clean-clone
+                                                                  CI (55 and 47 sessions,
+                                                                  537 and 467 ns)
 ======================= ============= ============= ============= ===========================
+
+The CPU at ss and ff was measured under other loads than the earlier bench's, so only
+tt compares, where this bench took 16% less. The simulated time fell by 16% at tt and ff
+and by 6% at ss, where the first sweep ran 8 points again, long, against 5 before. Three
+bands near 2.85 GHz missed the coarse tolerance at 4 ns there by 0.2 to 1.5 MHz, and each
+rerun now stops from 3.5 ns.
 
 doc/plots/vco_tuning.png is the tt_1v20_27C run of the earlier bench (generated by
 benches/plot_vco.py). Band 16's local slope at tt is 125 MHz/V in the lowest 50 mV of the
@@ -265,12 +303,12 @@ window, 131 to 134 MHz/V up to 0.6 V, 154 MHz/V from 0.6 to 0.7 V, 170 MHz/V fro
 
 Both corners meet range_low, range_high and band_overlap with the band that the search
 keeps. Neither meets the held band or a Kvco spread of 15%, and both come from the drift.
-At tt_1v20_27C the band drifts 19.5 MHz, and a band chosen at 105 C and 1.26 V
-(band 18 at the worst factor) runs 10.2 MHz above 3.103 GHz at 0.3 V once held at
--40 C and 1.14 V. Chosen cold and held hot, band 15 keeps 0.9 MHz at worst. The lock
-point's reach (0.34 to 0.81 V) then takes in the lowest segment, at 15.7% below the mean.
-At ff_1v26_m40C the drift is 44.6 MHz, so the lock point's reach covers the
-whole window, and every held pair misses, by about 13 to 37.2 MHz.
+At tt_1v20_27C the band drifts 18.8 MHz, and a band chosen at 105 C and 1.26 V
+(band 18 at the worst factor) runs 9.4 MHz above 3.103 GHz at 0.3 V once held at
+-40 C and 1.14 V. Chosen cold and held hot, band 15 keeps 1.3 MHz at worst. The lock
+point's reach (0.35 to 0.80 V) then takes in the lowest segment, at 15.7% below the mean.
+At ff_1v26_m40C the drift is 44.2 MHz, so the lock point's reach covers the
+whole window, and every held pair misses, by about 13 to 37.0 MHz.
 
 At ss_1v14_105C the first cut does not oscillate at -40 C and 1.14 V, one of the held
 band's extremes. Band 22 at vdd/2 decays from 0.56 V to 0.06 V differential over the
@@ -318,13 +356,16 @@ Not done
   temperature and supply.
 - The held band misses at tt and ff, and the Kvco spread is over 15% at both, because of
   the drift.
-- The bench takes 213 to 231 s of CPU a corner on the shared machine, about 56% of the
-  earlier bench beside it, against 5 minutes in the plan. At tt_1v20_27C the coarse points
-  take 48% of the simulated time, the fine and search points 31%, the pilots 18% and the
-  start-up runs 3%. The count of coarse points is set by the overlap over all 32 bands and
-  their length by windows of two cycles, and the simulated time is about three quarters of
-  the CPU. Each control voltage and amplitude class needs its own session, because its held
-  levels differ, and each session costs about 0.6 s to load.
+- The bench takes 239 s of CPU at tt_1v20_27C beside 284 s for the bench before its latest
+  cut, 16% less, against 5 minutes in the plan. At tt the coarse points take 51% of the
+  simulated time, the fine and curve points 22%, the pilots 19%, and the search points and
+  start-up runs 4% each. The count of coarse points is set by the overlap over all 32 bands
+  and their length by three windows of two cycles, which end near 2 ns. About 0.47 s of CPU
+  goes to each simulated nanosecond and 0.8 s to each session's load. Each condition,
+  control voltage and amplitude class needs its own session, because its held levels
+  differ. A gate pilot run in its level pilot's session, before the levels had been
+  refined, held the varactor gates 5 to 6 mV off at -40 C and 105 C and 1.14 V, so the
+  pilots keep their own sessions.
 - The bench holds nets inside hydex_vco by name (the tail, the varactor gates and the
   ladder nodes), so another VCO netlist needs its start adapted.
 - Supply pushing, phase noise and mismatch were not simulated.
