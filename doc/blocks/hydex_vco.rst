@@ -83,8 +83,11 @@ target after it:
 - A pilot stops at 4, 5 or 6 ns, and its levels come from the second half of its run. It
   stops before 6 ns only where its frequency has settled within 1 MHz and its envelope
   has moved by under 2% over that half. A tank that is dying or still growing therefore
-  runs the full 6 ns, as every pilot did before, and is judged there. Cut short at 4 ns,
-  the pilots of the bench before these stops gave levels at tt_1v20_27C within 2.5 mV and
+  runs the full 6 ns, as every pilot did before, and is judged there. The tank that dies
+  at ss_1v14_105C, -40 C and 1.14 V swings 55.9 mV single-ended over the second half of
+  4 ns, 50.4 mV over that of 5 ns and 45.8 mV over that of 6 ns, against the 50 mV below
+  which a tank counts as dead, so only the full pilot catches it. Cut short at 4 ns, the
+  pilots of the bench before these stops gave levels at tt_1v20_27C within 2.5 mV and
   1.2% of amplitude of their 6 ns levels.
 - For every control voltage a gate pilot (1.6 ns) measures each varactor gate's offset
   from its bias between 0.3 and 1.6 ns. The gate pilots of one condition share a session.
