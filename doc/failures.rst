@@ -533,3 +533,35 @@ Divider bench run time, third pass
   run keeps its fixed stop.
 - **Looser Newton tolerances.** On a 30 ns slice at 3.54 GHz every step ran at the 50-a-cycle maximum with none
   rejected, and reltol 1e-2 saved 3 to 6% of the iterations without saving CPU, so the defaults stay.
+
+VCO bench run time, second pass
+-------------------------------
+
+- **A resume that ngspice cannot make.** With stops from 1.9 ns, the ff_1v26_m40C run failed on resuming from the
+  1.9 ns stop, with "Timestep too small" 0.52 ps past the stop's breakpoint and a step of 6.5e-24 s. It is a
+  solver failure at one stop, not the circuit, and it never came at the old stops. Such a point now runs once more
+  from its start with the stops from the one it was heading for, and a second failure still fails the bench.
+- **Kvco figures moved by earlier fine stops.** Reading the kept band's curve points from 3 ns moved each by at
+  most 0.3 MHz, but kvco_spread_pct went from 15.67 to 16.91 at tt_1v20_27C, because a 50 mV segment turns
+  0.1 MHz into 2 MHz/V. The kept bands' curves keep their first stop at 5 ns.
+- **Short pilots would miss the dead extreme.** At ss_1v14_105C, -40 °C and 1.14 V, the dying tank swings 55.9 mV
+  single-ended over the second half of a 4 ns pilot and 50.4 mV over that of 5 ns, and only falls under 50 mV
+  (45.8 mV) at 6 ns. A pilot therefore ends early only where its envelope holds within 2%.
+- **Gate pilots in the level pilot's session.** Held at the levels before refinement, the gate pilots set the
+  varactor gates 5 to 6 mV off their values at -40 °C and at 105 °C, both at 1.14 V, so they keep their own
+  session.
+- **KLU.** Device evaluation takes about 85% of a point's CPU, so KLU saved nothing. It also refused the operating
+  point's nodesets on the resistors' thermal nodes ("KLU mode cannot create a new element"). The bench keeps the
+  default solver.
+
+Model bench run time, second pass
+---------------------------------
+
+- **A coarser step in the pump's charge curve.** The charge curve is the model bench's largest deck, and a 20 ps
+  fixed step in place of 10 ps would have cut about a tenth of the bench. It moved the zero-phase charge from 0.81
+  to 0.74 fC, the monitor's trim from 22 to 21 and monitor_error_db from 0.932 to 0.883 dB at tt_1v20_27C, about
+  ten times the scatter of four sampler seeds, so the curve keeps its 10 ps step. A 20 ps run with three cycles a
+  phase also wrote repeated time points at 134 ns, because ngspice cut its step below the nine digits that wrdata
+  prints, and the waveform reader refused it.
+- **One cycle a phase point.** The pump remembers the previous cycle's pulse (the +1.3 ns point went from 122 to
+  107 fC), so each phase keeps its cycles.
