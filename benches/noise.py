@@ -53,13 +53,18 @@ KICK_EDGE = 2e-12
 SLOT_CYCLES = 9
 SKIP_CYCLES = 4  # over an amplitude time constant of the loaded tank
 ISF_SETTLE_S = 4e-9  # the tank starts at its running levels, and the first 9 cycles are read from 1.1 ns
-ISF_STEPS_PER_CYCLE = 100
+ISF_STEPS_PER_CYCLE = 50
 BIAS_POINTS = 16
 
 # Pump charge curve, fb lateness in seconds, each held for CURVE_HOLD reference cycles
 CURVE_POINTS = (-1.3e-9, -0.8e-9, -0.3e-9, 0.0, 0.3e-9, 0.8e-9, 1.3e-9)
 CURVE_HOLD = 2
 CURVE_STEP = 50e-12
+
+# Delay line input edge, and the run ends 0.7 ns after it. At ss_1v14_105C out has passed
+# 90% of vdd 0.43 ns after it.
+DLINE_EDGE_S = 0.2e-9
+DLINE_RUN_S = 0.7e-9
 
 MASH_CYCLES = 1 << 19
 NOISE_R_SENSE = 1e6  # noiseless controlled sources copy the sensed current into this resistor
@@ -74,10 +79,20 @@ def rail(bit):
     return "vdd" if bit else "0"
 
 
-def head(title, kit_cells=False, noise_input=False):
+def head(title, kit_cells=False, noise_input=False, direct=False):
+    """Title, models, cells and supply of a deck whose operating point goes to source stepping,
+    after a plain Newton attempt only where DIRECT is set.
+
+    The attempt fails on the oscillator decks and costs them 100 iterations. Where it
+    converges, as on the filter and buffer decks, source stepping alone moves the noise by
+    up to 0.2%, so those decks keep it.
+    """
     # .noise needs an input source with an AC value, though only the output noise is used
     supply = "vsupply vdd 0 {vdd}" + (" ac 1" if noise_input else "")
-    return [title, spice.header_and_cells(kit_cells=kit_cells), supply]
+    # Gmin stepping failed on the pump curve's operating point before source stepping found it,
+    # and was slower than source stepping on the oscillator decks, so it is left out.
+    return [title, spice.header_and_cells(kit_cells=kit_cells), supply,
+            ".options gminsteps=0" + ("" if direct else " noopiter")]
 
 
 class Runner:
@@ -154,8 +169,9 @@ class Oscillator:
     """Settled points of the oscillator at one corner, started as the vco bench starts them.
 
     Two pilots at vdd/2 give the tank's running common mode, tail level and amplitude in the
-    pilot band. A short gate pilot at each control voltage gives the offset that the swing
-    leaves on the varactor gates and on vctrl, which every point there holds against, scaled
+    pilot band. A short gate pilot at each control voltage, or two 50 mV apart around it, give
+    the offset that the swing leaves on the varactor gates and on vctrl, which every point there
+    holds against, scaled
     by the square of its amplitude over the one in the gate pilot's window. The gates' offset
     decays through 20 kohm over about 100 ns, too slowly for a point's three windows to see,
     so a point whose amplitude or common mode comes out off the ones it was started at runs
@@ -230,10 +246,28 @@ class Oscillator:
         if levels is None:
             scale = (amplitude / pilot_amplitude) ** 2
             levels = (common_mode + scale * (pilot.common_mode - common_mode), tail + scale * (pilot.tail - tail))
+        return Start(*levels, charge=TANK_F * (TANK_HZ / frequency) ** 2 * amplitude,
+                     held=self.held(vctrl, amplitude))
+
+    def held(self, vctrl, amplitude):
+        """Levels that hold the gates and vctrl against their offset at VCTRL for AMPLITUDE.
+
+        Between two gate pilots at most KVCO_DELTA_V apart, such as the lock voltage between
+        the Kvco points, the levels are interpolated from theirs. At typical that moved the
+        lock point's reading by 0.014 MHz against a pilot of its own.
+        """
+        if vctrl not in self.gates:
+            below = [key for key in self.gates if key < vctrl]
+            above = [key for key in self.gates if key > vctrl]
+            if below and above and min(above) - max(below) <= KVCO_DELTA_V * (1 + 1e-6):
+                low, high = max(below), min(above)
+                weight = (vctrl - low) / (high - low)
+                return tuple((node, (1 - weight) * low_volts + weight * high_volts)
+                             for (node, low_volts), (_, high_volts)
+                             in zip(self.held(low, amplitude), self.held(high, amplitude)))
         path, gate_amplitude = self.gate_pilot(vctrl)
-        held = gate_offsets(path, *GATE_PILOT_S, (amplitude / gate_amplitude) ** 2, columns=POINT_WAVES,
+        return gate_offsets(path, *GATE_PILOT_S, (amplitude / gate_amplitude) ** 2, columns=POINT_WAVES,
                             coupled=COUPLED_NODES)
-        return Start(*levels, charge=TANK_F * (TANK_HZ / frequency) ** 2 * amplitude, held=held)
 
     def seen(self, band, vctrl, push):
         """Amplitude, frequency and levels last seen in BAND nearest VCTRL, else the pilot's.
@@ -404,7 +438,7 @@ def pump_noise_deck(vctrl, state, vgp, stem):
     on vgp does through the short overlap.
     """
     up = 1 if state == "on" else 0
-    lines = head("HYDEX pump output noise", noise_input=True)
+    lines = head("HYDEX pump output noise", noise_input=True, direct=True)
     lines += [
         "xbias vdd 0 vdd i_cp aux_vco aux_cml1 aux_cml2 aux_buf hydex_bias",
         "vaux_vco vdd aux_vco 0",
@@ -508,7 +542,7 @@ def filter_deck(vctrl, stem):
     vcp is held at the lock voltage through 1 Gohm, far above the filter's impedance in the band,
     as the pump's own output resistance would hold it.
     """
-    lines = head("HYDEX loop filter transimpedance and noise", noise_input=True)
+    lines = head("HYDEX loop filter transimpedance and noise", noise_input=True, direct=True)
     lines += [
         "xlf vdd 0 vcp vctrl 0 hydex_lf",
         f"vhold vhold 0 dc {vctrl:.5f}",
@@ -547,11 +581,11 @@ def dline_code():
 
 def dline_edge_deck(data_path):
     lines = head("HYDEX delay line edges for the noise bench", kit_cells=True)
-    lines += [f"vref ref_src 0 pulse(0 {{vdd}} 1n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"]
+    lines += [f"vref ref_src 0 pulse(0 {{vdd}} {DLINE_EDGE_S:.3e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})"]
     lines += drive("ref", "ref_src", "in")
     lines += [f"xdline vdd 0 in out {dline_code()} hydex_dline"] + dline_load()
     lines += [".options method=trap", ".control", "set num_threads=1",
-              "save v(xdline.mid) v(out)", "tran 1p 3n 0 1p",
+              "save v(xdline.mid) v(out)", f"tran 1p {DLINE_EDGE_S + DLINE_RUN_S:.3e} 0 1p",
               f"wrdata {data_path} v(xdline.mid) v(out)", "quit", ".endc", ".end"]
     return lines
 
@@ -562,7 +596,7 @@ def dline_noise_deck(vdd, stem):
     lines += ["vin in 0 dc 0", f"xdline vdd 0 in out {dline_code()} hydex_dline"] + dline_load()
     lines += [
         ".control", "set num_threads=1", "set filetype=ascii",
-        f"dc vin 0 {vdd} 0.0005",
+        f"dc vin 0 {vdd} 0.002",
         f"meas dc in_mid find v(in) when v(xdline.mid)={vdd / 2}",
         f"meas dc in_out find v(in) when v(out)={vdd / 2}",
         "let vin_mid = in_mid",
@@ -621,7 +655,7 @@ def bias_noise_deck(ivco_level, stem):
 # OUTPUT BUFFER
 
 def obuf_noise_deck(tank_cm, stem):
-    lines = head("HYDEX output buffer noise at its balanced point", noise_input=True)
+    lines = head("HYDEX output buffer noise at its balanced point", noise_input=True, direct=True)
     lines += [
         "xbias vdd 0 vdd aux_cp aux_vco aux_cml1 aux_cml2 i_buf hydex_bias",
         "vaux_cp vdd aux_cp 0",
@@ -654,6 +688,23 @@ def isf_windows(period):
     return windows
 
 
+def crossing_slope(time, values, edge):
+    """Slope magnitude at EDGE of the parabola through the three samples nearest it.
+
+    At 50 steps a cycle a straight line through those samples read the buffer's slope 0.6%
+    below the parabola's, because its edge bends within the 13 ps that they span.
+    """
+    near = np.sort(np.argsort(np.abs(time - edge))[:3])
+    if near.size < 3:
+        raise WaveformError("fewer than three samples around a crossing")
+    offset = time[near] - edge
+    unit = float(np.ptp(offset))
+    if not unit > 0:
+        raise WaveformError("three samples around a crossing share one time")
+    shape = np.polyfit(offset / unit, values[near], 2)
+    return abs(float(shape[1])) / unit
+
+
 def oscillator_run(folder, vdd):
     """Impulse sensitivity, bias points of one cycle, tank common mode and buffer slope."""
     wave = read_wrdata(folder / "isf.dat", ["tp", "tn", "bufp", "bufn"])
@@ -677,13 +728,8 @@ def oscillator_run(folder, vdd):
     settled = (time >= ISF_SETTLE_S - SLOT_CYCLES * fitted_period) & (time < ISF_SETTLE_S)
     output = wave["bufp"][settled] - wave["bufn"][settled]
     out_time = time[settled]
-    slopes = []
-    # A tank at the lock frequency keeps its crossings at one place on the 100-step grid, so a
-    # fixed window around them can hold two samples every time. The three nearest are taken.
-    for rising_edge in (True, False):
-        for edge in crossings(out_time, output, 0.0, rising=rising_edge):
-            near = np.argsort(np.abs(out_time - edge))[:3]
-            slopes.append(abs(np.polyfit(out_time[near], output[near], 1)[0]))
+    slopes = [crossing_slope(out_time, output, edge) for rising_edge in (True, False)
+              for edge in crossings(out_time, output, 0.0, rising=rising_edge)]
     if len(slopes) < 4:
         raise WaveformError("output buffer: too few crossings in the settled window")
 
@@ -793,8 +839,8 @@ def main():
     # DELAY LINE
     run("dline_edge", dline_edge_deck(folder / "dline_edge.dat"))
     edge_wave = read_wrdata(folder / "dline_edge.dat", ["mid", "out"])
-    mid_slope, mid_edge = edge_figures(edge_wave["time"], edge_wave["mid"], vdd / 2, False, vdd, after=1e-9)
-    out_slope, out_edge = edge_figures(edge_wave["time"], edge_wave["out"], vdd / 2, True, vdd, after=1e-9)
+    mid_slope, mid_edge = edge_figures(edge_wave["time"], edge_wave["mid"], vdd / 2, False, vdd, after=DLINE_EDGE_S)
+    out_slope, out_edge = edge_figures(edge_wave["time"], edge_wave["out"], vdd / 2, True, vdd, after=DLINE_EDGE_S)
     run("dline_noise", dline_noise_deck(vdd, "dline"))
     mid_frequency, mid_vectors = budget.read_noise_raw(folder / "dline_mid.raw")
     mid_density = (budget.group_density(mid_vectors, ("xdline",))

@@ -146,3 +146,71 @@ def test_a_pushed_point_starts_at_the_amplitude_its_tail_leaves(tmp_path):
     amplitude, frequency, levels = oscillator.seen(17, 0.64, 0.0)
     assert (amplitude, levels) == (0.65, None)
     assert math.isfinite(frequency)
+
+
+# LOCK VOLTAGE BETWEEN TWO GATE PILOTS
+
+class PilotedOscillator(FakeOscillator):
+    """Gate pilots whose vctrl column steps by STEP_OF(vctrl) once kicked, each one recorded."""
+
+    def __init__(self, folder, step_of):
+        super().__init__(folder, [])
+        self.step_of = step_of
+        self.pilots = []
+
+    def gate_pilot(self, vctrl):
+        if vctrl not in self.gates:
+            self.pilots.append(vctrl)
+            step = self.step_of(vctrl)
+            path = write_gates(self.run.folder / f"gates{len(self.pilots)}.dat",
+                               lambda time, phase: np.where(time > 0, vctrl + step, vctrl))
+            self.gates[vctrl] = path, 0.6
+        return self.gates[vctrl]
+
+
+def test_the_lock_voltage_takes_its_held_levels_between_the_kvco_pilots(tmp_path):
+    oscillator = PilotedOscillator(tmp_path, lambda vctrl: 0.2 * (vctrl - 0.5) ** 2)
+    for vctrl in (0.55, 0.6, 0.65):
+        oscillator.held(vctrl, 0.6)
+    held = dict(oscillator.held(0.64, 0.6))
+    assert oscillator.pilots == [0.55, 0.6, 0.65]
+    # 0.8 of the way from 0.6 (held 0.598) to 0.65 (held 0.6455)
+    assert held["vctrl"] == pytest.approx(0.598 + 0.8 * 0.0475, abs=2e-6)
+    assert held["xvco.g0p"] == pytest.approx(0.65)
+    # the amplitude scales each pilot's offset before the two are blended
+    assert dict(oscillator.held(0.64, 0.3))["vctrl"] == pytest.approx(0.6 - 0.0005 + 0.8 * (0.65 - 0.001125 - 0.5995),
+                                                                      abs=2e-6)
+
+
+@pytest.mark.parametrize("vctrl", [0.7, 0.52])
+def test_a_voltage_outside_two_near_pilots_runs_its_own(tmp_path, vctrl):
+    oscillator = PilotedOscillator(tmp_path, lambda vctrl: 0.01)
+    for known in (0.5, 0.6, 0.65):
+        oscillator.held(known, 0.6)
+    assert dict(oscillator.held(vctrl, 0.6))["vctrl"] == pytest.approx(vctrl - 0.01, abs=2e-6)
+    assert oscillator.pilots == [0.5, 0.6, 0.65, vctrl]
+
+
+# BUFFER SLOPE
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_crossing_slope_is_the_parabolas_at_the_edge(sign):
+    step = 1 / 3.117e9 / 50
+    time = np.arange(0, 40) * step
+    edge = 20.37 * step
+    values = sign * (2e10 * (time - edge) + 3e20 * (time - edge) ** 2)
+    assert bench.crossing_slope(time, values, edge) == pytest.approx(2e10, rel=1e-6)
+
+
+def test_the_crossing_slope_of_a_sampled_sine():
+    frequency, step = 3.117e9, 1 / 3.117e9 / 50
+    time = np.arange(0, 200) * step
+    values = 0.4 * np.sin(2 * np.pi * frequency * (time - 0.3 * step))
+    edge = 50.3 * step
+    assert bench.crossing_slope(time, values, edge) == pytest.approx(2 * np.pi * frequency * 0.4, rel=5e-3)
+
+
+@pytest.mark.parametrize("time", [np.array([0.0, 1e-12]), np.array([1e-12, 1e-12, 1e-12])])
+def test_a_crossing_slope_without_three_distinct_samples_fails(time):
+    with pytest.raises(WaveformError):
+        bench.crossing_slope(time, np.linspace(-0.1, 0.1, time.size), 1e-12)
