@@ -51,8 +51,11 @@ nanoseconds after start-up. A single common period turned that drift into a fals
 constant step in every kick (see Design failures). The run now starts at the lock point's
 running levels, like the oscillator points, and its frequency moves by less than 0.25 MHz
 from the window before the first kick to the one after the last (``isf_drift_mhz``). It
-runs at 100 steps a cycle, where trap's numerical frequency error is smaller than at
-5.2 ps, so it runs about 1.8 MHz above the lock point's own reading (``isf_offset_mhz``).
+runs at 50 steps a cycle, where trap's numerical frequency error is larger than at 5.2 ps,
+so it runs about 1.4 MHz below the lock point's own reading (``isf_offset_mhz``). The
+output buffer's slope at its crossings is taken from a parabola through the three samples
+nearest each one, because a straight line through them reads the bent edge 0.6% low at
+this step.
 
 The cycle's bias points are 16 samples of tp and tn over one undisturbed cycle before the
 first kick. At each one the tank nodes are held by voltage sources and .noise gives the
@@ -89,6 +92,9 @@ Each point now starts at the tank's running levels in the way of the vco bench
 - A 1.6 ns gate pilot at each control voltage gives the offset that the swing leaves on
   the varactor gates and on vctrl. A point holds these nodes against it while the
   operating point is found, scaled by the square of its amplitude over the gate pilot's.
+  The lock voltage lies between two Kvco points 50 mV apart, so its held levels are
+  interpolated between theirs. Against a gate pilot of its own, that moved the lock
+  point's reading by 0.014 MHz at tt_1v20_27C.
 - A point runs 6 ns at 5.2 ps steps and its frequency is read from 3 to 6 ns. It is kept
   when the settling estimate of three windows from 1.5 ns is within 0.5 MHz and its
   amplitude and common mode are within 3% and 3 mV of the ones it was started at.
@@ -192,11 +198,14 @@ reset overlap (ps)    453             622             344
 pushing (MHz/µA)      -0.16           +0.05           -0.28
 VCO L(1 MHz) (dBc/Hz) -102            -107            -99
 oscillator runs       11              15              11
-CPU (s)               106             118             114
+CPU (s)               94              135             112
 ===================== =============== =============== ===============
 
-These come from the noise bench at commit 6c9092c, one corner at a time on a machine
-shared with other runs. The bench before its points were settled (at 1465fef) gave 1.66,
+These come from the noise bench at commit b2ae868, one corner at a time on a machine
+shared with other runs. Rounded as here, they are the figures of the bench at 6c9092c.
+The CPU of the bench before the kick run's step was halved and gmin stepping left out
+(at 99687c5) was 130 s at tt_1v20_27C and 158 s at ss_1v14_105C in runs beside the ones
+in the table, and 153 s at ff_1v26_m40C in a run beside an earlier state. The bench before its points were settled (at 1465fef) gave 1.66,
 1.63 and 2.02 ps, bands 16, 21 and 10, lock voltages of 618, 613 and 638 mV, Kvco of 158,
 173 and 126 MHz/V and pushing of -0.20, +0.06 and -0.29 MHz/µA, in 121, 123 and 126 s of
 CPU. The worst corner is ff_1v26_m40C at 2.00 ps, against the specification's 2.5 ps. The
@@ -224,7 +233,23 @@ Checks
 
 - At tt_1v20_27C, a kick run at 200 steps a cycle with 32 kicks and twelve-cycle slots
   (309 s of CPU) gave an rms impulse sensitivity within 1% of one at 100 steps a cycle with
-  24 kicks and nine-cycle slots (108 s). The bench runs 20 kicks at 100 steps a cycle.
+  24 kicks and nine-cycle slots (108 s).
+- The bench ran its kicks at 100 steps a cycle until it runs them at 50. From the same
+  start, the rms sensitivity moved by -0.7% at tt_1v20_27C and -0.4% at ff_1v26_m40C, and
+  the tank's jitter by +0.6% and +0.1%. The 100-step run with every kick 1/40 of a cycle
+  earlier moved the tank's jitter by +1.6% and +0.9%, which is the scatter of the sampling
+  itself. Six-cycle slots would have saved another third of the run, but at
+  ff_1v26_m40C they moved the tank's jitter by -2.2%, so the slots stay at nine cycles.
+- Every deck leaves out gmin stepping. It failed twice on the pump curve's operating point
+  before source stepping found it, at 5 s of CPU. Without it the pump's figures moved by
+  less than 0.001% and the tank's noise by less than 1e-6 at tt_1v20_27C. The oscillator,
+  tank, curve, bias and delay line decks also skip the plain Newton attempt, which fails
+  there, and their results did not change.
+- The pump's charge curve has not settled in its hold or its step. At tt_1v20_27C the
+  curve deck alone, folded through the loop of the bench's run, gave jitter_mash_ps of
+  0.98 at two cycles a point and 50 ps, 1.27 at three cycles a point and 1.11 at 25 ps.
+  The charge of a point's first cycle lies 4 to 7% from its second, so the pump keeps
+  some memory of the cycles before. The bench still runs two cycles at 50 ps.
 - Per-device noise vectors add up to ngspice's own total output noise at every frequency
   of the tank run.
 - Every deck runs without KLU, which breaks .noise, and the bench fails if a log shows it.
