@@ -565,3 +565,16 @@ Model bench run time, second pass
   prints, and the waveform reader refused it.
 - **One cycle a phase point.** The pump remembers the previous cycle's pulse (the +1.3 ns point went from 122 to
   107 fC), so each phase keeps its cycles.
+
+Noise bench run time, second pass
+---------------------------------
+
+- **Short kick slots.** Six-cycle slots with a two-cycle wait read the tank jitter 2.2% low at ff_1v26_m40C, where
+  the old form's own scatter is 0.9%, so the slots stay at nine cycles. The same state started the window before
+  the kicks at 1.1 ns, while the tank at ss_1v14_105C was still moving by 1 MHz (isf_drift 0.53 MHz), and that
+  window came back with the nine-cycle slots.
+- **Open: the pump's charge curve is not settled.** Run alone at tt_1v20_27C and folded through the bench's loop,
+  the curve deck gave jitter_mash_ps 0.98 at the bench's two cycles a point and 50 ps step, 1.27 at three cycles a
+  point, and 1.11 at a 25 ps step. A point's first cycle lies 4 to 7% from its second, so the pump remembers
+  earlier cycles, and 0.3 fC at the zero point alone moves jitter_mash by 10%. The bench is unchanged. With
+  jitter_mash 30% higher at ff_1v26_m40C, jitter_ps would be about 2.2 ps, under its limit of 2.5.
