@@ -511,7 +511,13 @@ Loop bench, fourth pass
   plus a slip node of a few cycles. Run outside the bench on the same deck, the ff run went past 1.3 µs with 129
   thousand iterations against 240 thousand to the stop, and the loop bench at ff_1v26_m40C then ran its
   settling run in one attempt (668 s of CPU, 1297 s for the bench against 1766 s in CI). The repeat stays as a
-  guard. At tt_1v20_27C, where no stop came, the change left the iterations the same (194,527 against 195,379). The first CI
+  guard. At tt_1v20_27C, where no stop came, the change left the iterations the same (194,527 against 195,379).
+  The clean-clone CI of that state still stopped twice, at 95 ns at tt_1v20_27C and at 1.94 µs at ss_1v14_105C,
+  both on the first reference inverter's output, and the 1.94 µs stop cost about 560 s of CPU before the repeat.
+  The first deck stopped after 20 thousand Newton iterations by 95 ns with KLU, and went on to 120 ns in 11
+  thousand without it. Both CI decks without KLU then ran the whole 2 µs outside CI (194 and 181 thousand
+  iterations). The kit's own notes warn that KLU does not yet work for every simulation. Leaving it out of the
+  settling run is the next change to the bench, with a run at every corner. The first CI
   run with the repeat voided every loop figure at ff_1v26_m40C although the second attempt went through, because
   the bench's note quoted ngspice's error line, which signoff takes as a failed simulation. The note now names the
   attempt's log only.

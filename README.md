@@ -34,10 +34,10 @@ CORNER` runs one at a time). Every oscillator point is read from a settled tank.
 |---|---|---|---|---|---|
 | span_low_ghz of the bands the search can keep (seven control voltages on the kept bands) | 3.0725 (band 16) | 3.0845 (bands 21 and 22) | 3.0758 (band 10) | at most 3.103 | vco (schematic) |
 | span_high_ghz of those bands | 3.1595 | 3.1480 | 3.1660 | at least 3.125 | vco (schematic) |
-| held_band_margin_mhz, band chosen at one temperature and supply extreme, held at the other, both directions | -10.2 (unmet) | no figure: the tank does not run at -40 °C and 1.14 V (pairs that run: 12.3 or more) | -37.2 (unmet) | at least 0 | vco (schematic) |
+| held_band_margin_mhz, band chosen at one temperature and supply extreme, held at the other, both directions | -9.4 (unmet) | no figure: the tank does not run at -40 °C and 1.14 V (pairs that run: 12.6 or more) | -37.0 (unmet) | at least 0 | vco (schematic) |
 | kvco_spread_pct, local Kvco against the gain step's mean over the lock point's reach | 15.7 (unmet) | no figure (drift's cold point does not run) | 27.7 (unmet) | at most 15 | vco (schematic) |
 | dead_extremes, temperature and supply extremes where the tank does not run | 0 | 1 (unmet, -40 °C and 1.14 V) | 0 | 0 | vco (schematic) |
-| divider miscounts, every ratio and a MASH sequence at the highest band's top, the search, monitor and modulator ratios at the other two frequencies | 0 of 39 | 0 of 39 | 0 of 39 | 0 | divider (schematic) |
+| divider miscounts, every ratio and every change of word of a MASH sequence at the highest band's top, the search, monitor and modulator ratios at the other two frequencies | 0 of 31 | 0 of 31 | 0 of 31 | 0 | divider (schematic) |
 | jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.57 | 1.46 | 2.00 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
 | lock_us, enable to lock, worst of the measured band table and five band positions across one step | 33.56 | 33.56 | 33.56 | at most 40 | model |
 | relock_us after 2 µs without reference, worst of 8 return phases and 2 at each band position | 3.60 | 3.60 | 3.60 | at most 5 | model |
@@ -47,9 +47,9 @@ CORNER` runs one at a time). Every oscillator point is read from a settled tank.
 | spread_peak_pct (stretch) | 0.503 | 0.503 | 0.503 | 0.45 to 0.55 | model |
 | fit_offset_mhz, the loop's fitted oscillator against the whole transistor deck at the lock voltage | 0.086 (band 17) | 0.103 (band 22) | 0.117 (band 10) | within 0.5 | loop, pre-run on transistors |
 | count_error | 0 | 0 | 0 | at most 1 | loop, settling run |
-| phase_error_ps | 5.9 | 10.9 | 8.6 | at most 100 | loop, settling run |
-| phase_drift_ps | 3.5 | 0.5 | 3.7 | at most 10 | loop, settling run |
-| step_error_pct, model against the settling run | 8.9 | 23.8 (unmet) | 28.2 (unmet) | at most 20 | loop |
+| phase_error_ps | 5.0 | 8.6 | 9.7 | at most 100 | loop, settling run |
+| phase_drift_ps | 3.2 | 1.8 | 2.6 | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 8.9 | 18.4 | 20.1 (unmet) | at most 20 | loop |
 | short_miscounts, ten cycles on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
 | correction_mv on the filter's charge, fb 0.1 ns late then early | +0.89, -0.50 | +0.34, -0.17 | +0.69, -0.15 | of the error's sign | loop, transistor run |
 | logic_bench failures | 0 | | | 0 | logic (RTL with the model, no corner) |
@@ -59,7 +59,7 @@ The loop bench chooses band 17 at tt_1v20_27C where the vco and model benches ch
 tank carries the 12 fF of wiring that hydex_pll puts on each tank node. That difference stands in `signoff/pending`.
 The whole transistor deck run for 2 µs by `make loop-whole` at tt_1v20_27C is recorded in `runs/`: from the loop
 bench's presets it counted every fb period right, settled 27.7 ps from ref_d and drifted 3.7 ps over the last two
-patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt`.
+patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt` (1955.8 deck-ns against the budget of 2,000 in the last clean-clone CI).
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
 for each simulated nanosecond, depending on the machine, so 2 µs would need hours a corner:
