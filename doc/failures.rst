@@ -503,12 +503,11 @@ Loop bench, fourth pass
   step of 1e-22 s, shortly after nearly coincident fb and ref_d edges had clocked the PFD's kit flip-flops. The
   stop moves with any change of the grid (it came at 1.12 µs on a 200 ps grid, with or without 1 TΩ from every
   node to ground and with itl4 at 50), so it is a solver failure rather than a circuit one. A run that stops so is
-  run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts. The cause was
-  found later at ff_1v26_m40C, where the first attempt stopped at 1.19 µs on the delay line's input node in every
-  CI run: the fitted oscillator's phase was a node of its own, in cycles, and reached thousands of volts, so
-  round-off in its capacitor's current swamped Newton's tolerances once a step had been cut, and the solver took
-  about twice the iterations of the typical run before it. The phase is now a clock at the nominal frequency
-  plus a slip node of a few cycles. Run outside the bench on the same deck, the ff run went past 1.3 µs with 129
+  run once more on a grid 3% finer, both runs' CPU is counted, and the bench prints the attempts. At
+  ff_1v26_m40C the first attempt stopped at 1.19 µs on the delay line's input node in every CI run, after about
+  twice the iterations of the typical run. The fitted oscillator's phase was a node of its own, in cycles, which
+  reached thousands of volts, where Newton's relative tolerance on it grows to whole cycles. The phase is now a
+  clock at the nominal frequency plus a slip node of a few cycles. Run outside the bench on the same deck, the ff run went past 1.3 µs with 129
   thousand iterations against 240 thousand to the stop, and the loop bench at ff_1v26_m40C then ran its
   settling run in one attempt (668 s of CPU, 1297 s for the bench against 1766 s in CI). The repeat stays as a
   guard. At tt_1v20_27C, where no stop came, the change left the iterations the same (194,527 against 195,379).
@@ -516,8 +515,10 @@ Loop bench, fourth pass
   both on the first reference inverter's output, and the 1.94 µs stop cost about 560 s of CPU before the repeat.
   The first deck stopped after 20 thousand Newton iterations by 95 ns with KLU, and went on to 120 ns in 11
   thousand without it. Both CI decks without KLU then ran the whole 2 µs outside CI (194 and 181 thousand
-  iterations). The kit's own notes warn that KLU does not yet work for every simulation. Leaving it out of the
-  settling run is the next change to the bench, with a run at every corner. The first CI
+  iterations). The kit's own notes warn that KLU does not yet work for every simulation, so the settling run now
+  leaves it out. The slip node stays, because it keeps Newton's tolerance on the phase at a fraction of a
+  cycle, but the ff stop went away with either change alone, so which of the two caused it there is not
+  settled. The repeat on a finer grid stays as a guard. The first CI
   run with the repeat voided every loop figure at ff_1v26_m40C although the second attempt went through, because
   the bench's note quoted ngspice's error line, which signoff takes as a failed simulation. The note now names the
   attempt's log only.
@@ -536,7 +537,8 @@ Divider bench run time, third pass
   1190 s for the old bench in the same session, with 0 miscounts at every corner.
 - **Stopping the settling run at the first rise.** ``stop when`` cut the 3.117 GHz settling run from 14.3 to 10.1 s,
   but ngspice 45 then reports "Too many iterations without convergence", which is rightly fatal, so the settling
-  run keeps its fixed stop.
+  run keeps its fixed stop. The single run a frequency that later replaced the settling run stops on time
+  (``stop when time > t``) and resumes, which has not shown that error at any corner.
 - **Looser Newton tolerances.** On a 30 ns slice at 3.54 GHz every step ran at the 50-a-cycle maximum with none
   rejected, and reltol 1e-2 saved 3 to 6% of the iterations without saving CPU, so the defaults stay.
 

@@ -99,5 +99,6 @@ def test_settling_deck_counts_the_divider_on_the_slip_and_the_clock(tmp_path, mo
                                  vctrl_load=1e-12)
     deck = loop.settling_deck(oscillator, loop.fb_table(RISES, FALLS), 0.6, 1e-9, 20e-9, 1e-6, "x.data")
     assert "v(phase)" not in deck and "div_rst" not in deck
+    assert "option klu" not in deck
     assert f"pwl(v(slip)+{loop.F_VCO:.10e}*max(time-8.0000e-09,0)," in deck
     assert f"-{loop.F_VCO:.10e})" in deck
