@@ -586,3 +586,15 @@ Noise bench run time, second pass
   point, and 1.11 at a 25 ps step. A point's first cycle lies 4 to 7% from its second, so the pump remembers
   earlier cycles, and 0.3 fC at the zero point alone moves jitter_mash by 10%. The bench is unchanged. With
   jitter_mash 30% higher at ff_1v26_m40C, jitter_ps would be about 2.2 ps, under its limit of 2.5.
+
+Shared run folder
+-----------------
+
+- **A run that started without the kit's devices.** The clean-clone CI of a13f012 failed the loop bench at
+  ss_1v14_105C: one of its tank sessions reported "Unknown model type psp103va" and stopped. Every run writes the
+  kit's .spiceinit into its folder, and the loop bench's two tank workers, like its settling and transistor runs,
+  share one folder, so an ngspice started while the other worker was rewriting the file read it cut short and
+  loaded no OSDI models. The file is now written only when it differs, and then whole by a rename. The bench's
+  note also quoted an empty line, because the error pattern let leading whitespace run over a blank line; it now
+  quotes "Error on line ...".
+

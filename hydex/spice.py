@@ -5,6 +5,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import threading
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
@@ -14,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # ngspice prints these on a voided run while still exiting 0
 # ngspice lowercases the .model line, so a co-simulation image under a path with capitals is not found,
 # and the deck runs on with its digital outputs stuck.
-FATAL = re.compile(r"^\s*(Error|ERROR)\b|doAnalyses: |Timestep too small|simulation\(s\) aborted|"
+FATAL = re.compile(r"^[ \t]*(Error|ERROR)\b|doAnalyses: |Timestep too small|simulation\(s\) aborted|"
                    r"could not find a valid modelname|unknown subckt|Unable to find definition|"
                    r"Unable to open input file|mismatched XSPICE/co-simulator", re.M)
 
@@ -42,10 +43,22 @@ def work_dir():
 
 
 def write_spiceinit(folder):
-    """Kit's .spiceinit with a single solver thread."""
-    text = KIT_SPICEINIT.read_text()
-    folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + text)
+    """Kit's .spiceinit with a single solver thread.
+
+    Runs side by side share a folder, and an ngspice that read the file while another run was
+    rewriting it started without the kit's device models. So the file is written only when it
+    differs, and then whole, by a rename.
+    """
+    text = "set num_threads=1\n" + KIT_SPICEINIT.read_text()
+    path = pathlib.Path(folder) / ".spiceinit"
+    try:
+        if path.read_text() == text:
+            return
+    except OSError:
+        pass
+    part = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    part.write_text(text)
+    os.replace(part, path)
 
 
 def run(deck, folder, name="run"):
@@ -70,9 +83,8 @@ def run(deck, folder, name="run"):
         child.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
     cpu = usage.ru_utime + usage.ru_stime
-    bad = FATAL.search(text)
-    if bad:
-        line = text[bad.start():].split("\n", 1)[0].strip()[:200]
+    line = fatal(text)
+    if line is not None:
         raise SimulationError(f"ngspice reported '{line}' on {deck_path}, see {log_path}", cpu)
     if child.returncode != 0:
         raise SimulationError(f"ngspice exited {child.returncode} on {deck_path}, see {log_path}", cpu)

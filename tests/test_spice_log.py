@@ -38,3 +38,24 @@ def test_a_transient_stopped_at_a_breakpoint_is_not_fatal_but_an_aborted_one_is(
         assert spice.fatal(stopped + "Error: no such vector v(tq)\n") == "Error: no such vector v(tq)"
     aborted = "doAnalyses: Too many iterations without convergence\n\ntran simulation(s) aborted\n"
     assert spice.fatal(aborted) == "doAnalyses: Too many iterations without convergence"
+
+
+def test_an_error_after_a_blank_line_is_quoted_by_its_own_line():
+    log = "Unknown model type psp103va - ignored\n\nError on line 2054 or its substitute:\n  n.xbias ...\n"
+    assert spice.fatal(log) == "Error on line 2054 or its substitute:"
+    assert spice.fatal("Note: no error here\n\n  Errors are counted below\n") is None
+
+
+def test_the_spiceinit_is_written_whole_and_left_alone_when_it_is_the_same(tmp_path):
+    spice.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    text = path.read_text()
+    assert text.startswith("set num_threads=1\n") and "osdi" in text
+    inode = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode
+
+    path.write_text("set num_threads=4\n")
+    spice.write_spiceinit(tmp_path)
+    assert path.read_text() == text
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]

@@ -62,7 +62,7 @@ bench's presets it counted every fb period right, settled 27.7 ps from ref_d and
 patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt` (1955.8 deck-ns against the budget of 2,000 in the last clean-clone CI).
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
-for each simulated nanosecond, depending on the machine, so 2 µs would need hours a corner:
+for each simulated nanosecond (the loop bench's slice in CI runs on the schematic), depending on the machine, so 2 µs would need hours a corner:
 
 - The band table and the fit are read from settled tanks. Each point starts at the tank's running levels, with
   the varactor gates held against the kick's offset, and three windows from 4 to 16 ns must agree within
