@@ -518,7 +518,9 @@ Loop bench, fourth pass
   iterations). The kit's own notes warn that KLU does not yet work for every simulation, so the settling run now
   leaves it out. The slip node stays, because it keeps Newton's tolerance on the phase at a fraction of a
   cycle, but the ff stop went away with either change alone, so which of the two caused it there is not
-  settled. The repeat on a finer grid stays as a guard. The first CI
+  settled. The repeat on a finer grid stays as a guard. In the next clean-clone CI every corner's settling run went
+  through in one attempt. The step error against the model moved with the solver alone, from 18.4 to 28.2% at
+  ss_1v14_105C and from 20.1 to 19.2% at ff_1v26_m40C, so model_agreement stays open there. The first CI
   run with the repeat voided every loop figure at ff_1v26_m40C although the second attempt went through, because
   the bench's note quoted ngspice's error line, which signoff takes as a failed simulation. The note now names the
   attempt's log only.

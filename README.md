@@ -27,7 +27,7 @@ monitor's correlator and fit.
 
 No block is drawn yet, so every transistor figure comes from the schematic. Model figures come from the real-number
 model with its parameters measured on the schematic at the same corner. Every figure below comes from the clean-clone
-CI run of this state (`bash .ci/run`, which runs the same benches that `signoff sim signoff/hydex.toml BENCH --corner
+CI run of f517ee3 (`bash .ci/run`, which runs the same benches that `signoff sim signoff/hydex.toml BENCH --corner
 CORNER` runs one at a time). Every oscillator point is read from a settled tank.
 
 | Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
@@ -47,9 +47,9 @@ CORNER` runs one at a time). Every oscillator point is read from a settled tank.
 | spread_peak_pct (stretch) | 0.503 | 0.503 | 0.503 | 0.45 to 0.55 | model |
 | fit_offset_mhz, the loop's fitted oscillator against the whole transistor deck at the lock voltage | 0.086 (band 17) | 0.103 (band 22) | 0.117 (band 10) | within 0.5 | loop, pre-run on transistors |
 | count_error | 0 | 0 | 0 | at most 1 | loop, settling run |
-| phase_error_ps | 5.0 | 8.6 | 9.7 | at most 100 | loop, settling run |
-| phase_drift_ps | 3.2 | 1.8 | 2.6 | at most 10 | loop, settling run |
-| step_error_pct, model against the settling run | 8.9 | 18.4 | 20.1 (unmet) | at most 20 | loop |
+| phase_error_ps | 5.3 | 10.4 | 8.5 | at most 100 | loop, settling run |
+| phase_drift_ps | 4.3 | 1.5 | 2.2 | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 8.9 | 28.2 (unmet) | 19.2 | at most 20 | loop |
 | short_miscounts, ten cycles on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
 | correction_mv on the filter's charge, fb 0.1 ns late then early | +0.89, -0.50 | +0.34, -0.17 | +0.69, -0.15 | of the error's sign | loop, transistor run |
 | logic_bench failures | 0 | | | 0 | logic (RTL with the model, no corner) |
@@ -59,7 +59,7 @@ The loop bench chooses band 17 at tt_1v20_27C where the vco and model benches ch
 tank carries the 12 fF of wiring that hydex_pll puts on each tank node. That difference stands in `signoff/pending`.
 The whole transistor deck run for 2 µs by `make loop-whole` at tt_1v20_27C is recorded in `runs/`: from the loop
 bench's presets it counted every fb period right, settled 27.7 ps from ref_d and drifted 3.7 ps over the last two
-patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt` (1955.8 deck-ns against the budget of 2,000 in the last clean-clone CI).
+patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt` (2064.6 deck-ns against the budget of 2,000 in the clean-clone CI of f517ee3, which took 1485 s).
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
 for each simulated nanosecond (the loop bench's slice in CI runs on the schematic), depending on the machine, so 2 µs would need hours a corner:
