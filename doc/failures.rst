@@ -600,3 +600,15 @@ Shared run folder
   note also quoted an empty line, because the error pattern let leading whitespace run over a blank line; it now
   quotes "Error on line ...".
 
+
+Settling run time, third pass
+-----------------------------
+
+- **A longer time step.** The settling run's 2 µs decks of the clean-clone CI of f517ee3 were run again here with
+  the step cap raised from 100 ps. At 200, 300 and 500 ps ngspice stopped on a collapsed step in the PFD
+  (xpfd.up_q at 228 ns, xpfd.det at 924 ns). At 125 and 150 ps every corner ran, for 8 to 13% less CPU, but the
+  spread of fb's delay behind the fitted phase grew from 39 to 62 and 65 ps at tt_1v20_27C and from 60 to 84 and
+  109 ps at ff_1v26_m40C, so fb's edges are placed by the cap more than by the guard node. The run keeps 100 ps.
+- **Where the deck's time goes.** 300 ns of the tt deck took 90 s of CPU. With the bias, the delay line or the
+  sampler left out in turn it took 71, 77 and 79 s, so the static bias alone costs about a fifth of every step.
+  These were measurements only, and every block stays in the deck.
