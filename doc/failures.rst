@@ -600,7 +600,6 @@ Shared run folder
   note also quoted an empty line, because the error pattern let leading whitespace run over a blank line; it now
   quotes "Error on line ...".
 
-
 Settling run time, third pass
 -----------------------------
 
