@@ -625,5 +625,6 @@ Settling run time, fourth pass
   points and 9% fewer iterations, but ref_d's rising edges moved by up to 44 ps, because the solver stepped over
   the ramp's corners. The pulse source stays.
 - **Where the iterations go.** Held static (reference held, fb's source fixed) the deck converges in 2.1 Newton
-  iterations a point. In the running deck each edge of the reference, of fb and of the PFD's reset takes about 120
-  iterations, and those edges take 80% of the run's iterations. The PSP evaluations take about 70% of the CPU.
+  iterations a point. With the reference held and fb running, each fb period added about 130 iterations, and in
+  the running deck the edges of the reference, fb and the PFD take about three quarters of the iterations. The
+  PSP evaluations take about 70% of the CPU (perf, 60 ns at tt_1v20_27C).
