@@ -28,7 +28,8 @@ monitor's correlator and fit.
 No block is drawn yet, so every transistor figure comes from the schematic. Model figures come from the real-number
 model with its parameters measured on the schematic at the same corner. Every figure below comes from the clean-clone
 CI run of f517ee3 (`bash .ci/run`, which runs the same benches that `signoff sim signoff/hydex.toml BENCH --corner
-CORNER` runs one at a time), and the clean-clone CI of 462f5d4, on the same benches, printed the same figures. Every oscillator point is read from a settled tank.
+CORNER` runs one at a time), and the clean-clone CI of 462f5d4, on the same benches, printed the same figures.
+Every oscillator point is read from a settled tank.
 
 | Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
 |---|---|---|---|---|---|
@@ -59,8 +60,8 @@ The loop bench chooses band 17 at tt_1v20_27C where the vco and model benches ch
 tank carries the 12 fF of wiring that hydex_pll puts on each tank node. That difference stands in `signoff/pending`.
 The whole transistor deck run for 2 µs by `make loop-whole` at tt_1v20_27C is recorded in `runs/`: from the loop
 bench's presets it counted every fb period right, settled 27.7 ps from ref_d and drifted 3.7 ps over the last two
-patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt`: 1994.4 deck-ns against the budget of 2,000 in
-the clean-clone CI of 462f5d4, which took 1287 s. The same benches have read 1835 to 2065 deck-ns from run to run,
+patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt`:
+1994.4 deck-ns against the budget of 2,000 in the clean-clone CI of 462f5d4, which took 1287 s. The same benches have read 1835 to 2065 deck-ns from run to run,
 because the unit is taken from a slice that runs beside the other benches.
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
