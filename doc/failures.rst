@@ -615,11 +615,11 @@ Settling run time, third pass
 Settling run time, fourth pass
 ------------------------------
 
-- **KLU, measured again on a quiet machine.** 150 ns of the tt_1v20_27C settling deck took 38.8 s of CPU with the
-  default solver and 40.1 s with KLU, run one after the other with nothing else on the machine, with the same
-  Newton iterations (14,119 and 14,177). The factor and solve take under 7% of this small deck's CPU, so KLU has
-  nothing to save here, and the deck keeps the default solver. With KLU the deck still stopped on a collapsed step
-  at refmid at 95.4 ns, as in CI.
+- **KLU, measured again on a quiet machine.** With KLU the unchanged tt_1v20_27C settling deck still stopped on a
+  collapsed step at refmid at 95.4 ns, as in CI. With gmin set to 1e-15 as well it ran through, and 150 ns took
+  40.1 s of CPU against 38.8 s for the unchanged deck with the default solver, run one after the other with nothing
+  else on the machine, with about the same Newton iterations (14,177 and 14,119). The factor and solve take under
+  7% of this small deck's CPU, so KLU has nothing to save here, and the deck keeps the default solver.
 - **A reference source without breakpoints.** The reference pulse places four breakpoints a cycle, and the solver
   restarts with a short step after each. Written as a periodic B source, the same 150 ns took 18% fewer time
   points and 9% fewer iterations, but ref_d's rising edges moved by up to 44 ps, because the solver stepped over
