@@ -30,7 +30,7 @@ xmfb fb fbn_b fbs_b sel_b vdd 0 sg13g2_mux2_1
 * PUMP UNDER TEST, VCP HELD
 xpfd vdd 0 ref fb up upb dn dnb wide hydex_pfd
 xwreg wide_q wide_qn ref wide vdd vdd 0 sg13g2_dfrbp_1
-xcp vdd 0 icp up upb dn dnb vcp hold 0 0 0 icp0 icp1 icp2 hydex_cp
+xcp vdd 0 icp up upb dn dnb vcp hold icp0 icp1 icp2 hydex_cp
 xrh vcp vh 0 rppd w=4u l=3u b=0
 vhold vh 0 0.6
 vhd hold 0 0
@@ -39,7 +39,8 @@ vicp1 icp1 0 {vdd}
 vicp2 icp2 0 0
 
 * PUMP WITH FILTER, PRESETS
-xcp2 vdd 0 icp2 0 vdd 0 vdd vcp2 0 pre tap0 tap1 icp0 icp1 icp2 hydex_cp
+xcp2 vdd 0 icp2 0 vdd 0 vdd vcp2 0 icp0 icp1 icp2 hydex_cp
+xpre2 vdd 0 icp2 vcp2 pre tap0 tap1 hydex_preset
 xlf vdd 0 vcp2 vctrl2 pre hydex_lf
 vpre pre 0 dc {vdd} pwl(0 {vdd} 1.8u {vdd} 1.80005u 0)
 

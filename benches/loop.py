@@ -443,7 +443,7 @@ def settling_deck(oscillator, fb_edges_table, vctrl, ref_delay, t_hold_release, 
         "xdline vdd 0 refin ref_d " + " ".join(rail(bit) for bit in bits(DLINE_CODE, 6)) + " hydex_dline",
         "xsampler vdd 0 ref_d fb sampler_ref sample sampleb 0 0 0 0 vdd hydex_sampler",
         "xpfd vdd 0 ref_d fb up upb dn dnb wide hydex_pfd",
-        "xcp vdd 0 i_cp up upb dn dnb vcp hold 0 0 0 "
+        "xcp vdd 0 i_cp up upb dn dnb vcp hold "
         + " ".join(rail(bit) for bit in bits(ICP_CODE, 3)) + " hydex_cp",
         "xlf vdd 0 vcp vctrl 0 hydex_lf",
         f"xcw_vctrl_vco vctrl 0 cparasitic c={oscillator.vctrl_load:.4e}",

@@ -449,7 +449,7 @@ def pump_noise_deck(vctrl, state, vgp, stem):
         f"vupb upb 0 {{{1 - up}*vdd}}",
         f"vdn dn 0 {{{up}*vdd}}",
         f"vdnb dnb 0 {{{1 - up}*vdd}}",
-        "xcp vdd 0 i_cp up upb dn dnb vcp 0 0 0 0 " + " ".join(rail(bit) for bit in bits(ICP_CODE, 3)) + " hydex_cp",
+        "xcp vdd 0 i_cp up upb dn dnb vcp 0 " + " ".join(rail(bit) for bit in bits(ICP_CODE, 3)) + " hydex_cp",
     ]
     lines += sense("vcp", "vcp", vctrl)
     lines += ["fcopy 0 out vsense_vcp 1", f"rsense out 0 {NOISE_R_SENSE:g}"]
@@ -497,7 +497,7 @@ def charge_curve_deck(vctrl, data_path):
     lines += drive("ref", "ref_src", "ref") + drive("fb", "fb_src", "fb")
     lines += [
         "xpfd vdd 0 ref fb up upb dn dnb wide hydex_pfd",
-        "xcp vdd 0 i_cp up upb dn dnb vcp 0 0 0 0 " + " ".join(rail(bit) for bit in bits(ICP_CODE, 3)) + " hydex_cp",
+        "xcp vdd 0 i_cp up upb dn dnb vcp 0 " + " ".join(rail(bit) for bit in bits(ICP_CODE, 3)) + " hydex_cp",
     ]
     lines += sense("vcp", "vcp", vctrl)
     lines += [

@@ -27,7 +27,7 @@ xmfb fb fbn_b fbs_b sel_b vdd 0 sg13g2_mux2_1
 * DETECTOR UNDER TEST AND ITS LOADS
 xpfd vdd 0 ref fb up upb dn dnb wide hydex_pfd
 xwreg wide_q wide_qn ref wide vdd vdd 0 sg13g2_dfrbp_1
-xcp vdd 0 icp up upb dn dnb vcp 0 0 0 0 vdd vdd 0 hydex_cp
+xcp vdd 0 icp up upb dn dnb vcp 0 vdd vdd 0 hydex_cp
 xlf vdd 0 vcp vctrl 0 hydex_lf
 
 .csparam supply = {vdd}

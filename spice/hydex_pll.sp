@@ -13,7 +13,8 @@ xsampler vdd vss ref_d fb sampler_ref sample sampleb trim0 trim1 trim2 trim3 tri
 
 * PHASE DETECTOR, PUMP AND FILTER
 xpfd vdd vss ref_d fb up upb dn dnb wide hydex_pfd
-xcp vdd vss i_cp up upb dn dnb vcp hold preset tap0 tap1 icp0 icp1 icp2 hydex_cp
+xcp vdd vss i_cp up upb dn dnb vcp hold icp0 icp1 icp2 hydex_cp
+xpreset vdd vss i_cp vcp preset tap0 tap1 hydex_preset
 xlf vdd vss vcp vctrl preset hydex_lf
 
 * OSCILLATOR AND COIL

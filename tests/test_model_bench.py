@@ -563,7 +563,7 @@ def test_pump_deck_sets_code_vcp_and_step_of_each_run(monkeypatch):
 
 def test_pfd_and_pump_share_the_drivers_and_the_trim_code():
     ports = {"hydex_pfd": ["vdd", "vss", "ref", "fb", "up", "upb", "dn", "dnb", "wide"],
-             "hydex_cp": ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "preset", "tap0", "tap1",
+             "hydex_cp": ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold",
                           "icp0", "icp1", "icp2"]}
     lines = pfd.pfd_and_pump("pulse(0 1.2 1n 30p 30p 4n 8n)", "pwl(0 0 1n 1.2)", 6, ports)
     assert lines[0] == "vref ref_src 0 pulse(0 1.2 1n 30p 30p 4n 8n)" and "vfb fb_src 0 pwl(0 0 1n 1.2)" in lines

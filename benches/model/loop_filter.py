@@ -19,7 +19,7 @@ PRESET_TAPS = {0: (0, 0), 1: (1, 0), 2: (0, 1)}   # cp_tap_v_K: tap 00, 01 and 1
 
 # DECK
 
-def filter_deck(vdd, vlock, band, code, lf_ports, cp_ports, preset=False):
+def filter_deck(vdd, vlock, band, code, lf_ports, cp_ports, preset_ports, preset=False):
     """AC impedance at vcp with the pump on vcp and the oscillator on vctrl.
 
     With PRESET the ladder holds vcp instead of the DC path, and the deck first echoes the
@@ -27,11 +27,13 @@ def filter_deck(vdd, vlock, band, code, lf_ports, cp_ports, preset=False):
     """
     lf_nets = {"vdd": "vdd", "vss": "0", "vcp": "vcp", "vctrl": "vctrl", "preset": "preset"}
     cp_nets = {"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd",
-               "vcp": "vcp", "hold": "0", "preset": "preset", "tap0": "tap0", "tap1": "tap1",
+               "vcp": "vcp", "hold": "0",
                "icp0": rail(code & 1), "icp1": rail(code >> 1 & 1), "icp2": rail(code >> 2 & 1)}
+    preset_nets = {"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "vcp": "vcp", "preset": "preset", "tap0": "tap0",
+                   "tap1": "tap1"}
     name = "preset" if preset else "filter"
     lines = [
-        "hydex_cp and hydex_lf in preset, for the loop model" if preset else "hydex_lf as the loop sees it, for the loop model",
+        "hydex_cp, hydex_preset and hydex_lf in preset, for the loop model" if preset else "hydex_lf as the loop sees it, for the loop model",
         spice.header_and_cells(kit_cells=True),
         "vsup vdd 0 {vdd}",
         f"vpreset preset 0 {vdd if preset else 0}",
@@ -40,6 +42,7 @@ def filter_deck(vdd, vlock, band, code, lf_ports, cp_ports, preset=False):
         "xbias vdd 0 vdd i_cp i_vco aux aux aux hydex_bias",
         "vaux vdd aux 0",
         instance("xcp", "hydex_cp", cp_ports, cp_nets),
+        instance("xpreset", "hydex_preset", preset_ports, preset_nets),
         instance("xlf", "hydex_lf", lf_ports, lf_nets),
         "xvco vdd 0 tp tn vctrl " + " ".join(rail(band >> bit & 1) for bit in range(5)) + " i_vco vdd hydex_vco",
         "xcoil tp tn 0 hydex_coil",
@@ -158,12 +161,14 @@ def fit_preset(frequency, impedance, parts):
 # MEASUREMENT
 
 def measure(vdd, vlock, band, code, ports, folder):
-    cpu = simulate(filter_deck(vdd, vlock, band, code, ports["hydex_lf"], ports["hydex_cp"]), folder / "filter",
+    cpu = simulate(filter_deck(vdd, vlock, band, code, ports["hydex_lf"], ports["hydex_cp"],
+                                ports["hydex_preset"]), folder / "filter",
                     name="filter")
     frequency, impedance, transimpedance = read_filter(folder / "filter" / "filter.dat")
     parts, fit_error = fit_filter(frequency, impedance, transimpedance)
 
-    cpu += simulate(filter_deck(vdd, vlock, band, code, ports["hydex_lf"], ports["hydex_cp"], preset=True),
+    cpu += simulate(filter_deck(vdd, vlock, band, code, ports["hydex_lf"], ports["hydex_cp"],
+                                ports["hydex_preset"], preset=True),
                      folder / "preset", name="preset")
     taps = echoed(folder / "preset/preset.log", [f"tap_{index}" for index in PRESET_TAPS])
     preset_frequency, preset_impedance, _ = read_filter(folder / "preset" / "preset.dat")

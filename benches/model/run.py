@@ -29,7 +29,7 @@ def loop_limits():
 
 # MAIN
 
-CELLS = ("hydex_bias", "hydex_dline", "hydex_pfd", "hydex_cp", "hydex_lf", "hydex_sampler")
+CELLS = ("hydex_bias", "hydex_dline", "hydex_pfd", "hydex_cp", "hydex_preset", "hydex_lf", "hydex_sampler")
 
 
 def measure_blocks(vdd, ports, folder):
