@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CORNER ?= tt_1v20_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test signoff ci-cost loop loop-whole plots clean
+.PHONY: all build check test signoff ci-cost loop loop-whole blocks plots clean
 
 all: build
 
@@ -44,6 +44,17 @@ loop-whole: build
 	  signoff sim signoff/hydex.toml loop_whole --corner $(CORNER) 2>&1; \
 	  echo "==== bench output"; cat build/signoff/hydex.sim.loop_whole/spec/loop_whole/$(CORNER)/command.log; } \
 	  | tee runs/loop_whole_$(CORNER).txt
+
+# BLOCK BENCHES AT THE THREE CORNERS
+# The pump, preset, PFD, sampler and start-up benches are not in CI. Their figures are recorded in runs/, pass or fail.
+BLOCKS ?= cp preset pfd sampler startup
+CORNERS := tt_1v20_27C ss_1v14_105C ff_1v26_m40C
+blocks: build
+	@mkdir -p runs
+	{ echo "make blocks on $$(git rev-parse --short HEAD)"; \
+	  for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	    signoff sim signoff/hydex.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
+	  done; done; } | tee runs/blocks.txt
 
 # PLOTS
 plots: build

@@ -17,9 +17,9 @@ START_ZETA = np.geomspace(0.3, 4.0, 19)
 FIT_FN_HZ = (0.05e6, 5e6)
 FIT_ZETA = (0.1, 10.0)
 
-# Decision noise of a 128,000-cycle capture leaves up to about 6% of the tone vectors unfitted,
-# with a second-order loop or the third-order one. Tones in the wrong order leave 28% or more,
-# and a sign slip or swap of I and Q over 50%.
+# Decision noise of a 128,000-cycle capture leaves up to about 6% of the tone vectors unfitted, and
+# under 4% on the corners' loops. Tones in the wrong order leave 20% or more, and a sign slip or
+# swap of I and Q about 40% or more.
 RESIDUAL_LIMIT = 0.12
 
 
@@ -114,10 +114,58 @@ def correlate(decisions, phases, table=SineTable()):
 
 # ERROR TRANSFER
 
+@dataclasses.dataclass(frozen=True)
+class FilterShape:
+    """The filter's ratios that the fit holds, each against C1 or R1 C1."""
+    c2: float  # C2 / C1
+    c3: float  # C3 / C1
+    t3: float  # R3 C3 / R1 C1
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                    or not math.isfinite(value) or value < 0:
+                raise MonitorFitError(f"filter ratio {field.name} must be finite and at least 0, not {value!r}")
+
+    @classmethod
+    def from_parts(cls, r1, c1, c2, r3, c3):
+        return cls(c2=c2 / c1, c3=c3 / c1, t3=r3 * c3 / (r1 * c1))
+
+
+# Filter as designed. Its resistors and capacitors are ratio-matched, so the ratios hold at every
+# corner while R1 C1 moves.
+FILTER_R1 = 11.7e3
+FILTER_C1 = 93e-12
+FILTER_C2 = 1.2e-12
+FILTER_R3 = 5.9e3
+FILTER_C3 = 0.9e-12
+# The varactors load vctrl through their channel by 0.72 pF at typical, nearly C3 again, so the
+# third pole sits near 17 MHz instead of 30 MHz. This load is not ratio-matched. The fit takes the
+# typical value, and each corner's measured filter moves the fitted abs(H) by 0.08 dB at most.
+VCTRL_LOAD = 0.72e-12
+
+FILTER_SHAPE = FilterShape.from_parts(FILTER_R1, FILTER_C1, FILTER_C2, FILTER_R3, FILTER_C3 + VCTRL_LOAD)
+SECOND_ORDER = FilterShape(c2=0.0, c3=0.0, t3=0.0)
+
+
+def error_transfer(frequency_hz, fn_hz, zeta, shape=FILTER_SHAPE):
+    """E = 1 / (1 + G), reference phase to phase error, of the loop with the filter SHAPE.
+
+    fn and zeta are the classical figures of the loop without C2 and C3, wn^2 = Kpd Kv / (N C1)
+    and zeta = wn R1 C1 / 2. With u = s / wn, G = (1 + 2 zeta u) / (u^2 D) and
+    D = 1 + c2 + c3 + 2 zeta u (t3 + c2 (1 + t3) + c3) + 4 zeta^2 u^2 c2 t3.
+    """
+    u = 1j * np.asarray(frequency_hz, dtype=float) / fn_hz
+    tau = 2 * zeta * u
+    spread = shape.t3 + shape.c2 * (1 + shape.t3) + shape.c3
+    d = 1 + shape.c2 + shape.c3 + tau * spread + tau**2 * shape.c2 * shape.t3
+    return u**2 * d / (u**2 * d + 1 + tau)
+
+
 def second_order_error(frequency_hz, fn_hz, zeta):
-    """E = s^2 / (s^2 + 2 zeta wn s + wn^2), reference phase to phase error."""
-    x = np.asarray(frequency_hz, dtype=float) / fn_hz
-    return -x**2 / (1 - x**2 + 2j * zeta * x)
+    """E = s^2 / (s^2 + 2 zeta wn s + wn^2)."""
+    return error_transfer(frequency_hz, fn_hz, zeta, SECOND_ORDER)
 
 
 def _checked(capture, amplitudes, steps):
@@ -180,20 +228,20 @@ class MonitorFit:
     tones_hz: tuple
     error: tuple                 # measured E at each tone, gain divided out
     jitter_db: tuple             # measured |1 - E| at each tone
-    model_jitter_db: tuple       # |1 - E| of the fitted second-order loop
+    model_jitter_db: tuple       # |1 - E| of the fitted loop
 
 
 # Each tone's vector is scaled back by its amplitude, so every residual carries the same decision
 # noise (that of one accumulator) whatever the tone's drive.
-def _residuals(parameters, frequency, amplitude, target):
+def _residuals(parameters, frequency, amplitude, target, shape):
     fn, zeta, gain = np.exp(parameters)
-    misfit = target - gain * amplitude * second_order_error(frequency, fn, zeta)
+    misfit = target - gain * amplitude * error_transfer(frequency, fn, zeta, shape)
     return np.concatenate([misfit.real, misfit.imag])
 
 
-def _start(frequency, amplitude, target):
+def _start(frequency, amplitude, target, shape):
     fn, zeta = np.meshgrid(START_FN_HZ, START_ZETA, indexing="ij")
-    model = amplitude * second_order_error(frequency, fn[..., None], zeta[..., None])
+    model = amplitude * error_transfer(frequency, fn[..., None], zeta[..., None], shape)
     gain = np.sum((np.conj(model) * target).real, axis=-1) / np.sum(np.abs(model)**2, axis=-1)
     misfit = np.sum(np.abs(target - gain[..., None] * model)**2, axis=-1)
     misfit[gain <= 0] = np.inf
@@ -203,13 +251,16 @@ def _start(frequency, amplitude, target):
     return np.log([fn[best], zeta[best], gain[best]])
 
 
-def fit(capture, amplitudes=AMPLITUDES_LSB, steps=TONE_STEPS, table=SineTable()):
-    """fn, zeta and gain of a second-order error transfer from a monitor capture.
+def fit(capture, amplitudes=AMPLITUDES_LSB, steps=TONE_STEPS, table=SineTable(), shape=FILTER_SHAPE):
+    """fn, zeta and gain of the loop's error transfer from a monitor capture.
 
-    STEPS and AMPLITUDES list the tones in the order of the capture's accumulators. fn, zeta and
-    the gain are fitted as logarithms to keep them positive, because a negative zeta fits I of
-    the wrong sign exactly.
+    The filter's ratios are held at SHAPE, and fn and zeta are the classical figures of the loop
+    (model.loop.classical). STEPS and AMPLITUDES list the tones in the order of the capture's
+    accumulators. fn, zeta and the gain are fitted as logarithms to keep them positive, because a
+    negative zeta fits I of the wrong sign exactly.
     """
+    if not isinstance(shape, FilterShape):
+        raise MonitorFitError(f"expected a FilterShape, got {type(shape).__name__}")
     vector = measured_error(capture, amplitudes, steps, table)
     if not np.any(vector):
         raise MonitorFitError("every accumulator is zero")
@@ -221,8 +272,8 @@ def fit(capture, amplitudes=AMPLITUDES_LSB, steps=TONE_STEPS, table=SineTable())
     # A capture that no loop explains drives fn or zeta off to a bound of the float range, so
     # overflow there is expected and caught by the acceptance below.
     with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
-        result = optimize.least_squares(_residuals, _start(frequency, amplitude, target), method="lm",
-                                        args=(frequency, amplitude, target), xtol=1e-12, ftol=1e-12)
+        result = optimize.least_squares(_residuals, _start(frequency, amplitude, target, shape), method="lm",
+                                        args=(frequency, amplitude, target, shape), xtol=1e-12, ftol=1e-12)
         fn, zeta, gain = (float(value) for value in np.exp(result.x))
         residual = float(np.linalg.norm(result.fun) / np.linalg.norm(target))
 
@@ -237,7 +288,7 @@ def fit(capture, amplitudes=AMPLITUDES_LSB, steps=TONE_STEPS, table=SineTable())
         raise MonitorFitError(f"fn {fn / 1e6:.3g} MHz and zeta {zeta:.3g} lie outside what the tones resolve")
 
     error = vector / gain
-    model = second_order_error(frequency, fn, zeta)
+    model = error_transfer(frequency, fn, zeta, shape)
     return MonitorFit(
         fn_hz=fn,
         zeta=zeta,

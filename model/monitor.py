@@ -4,11 +4,12 @@ import math
 import numpy as np
 from scipy import signal
 
-from model.fit import (AMPLITUDES_LSB, CAPTURE_CYCLES, REFERENCE_HZ, TONE_STEPS, MonitorFitError,
+from model import loop
+from model.fit import (AMPLITUDES_LSB, CAPTURE_CYCLES, FILTER_SHAPE, REFERENCE_HZ, TONE_STEPS, MonitorFitError,
                        SineTable, correlate, tone_phases)
 
 # Polynomials are in p = s / TIME_SCALE so that their coefficients stay near unity.
-TIME_SCALE = 2 * math.pi * 1e6
+TIME_SCALE = loop.TIME_SCALE
 MID_CODE = 32
 TOP_CODE = 63
 DITHER_LSB = 11.7
@@ -33,6 +34,22 @@ class ErrorTransfer:
 def second_order(fn_hz, zeta):
     wn = 2 * math.pi * fn_hz / TIME_SCALE
     return ErrorTransfer((1.0, 0.0, 0.0), (1.0, 2 * zeta * wn, wn**2))
+
+
+def third_order(fn_hz, zeta, shape=FILTER_SHAPE):
+    """E of model.fit.error_transfer, the loop of classical fn and zeta on a filter of SHAPE."""
+    wn = 2 * math.pi * fn_hz / TIME_SCALE
+    spread = shape.t3 + shape.c2 * (1 + shape.t3) + shape.c3
+    numerator = np.array([4 * zeta**2 * shape.c2 * shape.t3, 2 * zeta * spread * wn,
+                          (1 + shape.c2 + shape.c3) * wn**2, 0.0, 0.0])
+    denominator = numerator + np.array([0.0, 0.0, 0.0, 2 * zeta * wn**3, wn**4])
+    return ErrorTransfer(tuple(np.trim_zeros(numerator, "f")), tuple(np.trim_zeros(denominator, "f")))
+
+
+def from_loop(params):
+    """E of a loop of model.loop, with C2 and the third pole."""
+    _, numerator, denominator = loop.closed_loop_polynomials(params)
+    return ErrorTransfer(tuple(numerator), tuple(denominator))
 
 
 def discrete(transfer):

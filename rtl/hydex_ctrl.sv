@@ -22,7 +22,7 @@ module hydex_ctrl (
   output logic [5:0]  code,         // delay-line code, rests at 32
   output logic [4:0]  trim,         // sampler trim, 16 is zero offset, each step delays fb by about 1.5 ps
   output logic [3:0]  p,            // divider ratio less 16 (16 to 31), changes within the first half of the fb period
-  output logic        div_rst,      // restarts every divider cell together
+  output logic        div_rst,      // restarts every divider cell together, held through the start
   output logic        lock          // lock flag, gated by ref_lost directly
 );
 
@@ -86,9 +86,12 @@ module hydex_ctrl (
     .rst_n  (rst_ref_n)
   );
 
+  // presetn reaches the fb domain through en, whose enable flop it clears. Left out of the term,
+  // it can't hide the first fall of en in a simulation that starts in reset, where fb stays
+  // still under div_rst and no clock edge would resolve the synchroniser.
   hydex_sync_reset fb_reset (
     .clk    (fb),
-    .arst_n (presetn & en & fb_run),
+    .arst_n (en & fb_run),
     .rst_n  (rst_fb_n)
   );
 
@@ -157,6 +160,7 @@ module hydex_ctrl (
     .fb        (fb),
     .rst_fb_n  (rst_fb_n),
     .restart   (restart),
+    .starting  (!fb_run),
     .ref_step  (ref_step),
     .ref_lost  (ref_lost),
     .lost      (lost),

@@ -105,11 +105,24 @@ module hydex_monitor (
   assign busy = state != IDLE;
   assign mode = state != IDLE;
 
+  // DECISION
+  // q moves 0.2 to 0.4 ns after the strobe, less than the clock tree may delay ref_d here, so a
+  // rising-edge register could take the new decision. q is taken on the falling edge instead,
+  // while the sampler's latch holds it, and moved into the pipeline on the next rising edge.
+  logic sample_held;
+
+  always_ff @(negedge ref_d or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      sample_held <= 1'b0;
+    else
+      sample_held <= sample;
+  end
+
   always_ff @(posedge ref_d or negedge rst_ref_n) begin
     if (!rst_ref_n)
       decision <= 1'b0;
     else
-      decision <= sample;
+      decision <= sample_held;
   end
 
   // Balance of a null window and the step it asks for. More ones mean that fb is early,

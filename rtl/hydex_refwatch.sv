@@ -5,6 +5,7 @@ module hydex_refwatch (
   input  logic       fb,
   input  logic       rst_fb_n,
   input  logic       restart,       // loop close, reference domain
+  input  logic       starting,      // sequencer's bias and VCO start, reference domain
   output logic [1:0] ref_step,      // reference edges seen at this fb edge, fb domain
   output logic       ref_lost,      // fb domain
   output logic       lost,          // ref_lost as seen by the reference domain
@@ -88,16 +89,19 @@ module hydex_refwatch (
   end
 
   // DIVIDER RESTART
-  // Asserted on the first returning edge and released one period later, so the divider's
-  // first fb edge comes about one reference period after the release.
+  // Held from reset and through the sequencer's start, so that every cell restarts on a running
+  // tank before the first count. A CML cell can come up in a small-swing state and never leave
+  // it without a restart. Later it is asserted on the first returning reference edge and at
+  // the loop close, each time for one period, so the divider's first fb edge comes about one
+  // reference period after the release.
   logic restarted;
 
   always_ff @(posedge ref_d or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
-      div_rst   <= 1'b0;
+      div_rst   <= 1'b1;
       restarted <= 1'b0;
     end else begin
-      div_rst <= 1'b0;
+      div_rst <= starting;
       if (lost && !restarted) begin
         div_rst   <= 1'b1;
         restarted <= 1'b1;

@@ -57,10 +57,36 @@ module hydex_regs (
 
   assign pready = 1'b1;
 
+  // LEGAL SETTINGS
+  // p wraps silently outside the divider's 16 to 31, so a write that could leave that range keeps
+  // the last legal value and sets refused. A running modulator adds -3 to +4 to the integer part
+  // and the spread lowers the word by up to 0.125 (2^17 units), so the integer part must stay
+  // within 19 to 27 over the whole triangle. The tones' peaks are taken as adding, and with the
+  // dither at its top (+2991/256 LSB) and the code's rounding a sum of 19 LSB reaches code 63.
+  localparam logic [19:0] SPREAD_DEPTH = 20'h20000;
+  localparam logic [9:0]  AMPLITUDE_LIMIT = 10'd18;
+
+  function automatic logic ratio_legal(input logic [4:0] whole, input logic [19:0] fraction,
+                                       input logic spread);
+    if (!spread && fraction == 20'd0)
+      return whole >= 5'd16;
+    else if (!spread)
+      return whole >= 5'd19 && whole <= 5'd27;
+    else
+      return (whole == 5'd19 && fraction >= SPREAD_DEPTH) || (whole >= 5'd20 && whole <= 5'd27);
+  endfunction
+
+  function automatic logic amplitude_legal(input logic [23:0] amplitude);
+    return 10'(amplitude[7:0]) + 10'(amplitude[15:8]) + 10'(amplitude[23:16]) <= AMPLITUDE_LIMIT;
+  endfunction
+
   // WRITES
-  logic write;
+  logic write, ratio_ok, spread_ok, amplitude_ok;
 
   assign write = psel && penable && pwrite;
+  assign ratio_ok = ratio_legal(pwdata[24:20], pwdata[19:0], spread_en);
+  assign spread_ok = ratio_legal(ratio_int, ratio_frac, pwdata[1]);
+  assign amplitude_ok = amplitude_legal(pwdata[23:0]);
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
@@ -78,7 +104,8 @@ module hydex_regs (
       case (paddr)
         ADDR_CTRL: begin
           enable           <= pwdata[0];
-          spread_en        <= pwdata[1];
+          if (spread_ok)
+            spread_en      <= pwdata[1];
           mash_dither      <= pwdata[2];
           icp_override_en  <= pwdata[4];
           icp_override     <= pwdata[7:5];
@@ -86,13 +113,32 @@ module hydex_regs (
           band_override    <= pwdata[13:9];
         end
         ADDR_RATIO: begin
-          ratio_frac <= pwdata[19:0];
-          ratio_int  <= pwdata[24:20];
+          if (ratio_ok) begin
+            ratio_frac <= pwdata[19:0];
+            ratio_int  <= pwdata[24:20];
+          end
         end
-        ADDR_MON_AMP: mon_amp <= pwdata[23:0];
+        ADDR_MON_AMP: begin
+          if (amplitude_ok)
+            mon_amp <= pwdata[23:0];
+        end
         default: ;
       endcase
     end
+  end
+
+  // REFUSED WRITE FLAG
+  // Sticky, cleared by writing 1 to STATUS bit 19. A read leaves it, so polling can't lose it.
+  logic refused;
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn)
+      refused <= 1'b0;
+    else if (write && ((paddr == ADDR_CTRL && !spread_ok) || (paddr == ADDR_RATIO && !ratio_ok)
+                       || (paddr == ADDR_MON_AMP && !amplitude_ok)))
+      refused <= 1'b1;
+    else if (write && paddr == ADDR_STATUS && pwdata[19])
+      refused <= 1'b0;
   end
 
   // MONITOR START
@@ -131,7 +177,7 @@ module hydex_regs (
                                   icp_override_en, 1'b0, mash_dither, spread_en, enable};
       ADDR_RATIO:   read_value = {7'd0, ratio_int, ratio_frac};
       ADDR_MON_AMP: read_value = {8'd0, mon_amp};
-      ADDR_STATUS:  read_value = {13'd0, status};
+      ADDR_STATUS:  read_value = {12'd0, refused, status};
       ADDR_MON_I0:  read_value = mon_i0;
       ADDR_MON_Q0:  read_value = mon_q0;
       ADDR_MON_I1:  read_value = mon_i1;

@@ -22,6 +22,8 @@ OFFSET = round(3.3 * UNIT)         # the null stops at trim 21, 0.45 LSB past th
 OFFSET_TRIM = 21
 CAPTURE_LIMIT = 135_000            # reference edges from reset, capture and pipeline included
 NULL_LIMIT = 3_200                 # 6 us wait and the longest null of 16 windows
+CLK_Q_PS = 366                     # the sampler's latest answer, near balance
+INSERTION_PS = 400                 # clock tree to the monitor, later than that answer
 STATUS = ("edges", "done", "rail", "busy", "trim", "code") + fit.REGISTERS
 
 
@@ -84,11 +86,12 @@ def image(tmp_path_factory):
     return path
 
 
-def simulate(image, folder, offset, limit):
+def simulate(image, folder, offset, limit, clk_q_ps=CLK_Q_PS, insertion_ps=INSERTION_PS):
     log = folder / f"decisions_{offset}.txt"
     amplitude = sum(value << (8 * tone) for tone, value in enumerate(fit.AMPLITUDES_LSB))
     arguments = ["vvp", "-n", str(image), f"+offset={offset}", f"+trim_step={TRIM_STEP}", f"+kp={KP_SHIFT}",
-                 f"+ki={KI_SHIFT}", f"+amplitude={amplitude}", f"+limit={limit}", f"+log={log}"]
+                 f"+ki={KI_SHIFT}", f"+amplitude={amplitude}", f"+limit={limit}", f"+log={log}",
+                 f"+clk_q_ps={clk_q_ps}", f"+insertion_ps={insertion_ps}"]
     ran = subprocess.run(arguments, capture_output=True, text=True)
     if ran.returncode:
         pytest.fail(f"vvp exited with {ran.returncode}:\n{ran.stdout}\n{ran.stderr}")
@@ -182,7 +185,8 @@ def test_stream_tells_apart_slips_swaps_signs_and_tones(expected):
 
 
 def test_logic_capture_fits_the_testbench_loop(capture_run):
-    result = fit.fit(capture_run.capture())
+    # The testbench's loop has neither C2 nor a third pole
+    result = fit.fit(capture_run.capture(), shape=fit.SECOND_ORDER)
     wn_t = 2.0 ** (-KI_SHIFT / 2)
     assert result.fn_hz == pytest.approx(wn_t * fit.REFERENCE_HZ / (2 * np.pi), rel=0.05)
     assert result.zeta == pytest.approx(2.0 ** -KP_SHIFT / (2 * wn_t), rel=0.15)

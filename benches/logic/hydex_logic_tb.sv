@@ -3,11 +3,12 @@
 module hydex_logic_tb;
 
   // REGISTER MAP
-  localparam logic [7:0] CTRL = 8'h00, STATUS = 8'h0C, MON_I0 = 8'h10, MON_Q0 = 8'h14;
+  localparam logic [7:0] CTRL = 8'h00, RATIO = 8'h04, MON_AMP = 8'h08, STATUS = 8'h0C;
+  localparam logic [7:0] MON_I0 = 8'h10, MON_Q0 = 8'h14;
   localparam int ENABLE = 0, SPREAD_EN = 1, MASH_DITHER = 2, MONITOR_START = 3;
   localparam int BAND_OVERRIDE_EN = 8, BAND_FIELD = 9;
   localparam int ST_LOCK = 0, ST_LOCK_LOST = 1, ST_REF_LOST = 2, ST_CAL_FAIL = 3;
-  localparam int ST_MONITOR_DONE = 4, ST_MONITOR_RAIL = 5;
+  localparam int ST_MONITOR_DONE = 4, ST_MONITOR_RAIL = 5, ST_REFUSED = 19;
 
   // LIMITS
   localparam real REF_NS = 8.0;
@@ -21,8 +22,71 @@ module hydex_logic_tb;
   localparam real TRIANGLE_US = 32.0;
   localparam int  CAPTURE_CYCLES = 128000;
   localparam real STATUS_WAIT_NS = 500.0;    // STATUS crosses to pclk through synchronisers
+  localparam real START_US = 2.0;            // bias and VCO start, div_rst held
+  localparam real SETTLE_US = 0.45;          // divider running before the first count
+  localparam real FIRST_FB_NS = 16.0;        // first fb edge after the release, two reference periods
 
-  `include "hydex_closed_loop.svh"
+  // CLOSED LOOP
+  // The logic's ref_d arrives through a clock tree later than the sampler's strobe. The
+  // insertion is longer than the sampler's clock-to-q, so a decision register on the rising
+  // edge would take the new decision.
+  localparam real CLOCK_INSERTION_NS = 0.4;
+
+  logic        refin = 0, pclk = 0, presetn = 0;
+  logic        psel = 0, penable = 0, pwrite = 0;
+  logic [7:0]  paddr = 0;
+  logic [31:0] pwdata = 0, prdata;
+  logic        pready;
+  logic        ref_d, ref_logic = 0, fb, wide, sample;
+  logic        en, hold, preset, div_rst, lock;
+  logic [4:0]  band, trim;
+  logic [2:0]  icp;
+  logic [1:0]  tap;
+  logic [5:0]  code;
+  logic [3:0]  p;
+  real         vctrl;
+
+  always @(ref_d) ref_logic <= #(CLOCK_INSERTION_NS) ref_d;
+
+  hydex_ctrl ctrl (
+    .ref_d(ref_logic), .fb(fb), .pclk(pclk), .presetn(presetn),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready),
+    .wide(wide), .sample(sample),
+    .en(en), .band(band), .icp(icp), .hold(hold), .preset(preset), .tap(tap),
+    .code(code), .trim(trim), .p(p), .div_rst(div_rst), .lock(lock)
+  );
+
+  hydex_pll_model pll (
+    .refin(refin), .en(en), .band(band), .icp(icp), .hold(hold), .preset(preset), .tap(tap),
+    .code(code), .trim(trim), .p(p), .div_rst(div_rst),
+    .ref_d(ref_d), .fb(fb), .wide(wide), .sample(sample), .vctrl(vctrl)
+  );
+
+  // APB
+  initial begin
+    #3.3;
+    forever #(PCLK_NS / 2.0) pclk = ~pclk;
+  end
+
+  task automatic apb_write(logic [7:0] address, logic [31:0] data);
+    @(posedge pclk);
+    psel <= 1; pwrite <= 1; paddr <= address; pwdata <= data; penable <= 0;
+    @(posedge pclk);
+    penable <= 1;
+    do @(posedge pclk); while (!pready);
+    psel <= 0; penable <= 0; pwrite <= 0;
+  endtask
+
+  task automatic apb_read(logic [7:0] address, output logic [31:0] data);
+    @(posedge pclk);
+    psel <= 1; pwrite <= 0; paddr <= address; penable <= 0;
+    @(posedge pclk);
+    penable <= 1;
+    do @(posedge pclk); while (!pready);
+    data = prdata;
+    psel <= 0; penable <= 0;
+  endtask
 
   // REFERENCE
   // ref_running low stops refin low, skip drops that many rising edges.
@@ -90,9 +154,43 @@ module hydex_logic_tb;
          (newer - older) * (newer - older) <= DRIFT_PS * DRIFT_PS;
   endtask
 
-  // CYCLES SINCE THE LAST WIDE FLAG
-  int clean_cycles = 0;
-  always @(posedge ref_d) clean_cycles = wide ? 0 : clean_cycles + 1;
+  // REFERENCE CYCLES
+  // Cycles since the last wide flag, wide cycles and reference edges, and the monitor's decision
+  // register. At each strobe sample still holds the answer to the one before, because q moves
+  // clk_q later, and the logic's edge after that strobe must have taken exactly that answer.
+  // Its next edge comes a clock insertion after this one, so it is checked here.
+  int     clean_cycles = 0, wide_count = 0, ref_edges = 0;
+  bit     q_last = 0;
+  longint decisions_seen = 0, decisions_wrong = 0;
+
+  always @(posedge ref_d) begin
+    clean_cycles = wide ? 0 : clean_cycles + 1;
+    if (wide) wide_count++;
+    ref_edges++;
+    if (ctrl.monitor.busy) begin
+      decisions_seen++;
+      if (ctrl.monitor.decision !== q_last) decisions_wrong++;
+    end
+    q_last = sample;
+  end
+
+  // DIVIDER RESTART AT START-UP
+  // First en rise, first div_rst release and first fb edge after it, and the opening of the
+  // first search count, each after start_up clears them.
+  real t_en_rise = -1.0, t_div_release = -1.0, t_first_fb = -1.0, t_first_count = -1.0;
+  int  fb_held = 0, edge_en_rise = 0, edge_div_release = 0;
+
+  always @(posedge en) if (t_en_rise < 0.0) begin
+    t_en_rise = $realtime;
+    edge_en_rise = ref_edges;
+  end
+
+  always @(negedge div_rst) if (t_div_release < 0.0) begin
+    t_div_release = $realtime;
+    edge_div_release = ref_edges;
+  end
+
+  always @(posedge ctrl.search.counting) if (t_first_count < 0.0) t_first_count = $realtime;
 
   // FB COUNT AND RATIO HISTORY
   longint fb_count = 0, mark_at = -1;
@@ -101,6 +199,8 @@ module hydex_logic_tb;
     fb_count++;
     ratio_sum += 16 + p;
     if (fb_count == mark_at) mark_sum = ratio_sum;
+    if (t_div_release < 0.0) fb_held++;
+    else if (t_first_fb < 0.0) t_first_fb = $realtime;
   end
 
   // CYCLE SLIPS
@@ -177,17 +277,26 @@ module hydex_logic_tb;
   task automatic start_up(output bit locked, input logic [31:0] control = (1 << ENABLE) | (1 << MASH_DITHER));
     real t_enable, t_end;
     logic [31:0] status;
+    logic reset_at_enable;
 
     presetn = 0;
     #100;
     presetn = 1;
     assertions_on = 1;
     #200;
+    t_en_rise = -1.0;
+    t_div_release = -1.0;
+    t_first_fb = -1.0;
+    t_first_count = -1.0;
+    fb_held = 0;
     apb_write(CTRL, control);
     t_enable = $realtime;
+    ref_edges = 0;
+    reset_at_enable = div_rst;
     t_end = t_enable + 1.5e3 * LOCK_LIMIT_US;
     while (!lock && $realtime < t_end) #10;
     locked = lock;
+    startup_restart(reset_at_enable);
     lock_us = ($realtime - t_enable) * 1.0e-3;
     check(lock && lock_us <= LOCK_LIMIT_US, $sformatf("lock %0.2f us after enable (limit %0.0f)", lock_us, LOCK_LIMIT_US));
     if (!lock) begin
@@ -205,6 +314,22 @@ module hydex_logic_tb;
     check(status[10:6] == band && status[13:11] == icp,
           $sformatf("STATUS band %0d and icp %0d match the outputs %0d and %0d", status[10:6], status[13:11], band, icp));
     $display("INFO lock_us %0.3f band %0d icp %0d vctrl %0.4f", lock_us, band, icp, vctrl);
+  endtask
+
+  // div_rst from enable through the start, released on a running tank before the first count
+  task automatic startup_restart(logic reset_at_enable);
+    real held_us, lead_us;
+    held_us = (t_div_release - t_en_rise) * 1.0e-3;
+    lead_us = (t_first_count - t_div_release) * 1.0e-3;
+    check(reset_at_enable === 1'b1 && t_en_rise > 0.0 && t_div_release > t_en_rise && held_us > START_US - 0.5e-3 * REF_NS,
+          $sformatf("div_rst %b at enable and held %0.3f us after en rose (at least %0.1f)", reset_at_enable, held_us, START_US));
+    check(t_first_count > 0.0 && lead_us >= SETTLE_US,
+          $sformatf("div_rst released %0.3f us before the first search count (at least %0.2f)", lead_us, SETTLE_US));
+    check(fb_held == 0 && t_first_fb > 0.0 && t_first_fb - t_div_release <= FIRST_FB_NS,
+          $sformatf("fb still while held (%0d edges), first edge %0.2f ns after the release (limit %0.0f)",
+                    fb_held, t_first_fb - t_div_release, FIRST_FB_NS));
+    $display("INFO en rose after ref_d edge %0d from enable, div_rst fell after edge %0d, %0.1f ns later; first fb %0.2f ns after, first count %0.1f cycles after",
+             edge_en_rise, edge_div_release, t_div_release - t_en_rise, t_first_fb - t_div_release, (t_first_count - t_div_release) / REF_NS);
   endtask
 
   // Lock must then stay up with the codes still
@@ -547,6 +672,9 @@ module hydex_logic_tb;
     apb_read(MON_I0, mon_i);
     apb_read(MON_Q0, mon_q);
     check(mon_i != 0 || mon_q != 0, $sformatf("tone 0 accumulators hold a result (I %0d, Q %0d)", $signed(mon_i), $signed(mon_q)));
+    check(decisions_seen > CAPTURE_CYCLES && decisions_wrong == 0,
+          $sformatf("decision register held the previous strobe's answer with %0.1f ns of clock insertion (%0d wrong of %0d)",
+                    CLOCK_INSERTION_NS, decisions_wrong, decisions_seen));
   endtask
 
   // Monitor with a sampler offset beyond the trim's reach: the capture is refused and flagged
@@ -634,6 +762,120 @@ module hydex_logic_tb;
     check(lost_seen, "lock_lost set after a slip");
   endtask
 
+  // REFUSED WRITES
+  // A RATIO, CTRL or MON_AMP write that could wrap the divider or clip the code is refused and
+  // flagged, and the loop must not see it
+  int p_low = 99, p_high = -1;
+
+  always @(p) begin
+    if (int'(p) < p_low) p_low = p;
+    if (int'(p) > p_high) p_high = p;
+  end
+
+  function automatic logic [31:0] ratio_word(real ratio);
+    return 32'($rtoi(ratio * 1048576.0 + 0.5));
+  endfunction
+
+  task automatic write_refused(logic [7:0] address, logic [31:0] data, logic [31:0] kept, bit in_lock, string what);
+    logic [31:0] status, status_again, readback;
+    logic [60:0] settings_then;
+    logic [4:0]  ratio_int_then;
+    logic [19:0] ratio_frac_then;
+    logic        spread_then;
+    int          slips_then, wide_then;
+    bit          dropped;
+    real         t_end;
+
+    settings_then = ctrl.settings;
+    ratio_int_then = ctrl.fb_ratio_int;
+    ratio_frac_then = ctrl.fb_ratio_frac;
+    spread_then = ctrl.fb_spread_on;
+    slips_then = slips;
+    wide_then = wide_count;
+    p_low = p;
+    p_high = p;
+    dropped = !lock;
+    apb_write(address, data);
+    t_end = $realtime + 1000.0;
+    while ($realtime < t_end) begin
+      #10;
+      if (!lock) dropped = 1;
+    end
+    apb_read(STATUS, status);
+    apb_read(STATUS, status_again);
+    apb_read(address, readback);
+    check(status[ST_REFUSED] && status_again[ST_REFUSED] && readback == kept && ctrl.settings == settings_then,
+          $sformatf("%s refused: flag %0b after two reads, read back 0x%08h (kept 0x%08h), settings kept %0b",
+                    what, status_again[ST_REFUSED], readback, kept, ctrl.settings == settings_then));
+    if (in_lock) begin
+      check(!dropped && slips == slips_then && wide_count == wide_then,
+            $sformatf("%s: lock dropped %0b, %0d slips and %0d wide cycles", what, dropped, slips - slips_then, wide_count - wide_then));
+      check(ctrl.fb_ratio_int == ratio_int_then && ctrl.fb_ratio_frac == ratio_frac_then && ctrl.fb_spread_on == spread_then &&
+            (spread_then ? p_low >= 5 && p_high <= 13 : p_low == p_high),
+            $sformatf("%s: modulator word %0d + %0d/2^20 kept, divider ratio %0d to %0d", what, ctrl.fb_ratio_int,
+                      ctrl.fb_ratio_frac, 16 + p_low, 16 + p_high));
+    end
+    apb_write(STATUS, 32'(1) << ST_REFUSED);
+    apb_read(STATUS, status);
+    check(!status[ST_REFUSED], $sformatf("flag cleared by writing 1 to STATUS bit %0d", ST_REFUSED));
+  endtask
+
+  // A legal write is taken as written and reaches the reference domain
+  task automatic write_accepted(logic [7:0] address, logic [31:0] data, string what);
+    logic [31:0] status, readback;
+    real t_end;
+    bit arrived;
+
+    apb_write(address, data);
+    apb_read(STATUS, status);
+    apb_read(address, readback);
+    t_end = $realtime + 1000.0;
+    arrived = 0;
+    while (!arrived && $realtime < t_end) begin
+      #10;
+      case (address)
+        RATIO:   arrived = {ctrl.ref_ratio_int, ctrl.ref_ratio_frac} == data[24:0];
+        MON_AMP: arrived = ctrl.ref_mon_amp == data[23:0];
+        default: arrived = ctrl.ref_spread_en == data[SPREAD_EN];
+      endcase
+    end
+    check(!status[ST_REFUSED] && readback == data && arrived,
+          $sformatf("%s taken: flag %0b, read back 0x%08h, in the reference domain %0b", what, status[ST_REFUSED], readback, arrived));
+  endtask
+
+  task automatic case_registers();
+    localparam logic [31:0] SPREAD_OFF = (1 << ENABLE) | (1 << MASH_DITHER);
+    localparam logic [31:0] SPREAD_ON = SPREAD_OFF | (1 << SPREAD_EN);
+    real refused_off[3] = '{0.0, 15.0, 18.99};
+    real refused_on[6] = '{0.0, 15.0, 18.99, 19.0, 28.0, 31.0};
+    real taken_off[4] = '{19.0, 27.99, 28.0, 31.0};
+    bit locked;
+
+    start_up(locked);
+    if (!locked) return;
+
+    // Modulator bypassed at 25
+    foreach (refused_off[k])
+      write_refused(RATIO, ratio_word(refused_off[k]), ratio_word(25.0), 1,
+                    $sformatf("RATIO %0.2f with spread off", refused_off[k]));
+
+    // Spread on at 25
+    write_accepted(CTRL, SPREAD_ON, "CTRL spread on at ratio 25");
+    #2000;
+    foreach (refused_on[k])
+      write_refused(RATIO, ratio_word(refused_on[k]), ratio_word(25.0), 1,
+                    $sformatf("RATIO %0.2f with spread on", refused_on[k]));
+    write_accepted(MON_AMP, {8'd0, 8'd2, 8'd3, 8'd13}, "MON_AMP 13, 3, 2 (sum 18)");
+    write_refused(MON_AMP, {8'd0, 8'd2, 8'd3, 8'd14}, {8'd0, 8'd2, 8'd3, 8'd13}, 1, "MON_AMP 14, 3, 2 (sum 19)");
+
+    // Legal words away from 25, which the locked band can't follow
+    write_accepted(RATIO, ratio_word(27.99), "RATIO 27.99 with spread on");
+    write_accepted(CTRL, SPREAD_OFF, "CTRL spread off at ratio 27.99");
+    foreach (taken_off[k])
+      write_accepted(RATIO, ratio_word(taken_off[k]), $sformatf("RATIO %0.2f with spread off", taken_off[k]));
+    write_refused(CTRL, SPREAD_ON, SPREAD_OFF, 0, "CTRL spread on at ratio 31");
+  endtask
+
   // RUN
   initial begin
     if (!$value$plusargs("case=%s", case_name)) begin
@@ -661,6 +903,7 @@ module hydex_logic_tb;
     else if (case_name == "monitor_rail") case_monitor_rail();
     else if (case_name == "railed") case_railed();
     else if (case_name == "railed_trough") case_railed_trough();
+    else if (case_name == "registers") case_registers();
     else begin
       $display("TB ERROR: unknown case %s", case_name);
       $finish;

@@ -29,6 +29,7 @@ CASES = [
     ("monitor_rail", "logic_offset_rail", "monitor_rail", []),
     ("railed", "logic_railed", "railed", ["+forced_band=14"]),
     ("railed_trough", "logic_railed_trough", "railed_trough", ["+forced_band=18"]),
+    ("registers", "logic_tt", "registers", []),
 ]
 
 RESULT = re.compile(r"^RESULT case (\S+) checks (\d+) failed (\d+)$", re.M)

@@ -43,6 +43,10 @@ presetn resets everything asynchronously. CTRL.enable gates the other two domain
   on the second ref_d edge). Status held in it (lock_lost, cal_fail, band, icp, trim and the
   monitor's results) therefore clears on disable.
 - The fb domain is held in reset until the VCO has had its 2 µs start, and whenever en is low.
+  presetn reaches it through en only, because a reset held from time zero would otherwise mask
+  the first fall of en in simulation, and fb stays still under div_rst.
+- div_rst is asserted with the ref_d domain's reset (presetn or CTRL.enable low) and held
+  through the start, so every divider cell restarts on a running tank before the first count.
 
 Every flip-flop has an asynchronous reset, so every output is known from reset on.
 
@@ -73,8 +77,11 @@ hold, lock                   fb, outputs     ref_lost acts directly: hold = sequ
 In lock fb rises within about 1.3 ns of the rising edge of ref_d, so the lock detector takes
 the fb count on the falling edge, half a period away, and reads exactly one edge a cycle.
 
-wide is launched inside hydex_pfd from ref delayed by about 0.85 ns, and sample is held by the
-sampler from one strobe to the next, so both are registered on ref_d as synchronous inputs.
+wide is launched inside hydex_pfd from ref delayed by about 0.85 ns, and registered on ref_d as a
+synchronous input. The sampler's q moves 0.2 to 0.4 ns after the ref_d edge that strobes it,
+which a clock tree into the logic can exceed, so the monitor takes q on the falling edge of
+ref_d, while the sampler's latch holds it, and moves it into its pipeline on the next rising
+edge.
 
 Start-up sequence
 -----------------
@@ -82,8 +89,8 @@ Start-up sequence
 ========================  ===================================  ============  ===========
 Step                      Outputs                              Cycles        Time (µs)
 ========================  ===================================  ============  ===========
-Start                     en, preset at tap 00, hold, p = 0    250           2.0
-Preset settle             same, fb domain released             63            0.5
+Start                     en, preset at tap 00, hold, div_rst  250           2.0
+Preset settle             div_rst low, fb domain released      63            0.5
 Band search, 5 bits       trial band, count 128                5 x 143       5.7
 Nearer band               own band, neighbour, count 512 each  2 x 526       8.4
 Gain step                 tap 01, then tap 10, 63 + 512 each   2 x 581       9.3
@@ -97,6 +104,16 @@ A count takes its window plus about six cycles for the crossings and the opening
 each band change is followed by 8 cycles before the count. The limit is 40 µs from enable to
 the lock flag, which rises about 33.5 µs after enable when no wide pulse or slip restarts the
 count of clean cycles.
+
+The divider is held in restart through the start. Counted in rising edges of ref_d after the
+pclk edge that writes CTRL.enable = 1, rst_ref_n is released on the second, en rises on the
+third and div_rst falls on the 253rd, so div_rst falls 250 reference cycles (2.0 µs) after en
+and one cycle after the sequencer leaves the start. It is high before enable from presetn or
+from CTRL.enable = 0, which assert it asynchronously. The first fb edge follows the release by
+16 VCO periods and the divider's latency (5.7 ns in the typical model), and the first count
+opens about 80 cycles later, so the divider runs through the whole preset settle before it is
+counted. A transistor bench of bias, VCO and divider that starts from en must apply div_rst
+the same way, high at en and falling 2.0 µs after it.
 
 The loop is closed by a divider restart (div_rst for one ref_d cycle) at the moment preset and
 hold are released, so the first fb edge follows a reference edge by about one period and the
@@ -203,8 +220,12 @@ after the register. A random comparison against the previous form (2,000,000 fb 
 clears, bypass, dither and ratio changes) gave no difference in p, and the co-simulation tests
 pass unchanged.
 
-p[3:0] is the modulator's ratio less 16. Its fifth bit is 0 for ratios 16 to 31, so the
-integer part of RATIO must stay within 20 to 27 with the modulator's swing of -3 to +4.
+p[3:0] is the modulator's ratio less 16, and a ratio outside 16 to 31 would wrap it silently.
+The registers therefore refuse a RATIO word, or a CTRL write that turns the spread on, whose
+divider values could leave that range (see Registers). A running modulator adds -3 to +4 to
+the integer part, and the spread lowers the word by up to 0.125, so the check takes the
+integer part over the whole triangle. With the spread off at an integer ratio the modulator is
+bypassed and the ratio alone counts.
 
 Monitor
 -------
@@ -220,12 +241,14 @@ CTRL.monitor_start is taken only while the loop is locked, with spread on or off
 #. The capture runs 128,000 cycles. Each tone has a phase counter from 0 to 499 that steps 1,
    2 and 6 a cycle (0.25, 0.5 and 1.5 MHz). A quarter-wave table of sin(2π k/500) scaled by
    256 gives every value. The code is
-   ``32 + floor(A0 s0 + A1 s1 + A2 s2 + dither + 1/2)``, clipped to 0 to 63, with A from
-   MON_AMP in LSB and the dither uniform over ±2995/256 (±11.7 LSB) from a 31-bit LFSR.
+   ``32 + floor(A0 s0 + A1 s1 + A2 s2 + dither + 1/2)``, with A from MON_AMP in LSB and the
+   dither uniform over -2995/256 to +2991/256 (±11.7 LSB) from a 31-bit LFSR. The code is
+   clipped to 0 to 63, which the MON_AMP check keeps it from reaching.
 #. A decision counts +1 when fb rose first and -1 otherwise. It is correlated with 256 cos and
    256 sin of the phase of the tone that set the code which it answers. A phase reaches the
    code register four edges later (table, products, sum, code), the code moves the next ref_d
-   edge, and the decision on that edge is registered one edge after it. The correlators
+   edge, and the sampler's answer to that edge is taken on the falling edge after it and
+   registered on the next rising edge. The correlators
    therefore run their own phase counters five cycles behind the drive's.
 #. monitor_done is set, code returns to 32, and the ratio word returns to RATIO with the
    spread as set. The modulator restarts from a cleared state.
@@ -261,7 +284,8 @@ tap[1:0]       out     00 vdd/2, 01 vdd/2 + 0.25 V, 10 vdd/2 - 0.25 V
 code[5:0]      out     delay-line code, 32 at rest
 trim[4:0]      out     sampler trim, 16 at rest, each step delays fb by about 1.5 ps
 p[3:0]         out     divider ratio less 16, registered on fb
-div_rst        out     restarts every divider cell, one ref_d cycle
+div_rst        out     restarts every divider cell: from reset to 250 cycles after en rises,
+                       then one ref_d cycle at the loop close and at a returning reference
 lock           out     lock flag, low while ref_lost is set
 =============  ======  ==========================================================================
 
@@ -278,11 +302,16 @@ Address  Name          Access  Fields                                           
                                icp_override_en [4], icp [7:5],
                                band_override_en [8], band [13:9]
 0x04     RATIO         RW      fraction [19:0] in 2^-20, integer [24:20]             0x0190_0000
+                               Legal with spread on from 19.125 to 28 - 2^-20.
+                               With spread off from 19 to 28 - 2^-20, or any
+                               integer from 16 to 31 at fraction 0.
 0x08     MON_AMP       RW      tone 0 [7:0], tone 1 [15:8], tone 2 [23:16],          0x0002_0307
-                               in delay-line LSB
+                               in delay-line LSB. Legal while the sum of the
+                               three is at most 18.
 0x0C     STATUS        RO      lock [0], lock_lost [1], ref_lost [2],                0x0004_1C00
                                cal_fail [3], monitor_done [4], monitor_rail [5],
-                               band [10:6], icp [13:11], trim [18:14]
+                               band [10:6], icp [13:11], trim [18:14],
+                               refused [19] (sticky, write 1 to clear)
 0x10     MON_I0        RO      256 Σ d cos, tone 0, signed                           0
 0x14     MON_Q0        RO      256 Σ d sin, tone 0, signed                           0
 0x18     MON_I1        RO      tone 1                                                0
@@ -294,6 +323,19 @@ Address  Name          Access  Fields                                           
 The CTRL reset value holds spread_en = 1, mash_dither = 1, icp = 3 and band = 16 with
 everything disabled. STATUS reads 0 for the first two pclk cycles after presetn and then
 0x0004_1C00 (band 16, icp 3, trim 16) until calibration sets its fields.
+
+A write outside the legal set is refused. The register keeps its last legal value, and
+STATUS.refused is set and stays set through reads until 1 is written to STATUS bit 19 (or
+presetn). A CTRL write that would turn the spread on with RATIO outside the spread's set keeps
+spread_en at 0 and takes the other fields.
+
+- The RATIO sets keep every divider value within 16 to 31. The running modulator adds -3 to +4
+  to the integer part and the spread lowers the word by up to 0.125, so 19 with the spread on
+  would reach 18.875 and a divider value of 15.
+- The MON_AMP set keeps the code within 1 to 62, because a code at 0 or 63 can't be told from a
+  clipped one. With the dither at its top (+2991/256 LSB) and the code's rounding, a sum of 18
+  reaches code 62 and 19 would reach 63. The three peaks are taken as adding, which is exact
+  for one tone and conservative for several.
 
 Programming sequence
 --------------------
@@ -317,7 +359,8 @@ Stop: write CTRL with enable = 0. The analog enables drop at once, and results h
 ref_d domain clear, so the monitor's results must be read first.
 
 Software may write RATIO while locked. The new word reaches fb through the crossing and the
-modulator restarts cleared. A loss of lock sets STATUS.lock_lost, which stays set until the
+modulator restarts cleared. A refused word never leaves the registers, so the loop does not see
+it. A loss of lock sets STATUS.lock_lost, which stays set until the
 next disable, and the logic recalibrates by itself.
 
 Verification
@@ -330,14 +373,38 @@ any 1.7 ns check from 1 ns after reset is applied. It printed ``unknown_outputs 
 of CPU (Icarus 13.0). The bench writes its build and logs under $SIGNOFF_DIR when set.
 
 Synthesis with ``yosys -p "read_slang rtl/*.sv --top hydex_ctrl; synth -top hydex_ctrl; stat"``
-gives 11,107 generic cells with 1,170 flip-flops and no latch. ``verilator --lint-only -Wall``
+gives 11,189 generic cells with 1,172 flip-flops and no latch. ``verilator --lint-only -Wall``
 on the top is clean with four waivers, each with its reason beside it: the unused handshake
 flags of the settings crossing, p's fifth bit, the dropped fraction of the dither product, and
 the APB data bits that belong to no field.
 
-The logic bench (``python3 benches/logic/run.py``, closed around the real-number models) ran its
-15 cases on this RTL with no failed check in about 140 s of CPU. Lock rose 33.6 µs after enable in
-every start-up case, and relock took 3.6 µs after a 2 µs outage.
+The logic bench (``python3 benches/logic/run.py``, closed around the real-number models) runs
+16 cases. The logic's ref_d reaches it 0.4 ns after the sampler's strobe, which is later than the
+model sampler's clock-to-q of 0.2 ns, as a clock tree would place it. Beyond the sequence checks:
+
+- Every case that starts through start_up checks that div_rst is high at enable and for at
+  least 2.0 µs after en, that it falls at least 0.45 µs before the first search count opens,
+  that fb stays still while it is high, and that the first fb edge follows the release within
+  16 ns.
+- The monitor case checks at every strobe of the capture that the monitor's decision register
+  holds the sampler's answer to the strobe before.
+- The registers case locks at ratio 25 and writes RATIO at 0, 15 and 18.99 with the spread off,
+  then at 0, 15, 18.99, 19, 28 and 31 with the spread on, and MON_AMP at 13, 3, 2 and 14, 3, 2.
+  Each refused write must set STATUS.refused through two reads, read back the old value,
+  leave the settings in the reference domain and the modulator's word unchanged, keep the
+  divider ratio (fixed with the spread off, within 21 to 29 with it on) and raise no slip, no
+  wide cycle and no loss of lock over 1 µs, and the flag must clear when 1 is written to it.
+  The legal writes then follow (27.99 with the spread on, and 19, 27.99, 28 and 31 with it off).
+  The locked band can't follow these words and lock may drop, so each is checked for a clear
+  flag, its read-back and its arrival in the reference domain within 1 µs. Last, CTRL with the
+  spread on at ratio 31 must be refused with spread_en kept at 0.
+
+It ran with no failed check in 93.8 s of CPU on a loaded machine, where the same bench before
+these checks took 97.9 s side by side. Lock rose 33.6 µs after enable in every start-up case,
+and relock took 3.6 µs after a 2 µs outage. Run on the RTL from before the start-up restart,
+the falling-edge decision register and the refusals, the same testbench failed 26 checks of the
+registers case (the three div_rst checks among them) and 4 of the monitor case, where the
+decision check found 60,418 of 129,030 decisions taken from the new strobe.
 
 The behaviour was also checked in directed Icarus simulations that are not kept in the project:
 

@@ -114,8 +114,8 @@ model/monitor.py makes decision streams for the tests from a known loop:
 - The sampler has an offset, an aperture within which it resolves at random, and Gaussian
   decision noise.
 - A 64-entry delay table (for example from the delay-line testbench) can replace the ideal line.
-- The logic clips the code at 0 and 63. The model refuses such a drive instead, because a
-  clipped capture is no longer linear.
+- The logic refuses a MON_AMP write whose tones with the dither could reach code 0 or 63. The
+  model refuses a drive beyond 0 to 63, because a clipped capture is no longer linear.
 
 Results
 -------
@@ -181,8 +181,12 @@ The whole test file runs in about 6 s and has no listed miss.
 tests/test_monitor_rtl.py runs rtl/hydex_monitor.sv in Icarus against an integer loop and
 checks that its accumulators equal ``correlate`` exactly over a whole 128,000-cycle capture,
 cycle alignment and the logic's own LFSR dither included, and that the rail flag is set at both
-rails. A one-cycle slip moves abs(H) at 1.5 MHz by more than 1.4 dB there while the fit's
-residual stays under 4%, so only that exact check can catch it.
+rails. The testbench's sampler answers 366 ps after its strobe and the monitor's clock arrives
+400 ps after it, as behind a clock tree. The monitor therefore takes the decision on the falling
+edge of its clock, while the sampler's latch holds it. With the decision registered on the
+rising edge, as before, the exact check fails. A one-cycle slip moves abs(H) at 1.5 MHz by
+more than 1.4 dB there while the fit's residual stays under 4%, so only that exact check can
+catch it.
 
 Not done
 --------

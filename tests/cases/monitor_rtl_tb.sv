@@ -6,12 +6,13 @@ module monitor_rtl_tb;
   // Phases are in 2^-16 delay-line LSB. The loop is type 2 with gains 2^-kp and 2^-ki.
   longint offset, trim_step;
   int     kp_shift, ki_shift, limit;
+  int     clk_q_ps, insertion_ps;    // sampler's clock-to-q, clock tree to the monitor
   int     amplitude_word;
   int     log_file;
   string  log_path;
 
   // SIGNALS
-  logic               ref_d = 0, rst_ref_n = 0, start = 0;
+  logic               ref_d = 0, ref_logic = 0, rst_ref_n = 0, start = 0;
   logic               sample = 0;
   logic               mode, busy, done, rail;
   logic [5:0]         code;
@@ -19,18 +20,20 @@ module monitor_rtl_tb;
   logic signed [31:0] i0, q0, i1, q1, i2, q2;
 
   hydex_monitor dut (
-    .ref_d(ref_d), .rst_ref_n(rst_ref_n), .start(start), .abort(1'b0), .fb_settled(1'b1),
+    .ref_d(ref_logic), .rst_ref_n(rst_ref_n), .start(start), .abort(1'b0), .fb_settled(1'b1),
     .sample(sample), .amplitude(amplitude_word[23:0]), .mode(mode), .busy(busy), .done(done),
     .rail(rail), .code(code), .trim(trim),
     .i0(i0), .q0(q0), .i1(i1), .q1(q1), .i2(i2), .q2(q2)
   );
 
   always #4 ref_d = ~ref_d;
+  always @(ref_d) ref_logic <= #(insertion_ps * 1.0e-3) ref_d;
 
   // LOOP AND SAMPLER
-  // The code held before an edge delays that edge of ref_d, and the sampler's answer reaches
-  // the monitor 1 ns after the edge, so the monitor registers it on the next one. fb follows
-  // ref_d through the loop, and the trim delays fb in the sampler's branch only.
+  // The code held before an edge delays that edge of ref_d, and the sampler's answer moves
+  // clk_q after it. The monitor's clock comes later than the strobe by the insertion, which may
+  // exceed clk_q. fb follows ref_d through the loop, and the trim delays fb in the sampler's
+  // branch only.
   longint ref_delay, fb_delay, integral, error, seen;
   int     edges = 0;
 
@@ -39,7 +42,7 @@ module monitor_rtl_tb;
       ref_delay = (longint'(code) - 32) <<< 16;
       error = ref_delay - fb_delay;
       seen = error + offset - trim_step * (longint'(trim) - 16);
-      sample <= #1 seen > 0;
+      sample <= #(clk_q_ps * 1.0e-3) seen > 0;
       if (log_file != 0)
         $fdisplay(log_file, "%0d %0d", code, seen > 0);
 
@@ -53,7 +56,8 @@ module monitor_rtl_tb;
   initial begin
     if (!$value$plusargs("offset=%d", offset) || !$value$plusargs("trim_step=%d", trim_step) ||
         !$value$plusargs("kp=%d", kp_shift) || !$value$plusargs("ki=%d", ki_shift) ||
-        !$value$plusargs("amplitude=%d", amplitude_word) || !$value$plusargs("limit=%d", limit)) begin
+        !$value$plusargs("amplitude=%d", amplitude_word) || !$value$plusargs("limit=%d", limit) ||
+        !$value$plusargs("clk_q_ps=%d", clk_q_ps) || !$value$plusargs("insertion_ps=%d", insertion_ps)) begin
       $display("ERROR missing plusarg");
       $finish;
     end
