@@ -5,7 +5,6 @@ HYDEX sampler: offset, transition width, resolution time, power and trim
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/hydex_dline.sp
 .include ../spice/hydex_sampler.sp
-.param vdd=1.2
 .param fb_start=0.45n
 
 * SUPPLIES
@@ -267,8 +266,9 @@ while index < 2
 end
 let trim_offset0_ps = end_offsets[0]
 let trim_offset31_ps = end_offsets[1]
-let trim_range_low_ps = offset_ps - trim_offset0_ps
-let trim_range_high_ps = trim_offset31_ps - offset_ps
+* Code 0 lets fb reach the comparator early and code 31 late, each against code 16.
+let trim_reach_early_ps = offset_ps - trim_offset0_ps
+let trim_reach_late_ps = trim_offset31_ps - offset_ps
 let trim_step_ps = (trim_offset31_ps - trim_offset0_ps)/31
 
 echo "offset_ps = $&offset_ps"
@@ -278,8 +278,8 @@ echo "power_uw = $&power_uw"
 echo "fb_rise_ps = $&fb_rise_ps"
 echo "clk_rise_ps = $&clk_rise_ps"
 echo "trim_step_ps = $&trim_step_ps"
-echo "trim_range_low_ps = $&trim_range_low_ps"
-echo "trim_range_high_ps = $&trim_range_high_ps"
+echo "trim_reach_early_ps = $&trim_reach_early_ps"
+echo "trim_reach_late_ps = $&trim_reach_late_ps"
 echo "trim_step_min_ps = $&trim_step_min_ps"
 echo "trim_step_max_ps = $&trim_step_max_ps"
 echo "trim_monotonic = $&trim_monotonic"

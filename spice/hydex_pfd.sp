@@ -36,24 +36,31 @@ xdn_kn2 dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 xdn_kp2 dnb dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * WIDE PULSE DETECTOR
-* det rises when UP or DN has been high for the length of the delay line
+* det rises when UP or DN has been high for the length of the delay line. The line is 1.8 ns at
+* ff_1v26_m40C, so it clears the modulator's two-period excursion plus the reset pulse there, and
+* 3.3 ns at ss_1v14_105C, well inside the reference period.
 xany any up_q dn_q vdd vss sg13g2_or2_1
 xwd1 any_d1 any vdd vss sg13g2_dlygate4sd3_1
 xwd2 any_d2 any_d1 vdd vss sg13g2_dlygate4sd3_1
 xwd3 any_d3 any_d2 vdd vss sg13g2_dlygate4sd3_1
 xwd4 any_d4 any_d3 vdd vss sg13g2_dlygate4sd3_1
 xwd5 any_d5 any_d4 vdd vss sg13g2_dlygate4sd3_1
-xwd6 any_d6 any_d5 vdd vss sg13g2_dlygate4sd1_1
-xdet det any any_d6 vdd vss sg13g2_and2_1
+xwd6 any_d6 any_d5 vdd vss sg13g2_dlygate4sd3_1
+xwd7 any_d7 any_d6 vdd vss sg13g2_dlygate4sd2_1
+xdet det any any_d7 vdd vss sg13g2_and2_1
 
 * WIDE FLAG
-* seen is set by det. The output register takes it about 0.85 ns after the ref edge,
-* once a DN pulse that ends at that edge has been judged, and seen is cleared just
-* after. det also feeds the register directly so that a pulse still running then (a
-* slipping cycle) keeps the flag up.
+* seen is set by det. The output register takes it about 1.3 ns after the ref edge, and
+* seen is cleared just after. A DN pulse ends about 0.8 ns after the ref edge that resets
+* it, and one just over the line's delay sets seen about 0.2 ns later still, so the
+* register must wait that long. An UP pulse sets seen after the clear and is taken one
+* cycle later, which needs the line to outlast the clear. det also feeds the register
+* directly so that a pulse still running then (a slipping cycle) keeps the flag up.
 xlate1 ref_l1 ref vdd vss sg13g2_dlygate4sd3_1
 xlate2 ref_l2 ref_l1 vdd vss sg13g2_dlygate4sd3_1
-xlate3 ref_late ref_l2 vdd vss sg13g2_dlygate4sd1_1
+xlate3 ref_l3 ref_l2 vdd vss sg13g2_dlygate4sd3_1
+xlate4 ref_l4 ref_l3 vdd vss sg13g2_dlygate4sd2_1
+xlate5 ref_late ref_l4 vdd vss sg13g2_dlygate4sd1_1
 xseen seen seen_n det vdd clr_b vdd vss sg13g2_dfrbp_1
 xwide_d wide_d seen det vdd vss sg13g2_or2_1
 xwide wide wide_n ref_late wide_d vdd vdd vss sg13g2_dfrbp_1
