@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CORNER ?= tt_1v20_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test signoff ci-cost loop loop-whole blocks plots clean
+.PHONY: all build check test signoff ci-cost loop loop-whole loop-creep blocks plots clean FORCE
 
 all: build
 
@@ -45,16 +45,32 @@ loop-whole: build
 	  echo "==== bench output"; cat build/signoff/hydex.sim.loop_whole/spec/loop_whole/$(CORNER)/command.log; } \
 	  | tee runs/loop_whole_$(CORNER).txt
 
+# WHOLE DECK HELD FOR 200 NS
+# The creep of the held oscillator after the pre-run's windows, recorded in runs/, pass or fail.
+loop-creep: build
+	@mkdir -p runs
+	{ echo "make loop-creep at $(CORNER) on $$(git rev-parse --short HEAD)"; \
+	  signoff sim signoff/hydex.toml loop_creep --corner $(CORNER) 2>&1; \
+	  echo "==== bench output"; cat build/signoff/hydex.sim.loop_creep/spec/loop_creep/$(CORNER)/command.log; } \
+	  | tee runs/loop_creep_$(CORNER).txt
+
 # BLOCK BENCHES AT THE THREE CORNERS
-# The pump, preset, PFD, sampler and start-up benches are not in CI. Their figures are recorded in runs/, pass or fail.
+# The pump, preset, PFD, sampler and start-up benches are not in CI. Their figures are recorded in runs/, pass or
+# fail. Each bench runs its corners one after another, because signoff sim empties the bench's folder; make -j5 runs
+# the benches side by side.
 BLOCKS ?= cp preset pfd sampler startup
 CORNERS := tt_1v20_27C ss_1v14_105C ff_1v26_m40C
-blocks: build
+blocks: $(addprefix build/blocks/,$(addsuffix .txt,$(BLOCKS)))
 	@mkdir -p runs
-	{ echo "make blocks on $$(git rev-parse --short HEAD)"; \
-	  for bench in $(BLOCKS); do for corner in $(CORNERS); do \
-	    signoff sim signoff/hydex.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
-	  done; done; } | tee runs/blocks.txt
+	{ echo "make blocks on $$(git rev-parse --short HEAD)"; cat $^; } | tee runs/blocks.txt
+
+build/blocks/%.txt: build FORCE
+	@mkdir -p build/blocks
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/hydex.toml $* --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
+	done > $@
+
+FORCE:
 
 # PLOTS
 plots: build

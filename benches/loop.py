@@ -34,6 +34,13 @@ T_PRE = 16e-9
 PRE_WINDOWS = (4e-9, 16e-9)
 PRE_TOLERANCE = 0.25e6
 SHORT_CYCLES = 10
+SHORT_TOLERANCE = 0.5  # each correction against the pump's charge for its measured phase error
+# The varactors ripple vctrl by about 16 mV at twice the oscillator's frequency, so the filter's charge at
+# each segment's bound is its mean over the 2 ns before the bound, half a period clear of the pulses.
+CHARGE_WINDOW = 2e-9
+# Outside CI the pre-run is taken to CREEP_STOP and read in windows of CREEP_WINDOW (HYDEX_LOOP_FORM=creep).
+CREEP_STOP = 200e-9
+CREEP_WINDOW = 50e-9
 # The short run's periods after the release: fb late by SHORT_PHASE_ERROR up to the first end, then early
 SHORT_SEGMENTS = (("late", 1, 5), ("early", -1, SHORT_CYCLES))
 WHOLE_COLUMNS = ["ref_d", "fb", "tp", "tn", "vctrl", "tail", "c1top", "vcp"]
@@ -673,19 +680,33 @@ def sequence_offset(cycles=lockmeas.WINDOW_CYCLES):
     return float(lag.mean())
 
 
-def first_alignment(wave, vdd, phase_error, cycles=lockmeas.WINDOW_CYCLES):
+def first_alignment(wave, vdd, phase_error, cycles=lockmeas.WINDOW_CYCLES, running=False):
     """Reference delay that puts fb's edges PHASE_ERROR after ref_d on their mean over CYCLES periods, and
-    fb's first edge."""
+    fb's first edge. RUNNING takes the alignment from the second fb edge, as fb_anchor."""
     fb_edges = edges.crossings(wave["time"], wave["fb"], vdd / 2)
     ref_edges = edges.crossings(wave["time"], wave["ref_d"], vdd / 2)
     if fb_edges.size == 0 or ref_edges.size == 0:
         raise spice.SimulationError("pre-run: the divider or the reference path never switched")
     first_fb = fb_edges[0]
-    nearest_ref = ref_edges[0] + T_REF * round((first_fb - ref_edges[0]) / T_REF)
-    ref_delay = 1e-9 + (first_fb + sequence_offset(cycles) - phase_error) - nearest_ref
+    anchor = fb_anchor(fb_edges) if running else first_fb
+    nearest_ref = ref_edges[0] + T_REF * round((anchor - ref_edges[0]) / T_REF)
+    ref_delay = 1e-9 + (anchor + sequence_offset(cycles) - phase_error) - nearest_ref
     while ref_delay < 0.5e-9:
         ref_delay += T_REF
     return ref_delay, first_fb
+
+
+def fb_anchor(fb_edges):
+    """Time of the whole deck's first fb edge as the running divider would place it.
+
+    The first period after the divider's release is longer than its count of oscillator cycles (by 48,
+    -6 and 28 ps at tt, ss and ff), because the cells leave reset with other delays than they run with.
+    So the second edge, less the pattern's first ratio, stands for the first.
+    """
+    if fb_edges.size < 2:
+        raise spice.SimulationError(f"pre-run: {fb_edges.size} fb edge, the alignment needs two")
+    first_ratio, = mash.divider_ratios(RATIO_INT, RATIO_FRAC, 1)
+    return float(fb_edges[1] - first_ratio / F_VCO)
 
 
 def count_check(wave, vdd):
@@ -752,14 +773,41 @@ def lock_from(wave, vdd):
 
 
 def print_pre(pre):
-    print(f"slice_ns = {T_PRE * 1e9:.1f}")
-    print(f"slice_cpu_s = {pre['cpu']:.0f}")
+    if "cpu" in pre:
+        print(f"slice_ns = {T_PRE * 1e9:.1f}")
+        print(f"slice_cpu_s = {pre['cpu']:.0f}")
+    for reading in pre["windows"]:
+        print_window("whole", reading)
     print(f"whole_f_ghz = {pre['frequency'] / 1e9:.5f}")
     print(f"whole_settle_mhz = {pre['settle'] / 1e6:.3f}")
     print(f"whole_vctrl_v = {pre['vctrl']:.4f}")
     print(f"fit_offset_mhz = {pre['offset'] / 1e6:.3f}")
     print(f"fit_offset_abs_mhz = {abs(pre['offset']) / 1e6:.3f}")
     print(f"short_vctrl_start_v = {pre['vctrl_start']:.4f}")
+
+
+def print_window(stem, reading):
+    """One window of the whole deck held: its frequency, mean vctrl and c1top, and the fit's frequency at
+    that mean vctrl."""
+    span = f"{reading['begin'] * 1e9:.0f}_{reading['end'] * 1e9:.0f}ns"
+    print(f"{stem}_f_ghz_{span} = {reading['frequency'] / 1e9:.5f}")
+    print(f"{stem}_vctrl_v_{span} = {reading['vctrl']:.5f}")
+    if "c1top" in reading:
+        print(f"{stem}_c1top_v_{span} = {reading['c1top']:.5f}")
+    print(f"{stem}_fit_f_ghz_{span} = {reading['fit'] / 1e9:.5f}")
+    print(f"{stem}_offset_mhz_{span} = {reading['offset'] / 1e6:.3f}")
+
+
+def print_corrections(corrections):
+    for segment in corrections["segments"]:
+        name = segment["name"]
+        print(f"{name}_phase_error_ps = {segment['phase_error'] * 1e12:.1f}")
+        print(f"{name}_expected_mv = {segment['expected'] * 1e3:.4f}")
+        print(f"{name}_correction_mv = {segment['change'] * 1e3:.4f}")
+        print(f"{name}_correction_ratio = {segment['ratio']:.3f}")
+    print(f"short_difference_ratio = {corrections['difference_ratio']:.3f}")
+    print(f"short_offset_mv = {corrections['offset'] * 1e3:.4f}")
+    print(f"short_offset_ps = {corrections['offset_s'] * 1e12:.1f}")
 
 
 def print_lock(figures, run):
@@ -777,19 +825,66 @@ def whole(folder, vdd, summary):
     pre = whole_pre(folder, band, oscillator, start, vdd)
     cpu["pre"] = pre["cpu"]
     print_pre(pre)
-    ref_delay, first_fb = first_alignment(pre["wave"], vdd, PHASE_ERROR)
+    ref_delay, first_fb = first_alignment(pre["wave"], vdd, PHASE_ERROR, running=True)
     data = folder / "loop.data"
     cpu["loop"] = simulate(folder, "loop", transistor_loop(band, pre["vctrl_start"], start, ref_delay,
                                                            first_fb + 0.5e-9, T_SETTLE, data))
     wave = edges.read_wrdata(data, WHOLE_COLUMNS)
     figures, ref_edges, fb_edges = lock_from(wave, vdd)
     print_lock(figures, 2)
+    end = end_figures(wave, oscillator, ref_edges)
+    print(f"end_c1top_v = {end['c1top']:.5f}")
+    print(f"end_vctrl_v = {end['vctrl']:.5f}")
+    print(f"end_c1top_less_lock_mv = {(end['c1top'] - oscillator.vctrl_lock) * 1e3:.2f}")
+    print(f"end_vctrl_less_lock_mv = {(end['vctrl'] - oscillator.vctrl_lock) * 1e3:.2f}")
+    print(f"end_f_ghz = {end['frequency'] / 1e9:.6f}")
+    print(f"end_fit_f_ghz = {end['fit'] / 1e9:.6f}")
+    print(f"end_fit_offset_mhz = {end['offset'] / 1e6:.3f}")
     for name, value in cpu.items():
         print(f"cpu_s_{name} = {value:.0f}")
     print(f"cpu_s = {sum(cpu.values()):.0f}")
     write_trace(wave["time"], wave["vctrl"], ref_edges, fb_edges, folder / "loop_trace.csv")
     summary.update(form="whole", figures=dataclasses.asdict(figures), cpu_s=cpu,
-                   vctrl_start=pre["vctrl_start"], fit_offset_hz=pre["offset"])
+                   vctrl_start=pre["vctrl_start"], fit_offset_hz=pre["offset"], end=end)
+
+
+def creep(folder, vdd, summary):
+    """The whole deck's pre-run taken to CREEP_STOP with hold high, read in windows of CREEP_WINDOW."""
+    band, _, oscillator, _, cpu, start = presets(folder, vdd)
+    data = folder / "creep.data"
+    cpu["creep"] = simulate(folder, "creep", transistor_loop(band, oscillator.vctrl_lock, start, 1e-9, 1.0,
+                                                             CREEP_STOP, data))
+    wave = edges.read_wrdata(data, WHOLE_COLUMNS)
+    # The first window starts where the pre-run's do, after the kick
+    bounds = np.arange(0.0, CREEP_STOP + CREEP_WINDOW / 2, CREEP_WINDOW)
+    bounds[0] = PRE_WINDOWS[0]
+    readings = window_readings(wave, oscillator, bounds)
+    for reading in readings:
+        print_window("creep", reading)
+    pre = pre_figures(wave, oscillator)
+    print_pre(pre)
+    last = readings[-1]
+    # From the pre-run's reading to the last window
+    print(f"creep_f_fall_mhz = {(pre['frequency'] - last['frequency']) / 1e6:.3f}")
+    print(f"creep_vctrl_fall_mv = {(pre['vctrl'] - last['vctrl']) * 1e3:.2f}")
+    print(f"creep_c1top_change_mv = {(last['c1top'] - pre['c1top']) * 1e3:.2f}")
+    print(f"creep_offset_change_mhz = {(last['offset'] - pre['offset']) / 1e6:.3f}")
+    print(f"creep_fit_offset_abs_mhz = {abs(last['offset']) / 1e6:.3f}")
+    for name, value in cpu.items():
+        print(f"cpu_s_{name} = {value:.0f}")
+    print(f"cpu_s = {sum(cpu.values()):.0f}")
+    summary.update(form="creep", band=band, oscillator=dataclasses.asdict(oscillator), cpu_s=cpu,
+                   pre={key: value for key, value in pre.items() if key != "wave"}, creep=readings)
+
+
+def end_figures(wave, oscillator, ref_edges):
+    """The whole deck over the last COUNT_CYCLES reference cycles: mean c1top and vctrl, the deck's
+    frequency, the fit's at that mean vctrl and the deck's offset from it."""
+    cycles = lockmeas.COUNT_CYCLES
+    if ref_edges.size < cycles + 1:
+        raise spice.SimulationError(f"whole run: {ref_edges.size} reference edges, {cycles + 1} needed")
+    reading, = window_readings(wave, oscillator, np.array([ref_edges[-cycles - 1], ref_edges[-1]]))
+    return reading
 
 
 def presets(folder, vdd):
@@ -884,16 +979,13 @@ def two_runs(folder, vdd, summary):
     print(f"step_error_pct = {step_error * 100:.2f}")
     if isinstance(short, Exception):
         raise short
-    pre, (miscounts, counts, corrections, cpu["short"]) = short
+    pre, (miscounts, counts, segments, cpu["short"]) = short
     cpu["pre"] = pre["cpu"]
     print_pre(pre)
-    # fb late must raise the control voltage to speed the oscillator up, and fb early lower it
-    right = []
-    for name, sign, _ in SHORT_SEGMENTS:
-        right.append(corrections[name] * np.sign(oscillator.kvco) * sign > 0)
-        print(f"{name}_correction_mv = {corrections[name] * 1e3:.4f}")
+    corrections = judge_corrections(segments, gains, oscillator.kvco)
+    print_corrections(corrections)
     print(f"short_miscounts = {miscounts}")
-    print(f"short_correction_right = {int(all(right))}")
+    print(f"short_correction_right = {int(corrections['right'])}")
     for name, value in cpu.items():
         print(f"cpu_s_{name} = {value:.0f}")
     print(f"cpu_s = {sum(cpu.values()):.0f}")
@@ -901,7 +993,8 @@ def two_runs(folder, vdd, summary):
                    vctrl_lock=oscillator.vctrl_lock, vctrl_settled=vctrl_settled, kvco=oscillator.kvco,
                    oscillator=dataclasses.asdict(oscillator), gains=gains, model=dataclasses.asdict(params),
                    step_error=step_error, step_s=step, settled_error_s=list(settled),
-                   short_counts=[int(value) for value in counts], short_correction_v=corrections,
+                   short_counts=[int(value) for value in counts],
+                   short_corrections=corrections,
                    fit_offset_hz=pre["offset"], whole_frequency_hz=pre["frequency"],
                    short_vctrl_start=pre["vctrl_start"], cpu_s=cpu)
 
@@ -963,29 +1056,51 @@ def whole_pre(folder, band, oscillator, start, vdd):
 
 
 def pre_figures(wave, oscillator):
-    """The fit's offset from the whole deck, its settling, and the voltage at which the whole deck runs
+    """The whole deck's offset from the fit, its settling, and the voltage at which the whole deck runs
     at the lock frequency.
 
-    The tank's rectified pull moves vctrl by a few millivolts, which then creeps back through R3, so
-    each of three windows over PRE_WINDOWS compares the deck's frequency with the fit's at the
-    window's mean control voltage. The offset and the voltage come from the last two windows.
+    The fit is a curve of frequency against the mean vctrl of each point's window. With hold high the
+    whole deck's vctrl floats, and the varactors' rectified pull lifts its mean a few millivolts above
+    c1top, then lets it fall back over about 200 ns. So each of three windows over PRE_WINDOWS takes
+    the deck's frequency less the fit's at that window's own mean vctrl. The offset and the voltage
+    come from the last two windows. The start is the mean vctrl at which the deck would run at the
+    lock frequency, where c1top sits once the rectified offset has gone.
     """
-    time = wave["time"]
-    differential = wave["tp"] - wave["tn"]
-    both = np.sort(np.concatenate([edges.crossings(time, differential, 0.0),
-                                   edges.crossings(time, differential, 0.0, rising=False)]))
-    bounds = np.linspace(*PRE_WINDOWS, 4)
-    frequencies = tank.window_frequencies(both, *PRE_WINDOWS)
-    volts = [mean_over(time, wave["vctrl"], begin, end) for begin, end in zip(bounds[:-1], bounds[1:])]
-    offsets = [float(oscillator.frequency(volt)) - frequency for volt, frequency in zip(volts, frequencies)]
+    readings = window_readings(wave, oscillator, np.linspace(*PRE_WINDOWS, 4))
+    offsets = [reading["offset"] for reading in readings]
     settle = tank.settling_error(offsets)
     if settle > PRE_TOLERANCE:
         raise spice.SimulationError(f"pre-run: the whole deck's offset from the fit is still settling by "
                                     f"{settle / 1e6:.2f} MHz")
-    frequency = float(np.mean(frequencies[1:]))
-    vctrl = float(np.mean(volts[1:]))
-    return {"frequency": frequency, "settle": settle, "vctrl": vctrl, "offset": float(np.mean(offsets[1:])),
-            "vctrl_start": vctrl - (frequency - F_VCO) / oscillator.kvco}
+    judged = readings[1:]
+    frequency = float(np.mean([reading["frequency"] for reading in judged]))
+    vctrl = float(np.mean([reading["vctrl"] for reading in judged]))
+    figures = {"frequency": frequency, "settle": settle, "vctrl": vctrl,
+               "offset": float(np.mean(offsets[1:])), "windows": judged,
+               "vctrl_start": vctrl - (frequency - F_VCO) / oscillator.kvco}
+    if "c1top" in wave:
+        figures["c1top"] = float(np.mean([reading["c1top"] for reading in judged]))
+    return figures
+
+
+def window_readings(wave, oscillator, bounds):
+    """The whole deck's frequency, mean vctrl and mean c1top in each window between BOUNDS, the fit's
+    frequency at that mean vctrl, and the deck's offset from the fit."""
+    time = wave["time"]
+    differential = wave["tp"] - wave["tn"]
+    both = np.sort(np.concatenate([edges.crossings(time, differential, 0.0),
+                                   edges.crossings(time, differential, 0.0, rising=False)]))
+    readings = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        frequency, = tank.window_frequencies(both, begin, end, count=1)
+        vctrl = mean_over(time, wave["vctrl"], begin, end)
+        fit = float(oscillator.frequency(vctrl))
+        reading = {"begin": float(begin), "end": float(end), "frequency": float(frequency), "vctrl": vctrl,
+                   "fit": fit, "offset": float(frequency) - fit}
+        if "c1top" in wave:
+            reading["c1top"] = mean_over(time, wave["c1top"], begin, end)
+        readings.append(reading)
+    return readings
 
 
 def mean_over(time, value, begin, end):
@@ -997,7 +1112,8 @@ def mean_over(time, value, begin, end):
 
 def transistor_short(folder, band, vctrl, start, pre_wave, gains, vdd):
     """Ten reference cycles of the whole transistor deck from VCTRL, fb late for the first periods of
-    SHORT_SEGMENTS and early for the rest, with the correction of each part."""
+    SHORT_SEGMENTS and early for the rest, with the phase errors and the change of the filter's charge
+    over each part."""
     rises, first_fb = short_reference(pre_wave, vdd)
     data = folder / "short.data"
     release = first_fb + 0.5e-9
@@ -1005,12 +1121,8 @@ def transistor_short(folder, band, vctrl, start, pre_wave, gains, vdd):
     cpu = simulate(folder, "short", transistor_loop(band, vctrl, start, rises, release, t_stop, data))
     wave = edges.read_wrdata(data, WHOLE_COLUMNS)
     miscounts, counts = count_check(wave, vdd)
-    bounds = [release] + [first_fb + (end + 0.5) * T_REF for _, _, end in SHORT_SEGMENTS]
-    samples = [int(np.searchsorted(wave["time"], bound)) for bound in bounds]
-    samples[-1] = wave["time"].size - 1
-    corrections = {name: filter_correction(wave, begin, gains, end)
-                   for (name, _, _), begin, end in zip(SHORT_SEGMENTS, samples[:-1], samples[1:])}
-    return miscounts, counts, corrections, cpu
+    bounds = [first_fb + (end + 0.5) * T_REF for end in [0] + [end for _, _, end in SHORT_SEGMENTS]]
+    return miscounts, counts, short_segments(wave, vdd, bounds, gains), cpu
 
 
 def short_reference(pre_wave, vdd):
@@ -1024,6 +1136,7 @@ def short_reference(pre_wave, vdd):
     if fb_edges.size == 0 or ref_edges.size == 0:
         raise spice.SimulationError("pre-run: the divider or the reference path never switched")
     first_fb = fb_edges[0]
+    anchor = fb_anchor(fb_edges)
     path_delay = (ref_edges[0] - 1e-9) % T_REF
     pattern = np.array(mash.divider_ratios(RATIO_INT, RATIO_FRAC, SHORT_CYCLES)) - RATIO
     lag = np.cumsum(pattern) / F_VCO
@@ -1031,7 +1144,7 @@ def short_reference(pre_wave, vdd):
     begin = 0
     for _, sign, end in SHORT_SEGMENTS:
         offset = lag[begin:end].mean() - sign * SHORT_PHASE_ERROR
-        targets += [first_fb + period * T_REF + offset for period in range(begin + 1, end + 1)]
+        targets += [anchor + period * T_REF + offset for period in range(begin + 1, end + 1)]
         begin = end
     first = targets[0] - T_REF
     while first - T_REF - path_delay > 0.5e-9:
@@ -1040,16 +1153,82 @@ def short_reference(pre_wave, vdd):
     return [target - path_delay for target in earlier + targets + [targets[-1] + T_REF]], first_fb
 
 
-def filter_correction(wave, release, gains, end=-1):
-    """Change of the filter's charge from sample RELEASE to sample END, as the voltage it settles to on the
-    filter's whole capacitance.
+def short_segments(wave, vdd, bounds, gains):
+    """Each segment of SHORT_SEGMENTS between its two BOUNDS: fb less ref_d at every fb edge inside, and
+    the change of the filter's charge."""
+    if len(bounds) != len(SHORT_SEGMENTS) + 1:
+        raise spice.SimulationError(f"transistor run: {len(bounds)} bounds for {len(SHORT_SEGMENTS)} segments")
+    time = wave["time"]
+    fb_edges = edges.crossings(time, wave["fb"], vdd / 2)
+    ref_edges = edges.crossings(time, wave["ref_d"], vdd / 2)
+    segments = []
+    begin = 0
+    for (name, sign, end), start, stop in zip(SHORT_SEGMENTS, bounds[:-1], bounds[1:]):
+        inside = fb_edges[(fb_edges > start) & (fb_edges <= stop)]
+        if inside.size != end - begin:
+            raise spice.SimulationError(f"transistor run: {inside.size} fb edges in the {name} segment, "
+                                        f"{end - begin} expected")
+        errors = paired_errors(ref_edges, inside)
+        segments.append({"name": name, "sign": sign, "errors": errors,
+                         "change": filter_charge(wave, stop, gains) - filter_charge(wave, start, gains)})
+        begin = end
+    return segments
 
-    vctrl at the end of a short run follows the last few pump pulses, which the modulator's pattern
-    moves by tens of millivolts, so the pump's net charge is read from every capacitor of the filter.
+
+def paired_errors(ref_edges, fb_edges):
+    """fb less the nearest ref_d edge, for every edge of FB_EDGES, each within half a period."""
+    if ref_edges.size == 0:
+        raise spice.SimulationError("transistor run: ref_d never switched")
+    nearest = ref_edges[np.abs(ref_edges[None, :] - fb_edges[:, None]).argmin(axis=1)]
+    errors = fb_edges - nearest
+    if np.any(np.abs(errors) >= T_REF / 2):
+        raise spice.SimulationError("transistor run: an fb edge has no ref_d edge within half a period")
+    return errors
+
+
+def filter_charge(wave, end, gains):
+    """The filter's charge over CHARGE_WINDOW up to END, as the voltage it gives on the filter's whole
+    capacitance (C1, C2, C3 and the oscillator's load on vctrl).
+
+    vctrl and vcp still carry the last pump pulses when a segment ends, so every capacitor of the filter
+    is read rather than one node.
     """
     parts = {"c1top": gains["c1"], "vcp": gains["c2"], "vctrl": gains["c3"] + gains["vctrl_load"]}
-    charge = sum(capacitance * (wave[node][end] - wave[node][release]) for node, capacitance in parts.items())
-    return float(charge / sum(parts.values()))
+    missing = [node for node in parts if node not in wave]
+    if missing:
+        raise edges.WaveformError(f"transistor run: no {', '.join(missing)} in the waves")
+    charge = sum(capacitance * wave[node] for node, capacitance in parts.items())
+    return mean_over(wave["time"], charge, end - CHARGE_WINDOW, end) / sum(parts.values())
+
+
+def judge_corrections(segments, gains, kvco):
+    """Each segment's change of the filter's charge against the pump's charge for its measured phase errors.
+
+    A charge of q each cycle that does not depend on the error (the pump's static phase and leakage) is
+    common to both segments, so q is taken from their sum and each segment is judged without it, within
+    SHORT_TOLERANCE of the pump current times its summed errors over the filter's capacitance. The late
+    less the early change is judged on the same tolerance. The flag is 1 only when fb was late on the
+    first segment's mean and early on the second's, each segment agrees and the difference agrees.
+    """
+    capacitance = gains["c1"] + gains["c2"] + gains["c3"] + gains["vctrl_load"]
+    scale = np.sign(kvco) * gains["icp"] / capacitance
+    cycles = sum(segment["errors"].size for segment in segments)
+    expected = [scale * float(np.sum(segment["errors"])) for segment in segments]
+    common = sum(segment["change"] - value for segment, value in zip(segments, expected)) / cycles
+    judged = []
+    for segment, value in zip(segments, expected):
+        own = segment["change"] - common * segment["errors"].size
+        ratio = own / value if value else float("inf")
+        judged.append(dict(segment, expected=value, ratio=ratio,
+                           phase_error=float(np.mean(segment["errors"])),
+                           right=bool(np.sign(np.mean(segment["errors"])) == segment["sign"]
+                                      and abs(ratio - 1) <= SHORT_TOLERANCE)))
+    late, early = judged
+    wanted = late["expected"] - early["expected"]
+    difference = (late["change"] - early["change"]) / wanted if wanted else float("inf")
+    return {"segments": judged, "difference_ratio": difference,
+            "offset": common * cycles / len(segments), "offset_s": common / scale if scale else float("nan"),
+            "right": all(segment["right"] for segment in judged) and abs(difference - 1) <= SHORT_TOLERANCE}
 
 
 def transistor_runs(folder, band, oscillator, start, gains, vdd):
@@ -1062,11 +1241,20 @@ def main():
     corner, vdd = spice.corner()
     folder = spice.work_dir()
     summary = {"corner": corner}
-    if os.environ.get("HYDEX_LOOP_FORM", "two runs") == "whole":
+    form = os.environ.get("HYDEX_LOOP_FORM", "two runs")
+    if form == "whole":
         whole(folder, vdd, summary)
-    else:
+    elif form == "creep":
+        creep(folder, vdd, summary)
+    elif form == "two runs":
         two_runs(folder, vdd, summary)
-    (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
+    else:
+        raise spice.SimulationError(f"HYDEX_LOOP_FORM = {form!r}: expected 'two runs', 'whole' or 'creep'")
+    (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=plain))
+
+
+def plain(value):
+    return value.tolist() if isinstance(value, np.ndarray) else float(value)
 
 
 if __name__ == "__main__":

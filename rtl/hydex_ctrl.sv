@@ -11,7 +11,7 @@ module hydex_ctrl (
   input  logic [31:0] pwdata,
   output logic [31:0] prdata,
   output logic        pready,
-  input  logic        wide,         // hydex_pfd: UP or DN pulse over 2 ns this cycle
+  input  logic        wide,         // hydex_pfd: UP or DN pulse over the wide delay this cycle
   input  logic        sample,       // hydex_sampler q: 1 when fb rose before ref_d
   output logic        en,           // analog enables (bias, VCO, divider, buffer); low at once when CTRL.enable is low
   output logic [4:0]  band,         // VCO band

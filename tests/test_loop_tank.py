@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
-from hydex import spice, tank  # noqa: E402
+from hydex import edges, spice, tank  # noqa: E402
 from hydex.edges import WaveformError  # noqa: E402
 
 LOCK_HZ = loop.F_VCO
@@ -38,9 +38,9 @@ def test_a_deck_on_the_fit_has_no_offset_and_starts_where_it_is():
 
 
 @pytest.mark.parametrize("slow_hz", [0.4e6, -0.7e6])
-def test_a_slower_deck_gives_a_positive_offset_and_a_higher_start(slow_hz):
+def test_a_slower_deck_gives_a_negative_offset_and_a_higher_start(slow_hz):
     figures = loop.pre_figures(held_wave(lambda time: np.full_like(time, LOCK_HZ - slow_hz)), oscillator())
-    assert figures["offset"] == pytest.approx(slow_hz, abs=20e3)
+    assert figures["offset"] == pytest.approx(-slow_hz, abs=20e3)
     assert figures["vctrl_start"] == pytest.approx(0.65 + slow_hz / KVCO, abs=0.2e-3)
 
 
@@ -58,6 +58,63 @@ def test_a_control_voltage_that_creeps_back_under_a_deck_on_the_fit_is_settled()
     figures = loop.pre_figures(wave, oscillator())
     assert figures["offset"] == pytest.approx(0.0, abs=30e3)
     assert figures["vctrl_start"] == pytest.approx(0.65, abs=0.3e-3)
+
+
+def test_a_window_is_read_at_its_own_mean_control_voltage_not_its_start():
+    # vctrl falls 3.7 mV over 200 ns from 0.654 V, the deck 0.3 MHz above the fit all along
+    fall = lambda time: 0.654 - 3.7e-3 * time / 200e-9  # noqa: E731
+    wave = held_wave(lambda time: LOCK_HZ + 0.3e6 + KVCO * (fall(time) - 0.65), stop=200e-9, step=4e-12)
+    wave["vctrl"] = fall(wave["time"])
+    wave["c1top"] = np.full_like(wave["time"], 0.65)
+    readings = loop.window_readings(wave, oscillator(), np.array([0.0, 50e-9, 200e-9]))
+    for reading, (begin, end) in zip(readings, [(0.0, 50e-9), (50e-9, 200e-9)]):
+        middle = fall(0.5 * (begin + end))
+        assert reading["vctrl"] == pytest.approx(middle, abs=5e-6)
+        assert reading["c1top"] == pytest.approx(0.65)
+        assert reading["fit"] == pytest.approx(LOCK_HZ + KVCO * (middle - 0.65), abs=2e3)
+        assert reading["offset"] == pytest.approx(0.3e6, abs=20e3)
+    # Against the held start the later window would read 0.28 MHz further from the fit
+    assert readings[1]["frequency"] - readings[0]["frequency"] == \
+        pytest.approx(KVCO * (fall(125e-9) - fall(25e-9)), rel=0.02)
+
+
+def test_a_window_without_its_control_voltage_fails():
+    wave = held_wave(lambda time: np.full_like(time, LOCK_HZ))
+    del wave["vctrl"]
+    with pytest.raises(KeyError):
+        loop.window_readings(wave, oscillator(), np.array([4e-9, 16e-9]))
+
+
+def locked_wave(offset_hz, cycles=70, vctrl=0.651, c1top=0.6505, step=8e-12):
+    """A whole run's last CYCLES reference periods: ref_d edges, a tank OFFSET_HZ from the fit at
+    the mean VCTRL, vctrl rippled about its mean."""
+    stop = (cycles + 0.5) * loop.T_REF
+    frequency = LOCK_HZ + KVCO * (vctrl - 0.65) + offset_hz
+    wave = held_wave(lambda time: np.full_like(time, frequency), stop=stop, step=step)
+    time = wave["time"]
+    wave["vctrl"] = vctrl + 0.008 * np.sin(2 * np.pi * 2 * frequency * time)
+    wave["c1top"] = np.full_like(time, c1top)
+    wave["ref_d"] = np.where((time % loop.T_REF) < loop.T_REF / 2, 1.2, 0.0)
+    return wave
+
+
+@pytest.mark.parametrize("offset_hz", [0.0, 0.35e6, -0.6e6])
+def test_end_figures_read_the_last_64_cycles(offset_hz):
+    wave = locked_wave(offset_hz)
+    ref_edges = edges.crossings(wave["time"], wave["ref_d"], 0.6)
+    end = loop.end_figures(wave, oscillator(), ref_edges)
+    assert end["begin"] == pytest.approx(ref_edges[-65]) and end["end"] == pytest.approx(ref_edges[-1])
+    assert end["vctrl"] == pytest.approx(0.651, abs=2e-6)
+    assert end["c1top"] == pytest.approx(0.6505)
+    assert end["fit"] == pytest.approx(LOCK_HZ + KVCO * 0.001, abs=1e3)
+    assert end["offset"] == pytest.approx(offset_hz, abs=5e3)
+
+
+def test_end_figures_need_65_reference_edges():
+    wave = locked_wave(0.0, cycles=40)
+    ref_edges = edges.crossings(wave["time"], wave["ref_d"], 0.6)
+    with pytest.raises(spice.SimulationError):
+        loop.end_figures(wave, oscillator(), ref_edges)
 
 
 def test_a_deck_still_settling_is_refused():
@@ -159,24 +216,34 @@ GAINS = {"c1": 93e-12, "c2": 1.2e-12, "c3": 0.9e-12, "vctrl_load": 0.8e-12}
 
 
 def filter_wave(c1top, vcp, vctrl):
-    """Two samples of each filter node, from the first to the second value of each pair."""
-    return {"time": np.array([0.0, 1e-9]), "c1top": np.array(c1top), "vcp": np.array(vcp),
-            "vctrl": np.array(vctrl)}
+    """Each filter node at its first value up to 5 ns and at its second after."""
+    time = np.arange(0.0, 10e-9, 10e-12)
+    after = time >= 5e-9
+    return {"time": time, **{name: np.where(after, second, first)
+                             for name, (first, second) in (("c1top", c1top), ("vcp", vcp), ("vctrl", vctrl))}}
 
 
-def test_filter_correction_weighs_each_node_by_its_capacitance():
+def change(wave):
+    return loop.filter_charge(wave, 10e-9, GAINS) - loop.filter_charge(wave, 4.9e-9, GAINS)
+
+
+def test_filter_charge_weighs_each_node_by_its_capacitance():
     total = sum(GAINS.values())
-    assert loop.filter_correction(filter_wave([0.5, 0.501], [0.5, 0.5], [0.5, 0.5]), 0, GAINS) == \
-        pytest.approx(1e-3 * 93e-12 / total)
+    assert change(filter_wave([0.5, 0.501], [0.5, 0.5], [0.5, 0.5])) == pytest.approx(1e-3 * 93e-12 / total)
     # A pulse still on C2 at the end counts at C2's share, not as a change of vctrl
-    assert loop.filter_correction(filter_wave([0.5, 0.5], [0.5, 0.56], [0.5, 0.53]), 0, GAINS) == \
+    assert change(filter_wave([0.5, 0.5], [0.5, 0.56], [0.5, 0.53])) == \
         pytest.approx((1.2e-12 * 0.06 + 1.7e-12 * 0.03) / total)
 
 
-def test_filter_correction_follows_the_charge_in_both_directions():
-    up = loop.filter_correction(filter_wave([0.5, 0.5008], [0.5, 0.52], [0.5, 0.51]), 0, GAINS)
-    down = loop.filter_correction(filter_wave([0.5008, 0.5], [0.52, 0.5], [0.51, 0.5]), 0, GAINS)
+def test_filter_charge_follows_the_charge_in_both_directions():
+    up = change(filter_wave([0.5, 0.5008], [0.5, 0.52], [0.5, 0.51]))
+    down = change(filter_wave([0.5008, 0.5], [0.52, 0.5], [0.51, 0.5]))
     assert up > 0 and down == pytest.approx(-up)
+
+
+def test_filter_charge_needs_samples_in_its_window():
+    with pytest.raises(loop.edges.WaveformError):
+        loop.filter_charge(filter_wave([0.5, 0.5], [0.5, 0.5], [0.5, 0.5]), 40e-9, GAINS)
 
 
 def test_short_runs_align_on_their_own_judged_periods():
@@ -186,23 +253,31 @@ def test_short_runs_align_on_their_own_judged_periods():
     assert abs(loop.sequence_offset(10) - loop.sequence_offset()) > 1e-12
 
 
-def pre_wave(first_fb, first_ref, stop=30e-9, step=1e-12):
-    """fb and ref_d of a pre-run, each rising once a reference period from the given first edge."""
+def pre_wave(first_fb, first_ref, excess=0.0, stop=30e-9, step=1e-12):
+    """fb and ref_d of a pre-run: ref_d rising once a reference period, fb on the divider's ratios with
+    its first period EXCESS longer."""
     time = np.arange(0.0, stop, step)
+    ratios = loop.mash.divider_ratios(loop.RATIO_INT, loop.RATIO_FRAC, 4)
+    fb_edges = first_fb + np.concatenate([[0.0], excess + np.cumsum(ratios) / loop.F_VCO])
+    ref_edges = first_ref + loop.T_REF * np.arange(4)
     wave = {"time": time}
-    for name, first in (("fb", first_fb), ("ref_d", first_ref)):
-        phase = (time - first) % loop.T_REF
-        wave[name] = np.where((time >= first) & (phase < loop.T_REF / 2), 1.2, 0.0)
+    for name, rises in (("fb", fb_edges), ("ref_d", ref_edges)):
+        level = np.zeros_like(time)
+        for rise in rises:
+            level[(time >= rise) & (time < rise + 3e-9)] = 1.2
+        wave[name] = level
     return wave
 
 
-def test_short_reference_puts_each_segment_its_own_phase_error_on_its_own_periods():
+@pytest.mark.parametrize("excess", [0.0, 48e-12, -6e-12])
+def test_short_reference_puts_each_segment_its_own_phase_error_on_its_own_periods(excess):
     path_delay = 0.37e-9
-    rises, first_fb = loop.short_reference(pre_wave(3.8e-9, 1e-9 + path_delay), 1.2)
+    rises, first_fb = loop.short_reference(pre_wave(3.8e-9, 1e-9 + path_delay, excess), 1.2)
     assert first_fb == pytest.approx(3.8e-9, abs=2e-12)
     lag = np.cumsum(np.array(loop.mash.divider_ratios(loop.RATIO_INT, loop.RATIO_FRAC, loop.SHORT_CYCLES))
                     - loop.RATIO) / loop.F_VCO
-    fb = first_fb + np.arange(1, loop.SHORT_CYCLES + 1) * loop.T_REF + lag
+    # After its first period the divider runs on its own ratios
+    fb = first_fb + excess + np.arange(1, loop.SHORT_CYCLES + 1) * loop.T_REF + lag
     ref_d = np.array(rises) + path_delay
     judged = ref_d[np.searchsorted(ref_d, fb - loop.T_REF / 2)]
     begin = 0
