@@ -1,21 +1,18 @@
-* hydex_cp testbench: currents over the control window, charge per cycle, hold leakage, presets and tap settling
+* hydex_cp testbench: currents over the control window, static phase, hold leakage
 
 * SUPPLY AND BIAS SINK
 vdd vdd 0 {vdd}
 xrb vdd nb 0 rppd w=1u l=140u b=0
 xnb1 nb nb 0 0 sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=4.7u ps=4.7u
 xnb2 icp nb 0 0 sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=4.7u ps=4.7u
-xrb2 vdd nb2 0 rppd w=1u l=140u b=0
-xnb3 nb2 nb2 0 0 sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=4.7u ps=4.7u
-xnb4 icp2 nb2 0 0 sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=4.7u ps=4.7u
 
 * CLOCKS
 * Sources are inverted so that ref and fb rise at 2 ns + k 8 ns. fb is muxed from an
-* aligned copy and a shifted copy, so one cycle (ref edge at 50 ns) is late or early.
+* aligned copy and a shifted copy, which the control section moves per run.
 vref sref 0 pulse({vdd} 0 2n 60p 60p 3.94n 8n)
 vfbn sfbn 0 pulse({vdd} 0 2n 60p 60p 3.94n 8n)
 vfbs sfbs 0 pulse({vdd} 0 3n 60p 60p 3.94n 8n)
-vsel ssel 0 pulse({vdd} 0 47.5n 60p 60p 7.88n 200n)
+vsel ssel 0 pulse({vdd} 0 23.5n 60p 60p 7.88n 200n)
 rref sref ref_a 50
 rfbn sfbn fbn_a 50
 rfbs sfbs fbs_a 50
@@ -38,20 +35,6 @@ vicp0 icp0 0 {vdd}
 vicp1 icp1 0 {vdd}
 vicp2 icp2 0 0
 
-* PUMP WITH FILTER, PRESETS
-xcp2 vdd 0 icp2 0 vdd 0 vdd vcp2 0 icp0 icp1 icp2 hydex_cp
-xpre2 vdd 0 icp2 vcp2 pre tap0 tap1 hydex_preset
-xlf vdd 0 vcp2 vctrl2 pre hydex_lf
-vpre pre 0 dc {vdd} pwl(0 {vdd} 1.8u {vdd} 1.80005u 0)
-
-* TAP SELECT FROM LOGIC DRIVERS
-* The DC values serve the operating points. The transient steps mid, high, low as the
-* gain step does.
-vtap0 tap0src 0 dc 0 pwl(0 0 100n 0 100.05n {vdd} 1.1u {vdd} 1.10005u 0)
-vtap1 tap1src 0 dc 0 pwl(0 0 1.1u 0 1.10005u {vdd})
-xtap0 tap0 tap0src vdd 0 sg13g2_buf_1
-xtap1 tap1 tap1src vdd 0 sg13g2_buf_1
-
 .csparam supply = {vdd}
 
 * replica loop starting point, the operating point does not converge at every level without it
@@ -60,140 +43,169 @@ xtap1 tap1 tap1src vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=trap
-save i(vhold) i(vdd) v(vctrl2) v(xcp.dummy) v(xcp.vgp)
-
-* PRESET TAPS
-op
-let preset_mid_v = v(vctrl2)
-echo "preset_mid_v = $&preset_mid_v"
-alter vtap0 dc = $&supply
-op
-let preset_high_v = v(vctrl2)
-echo "preset_high_v = $&preset_high_v"
-set preset_high = "$&preset_high_v"
-alter vtap0 dc = 0
-alter vtap1 dc = $&supply
-op
-let preset_low_v = v(vctrl2)
-echo "preset_low_v = $&preset_low_v"
-set preset_low = "$&preset_low_v"
-alter vtap1 dc = 0
-destroy all
-
-* TAP SETTLING INTO THE FILTER
-* Clocks rest, so that only the preset moves. Each tap must come within the tolerance of
-* its operating point. The gain step reads Kvco between the taps, so 2 mV on each is
-* 0.8% of the 0.5 V span. Preset falls at the end while C1 holds vcp, so the step in
-* supply current is the ladder's own.
-setplot const
-let tolerance = 0.002
-let preset_high_v = $preset_high
-let preset_low_v = $preset_low
-let high_bound = preset_high_v - tolerance
-let low_bound = preset_low_v + tolerance
-alter @vref[pulse] = [ $&supply 0 10u 60p 60p 3.94n 8n ]
-alter @vfbn[pulse] = [ $&supply 0 10u 60p 60p 3.94n 8n ]
-alter @vfbs[pulse] = [ $&supply 0 10u 60p 60p 3.94n 8n ]
-alter @vsel[pulse] = [ $&supply 0 10u 60p 60p 7.88n 200n ]
-tran 1n 1.9u 0 5n
-meas tran high_cross when v(vctrl2)=$&high_bound rise=last
-meas tran low_cross when v(vctrl2)=$&low_bound fall=last
-meas tran high_end find v(vctrl2) at=1.1u
-meas tran low_end find v(vctrl2) at=1.8u
-meas tran supply_on avg i(vdd) from=1.7u to=1.79u
-meas tran supply_off avg i(vdd) from=1.85u to=1.9u
-let cp_preset_ladder_ua = 1e6 * (supply_off - supply_on)
-echo "cp_preset_ladder_ua = $&cp_preset_ladder_ua"
-if abs(high_end - preset_high_v) gt tolerance
-  echo "error: the high tap ends $&high_end V, away from its operating point $&preset_high_v V"
-  quit 1
-end
-if abs(low_end - preset_low_v) gt tolerance
-  echo "error: the low tap ends $&low_end V, away from its operating point $&preset_low_v V"
-  quit 1
-end
-let tap_settle_high_us = 1e6 * (high_cross - 100n)
-let tap_settle_low_us = 1e6 * (low_cross - 1.1u)
-let tap_settle_us = tap_settle_high_us
-if tap_settle_low_us gt tap_settle_us
-  let tap_settle_us = tap_settle_low_us
-end
-echo "tap_settle_high_us = $&tap_settle_high_us"
-echo "tap_settle_low_us = $&tap_settle_low_us"
-echo "tap_settle_us = $&tap_settle_us"
-alter @vref[pulse] = [ $&supply 0 2n 60p 60p 3.94n 8n ]
-alter @vfbn[pulse] = [ $&supply 0 2n 60p 60p 3.94n 8n ]
-alter @vsel[pulse] = [ $&supply 0 47.5n 60p 60p 7.88n 200n ]
-destroy all
-
-* CURRENT SWEEP
-* Each run settles five cycles in step, then shifts one cycle by 1 ns. Iup and
-* Idn come from the extra charge of that cycle, so the minimum pulses cancel.
+save i(vhold) v(ref) v(fb)
 setplot const
 let levels = vector(5)
 let levels[0] = 0.3
 let levels[1] = 0.45
 let levels[2] = 0.6
-let levels[3] = supply - 0.45
+let levels[3] = 0.75
 let levels[4] = supply - 0.3
+let half = supply / 2
+
+* CURRENT SWEEP
+* Each run settles two cycles in step, then shifts the cycle at 26 ns by 1 ns. Iup and
+* Idn come from the extra charge of that cycle, so the minimum pulses cancel. Charge is
+* taken between cycles, 4 ns from the edges, so that a shifted pulse stays inside. A
+* 50 ps step moved the mismatch at ff_1v26_m40C by 1.5 points against 10 ps.
 let iup = vector(5)
 let idn = vector(5)
-let q0 = vector(5)
+let qzero = vector(5)
 let i = 0
 while i < 5
   let level = levels[i]
   alter vhold dc = $&level
+  alter @vsel[pulse] = [ $&supply 0 23.5n 60p 60p 7.88n 200n ]
   alter @vfbs[pulse] = [ $&supply 0 3n 60p 60p 3.94n 8n ]
-  tran 50p 57n
-  meas tran qzero integ i(vhold) from=41n to=49n
-  meas tran qlate integ i(vhold) from=49n to=57n
-  set qz = "$&qzero"
-  set ql = "$&qlate"
+  tran 10p 30n 0 10p
+  meas tran qz integ i(vhold) from=14n to=22n
+  meas tran ql integ i(vhold) from=22n to=30n
+  set qz = "$&qz"
+  set ql = "$&ql"
   alter @vfbs[pulse] = [ $&supply 0 1n 60p 60p 3.94n 8n ]
-  tran 50p 57n
-  meas tran qearly integ i(vhold) from=49n to=57n
-  set qe = "$&qearly"
+  tran 10p 30n 0 10p
+  meas tran qe integ i(vhold) from=22n to=30n
+  set qe = "$&qe"
   destroy all
   setplot const
   let iup[i] = ($ql - $qz) / 1n
   let idn[i] = ($qz - $qe) / 1n
-  let q0[i] = $qz
+  let qzero[i] = $qz
   let i = i + 1
 end
+let icp = (iup + idn) / 2
 let mismatch = 200 * abs(iup - idn) / (iup + idn)
-print levels iup idn mismatch q0
-let cp_mismatch_pct = vecmax(mismatch)
-let cp_iup_mid_ua = 1e6 * iup[2]
-let cp_idn_mid_ua = 1e6 * idn[2]
-let cp_iup_min_ua = 1e6 * vecmin(iup)
-let cp_iup_max_ua = 1e6 * vecmax(iup)
-let cp_idn_min_ua = 1e6 * vecmin(idn)
-let cp_idn_max_ua = 1e6 * vecmax(idn)
-let cp_q0_mid_fc = 1e15 * q0[2]
-let cp_q0_max_fc = 1e15 * vecmax(abs(q0))
-echo "cp_mismatch_pct = $&cp_mismatch_pct"
-echo "cp_iup_mid_ua = $&cp_iup_mid_ua"
-echo "cp_idn_mid_ua = $&cp_idn_mid_ua"
-echo "cp_iup_min_ua = $&cp_iup_min_ua"
-echo "cp_iup_max_ua = $&cp_iup_max_ua"
-echo "cp_idn_min_ua = $&cp_idn_min_ua"
-echo "cp_idn_max_ua = $&cp_idn_max_ua"
-echo "cp_q0_mid_fc = $&cp_q0_mid_fc"
-echo "cp_q0_max_fc = $&cp_q0_max_fc"
-let static_phase_ps = 1e12 * q0[2] / (0.5 * (iup[2] + idn[2]))
+let iup_ua = 1e6 * iup
+let idn_ua = 1e6 * idn
+print levels iup_ua idn_ua mismatch
+let i = 0
+while i < 5
+  let level_mv = 1000 * levels[i]
+  let up_now = iup_ua[i]
+  let dn_now = idn_ua[i]
+  echo "iup_ua_$&level_mv = $&up_now"
+  echo "idn_ua_$&level_mv = $&dn_now"
+  let i = i + 1
+end
+let mismatch_pct = vecmax(mismatch)
+let icp_window_low_pct = 100 * icp[0] / icp[2]
+let icp_window_high_pct = 100 * icp[4] / icp[2]
+let iup_spread_pct = 100 * (vecmax(iup) - vecmin(iup)) / (vecmax(iup) + vecmin(iup))
+let idn_spread_pct = 100 * (vecmax(idn) - vecmin(idn)) / (vecmax(idn) + vecmin(idn))
+echo "mismatch_pct = $&mismatch_pct"
+echo "icp_window_low_pct = $&icp_window_low_pct"
+echo "icp_window_high_pct = $&icp_window_high_pct"
+echo "iup_spread_pct = $&iup_spread_pct"
+echo "idn_spread_pct = $&idn_spread_pct"
+
+* STATIC PHASE
+* fb keeps one offset from ref in every cycle, as in a settled loop: none for the cycle at
+* 10 ns, then a guess from the sweep's charge for the cycles from 18 ns, the second one
+* measured. Each offset is read at the PFD's own inputs, so the ref side's extra load is
+* included. The zero of the charge between the two gives the static phase, and the step
+* is halved from 10 ps until that moves by less than 0.5 ps.
+alter @vfbn[pulse] = [ $&supply 0 2n 60p 60p 3.94n 8n ]
+alter @vsel[pulse] = [ $&supply 0 15n 60p 60p 100n 200n ]
+let steps = vector(3)
+let steps[0] = 10p
+let steps[1] = 5p
+let steps[2] = 2.5p
+let phase = vector(5)
+let tolerance = 0.5p
+let i = 0
+while i < 5
+  let level = levels[i]
+  let level_mv = 1000 * level
+  alter vhold dc = $&level
+  let guess = -qzero[i] / icp[i]
+  if abs(guess) lt 3p
+    let guess = -3p
+  end
+  let delay = 2n + guess
+  alter @vfbs[pulse] = [ $&supply 0 $&delay 60p 60p 3.94n 8n ]
+  let k = 0
+  let previous = 1
+  let done = 0
+  while done eq 0
+    let step = steps[k]
+    tran $&step 22n 0 $&step
+    meas tran qa integ i(vhold) from=6n to=14n
+    meas tran qb integ i(vhold) from=14n to=22n
+    meas tran tra when v(ref)=$&half rise=2
+    meas tran tfa when v(fb)=$&half rise=2
+    meas tran trb when v(ref)=$&half rise=3
+    meas tran tfb when v(fb)=$&half rise=3
+    let offset_a = tfa - tra
+    let offset_b = tfb - trb
+    set qa = "$&qa"
+    set qb = "$&qb"
+    set oa = "$&offset_a"
+    set ob = "$&offset_b"
+    destroy all
+    setplot const
+    let slope = ($qb - $qa) / ($ob - $oa)
+    if slope le 0
+      echo "error: the charge does not rise with fb later at $&level V"
+      quit 1
+    end
+    let zero = $oa - $qa / slope
+    let zero_ps = 1e12 * zero
+    let step_ps = 1e12 * step
+    let q_fc = 1e15 * $qa
+    let offset_ps = 1e12 * $oa
+    echo "static_phase_step_ps_$&level_mv = $&zero_ps at $&step_ps ps ($&q_fc fC at $&offset_ps ps)"
+    if k ge 1
+      if abs(zero - previous) lt tolerance
+        let done = 1
+      end
+    end
+    let previous = zero
+    let k = k + 1
+    if done eq 0
+      if k ge 3
+        echo "error: the static phase at $&level V has not converged at a 2.5 ps step"
+        quit 1
+      end
+    end
+  end
+  let phase[i] = zero
+  let kept_ps = 1e12 * step
+  echo "static_phase_ps_$&level_mv = $&zero_ps"
+  echo "static_phase_kept_step_ps_$&level_mv = $&kept_ps"
+  let i = i + 1
+end
+let worst = 0
+let i = 0
+while i < 5
+  if abs(phase[i]) gt abs(worst)
+    let worst = phase[i]
+  end
+  let i = i + 1
+end
+let static_phase_ps = 1e12 * worst
 echo "static_phase_ps = $&static_phase_ps"
 
 * HOLD LEAKAGE
 * PFD keeps running in step while hold is high
+alter @vsel[pulse] = [ $&supply 0 10u 60p 60p 7.88n 200n ]
 alter vhd dc = $&supply
-alter @vfbs[pulse] = [ $&supply 0 2n 60p 60p 3.94n 8n ]
 let leak = vector(3)
 let i = 0
 while i < 3
   let level = levels[2 * i]
   alter vhold dc = $&level
-  tran 50p 57n
-  meas tran qhold integ i(vhold) from=41n to=57n
+  tran 50p 41n
+  meas tran qhold integ i(vhold) from=25n to=41n
   set qh = "$&qhold"
   destroy all
   setplot const

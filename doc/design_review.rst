@@ -208,3 +208,59 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        transistor run, fb late and fb early, to correct with their own sign at every corner. ``make loop-whole`` at
        tt_1v20_27C on the mended fit is recorded in ``runs/``.
 
+   * - R3-1
+     - After enable the divider's first restart came only when the loop closed, after the band search and the gain
+       step, so a CML cell that came up in a small-swing state would stop calibration or be counted by the search.
+     - Can stop calibration
+     - div_rst is high from reset and through the 250 start-up cycles on every enable, and falls one cycle into the
+       preset settle, while the tank runs and about 81 cycles before the first count.
+     - The logic bench checks div_rst through start-up. The start-up bench (bias, VCO and divider on transistors
+       from en rising, div_rst released once the tank has settled) prints fb_ready_ns and the miscounts after it at
+       three corners by ``make blocks``, outside CI for its cost. Its figures are in ``runs/blocks.txt``.
+   * - R3-3
+     - The decision register took the sampler's q on the same rising edge of ref_d that strobes the sampler, while q
+       moves 0.2 to 0.4 ns later, so behind a clock tree of that delay it took the new decision.
+     - Costs the monitor row
+     - q is taken on the falling edge of ref_d and moved into the rising-edge pipeline.
+     - The logic bench feeds the logic's ref_d 0.4 ns after the sampler's strobe and checks every decision of the
+       monitor case (the old register got 60,418 of 129,030 wrong). A capture slipped by one cycle is a fit test:
+       the fit accepts it within 1.5 dB (0.56 to 1.15 dB off at 1.5 MHz), so that case is a listed miss, and only
+       the RTL test's exact comparison of the accumulators with the correlator catches a slip.
+   * - R3-5
+     - The fit divided the tones by a gain fitted to a second-order error transfer, while the loop is third-order
+       (C2, and R3 with C3 and the VCO's load near 17 MHz). From exact tone vectors it read the jitter transfer
+       0.81 to 1.21 dB low at 1.5 MHz.
+     - Costs the monitor row
+     - The fit uses the loop's own third-order error transfer with the filter's ratios fixed from the design and
+       the typical load on vctrl, and fn, zeta and the gain free.
+     - Fit tests on noiseless and seed-1 captures of each corner's loop, from the model bench's printed parameters,
+       within 0.2 dB at each tone (at most 0.08 and 0.17 dB). Over 40 seeds 38 to 72% of captures stay within
+       0.2 dB at every tone.
+   * - Registers
+     - RATIO took any value, so a write whose modulator range left 16 to 31 wrapped p silently (ratio 0 read as 16),
+       and MON_AMP took tones that with the dither reach code 0 or 63 and were clipped.
+     - Degrades margin
+     - Such writes, and a CTRL write that turns the spread on at such a ratio, are refused. The register keeps its
+       last legal value and the sticky STATUS.refused is set.
+     - The logic bench's registers case writes RATIO at 0, 15, 18.99, 19, 27.99, 28 and 31 with the spread on and
+       off, and MON_AMP at the largest legal and the first illegal amplitude, with the loop locked, and checks the
+       flag, the value read back and that lock survives an illegal write. ``tests/test_logic_registers.py`` checks
+       the register block alone.
+   * - R4-3
+     - The transistor run's right-sign flag read the filter at single instants on 16 mV of ripple, and its
+       reference was aligned on the divider's first period after release, which is 48 ps long at tt, so its two
+       segments ran at +149 and -66 ps instead of ±100 ps and the flag could fail with no fault.
+     - Can fail with no fault
+     - The filter's charge is averaged over the 2 ns before each bound, the reference is aligned on the second fb
+       edge, and each segment's change is judged against Icp times its measured phase error over the filter's
+       capacitance within ±50%, with the part common to both printed as short_offset_mv.
+     - lock_transistor_correction at three corners in CI. CI's three recorded runs of the last review read 1.01 to
+       1.15 times the expected charge under the new reading.
+   * - R4-4
+     - The fit and the whole deck's pre-run read the same 4 to 16 ns windows from the same held levels, so a creep
+       common to both cancelled.
+     - Can pass the R3-8 case
+     - Both are read at the mean vctrl of their own window, and the whole deck's pre-run held for 200 ns is recorded
+       once at three corners.
+     - loop_fit_offset in CI. ``runs/loop_creep_*.txt``: against each window's mean vctrl the held deck moves from
+       -0.09, -0.10 and -0.12 MHz at 4 to 16 ns to -0.23, -0.29 and -0.17 MHz at 150 to 200 ns at tt, ss and ff.

@@ -628,3 +628,65 @@ Settling run time, fourth pass
   iterations a point. With the reference held and fb running, each fb period added about 130 iterations, and in
   the running deck the edges of the reference, fb and the PFD take about three quarters of the iterations. The
   PSP evaluations take about 70% of the CPU (perf, 60 ns at tt_1v20_27C).
+
+Controller and monitor, third review
+------------------------------------
+
+- **Divider never restarted before the band search.** div_rst first rose when the loop closed, so a CML cell that
+  came up in a small-swing state would have been counted by the search. div_rst is now high from reset and through
+  the 250 start-up cycles, and falls one cycle into the preset settle, before the first count.
+- **fb domain left unknown in simulation.** With presetn low from time zero and fb still under div_rst, the fb
+  domain's reset synchroniser never resolved and start-up ended in cal_fail. presetn now reaches the fb reset only
+  through en, whose flop it clears.
+- **Decision register raced the sampler.** The monitor took q on the same rising edge of ref_d that strobes the
+  sampler, so a clock insertion longer than the sampler's 0.2 to 0.4 ns clock-to-q took the new decision. q is now
+  taken on the falling edge and moved into the rising-edge pipeline. With 0.4 ns of insertion the old register got
+  60,418 of 129,030 decisions wrong in the logic testbench.
+- **Bad register values wrapped silently.** A RATIO outside the divider's reach wrapped p (ratio 0 read as 16),
+  and a large MON_AMP clipped the delay line's code. Such writes are now refused, the last legal value is kept and
+  STATUS.refused is set.
+- **Second-order monitor fit.** The fit divided the tones by a gain fitted to a second-order error transfer, while
+  C2 and the varactors' load on C3 (third pole near 17 MHz) make the loop third-order. From exact tone vectors it
+  read the jitter transfer 0.22, 0.34 and 0.81 to 1.21 dB low at 0.25, 0.5 and 1.5 MHz. The fit now uses the loop's
+  own form with the filter's ratios fixed from the design and the typical load on vctrl, and reads within 0.08 dB
+  from exact vectors at every corner.
+
+Start-up bench run time
+-----------------------
+
+- **Too long for CI.** The transistor start-up bench (bias, VCO and divider from en rising) costs 228 to 264 s of
+  CPU a corner against the 60 s aimed at. The tank only starts to grow after about 34 ns at tt_1v20_27C and 70 ns
+  at ss_1v14_105C, while the bias starts and the VCO's tail gate falls, and the divider with its fb loads takes
+  about 85% of every nanosecond. A coarse step over the quiet start would need two runs with the state passed
+  between them. The bench runs by ``make blocks`` and its figures are recorded in ``runs/blocks.txt``.
+
+Sampler and PFD, before the drawn pump
+--------------------------------------
+
+- **Sampler trim short of the static phase.** With 1.2 kΩ in the fb branch the trim reached only 22.5 to 25.0 ps
+  late of code 16, short of the pump's static phase at ss_1v14_105C (about +24 ps near the window's top) with the
+  offset and 5 ps to spare. Wider trim fingers on the old resistor gave uneven steps at ss (3.26 down to 2.76 ps)
+  and 38.2 ps at ff, so both paths now carry 2.5 kΩ, which gives at least 40.4 ps each side with steps of 2.64 to
+  2.91 ps at three corners.
+- **Wide flag blind just over its delay.** The wide register, clocked about 0.85 ns after ref, sampled before seen
+  was set by a DN pulse 0.15 ns over the delay, and the clear that followed removed it (slack -182 ps at
+  tt_1v20_27C). The register now clocks about 1.3 ns after ref, and the pfd bench checks UP and DN pulses 0.15 ns
+  over and under the delay at every corner.
+- **Sampler bench supply.** ``.param vdd=1.2`` came after the corner's own supply. signoff's runs kept the corner's
+  value, but a plain ngspice run took the later line, so the line is gone.
+
+Loop bench, fourth review
+-------------------------
+
+- **Corrections read on ripple.** The transistor run read the filter's charge at single instants while vctrl
+  carried 16 mV of ripple at twice the oscillator's frequency, so late less early read 1.6 times the pump's charge
+  at tt_1v20_27C. The charge is now averaged over the 2 ns before each bound, and CI's three recorded runs then
+  read 1.01 to 1.15 times the charge that their measured phase errors give.
+- **First fb period after release.** The divider's first period after its release runs 48, -6 and 28 ps longer
+  than its count at tt, ss and ff, and the run aligned the reference on that edge, so the intended ±100 ps came
+  out as +149 and -66 ps at tt. The reference is now aligned on the second edge.
+- **Settling run's static phase.** The settling run settles about 34 ps away from the whole deck at tt. Open-loop
+  hand runs of its deck put about 22 ps on its 100 ps step cap (the error-independent charge converges only at a
+  6.4 ps step), about 18 ps on its fb edge (a buf_4 rising in 44 ps against the TSPC divider's 85 ps) and about
+  -5 ps on the 8 fF of ref_d wiring that hydex_pll carries and the deck leaves out. A 25 ps cap would cost about
+  1.35 times the CPU, so the deck is unchanged for now and the difference stands in ``signoff/pending``.

@@ -129,21 +129,21 @@ module hydex_search (
     return value >= NEAR_TARGET ? value - NEAR_TARGET : NEAR_TARGET - value;
   endfunction
 
-  // Pump trim for the count difference between the taps. Icp is (20 + 2 icp) units of 1/26.25
-  // of 75 uA, and 19.2 counts are 150 MHz/V, so the code that brings (20 + 2 icp) times the
-  // difference nearest 504 is taken (ties to the lower code). The end codes match 14.8 and
-  // 25.2 counts, and a reading may be a count off, so 14 to 26 counts are within reach.
+  // Pump trim for the count difference between the taps. The taps' span is a copy of the pump's
+  // current through rppd matched to R1, so the difference reads Icp R1 Kvco, and the code whose
+  // (20 + 2 icp) units times it comes nearest 434 is taken (ties to the lower code). 434 aims the
+  // loop at 1.13 MHz at typical. The end codes match 12.8 and 21.7 counts, and a
+  // reading may be a count off, so 12 to 22 counts are within reach.
   function automatic logic [3:0] gain_code(input logic [10:0] difference);
     case (difference)
-      11'd14, 11'd15:         return {1'b1, 3'd7};
-      11'd16:                 return {1'b1, 3'd6};
-      11'd17:                 return {1'b1, 3'd5};
-      11'd18:                 return {1'b1, 3'd4};
-      11'd19, 11'd20:         return {1'b1, 3'd3};
-      11'd21:                 return {1'b1, 3'd2};
-      11'd22, 11'd23:         return {1'b1, 3'd1};
-      11'd24, 11'd25, 11'd26: return {1'b1, 3'd0};
-      default:                return {1'b0, 3'd3};
+      11'd12, 11'd13:                 return {1'b1, 3'd7};
+      11'd14:                         return {1'b1, 3'd5};
+      11'd15, 11'd16:                 return {1'b1, 3'd4};
+      11'd17:                         return {1'b1, 3'd3};
+      11'd18:                         return {1'b1, 3'd2};
+      11'd19, 11'd20:                 return {1'b1, 3'd1};
+      11'd21, 11'd22:                 return {1'b1, 3'd0};
+      default:                        return {1'b0, 3'd3};
     endcase
   endfunction
 

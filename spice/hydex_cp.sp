@@ -4,7 +4,14 @@
 * 7 units carry the 20 uA from hydex_bias, so one unit is 2.86 uA
 xpref i_cp i_cp vdd vdd sg13_lv_pmos w=14u l=1u ng=7 ad=2.38p as=2.38p pd=28.7u ps=28.7u
 xpcopy vbn i_cp vdd vdd sg13_lv_pmos w=14u l=1u ng=7 ad=2.38p as=2.38p pd=28.7u ps=28.7u
-xnref vbn vbn vss vss sg13_lv_nmos w=7u l=1u ng=7 ad=1.19p as=1.19p pd=14.7u ps=14.7u
+xncr vbn vcas scr vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; same density as the DN cascode
+xnref scr vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ad=2.38p as=2.38p pd=28.7u ps=28.7u
+
+* CASCODE BIAS
+* The long diode sets vcas so that the units sit at about 0.17 V under their cascode,
+* which still saturates with vcp at 0.3 V.
+xpcas vcas i_cp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xncb vcas vcas vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * UP SOURCES
 * Their gate vgp comes from the replica amplifier, which sets Iup equal to Idn.
@@ -14,10 +21,12 @@ xpbit1 sp gp1 vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.36p as=1.36p pd=16.7u ps=
 xpbit2 sp gp2 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ad=2.72p as=2.72p pd=32.7u ps=32.7u  ; 8 units
 
 * DN SOURCES
-xnbase sn vbn vss vss sg13_lv_nmos w=20u l=1u ng=20 ad=3.4p as=3.4p pd=40.7u ps=40.7u  ; 20 units
-xnbit0 sn gn0 vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=4.7u ps=4.7u  ; 2 units
-xnbit1 sn gn1 vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.68p as=0.68p pd=8.7u ps=8.7u  ; 4 units
-xnbit2 sn gn2 vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.36p as=1.36p pd=16.7u ps=16.7u  ; 8 units
+* Units of 2 um by 1 um under one cascode, so Idn keeps the reference's ratio over the window.
+xnbase sc vbn vss vss sg13_lv_nmos w=40u l=1u ng=20 ad=6.8p as=6.8p pd=80.7u ps=80.7u  ; 20 units
+xnbit0 sc gn0 vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u  ; 2 units
+xnbit1 sc gn1 vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.36p as=1.36p pd=16.7u ps=16.7u  ; 4 units
+xnbit2 sc gn2 vss vss sg13_lv_nmos w=16u l=1u ng=8 ad=2.72p as=2.72p pd=32.7u ps=32.7u  ; 8 units
+xncas sn vcas sc vss sg13_lv_nmos w=15u l=0.5u ng=3 ad=2.55p as=2.55p pd=30.7u ps=30.7u  ; narrow, so sn carries little charge between the paths
 
 * TRIM GATES
 xinv0 icp0b icp0 vdd vss sg13g2_inv_1
@@ -53,11 +62,11 @@ xhup_dum up_d vss dummy vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=2.04p pd
 xhup_par sp holdb dummy vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=2.04p pd=24.7u ps=24.7u  ; dummy path in hold
 
 * DN STEERING
-xsdn_out sn dn dn_o vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u
-xhdn_out dn_o holdb vcp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u  ; opens in hold
-xsdn_dum sn dnb dn_d vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u
-xhdn_dum dn_d vdd dummy vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u  ; always on
-xhdn_par sn hold dummy vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u
+xsdn_out sn dn dn_o vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=16.7u ps=16.7u
+xhdn_out dn_o holdb vcp vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=16.7u ps=16.7u  ; opens in hold
+xsdn_dum sn dnb dn_d vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=16.7u ps=16.7u
+xhdn_dum dn_d vdd dummy vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=16.7u ps=16.7u  ; always on
+xhdn_par sn hold dummy vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=1.36p pd=16.7u ps=16.7u
 
 * REPLICA AMPLIFIER
 * The tail runs into triode at the bottom of the window, so the pair keeps working
@@ -66,7 +75,7 @@ xhdn_par sn hold dummy vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=0.68p pd=8
 * sits at vcp.
 xra1 ra dummy rtail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u
 xra2 vgp vcp rtail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u
-xrat rtail vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.34p pd=4.7u ps=4.7u  ; 2 units, in triode below vcp = 0.4 V
+xrat rtail vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.68p as=0.68p pd=8.7u ps=8.7u  ; 2 units, in triode below vcp = 0.4 V
 xra3 ra ra vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; one up unit, so ra sits near vgp
 xra4 vgp ra vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrz vgp vgz vss rppd w=1u l=38u b=0  ; 10 kohm zero
@@ -76,6 +85,7 @@ xcd dummy vss cap_cmim w=36.5u l=36.5u  ; 2 pF holds the dummy through one-sided
 * WIRING
 xcw_sp sp vss cparasitic c=10f
 xcw_sn sn vss cparasitic c=10f
+xcw_sc sc vss cparasitic c=10f
 xcw_dummy dummy vss cparasitic c=10f
 xcw_vcp vcp vss cparasitic c=10f
 xcw_vgp vgp vss cparasitic c=5f

@@ -1,5 +1,7 @@
 import math
 import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -9,7 +11,8 @@ from hydex.edges import WaveformError
 from model import loop
 from benches.model import (bands, common, divider, dline, loop_filter, model_run, oscillator, parameters, pfd, pump,
                            sampler, spread)
-from benches.model.run import loop_limits
+from benches.model.run import (bandwidth_margin_pct, loop_limits, product_for, reach_points,
+                               spread_figures)
 
 
 PLAN_PARTS = [11.7e3, 93e-12, 1.2e-12, 5.9e3, 0.9e-12]
@@ -26,6 +29,16 @@ def test_spice_slots_bound_the_runs_and_refuse_a_garbled_count():
 
 
 # NETLIST PORTS
+
+def test_filter_deck_ties_the_band_and_trim_bits_to_the_supply(monkeypatch):
+    monkeypatch.setattr(loop_filter.spice, "header_and_cells", lambda kit_cells=False: "* cells")
+    cp = ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "icp0", "icp1", "icp2"]
+    preset = ["vdd", "vss", "i_cp", "vcp", "preset", "tap0", "tap1"]
+    deck = loop_filter.filter_deck(1.2, 0.6, 17, 5, ["vdd", "vss", "vcp", "vctrl", "preset"], cp, preset)
+    assert "xvco vdd 0 tp tn vctrl vdd 0 0 0 vdd i_vco vdd hydex_vco" in deck
+    assert " vcp 0 vdd 0 vdd hydex_cp" in deck and "{" not in deck.split("xcp")[1]
+
+
 
 def test_ports_read_across_continuation_lines(tmp_path):
     netlist = tmp_path / "cells.spice"
@@ -70,14 +83,47 @@ def test_searched_band_runs_off_the_table():
 COUNT_HZ = 3.90625e6  # one count of a 512-cycle window at ratio 16
 
 
-@pytest.mark.parametrize("difference, code", [(15, 7), (16, 6), (17, 5), (18, 4), (19, 3), (20, 3), (21, 2),
-                                              (22, 1), (23, 1), (24, 0), (25, 0), (26, 0)])
-def test_gain_step_code_follows_the_logic(difference, code):
-    low = 790 * COUNT_HZ
-    assert bands.gain_step_code(low, low + difference * COUNT_HZ) == (code, True)
+def logic_gain_table():
+    """Count difference to trim code of gain_code in the logic, and the code kept otherwise."""
+    text = (spice.ROOT / "rtl/hydex_search.sv").read_text()
+    body = re.search(r"function automatic logic \[3:0\] gain_code.*?endfunction", text, re.S).group(0)
+    table = {}
+    for differences, code in re.findall(r"^\s*((?:11'd\d+,?\s*)+):\s*return \{1'b1, 3'd(\d)\};", body, re.M):
+        for difference in re.findall(r"11'd(\d+)", differences):
+            table[int(difference)] = int(code)
+    default = re.search(r"default:\s*return \{1'b0, 3'd(\d)\};", body)
+    return table, int(default.group(1))
 
 
-@pytest.mark.parametrize("difference", [14, 27, -19])
+def test_gain_step_copy_matches_the_logic():
+    table, default = logic_gain_table()
+    assert default == common.ICP_NOMINAL_CODE
+    assert sorted(table) == list(range(bands.GAIN_REACH[0], bands.GAIN_REACH[1] + 1))
+    for difference in range(0, 64):
+        expected = (table[difference], True) if difference in table else (default, False)
+        assert bands.code_for_difference(difference) == expected, difference
+
+
+def test_gain_step_reach_is_the_end_codes_widened_by_a_count():
+    assert bands.GAIN_REACH == (math.floor(bands.GAIN_PRODUCT / bands.icp_units(7)),
+                                math.ceil(bands.GAIN_PRODUCT / bands.icp_units(0)))
+
+
+@pytest.mark.parametrize("difference", range(bands.GAIN_REACH[0], bands.GAIN_REACH[1] + 1))
+def test_gain_step_takes_the_nearest_product_ties_low(difference):
+    code, in_reach = bands.code_for_difference(difference)
+    errors = [abs(bands.icp_units(each) * difference - bands.GAIN_PRODUCT) for each in range(8)]
+    assert in_reach and errors[code] == min(errors) and code == errors.index(min(errors))
+
+
+def test_gain_step_ties_go_to_the_lower_code(monkeypatch):
+    # 20 counts against 500: 24 and 26 units miss it by 20 each
+    monkeypatch.setattr(bands, "GAIN_PRODUCT", 500)
+    monkeypatch.setattr(bands, "GAIN_REACH", (14, 25))
+    assert bands.code_for_difference(20) == (2, True)
+
+
+@pytest.mark.parametrize("difference", [bands.GAIN_REACH[0] - 1, bands.GAIN_REACH[1] + 1, -19])
 def test_gain_step_out_of_reach(difference):
     low = 790 * COUNT_HZ
     assert bands.gain_step_code(low, low + difference * COUNT_HZ) == (common.ICP_NOMINAL_CODE, False)
@@ -85,7 +131,128 @@ def test_gain_step_out_of_reach(difference):
 
 def test_gain_step_reads_nearest_counts():
     # 789.48 and 807.17 counts read 789 and 807
-    assert bands.gain_step_code(3.0839e9, 3.1530e9) == (4, True)
+    assert bands.gain_counts(3.0839e9, 3.1530e9) == 18
+    assert bands.gain_step_code(3.0839e9, 3.1530e9) == bands.code_for_difference(18)
+
+
+def test_aimed_product_of_a_known_loop():
+    # span 0.56 of Icp R1 and a lock point as steep as the taps' mean: 126e6 x 26 x 0.56 / 3.90625e6
+    assert bands.aimed_product(80e-6, 11.6e3, 0.56 * 80e-6 * 11.6e3, 150e6, 150e6, 126e6) == pytest.approx(469.6, abs=0.1)
+    # a lock point half as steep as the taps needs twice the product
+    assert bands.aimed_product(80e-6, 11.6e3, 0.5, 150e6, 75e6, 126e6) == pytest.approx(
+        2 * bands.aimed_product(80e-6, 11.6e3, 0.5, 150e6, 150e6, 126e6))
+    for bad in (0.0, -1.0, math.nan):
+        with pytest.raises(common.BenchError):
+            bands.aimed_product(80e-6, 11.6e3, bad, 150e6, 150e6, 126e6)
+
+
+def test_product_for_a_bandwidth():
+    parts = dict(zip(loop_filter.PLAN_FILTER, PLAN_PARTS))
+    product = product_for(1.13e6, 150e6, parts)
+    params = loop.LoopParameters(icp=product / (parts["r1"] * 150e6), kvco=150e6, ratio=24.9375, **parts)
+    assert loop.bandwidth_hz(params) == pytest.approx(1.13e6, rel=1e-6)
+    assert product_for(1.4e6, 150e6, parts) > product
+
+
+# TAPS
+
+def test_taps_read_in_order_and_refuse_a_swap(tmp_path):
+    (tmp_path / "taps.log").write_text("tap_0 = 0.6\ntap_1 = 0.87\ntap_2 = 0.33\n")
+    assert loop_filter.read_taps(tmp_path / "taps.log") == {0: 0.6, 1: 0.87, 2: 0.33}
+    (tmp_path / "swap.log").write_text("tap_0 = 0.6\ntap_1 = 0.33\ntap_2 = 0.87\n")
+    with pytest.raises(common.BenchError):
+        loop_filter.read_taps(tmp_path / "swap.log")
+    (tmp_path / "short.log").write_text("tap_0 = 0.6\ntap_1 = 0.87\n")
+    with pytest.raises(WaveformError):
+        loop_filter.read_taps(tmp_path / "short.log")
+
+
+def test_taps_deck_holds_the_pump_at_the_nominal_code(monkeypatch):
+    monkeypatch.setattr(loop_filter.spice, "header_and_cells", lambda kit_cells=False: "* cells")
+    cp = ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "icp0", "icp1", "icp2"]
+    preset = ["vdd", "vss", "i_cp", "vcp", "preset", "tap0", "tap1"]
+    deck = loop_filter.taps_deck(1.2, ["vdd", "vss", "vcp", "vctrl", "preset"], cp, preset)
+    assert "xcp vdd 0 i_cp 0 vdd 0 vdd vcp vdd vdd vdd 0 hydex_cp" in deck
+    assert "xpreset vdd 0 i_cp vcp vdd tap0 tap1 hydex_preset" in deck
+    assert deck.count(" op") + deck.count("\nop") == 3 and 'echo "tap_2 = $&tap"' in deck
+
+
+# LOOP OVER THE REACH
+
+@pytest.mark.parametrize("order", [(1.0e6, 1.5e6), (1.5e6, 1.0e6)])
+def test_bandwidth_margin_takes_the_nearer_edge(order):
+    assert bandwidth_margin_pct(order, 0.8e6, 1.6e6) == pytest.approx(100 * (1.6 / 1.5 - 1))
+    assert bandwidth_margin_pct([0.85e6, *order], 0.8e6, 1.6e6) == pytest.approx(6.25)
+    assert bandwidth_margin_pct([0.7e6, *order], 0.8e6, 1.6e6) == pytest.approx(-12.5)
+
+
+@pytest.mark.parametrize("values", [[], [1e6, math.nan], [1e6, 0.0]])
+def test_bandwidth_margin_refuses_garbled_bandwidths(values):
+    with pytest.raises(common.BenchError):
+        bandwidth_margin_pct(values, 0.8e6, 1.6e6)
+
+
+def test_reach_points_take_each_step_within_the_reach():
+    shape = {"places": {"lock": 0.6, "reach_low": 0.4, "reach_high": 0.75},
+             "slopes": {"lock": 150e6, "reach_low": 130e6, "reach_high": 170e6},
+             "segments": [(0.3, 0.5, 120e6), (0.5, 0.7, 150e6), (0.7, 0.9, 175e6)]}
+    points = reach_points(shape, 0.6)
+    assert points["reach_low"] == (0.4, 130e6) and points["lock"] == (0.6, 150e6)
+    assert points["step_0.300_0.500"] == (pytest.approx(0.4), 120e6)
+    assert points["step_0.500_0.700"] == (pytest.approx(0.6), 150e6)
+    assert points["step_0.700_0.900"] == (pytest.approx(0.75), 175e6)
+    with pytest.raises(common.BenchError):
+        reach_points(shape, 0.61)
+
+
+def test_pump_current_between_measured_voltages():
+    volts, currents = [0.3, 0.6, 0.9], [72e-6, 80e-6, 79e-6]
+    assert pump.current_at(volts, currents, 0.45) == pytest.approx(76e-6)
+    assert pump.current_at(volts, currents, 0.75) == pytest.approx(79.5e-6)
+    assert pump.current_at(volts, currents, 0.3) == pytest.approx(72e-6)
+    with pytest.raises(common.BenchError):
+        pump.current_at(volts, currents, 0.95)
+    with pytest.raises(common.BenchError):
+        pump.current_at([0.6, 0.3, 0.9], currents, 0.45)
+
+
+# LOCK WITH THE SPREAD ON
+
+def test_pulse_watch_keeps_the_widest_watched_pulse(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    sources = [spice.ROOT / "benches/model/hydex_pulse_watch.sv", spice.ROOT / "tests/cases/pulse_watch_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", "watch.vvp", *map(str, sources)], cwd=tmp_path, check=True)
+    ran = subprocess.run(["vvp", "-n", "watch.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    found = re.search(r"^WIDEST (\S+) PULSES (\d+)$", ran.stdout, re.M)
+    assert found and float(found.group(1)) == pytest.approx(1.3, abs=1e-6) and int(found.group(2)) == 3
+
+
+
+def spread_run(lock, relocks, widest, pulses=1500):
+    figures = {"lock_us": lock, "wide_pulse_ns": widest, "wide_pulses": pulses}
+    figures.update({f"relock_us_{k}": value for k, value in enumerate(relocks)})
+    return figures
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_spread_figures_of_each_run(order):
+    runs = {"a": spread_run(33.6, [3.60, 3.62], 1.28), "b": spread_run(33.5, [3.61, 3.59], 0.98)}
+    found = spread_figures({name: runs[name] for name in order}, {"a": 2, "b": 2})
+    assert found["a"] == {"lock_us": 33.6, "relock_us": 3.62, "wide_pulse_ns": 1.28}
+    assert found["b"] == {"lock_us": 33.5, "relock_us": 3.61, "wide_pulse_ns": 0.98}
+
+
+@pytest.mark.parametrize("broken", [{"wide_pulse_ns": None}, {"wide_pulses": 12}, {"relock_us_1": None}])
+def test_spread_figures_refuse_a_run_without_its_pulses(broken):
+    figures = spread_run(33.6, [3.60, 3.62], 1.28)
+    for name, value in broken.items():
+        if value is None:
+            del figures[name]
+        else:
+            figures[name] = value
+    with pytest.raises(common.BenchError):
+        spread_figures({"a": figures}, {"a": 2})
 
 
 # OSCILLATOR POINTS
@@ -421,6 +588,7 @@ def sampler_values(offset=-2.9e-12, step=1.5e-12, tau=25e-12, flip=False):
 def test_sampler_figures_of_a_known_comparator(offset, step):
     found = sampler.sampler_figures(sampler_values(offset, step))
     assert found["offset"] == pytest.approx(offset, abs=0.12e-12)
+    assert found["reach_early"] == pytest.approx(16 * step) and found["reach_late"] == pytest.approx(15 * step)
     assert found["trim"] == pytest.approx(step, rel=1e-9)
     assert found["tau"] == pytest.approx(25e-12, rel=1e-6)
     assert found["sigma"] == pytest.approx(1.5e-4 / 3e10)
@@ -436,6 +604,10 @@ def test_sampler_figures_refuse_inverted_or_non_monotonic_decisions():
         sampler.sampler_figures(values)
     values = sampler_values()
     values["buffer_31"] = values["buffer_0"] - 1e-12
+    with pytest.raises(common.BenchError):
+        sampler.sampler_figures(values)
+    values = sampler_values()
+    values["buffer_16"] = values["buffer_31"] + 1e-12
     with pytest.raises(common.BenchError):
         sampler.sampler_figures(values)
 
@@ -579,6 +751,122 @@ def test_trim_ratios_between_measured_codes():
         pump.trim_ratios({0: 60e-6, 3: 78e-6})
     with pytest.raises(common.BenchError):
         pump.trim_ratios({0: 80e-6, 3: 78e-6, 7: 102e-6})
+
+
+# STATIC PHASE
+
+def edge_record(path, lateness, first, charge_of, stop=None, step=2e-12, fb_load=0.0):
+    """ref, pump current and fb at the PFD's pins, each cycle's fb late by LATENESS[k] plus FB_LOAD,
+    with CHARGE_OF(k) delivered 100 ps after the ref edge as a 400 ps pulse."""
+    stop = first + len(lateness) * common.T_REF if stop is None else stop
+    time = np.arange(0, stop + step / 2, step)
+    ref, fb, current = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    for k, late in enumerate(lateness):
+        edge = first + k * common.T_REF
+        ref += 1.2 * np.clip((time - edge) / 50e-12, 0, 1) * (time < edge + common.T_REF / 2)
+        fb_edge = edge + late + fb_load
+        fb += 1.2 * np.clip((time - fb_edge) / 50e-12, 0, 1) * (time < fb_edge + common.T_REF / 2)
+        current += np.where((time >= edge + 100e-12) & (time < edge + 500e-12), charge_of(k) / 400e-12, 0.0)
+    np.savetxt(path, np.column_stack([time, ref, time, current, time, fb]))
+
+
+def test_pin_offsets_keep_the_sign_of_a_late_fb():
+    time = np.arange(0, 20e-9, 1e-12)
+    ref = 1.2 * (((time - 2e-9) % common.T_REF) < 4e-9) * (time >= 2e-9)
+    for late in (20e-12, -35e-12):
+        fb = 1.2 * (((time - 2e-9 - late) % common.T_REF) < 4e-9) * (time >= 2e-9 + late)
+        assert pump.pin_offsets(time, ref, fb, 1.2) == pytest.approx([late] * 3, abs=1.5e-12)
+    with pytest.raises(WaveformError):
+        pump.pin_offsets(time, ref, 0 * time, 1.2)
+
+
+def test_static_charge_of_one_cycle(tmp_path):
+    edge_record(tmp_path / "lock.dat", [0.0], pump.STATIC_EDGE_S, lambda k: 1.1e-15, stop=pump.STATIC_STOP_S,
+                fb_load=-3e-12)
+    charge, offset, late = pump.static_charge(tmp_path / "lock.dat", 1.2)
+    assert charge == pytest.approx(1.1e-15, rel=0.01) and offset == pytest.approx(-3e-12, abs=0.5e-12)
+    assert abs(late) < 1e-20
+    edge_record(tmp_path / "short.dat", [0.0], pump.STATIC_EDGE_S, lambda k: 1.1e-15, stop=1.2e-9)
+    with pytest.raises(WaveformError):
+        pump.static_charge(tmp_path / "short.dat", 1.2)
+    # a pulse that lands in the run's last 0.5 ns has not finished
+    edge_record(tmp_path / "late.dat", [0.0], pump.STATIC_STOP_S - 0.6e-9, lambda k: 1.1e-15, stop=pump.STATIC_STOP_S)
+    with pytest.raises(common.BenchError):
+        pump.static_charge(tmp_path / "late.dat", 1.2)
+    with pytest.raises(WaveformError):
+        pump.static_charge(tmp_path / "missing.dat", 1.2)
+
+
+@pytest.mark.parametrize("charge, offset, expected", [(1.0e-15, -2e-12, 14.5e-12), (-1.0e-15, -2e-12, -10.5e-12),
+                                                       (1.0e-15, 2e-12, 10.5e-12)])
+def test_static_phase_is_the_lead_of_fb_at_zero_charge(charge, offset, expected):
+    assert pump.static_phase(charge, 80e-6, offset) == pytest.approx(expected)
+    with pytest.raises(common.BenchError):
+        pump.static_phase(charge, 0.0, offset)
+
+
+def test_pump_curve_at_the_pins_in_rising_phase(tmp_path):
+    # 82 uA a ps from the pins' phase, +1.1 fC at zero, fb's pin 3 ps early on every cycle
+    order = [point for point in pump.CURVE_ORDER_S for _ in range(pump.CURVE_HOLD)]
+    edge_record(tmp_path / "curve.dat", order, 2e-9, lambda k: 82e-6 * (order[k] - 3e-12) + 1.1e-15, fb_load=-3e-12)
+    phases, charges = pump.pump_curve(tmp_path / "curve.dat", 1.2)
+    expected = sorted(point - 3e-12 for point in pump.CURVE_ORDER_S)
+    assert phases == pytest.approx([point * 1e12 for point in expected], abs=0.5)
+    assert charges == pytest.approx([82e-6 * point * 1e15 + 1.1 for point in expected], rel=0.01, abs=0.02)
+
+
+def test_pump_curve_refuses_a_short_record(tmp_path):
+    order = [point for point in pump.CURVE_ORDER_S for _ in range(pump.CURVE_HOLD)]
+    edge_record(tmp_path / "curve.dat", order[:-3], 2e-9, lambda k: 82e-6 * order[k])
+    with pytest.raises(WaveformError):
+        pump.pump_curve(tmp_path / "curve.dat", 1.2)
+
+
+def test_curve_takes_the_static_run_as_its_zero_point():
+    phases, charges = pump.with_zero([-300.0, -100.0, 100.0, 300.0], [-24.0, -7.0, 9.0, 26.0],
+                                     {"offset": -2.2e-12, "charge": 1.1e-15})
+    assert phases == [-300.0, -100.0, pytest.approx(-2.2), 100.0, 300.0]
+    assert charges == [-24.0, -7.0, pytest.approx(1.1), 9.0, 26.0]
+    with pytest.raises(common.BenchError):
+        pump.with_zero([-300.0, -100.0, 100.0], [-24.0, -7.0, 9.0], {"offset": -2e-12, "charge": -8e-15})
+
+
+def test_static_deck_runs_each_voltage_from_its_operating_point(monkeypatch):
+    monkeypatch.setattr(pump.spice, "header_and_cells", lambda kit_cells=False: "* cells")
+    ports = {"hydex_pfd": ["vdd", "vss", "ref", "fb", "up", "upb", "dn", "dnb", "wide"],
+             "hydex_cp": ["vdd", "vss", "i_cp", "up", "upb", "dn", "dnb", "vcp", "hold", "icp0", "icp1", "icp2"]}
+    deck = pump.static_deck(1.2, {"lock": (0.62, 5e-12), "reach_low": (0.37, 5e-12), "check": (0.62, 1e-11)}, 4,
+                            ports)
+    runs = deck.split(".control")[1].split("destroy all")
+    assert "alter vvcp dc=0.62000" in runs[0] and "wrdata lock.dat" in runs[0]
+    assert "alter vvcp dc=0.37000" in runs[1] and "wrdata reach_low.dat" in runs[1]
+    assert f"tran 1e-11 {pump.STATIC_STOP_S:.6e} 0 1e-11" in runs[2]
+    assert deck.count("tran 5e-12 ") == 2 and " vcp 0 0 0 vdd hydex_cp" in deck
+    assert pump.STATIC_STOP_S == pytest.approx(pump.STATIC_EDGE_S + common.T_REF - 0.5e-9)
+    with pytest.raises(common.BenchError):
+        pump.static_deck(1.2, {}, 4, ports)
+
+
+# TRIM SPARE
+
+@pytest.mark.parametrize("phases", [[10e-12, 20e-12], [20e-12, 10e-12]])
+def test_trim_spare_on_each_side(phases):
+    found = {"offset": 1e-12, "reach_early": 25e-12, "reach_late": 24e-12}
+    assert sampler.trim_spare(found, phases) == {"early": pytest.approx(25e-12), "late": pytest.approx(5e-12)}
+    # fb behind ref at the pins asks the early side
+    negative = [-phase for phase in phases]
+    assert sampler.trim_spare(found, negative) == {"early": pytest.approx(4e-12), "late": pytest.approx(24e-12)}
+    # a reach that straddles the offset asks both sides
+    assert sampler.trim_spare(found, [-5e-12, 8e-12]) == {"early": pytest.approx(19e-12), "late": pytest.approx(17e-12)}
+
+
+def test_trim_spare_refuses_garbled_inputs():
+    with pytest.raises(common.BenchError):
+        sampler.trim_spare({"offset": 1e-12, "reach_early": 25e-12}, [10e-12])
+    with pytest.raises(common.BenchError):
+        sampler.trim_spare({"offset": 1e-12, "reach_early": 25e-12, "reach_late": 24e-12}, [math.nan])
+    with pytest.raises(common.BenchError):
+        sampler.trim_spare({"offset": 1e-12, "reach_early": 25e-12, "reach_late": 24e-12}, [])
 
 
 # PRESET

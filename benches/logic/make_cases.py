@@ -130,13 +130,14 @@ SETS = {
         title="Band 16 half a count above the search threshold",
         band16_hz=TARGET_HZ * 200.0 / 199.5, seed=4),
     # The gain step measures the mean slope between the taps, so these curves are flat
-    # Each end code's own Kvco: Icp is (20 + 2 icp) units of 1/26.25 of 75 uA
+    # Each end code's own Kvco: the gain step aims (20 + 2 icp) times the count difference at 434,
+    # and 150 MHz/V over 0.5 V gives 19.2 counts, so 22.60 units stand for 150 MHz/V
     "logic_kvco_low": dict(
-        title="Kvco 150 MHz/V times 26.25/34, flat: the gain step needs the top trim code",
-        kvco=150e6 * 26.25 / 34, flat=True, seed=5),
+        title="Kvco 150 MHz/V times 22.60/34, flat: the gain step needs the top trim code",
+        kvco=434 * 3.90625e6 / 0.5 / 34, flat=True, seed=5),
     "logic_kvco_high": dict(
-        title="Kvco 150 MHz/V times 26.25/20, flat: the gain step needs the bottom trim code",
-        kvco=150e6 * 26.25 / 20, flat=True, seed=6),
+        title="Kvco 150 MHz/V times 22.60/20, flat: the gain step needs the bottom trim code",
+        kvco=434 * 3.90625e6 / 0.5 / 20, flat=True, seed=6),
     # The trim reaches +-24 ps, so a 40 ps path offset leaves it on a rail
     "logic_offset_rail": dict(
         title="Sampler offset 40 ps, beyond the trim's reach",

@@ -7,10 +7,14 @@ from hydex import bandsearch
 from benches.model.common import F_TARGET, ICP_NOMINAL_CODE, WINDOW_MARGIN, BenchError
 
 # GAIN STEP AND LOCK POINT
-GAIN_PRODUCT = 504  # 26.25 units of 75/26.25 uA times 19.2 counts, which are 150 MHz/V over the taps
-GAIN_REACH = (15, 26)  # count differences that the trim can bring within 5% of the product
-TAP_SHARE = 5 / 24  # preset ladder taps at vdd/2 +- 5/24 vdd
+# The preset taps' span is a copy of the pump's current through rppd matched to R1, so the count
+# difference between the taps reads Icp R1 Kvco and the product below sets the loop's gain. It
+# puts the lock point at 1.13 MHz at typical, the geometric middle of 0.8 to 1.6 MHz.
+GAIN_PRODUCT = 434  # (20 + 2 code) units times the count difference
+GAIN_REACH = (12, 22)  # the end codes' own differences, widened by a count
+COUNT_HZ = bandsearch.SEARCH_RATIO * bandsearch.REFERENCE_HZ / bandsearch.FINAL_CYCLES
 SLOPE_DELTA_V = 0.05
+AIM_HZ = 1.13e6
 
 # Lock point reach on each side of the chosen band's frequency at vdd/2: half the spread, the
 # search's choice error, and the drift over temperature.
@@ -48,10 +52,16 @@ def searched_band(at_mid):
     return neighbour if abs(other - final_target) < abs(own - final_target) else code
 
 
-def tuning(oscillator, band, vdd):
-    """Lock point, the reach of the lock point, local slopes there, and the gain step's mean slope."""
+def tuning(oscillator, band, vdd, taps):
+    """Lock point, the reach of the lock point, local slopes there, and the gain step's mean slope.
+
+    TAPS are the preset's low and high tap voltages, as the gain step counts at them.
+    """
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    tap_low, tap_high = vdd / 2 - TAP_SHARE * vdd, vdd / 2 + TAP_SHARE * vdd
+    tap_low, tap_high = taps
+    if not low <= tap_low < vdd / 2 < tap_high <= high:
+        raise BenchError(f"the preset taps {tap_low:.3f} and {tap_high:.3f} V are not either side of vdd/2 "
+                         "inside the control window")
     grid = sorted({low, tap_low, vdd / 2 - 0.1, vdd / 2, vdd / 2 + 0.1, tap_high, high})
     curve = oscillator.frequencies(band, grid)
     if np.any(np.diff(curve) <= 0):
@@ -69,7 +79,7 @@ def tuning(oscillator, band, vdd):
               "reach_high": vctrl_at(f_mid + REACH_HZ)}
     pairs = [(vctrl - SLOPE_DELTA_V, vctrl + SLOPE_DELTA_V) for vctrl in places.values()]
     slopes = dict(zip(places, oscillator.slopes(band, pairs)))
-    taps = oscillator.frequencies(band, [tap_low, tap_high])
+    at_taps = oscillator.frequencies(band, [tap_low, tap_high])
 
     # Steps of the window's grid that overlap the reach show a steeper or flatter part between
     # the three places.
@@ -81,26 +91,50 @@ def tuning(oscillator, band, vdd):
         "places": places,
         "slopes": slopes,
         "segments": segments,
-        "mean_slope": (taps[1] - taps[0]) / (tap_high - tap_low),
-        "taps": list(taps),
+        "mean_slope": (at_taps[1] - at_taps[0]) / (tap_high - tap_low),
+        "taps": list(at_taps),
+        "tap_volts": [tap_low, tap_high],
         "grid": grid,
         "curve": list(curve),
     }
 
 
-def gain_step_code(f_tap_low, f_tap_high):
-    """Trim code of the logic's gain step, and whether the count difference is within its reach.
-
-    The step counts 512 cycles at ratio 16 at each tap and takes the code whose (20 + 2 code)
-    units times the count difference is nearest GAIN_PRODUCT, ties to the lower code. Counts
-    read their nearest integer.
-    """
+def gain_counts(f_tap_low, f_tap_high):
+    """Count difference of the gain step, each 512-cycle count read as its nearest integer."""
     counts = [bandsearch.nearest(bandsearch.count(frequency, bandsearch.FINAL_CYCLES))[0]
               for frequency in (f_tap_low, f_tap_high)]
-    difference = counts[1] - counts[0]
+    return counts[1] - counts[0]
+
+
+def code_for_difference(difference):
+    """Trim code of the logic's gain step for a count difference, and whether it is within reach.
+
+    The code whose (20 + 2 code) units times the difference is nearest GAIN_PRODUCT is taken,
+    ties to the lower code. Outside GAIN_REACH the logic keeps the nominal code and fails.
+    """
     if not GAIN_REACH[0] <= difference <= GAIN_REACH[1]:
         return ICP_NOMINAL_CODE, False
     return min(range(8), key=lambda code: (abs(icp_units(code) * difference - GAIN_PRODUCT), code)), True
+
+
+def gain_step_code(f_tap_low, f_tap_high):
+    """Trim code of the logic's gain step from the frequencies at its taps, and whether it is in reach."""
+    return code_for_difference(gain_counts(f_tap_low, f_tap_high))
+
+
+def aimed_product(icp_nominal, r1, span, kvco_taps, kvco_lock, product_hz):
+    """Gain product that would bring Icp R1 Kvco at the lock point to PRODUCT_HZ (V Hz/V).
+
+    ICP_NOMINAL is the pump current at the nominal code and SPAN the taps' span. The count
+    difference is Kvco between the taps times SPAN over a count, and the code that the step
+    takes scales Icp by its units over the nominal code's.
+    """
+    for name, value in (("icp", icp_nominal), ("r1", r1), ("span", span), ("kvco_taps", kvco_taps),
+                        ("kvco_lock", kvco_lock), ("product", product_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"the gain step's aim needs a positive {name}, not {value}")
+    ratio = span / (icp_nominal * r1)
+    return product_hz * icp_units(ICP_NOMINAL_CODE) * ratio * (kvco_taps / kvco_lock) / COUNT_HZ
 
 
 # BAND TABLE

@@ -22,7 +22,8 @@ class BenchError(RuntimeError):
 
 
 def rail(bit):
-    return "{vdd}" if bit else "0"
+    """Net of a static logic level. A brace expression in a node's place would name a new node."""
+    return "vdd" if bit else "0"
 
 
 # SUBCIRCUIT PORTS

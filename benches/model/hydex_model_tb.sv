@@ -46,6 +46,18 @@ module hydex_model_tb;
     ratio_sum += 16 + p;
   end
 
+  // PFD PULSES IN LOCK WITH THE SPREAD ON
+  // Pulses count while lock is set and the reference runs. Watching stops at the low half that
+  // begins an outage, whose missing edge would stretch the pulse.
+  bit     spread = 0, watching = 0;
+  real    widest_ns;
+  longint pulses;
+
+  hydex_pulse_watch watch (.up(pll.up), .dn(pll.dn), .watching(watching && lock), .widest_ns(widest_ns),
+                           .pulses(pulses));
+
+  always @(posedge lock) watching = spread;
+
   // START-UP TO LOCK
   task automatic start_up(output bit locked);
     real t_enable, t_end;
@@ -55,7 +67,7 @@ module hydex_model_tb;
     #100;
     presetn = 1;
     #200;
-    apb_write(CTRL, (1 << ENABLE) | (1 << MASH_DITHER));
+    apb_write(CTRL, (1 << ENABLE) | (32'(spread) << SPREAD_EN) | (1 << MASH_DITHER));
     t_enable = $realtime;
     t_end = t_enable + 1.0e3 * LOCK_WAIT_US;
     while (!lock && $realtime < t_end) #1;
@@ -92,6 +104,7 @@ module hydex_model_tb;
       end
       ref_return = -1.0;
       @(negedge refin);
+      watching = 0;
       shift = OUTAGE_NS + k * (REF_NS / phases + 0.04);
       resume_at = $realtime + REF_NS / 2.0 + shift;
       while (ref_return < 0.0) #0.5;
@@ -107,6 +120,11 @@ module hydex_model_tb;
       end
       $display("FIGURE relock_us_%0d %0.4f", k, ($realtime - ref_return) * 1.0e-3);
       $display("FIGURE relock_shift_ns_%0d %0.3f", k, shift - OUTAGE_NS);
+    end
+    if (spread) begin
+      #(SETTLE_US * 1.0e3);
+      $display("FIGURE wide_pulse_ns %0.4f", widest_ns);
+      $display("FIGURE wide_pulses %0d", pulses);
     end
     $display("DONE");
   endtask
@@ -169,7 +187,7 @@ module hydex_model_tb;
 
   // RUN
   string case_name;
-  int    phases;
+  int    phases, spread_arg;
 
   initial begin
     if (!$value$plusargs("case=%s", case_name)) begin
@@ -177,6 +195,7 @@ module hydex_model_tb;
       $finish;
     end
     if (!$value$plusargs("phases=%d", phases)) phases = 8;
+    if ($value$plusargs("spread=%d", spread_arg)) spread = spread_arg != 0;
     #1;
     if (hydex_param_pkg::errors > 0) begin
       $display("TB ERROR: %0d parameter errors", hydex_param_pkg::errors);

@@ -6,7 +6,7 @@ from scipy import optimize
 from hydex import spice
 from hydex.edges import WaveformError
 from model import loop
-from benches.model.common import BenchError, echoed, instance, rail, simulate
+from benches.model.common import ICP_NOMINAL_CODE, BenchError, echoed, instance, rail, simulate
 
 AC_START_HZ, AC_STOP_HZ = 10e3, 300e6
 AC_POINTS_PER_DECADE = 40
@@ -17,13 +17,41 @@ PLAN_FILTER = {"r1": 11.7e3, "c1": 93e-12, "c2": 1.2e-12, "r3": 5.9e3, "c3": 0.9
 PRESET_TAPS = {0: (0, 0), 1: (1, 0), 2: (0, 1)}   # cp_tap_v_K: tap 00, 01 and 10 as (tap0, tap1)
 
 
-# DECK
+# DECKS
+
+def taps_deck(vdd, lf_ports, cp_ports, preset_ports):
+    """Operating point of vcp at each preset tap, the pump at its nominal code and held, as in the gain step."""
+    lf_nets = {"vdd": "vdd", "vss": "0", "vcp": "vcp", "vctrl": "vctrl", "preset": "vdd"}
+    cp_nets = {"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd",
+               "vcp": "vcp", "hold": "vdd"}
+    cp_nets.update({f"icp{bit}": "vdd" if ICP_NOMINAL_CODE >> bit & 1 else "0" for bit in range(3)})
+    preset_nets = {"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "vcp": "vcp", "preset": "vdd", "tap0": "tap0",
+                   "tap1": "tap1"}
+    lines = [
+        "hydex_preset taps for the gain step of the loop model",
+        spice.header_and_cells(kit_cells=True),
+        "vsup vdd 0 {vdd}",
+        "vtap0 tap0 0 dc 0",
+        "vtap1 tap1 0 dc 0",
+        "xbias vdd 0 vdd i_cp aux aux aux aux hydex_bias",
+        "vaux vdd aux 0",
+        instance("xcp", "hydex_cp", cp_ports, cp_nets),
+        instance("xpreset", "hydex_preset", preset_ports, preset_nets),
+        instance("xlf", "hydex_lf", lf_ports, lf_nets),
+        ".options gminsteps=0",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, (tap0, tap1) in PRESET_TAPS.items():
+        lines += [f"alter vtap0 dc={vdd * tap0}", f"alter vtap1 dc={vdd * tap1}", "op", "let tap = v(vcp)",
+                  f'echo "tap_{index} = $&tap"', "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
 
 def filter_deck(vdd, vlock, band, code, lf_ports, cp_ports, preset_ports, preset=False):
     """AC impedance at vcp with the pump on vcp and the oscillator on vctrl.
 
-    With PRESET the ladder holds vcp instead of the DC path, and the deck first echoes the
-    ladder's voltage at each tap.
+    With PRESET the mid tap holds vcp instead of the DC path.
     """
     lf_nets = {"vdd": "vdd", "vss": "0", "vcp": "vcp", "vctrl": "vctrl", "preset": "preset"}
     cp_nets = {"vdd": "vdd", "vss": "0", "i_cp": "i_cp", "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd",
@@ -55,11 +83,6 @@ def filter_deck(vdd, vlock, band, code, lf_ports, cp_ports, preset_ports, preset
     # stepping finds them, so it is left out. The taps came out the same, and the preset fit within
     # 0.01%.
     lines += ["iin 0 vcp dc 0 ac 1", ".options gminsteps=0", ".control", "set num_threads=1"]
-    if preset:
-        for index, (tap0, tap1) in PRESET_TAPS.items():
-            lines += [f"alter vtap0 dc={vdd * tap0}", f"alter vtap1 dc={vdd * tap1}", "op", "let tap = v(vcp)",
-                      f'echo "tap_{index} = $&tap"', "destroy all"]
-        lines += ["alter vtap0 dc=0", "alter vtap1 dc=0"]
     lines += [
         f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
         "let zr = real(v(vcp))",
@@ -160,6 +183,22 @@ def fit_preset(frequency, impedance, parts):
 
 # MEASUREMENT
 
+def measure_taps(vdd, ports, folder):
+    """Voltage of each preset tap, as cp_tap_v_K reads it."""
+    cpu = simulate(taps_deck(vdd, ports["hydex_lf"], ports["hydex_cp"], ports["hydex_preset"]), folder / "taps",
+                   name="taps")
+    return read_taps(folder / "taps/taps.log"), cpu
+
+
+def read_taps(path):
+    found = echoed(path, [f"tap_{index}" for index in PRESET_TAPS])
+    taps = {index: found[f"tap_{index}"] for index in PRESET_TAPS}
+    if not taps[2] < taps[0] < taps[1]:
+        raise BenchError(f"the preset taps read low {taps[2]:.4f}, mid {taps[0]:.4f} and high {taps[1]:.4f} V, "
+                         "not in that order")
+    return taps
+
+
 def measure(vdd, vlock, band, code, ports, folder):
     cpu = simulate(filter_deck(vdd, vlock, band, code, ports["hydex_lf"], ports["hydex_cp"],
                                 ports["hydex_preset"]), folder / "filter",
@@ -170,12 +209,10 @@ def measure(vdd, vlock, band, code, ports, folder):
     cpu += simulate(filter_deck(vdd, vlock, band, code, ports["hydex_lf"], ports["hydex_cp"],
                                 ports["hydex_preset"], preset=True),
                      folder / "preset", name="preset")
-    taps = echoed(folder / "preset/preset.log", [f"tap_{index}" for index in PRESET_TAPS])
     preset_frequency, preset_impedance, _ = read_filter(folder / "preset" / "preset.dat")
     series, ladder, preset_error = fit_preset(preset_frequency, preset_impedance, parts)
     if not series < parts["r1"]:
         raise BenchError(f"preset leaves {series:.0f} ohm in series with C1, not less than R1 ({parts['r1']:.0f} ohm)")
     switch = 1 / (1 / series - 1 / parts["r1"])
     return {"frequency": frequency, "transimpedance": transimpedance, "parts": parts, "fit_error": fit_error,
-            "taps": {index: taps[f"tap_{index}"] for index in PRESET_TAPS}, "ladder": ladder, "switch": switch,
-            "preset_fit_error": preset_error}, cpu
+            "ladder": ladder, "switch": switch, "preset_fit_error": preset_error}, cpu

@@ -28,7 +28,7 @@ def compile_model(folder):
     sources = [spice.ROOT / "model/hydex_param_pkg.sv"]
     sources += sorted(path for path in (spice.ROOT / "model").glob("*.sv") if path.name != "hydex_param_pkg.sv")
     sources += sorted((spice.ROOT / "rtl").glob("*.sv"))
-    sources += [spice.ROOT / "benches/model/hydex_model_tb.sv"]
+    sources += [spice.ROOT / "benches/model/hydex_pulse_watch.sv", spice.ROOT / "benches/model/hydex_model_tb.sv"]
     command = [tools["iverilog"], "-g2012", "-I", str(spice.ROOT / "benches"), "-s", "hydex_model_tb", "-o", "model.vvp"]
     compiled = subprocess.run(command + [str(path) for path in sources], cwd=folder, capture_output=True, text=True)
     (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)

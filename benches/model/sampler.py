@@ -141,6 +141,9 @@ def sampler_figures(values):
     step = (values["buffer_31"] - values["buffer_0"]) / 31
     if not step > 0:
         raise BenchError(f"trim 31 does not delay fb against trim 0 ({step * 1e12:.3f} ps a step)")
+    middle = values[f"buffer_{SAMPLER_BISECTION_TRIM}"]
+    if not values["buffer_0"] < middle < values["buffer_31"]:
+        raise BenchError(f"trim {SAMPLER_BISECTION_TRIM} does not delay fb between trims 0 and 31")
     runs = SAMPLER_STEPS + 1
     leads = np.array([values[f"lead_{run}"] for run in range(runs)])
     decisions = np.array([values[f"decision_{run}"] for run in range(runs)])
@@ -175,6 +178,8 @@ def sampler_figures(values):
         "offset": float(offset),
         "trim": float(step),
         "trim_range": float(values["buffer_31"] - values["buffer_0"]),
+        "reach_late": float(values["buffer_31"] - values[f"buffer_{SAMPLER_BISECTION_TRIM}"]),
+        "reach_early": float(values[f"buffer_{SAMPLER_BISECTION_TRIM}"] - values["buffer_0"]),
         "clk_q": values["clk_q"],
         "tau": float(tau),
         "aperture": float(aperture),
@@ -191,3 +196,23 @@ def sampler_names():
 def measure(vdd, ports, folder):
     cpu = simulate(sampler_deck(vdd, ports), folder / "sampler", name="sampler")
     return sampler_figures(echoed(folder / "sampler/sampler.log", sampler_names())), cpu
+
+
+# TRIM SPARE
+
+def trim_spare(found, static_phases):
+    """Trim reach left on each side once the null has cancelled the static phase and the offset.
+
+    The null sets the trim's delay on fb to the static phase (fb's lead on ref at the PFD) less
+    the sampler's offset, so each phase of STATIC_PHASES over the lock point's reach asks that much
+    of the late side, or its negative of the early side.
+    """
+    phases = [float(phase) for phase in static_phases]
+    if not phases or not all(math.isfinite(phase) for phase in phases):
+        raise BenchError(f"static phases {phases} are not all numbers")
+    for name in ("offset", "reach_early", "reach_late"):
+        if not math.isfinite(found.get(name, math.nan)):
+            raise BenchError(f"the sampler gave no {name}")
+    delays = [phase - found["offset"] for phase in phases]
+    return {"early": found["reach_early"] - max(0.0, -min(delays)),
+            "late": found["reach_late"] - max(0.0, max(delays))}

@@ -41,7 +41,10 @@ the release of ``div_rst``.
 The pump's rectangular pulses give the charge of each cycle. When a charge-versus-phase curve is
 given, a charge step into vcp at the PFD reset makes the charge of the cycle equal to the curve,
 so a dead zone or an offset measured on transistors reaches the loop. Outside the curve's range
-the correction at the nearer end point is kept.
+the correction at the nearer end point is kept. The curve's zero point carries the pump's settled
+zero-phase charge, so the model's loop settles at the static phase that the monitor's null must
+cancel. The pump's current does not follow vcp inside the control window, so the droop towards
+its ends reaches the bench's bandwidth figures but not the model's loop.
 
 The sampler decides sampler_clk_q_ps after the strobe (200 ps in the sets), so an fb edge that
 the offset or the trim moves ahead of the strobe is already known. q is 1 when fb rises more than sampler_offset_ps
@@ -79,10 +82,10 @@ icp_trim_0 .. icp_trim_7                current of each code, in any unit (only 
 cp_mismatch_pct             %           (Iup - Idn) over their mean
 cp_leak_na                  nA          current into vcp, hold or not
 cp_tap_v_0 .. cp_tap_v_2    V           preset taps for tap 00, 01 and 10 (11 gives tap 00)
-cp_preset_kohm              kΩ          Thevenin resistance of the ladder
+cp_preset_kohm              kΩ          resistance of the preset to its tap
 cp_headroom_v               V           UP stops above vdd less this, DN below it
 cp_q_points                             points of the charge curve, 0 for none
-cp_q_ps_K, cp_q_fc_K        ps, fC      phase (ref_d ahead positive) and charge of a cycle
+cp_q_ps_K, cp_q_fc_K        ps, fC      fb less ref_d at the PFD's pins (ref_d ahead positive) and charge of a cycle
 lf_r1_kohm, lf_c1_pf        kΩ, pF      zero
 lf_c2_pf                    pF          ripple capacitor on vcp
 lf_r3_kohm, lf_c3_pf        kΩ, pF      third pole

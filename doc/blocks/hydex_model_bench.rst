@@ -18,9 +18,10 @@ File                Contents
 ==================  ==============================================================================
 ``run.py``          the bench: order of the measurements, loop figures, model runs, printed figures
 ``common.py``       loop plan constants, port wiring, ngspice slots, echoed figures, PFD pin loads
-``oscillator.py``   tuning points, band search, gain step, start-up and the band table
-``pump.py``         pulsed gain, mismatch, leakage, headroom and the charge curve
-``loop_filter.py``  filter and preset sweeps and their fits
+``oscillator.py``   settled tuning points and the oscillator's start-up
+``bands.py``        band search, tuning over the window, the gain step and the band table
+``pump.py``         pulsed gain, mismatch, leakage, headroom, the charge curve and the static phase
+``loop_filter.py``  preset taps, filter and preset sweeps and their fits
 ``dline.py``        delay line over its code
 ``sampler.py``      offset, trim, regeneration and noise
 ``pfd.py``          reset width and wide detector, with the PFD and pump lines that the pump shares
@@ -31,8 +32,80 @@ File                Contents
 ``model_run.py``    Icarus runs of the model with the RTL, lock and monitor figures
 ==================  ==============================================================================
 
-The loop figures (band choice, gain step, Kvco over the lock point's reach, pump current,
-filter fit, bandwidth, peaking and spread) are made as before and are not repeated here.
+Gain step and the loop over the reach
+-------------------------------------
+
+The search's band is found as the logic finds it, from settled points at vdd/2. The gain step
+then counts 512 reference cycles at ratio 16 at the preset's high and low taps, and the bench
+takes the taps from their own deck (``taps``: bias, pump at code 3 and held, preset and filter,
+one operating point a tap), as the logic has code 3 and hold set while it counts. The count
+difference is read from the settled frequencies at the two taps, each count at its nearest
+integer, and the trim code is the one whose (20 + 2 code) units times the difference comes
+nearest ``GAIN_PRODUCT``, as ``gain_code`` in ``rtl/hydex_search.sv`` does. A test holds the
+bench's table to the logic's.
+
+The taps' span is a copy of the pump's current through rppd matched to R1, so the difference
+reads Icp R1 Kvco. The product (434) comes from the model bench at typical: it is the product
+that puts the lock point's bandwidth at 1.13 MHz, the geometric middle of 0.8 to 1.6 MHz, with
+the taps' span ratio to Icp R1 and the ratio of Kvco at the taps to Kvco at the lock point as
+measured there. The bench prints the product that its own corner would want as
+``gain_product_aim``, beside the span (``cp_tap_span_v``) and its ratio to Icp R1 at code 3
+(``cp_tap_span_ratio``).
+
+The lock point's reach is the band's frequency at vdd/2 plus and minus half the spread, the
+search's choice error and the drift over temperature (30.8 MHz). Bandwidth and peaking are taken
+at the lock point, at both ends of the reach and at the middle of every step of the window's grid
+that overlaps the reach, each with Kvco and Icp at its own control voltage. Icp comes from the
+pump's pulsed runs at 0.3 V, at the lock voltage and at vdd - 0.3 V, on straight lines between
+them. ``bandwidth_margin_pct`` is the least of bandwidth / 0.8 MHz - 1 and 1.6 MHz / bandwidth - 1
+over those points. The logic's counts can come out a count away from the nearest ones, and at
+ff_1v26_m40C the model's start-up took the next code down, so the margin is taken at
+the bench's code and at the code of the model's start-up (``bandwidth_margin_bench_code_pct``,
+``bandwidth_margin_model_code_pct``, with Icp scaled by the trim's ratios), and the row reads the
+smaller.
+
+Static phase and the sampler trim
+---------------------------------
+
+The monitor nulls the sampler with its trim while the loop runs at ratio 25 with the modulator
+bypassed, so the trim must cancel the loop's static phase and the sampler's offset. The static
+phase is fb's lead on ref_d at the PFD's pins where the PFD and pump leave no net charge. The
+``pump_zero`` deck runs the PFD and pump, as the charge curve wires them, from their operating
+point through one whole period with ref and fb edges together, at the lock voltage and at both
+ends of the reach, at the curve's 10 ps step, and once more at the lock voltage at 5 ps.
+The static phase is the cycle's charge over Icp at that voltage, plus the lag of the ref pin
+behind the fb pin (the PFD's ref input carries the wide detector's delay chain as well, about 2 to
+3 ps). A run whose last 0.5 ns still adds more than 0.01 fC fails the bench, because the pump has
+not finished the cycle's charge. The run at the lock voltage is the charge curve's zero point.
+
+``trim_spare_ps`` is, for each side, the trim's reach on that side (trim 16 to 31 delays fb, 16
+to 0 advances it, both from the sampler deck) less the largest delay that the null asks of it
+there, the static phase less the sampler's offset, over the three points. The smaller side is
+printed.
+
+We traced why the charge curve gave less zero-phase charge than the pump bench, on the bench's
+decks run outside it at tt_1v20_27C and 0.637 V:
+
+- Settling. After the curve's 1.3 ns points the replica amplifier needs more than ten cycles to
+  recover. With the large points first, the zero point read +0.81 fC, and held at zero for six
+  cycles it still read +0.93 fC, against +1.09 fC from the operating point, where the first cycle
+  is within 0.01 fC of the twelfth. The curve now runs outward from the smallest phases (+0.1,
+  -0.1, +0.3, -0.3, +1.3, -1.3 ns), and its zero point is the static run at the lock voltage.
+- Step. The zero-phase charge read +1.02, +1.09 and +1.11 fC at 20, 10 and 5 ps (1.5 ps of phase
+  from 20 to 5 ps). At ss_1v14_105C it read +0.545, +0.553 and +0.555 fC at 10, 5 and 2.5 ps.
+- Drivers and loads. With the kit-cell drivers of the pump bench (a mux behind an inverter) the
+  zero-phase charge at 0.6 V and a 20 ps step read +0.55 fC against +0.93 fC with this bench's
+  drivers, and a flip-flop's clock on ref as a load took it to -0.94 and +0.21 fC. Referred to the
+  pins' crossings the four arrangements give 2.6 to 14.3 ps, because the edges' slopes differ, so
+  the figure holds for this bench's drivers only.
+- Length. At ss_1v14_105C the UP pulse's charge still came in 1.5 to 2 ns after the edge, and
+  with the pump's cascoded DN sources at 0.37 V at typical the charge moved from -0.17 fC at 3 ns
+  to +0.18 fC at 8 ns after the edge. So every run takes a whole period.
+
+The bench prints the static phase at each point, the worst with its sign
+(``static_phase_worst_ps``), the pin offset, the change of the static phase at the lock voltage
+from the 10 ps step to 5 ps (``static_step_change_ps``), and the largest charge of any run's last
+0.5 ns (``static_tail_fc``).
 
 Parameters
 ----------
@@ -75,18 +148,20 @@ cp_leak_na                           pump_static  the larger of idle and hold, w
 cp_headroom_v                        pump         pulsed Icp at the chosen code with vcp at 0.3 V and at
                                                   vdd - 0.3 V (40 ps step). The window's margin (0.3 V) is
                                                   written, and the droop at both ends is printed, not modelled
-cp_tap_v_K                           preset       operating point of vcp at taps 00, 01 and 10
+cp_tap_v_K                           taps         operating point of vcp at taps 00, 01 and 10, pump at code 3
+                                                  and held
 cp_preset_kohm, lf_rsw_kohm          preset       AC impedance at vcp with preset high, fitted with C1, C2, R3
                                                   and C3 of the filter held
 lf_r1_kohm to lf_c3_pf               filter       AC fit of the five-element filter
 div_latency_ns, div_high_ns          divider      hydex_div at 3.117 GHz, ratio 25, released from reset. Latency
                                                   of the steady fb train behind the release, modulo one period
-cp_q_points, cp_q_ps_K, cp_q_fc_K,  pump_curve   charge a reference cycle at seven phases of fb against ref
-cp_q_code                                         (-1.3 to +1.3 ns) at the lock voltage and the chosen code,
-                                                  each held two cycles and read in the second, from the
-                                                  operating point on, at a 10 ps step. vcp is held through
-                                                  about 100 ohm and 0.3 pF. The model scales it by the trim
-                                                  ratio of the code in use
+cp_q_points, cp_q_ps_K, cp_q_fc_K,  pump_curve,  charge a reference cycle at seven phases of fb against ref
+cp_q_code                            pump_zero    (-1.3 to +1.3 ns) at the lock voltage and the chosen code,
+                                                  each held two cycles and read in the second, smallest
+                                                  first, at a 10 ps step. Each phase is fb less ref at the
+                                                  PFD's pins. The zero point is the static run's. vcp is held
+                                                  through about 100 ohm and 0.3 pF. The model scales the curve
+                                                  by the trim ratio of the code in use
 ===================================  ===========  ===============================================================
 
 Note that the transistor divider gives its first fb edge about 1 ns after the release of
@@ -170,14 +245,27 @@ Model run
 ---------
 
 The bench compiles ``model/*.sv``, ``rtl/*.sv`` and ``benches/model/hydex_model_tb.sv`` with
-Icarus as the logic testbench does, and runs two cases side by side with the parameter file:
+Icarus as the logic testbench does, and runs these cases two at a time:
 
 - ``relock``: enable, lock, then eight outages of the reference. Outage k lasts 2 µs plus
   k (1 ns + 40 ps), so the return steps through the reference period and through the VCO cycle.
   ``relock_us`` is the worst time from the first returning edge to lock, with band and trim
   held.
+- ``relock_spread``: the same with SPREAD_EN set in the enable write.
+- ``position0`` to ``position4``: the relock case with two outages on each band position's table,
+  once with the spread off and once (``_spread``) with SPREAD_EN set at enable.
 - ``monitor``: enable, lock, spread on, monitor_start at the triangle's trough, and the six
   accumulators read over APB once monitor_done is set.
+
+The sequencer starts the spread only once lock is set, so the runs with the spread on give the
+same lock time as those with it off, and they differ from the relocks on. The runs with the
+spread on also record the widest UP or DN pulse of the model's PFD, reset included, while lock
+is set and the reference runs (from each lock to the low half that starts an outage, and 4 µs
+after the last relock), about 1,500 pulses a band position and 4,500 on the measured table.
+``wide_margin_ns`` is the transistor PFD's wide delay less the widest of them. ``lock_us`` and
+``relock_us`` are the worse of ``lock_us_spread_off`` and ``lock_us_spread_on``, and of the two
+relock figures, each the worst over the measured table and the five positions. The runs with the
+spread on cost about 14 s of Icarus a corner.
 
 ``lock_us`` is the time from the enable write to the lock flag. ``monitor_error_db`` is the
 largest difference between the monitor's abs(H) at 0.25, 0.5 and 1.5 MHz, fitted by
@@ -189,76 +277,56 @@ is refused leaves its figure out, and the bench then exits non-zero after printi
 Results
 -------
 
-Model bench on the schematic (``signoff sim signoff/hydex.toml model --corner C``) at commit 102dfcb,
-so every figure below comes from the real-number model with parameters from schematic decks, with
-the real RTL. The cpu_s row comes from those runs, with two ngspice runs at a time as CI has them.
+Model bench on the schematic (``signoff sim signoff/hydex.toml model --corner C``) with the gain
+product at 434, on the pump with cascoded DN sources and the current-fed preset taps as they stood
+in the working tree, two bench runs at a time. Every figure comes from the real-number model with
+parameters from schematic decks, with the real RTL.
 
-=============================  ==============  ==============  ==============  ===================
-Figure                         tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C    Limit
-=============================  ==============  ==============  ==============  ===================
-lock_us (worst of six tables)  33.56 µs        33.56 µs        33.56 µs        at most 40
-relock_us                      3.601 µs        3.601 µs        3.601 µs        at most 5
-bandwidth_mhz                  1.462 MHz       1.589 MHz       0.914 MHz       0.8 to 1.6
-peaking_db                     1.18 dB         0.92 dB         1.61 dB         at most 2
-monitor_error_db               0.93 dB         0.87 dB         0.82 dB         at most 1.5
-spread_peak_pct                0.503%          0.503%          0.503%          0.45 to 0.55 (stretch)
-band, icp code                 16, 3           22, 3           10, 3
-Kvco at the lock point         147.9 MHz/V     149.7 MHz/V     109.1 MHz/V
-Kvco over the reach            129.9 to 169.5  149.7 to 177.7  109.1 to 176.5
-vctrl at lock                  0.637 V         0.518 V         0.643 V
-vco_settle_mhz                 0.40 MHz        0.55 MHz        0.27 MHz        at most 1
-vco_slope_settle_pct           0.33%           0.51%           0.25%           at most 1
-points run long                0 of 23         4 of 23         0 of 23
-cpu_s                          402 s           386 s           350 s
-=============================  ==============  ==============  ==============  ===================
-
-Parameters measured at the three corners:
-
-===========================  ============  ============  ============
-Parameter                    tt_1v20_27C   ss_1v14_105C  ff_1v26_m40C
-===========================  ============  ============  ============
-dline_lsb_ps                 2.361         3.186         1.853
-dline_inl_lsb                -0.001        -0.028        0.205
-sampler_offset_ps            0.98          -0.98         2.54
-sampler_trim_ps              1.59          1.77          1.55
-sampler_clk_q_ps             265           366           198
-pfd_reset_ps                 433           615           316
-pfd_wide_ns                  1.93          2.69          1.42
-icp_ua (code in use)         82.0          74.3          89.6
-cp_mismatch_pct              0.35          0.24          0.42
-Icp at 0.3 V, vdd - 0.3 V    90%, 100%     91%, 99%      89%, 101%
-div_latency_ns               1.10          1.38          0.91
-vco_start_ns                 10.2          27.6          6.3
-vco_table_fit_error_mhz      3.9           2.9           1.3
-===========================  ============  ============  ============
+================================  ==============  ==============  ==============  ===================
+Figure                            tt_1v20_27C     ss_1v14_105C    ff_1v26_m40C    Limit
+================================  ==============  ==============  ==============  ===================
+lock_us, spread off and on        33.56 µs        33.56 µs        33.62 µs        at most 40
+relock_us, spread off             3.601 µs        3.601 µs        3.601 µs        at most 5
+relock_us, spread on              3.601 µs        3.601 µs        3.601 µs        at most 5
+count difference, code            19, 1           21, 0           16, 4
+code of the model's start-up      1               0               3
+gain_product_aim                  434             457             542
+taps' span, ratio to Icp R1       0.483 V, 0.516  0.510 V, 0.516  0.455 V, 0.520
+Kvco at lock, taps' mean          147.9, 148.2    149.7, 159.5    109.1, 136.0    MHz/V
+bandwidth at the lock point       1.052 MHz       1.027 MHz       0.930 MHz
+bandwidth over the reach          0.897 to 1.196  0.979 to 1.080  0.930 to 1.505  0.8 to 1.6 MHz
+bandwidth_margin_pct              12.2            22.4            6.3             at least 15
+peaking_db                        1.37 dB         1.12 dB         1.60 dB         at most 2
+icp_window_low_pct, high_pct      96.5, 99.2      92.5, 97.9      99.4, 99.6      at least 95
+static phase at the lock point    +4.7 ps         +10.6 ps        +3.5 ps
+static phase at the reach's top   +11.7 ps        +17.2 ps        +10.7 ps
+static phase at the reach's foot  fails its tail  fails its tail  fails its tail
+static_step_change_ps             0.37            0.04            0.65
+trim reach early, late            44.3, 40.9 ps   45.7, 41.9 ps   44.4, 40.2 ps
+trim_spare_ps                     no figure       no figure       no figure       at least 5
+pfd_wide_ns, wide_pulse_ns        2.32, 1.10      3.24, 1.30      1.70, 1.13
+wide_margin_ns                    1.22 ns         1.94 ns         0.57 ns         at least 0.3
+monitor_trim, monitor_error_db    18, 0.11 dB     20, 0.24 dB     17, 0.29 dB     at most 1.5
+cpu_s                             329 s           354 s           358 s
+================================  ==============  ==============  ==============  ===================
 
 Notes on these figures:
 
-- relock_us is the same at every corner because the sequencer's fixed waits and the lock
-  detector's counts set it. lock_us is 33.56 µs wherever the search counts the chosen band's
-  neighbour, which every place of the band sweep makes it do.
-- sampler_aperture_ps is the fb lead at which regeneration would outlast a whole reference period,
-  so it prints as an astronomically small number. The model keeps it to stay exact.
-- Against the earlier points, read from 4 to 8 ns after a kick, the settled chosen band reads 5 to
-  7.5 MHz lower at 0.3 V and 2 to 6.5 MHz lower at vdd/2. At vdd - 0.3 V it reads 1.6 MHz higher at
-  tt_1v20_27C, 0.5 MHz higher at ff_1v26_m40C and 3 MHz lower at ss_1v14_105C. The curves are
-  steeper on the whole, the search keeps band 22 rather than 21 at ss_1v14_105C, and the gain step
-  takes code 3 at every corner (4, 3 and 5 before).
-- At ff_1v26_m40C Kvco at the lock point is 109 MHz/V, 21% below the gain step's mean of 137 MHz/V
-  over the taps, so the loop there runs at 0.91 MHz. The vco bench's kvco_spread row holds the
-  same spread of the tuning curve.
-- Other benches ran on the machine at the same time, and one deck's CPU changed by up to a factor
-  of 2 from run to run. For a fair comparison the bench was run once more at each corner beside
-  the bench before the split (1465fef), one ngspice run each at a time: 401 s against 418 s at
-  tt_1v20_27C, 436 s against 410 s at ss_1v14_105C and 454 s against 478 s at ff_1v26_m40C.
-- In those runs the settled oscillator points took 105 to 131 s against 89 to 97 s for the points
-  read after a kick. The pilots, the gate pilots, the re-parse before each point with held levels
-  of its own and, at ss_1v14_105C, four points that ran long make the difference. The pump charge
-  curve runs 2 cycles fewer (about 12% less), the sampler's runs stop sooner (about 12%), the
-  delay line takes half the steps and stops sooner (about 55%), and the filter and preset decks
-  skip gmin stepping. Together these cuts about pay for the settled points.
-- The pump's 10 ps records and charge curve (100 to 145 s), the settled oscillator points and the
-  monitor's model run in Icarus (about 30 s) take most of what is left.
+- At the foot of the reach (0.37 to 0.38 V) the static run fails its tail check at every corner.
+  The UP path's hold switch is a PMOS with its gate at 0 V, which conducts weakly with its source
+  near 0.4 V, so the UP charge left between the two UP switches reaches vcp over more than a
+  period. At tt_1v20_27C and 0.368 V that node sat at 0.44 V 1.5 ns after the edge and still
+  9 mV above vcp 7.4 ns after it, and 30 nA still flowed into vcp at the end of the run. The late
+  side of the trim, which the reach's top sets, keeps 30.1, 24.2 and 31.3 ps at tt_1v20_27C,
+  ss_1v14_105C and ff_1v26_m40C.
+- The count difference read 19 against a continuous 18.3 at tt_1v20_27C, and with the trim's
+  2-unit step the lock point landed 7% below the aim.
+  With a gain product of 441 on the same cells the step took code 2 and the margin was 20.2%.
+- At ff_1v26_m40C Kvco runs from 109 to 177 MHz/V over the reach, 1.6 times, while the window
+  with 15% to either edge holds 1.5 times, so no gain product meets the margin there. At
+  ss_1v14_105C the taps' mean is 6.6% steeper than the lock point, so the step chose a lower code.
+- Lock and relock with the spread on matched the figures with it off within 0.5 ns, because the
+  spread starts only once lock is set and the modulator is cleared through the outage.
 
 Cost of the decks
 -----------------
@@ -284,5 +352,8 @@ Not done
 - sampler_sigma_ps holds the noise of the sampler's reference node only, not the comparator's own
   noise during regeneration. ngspice has no noise in transient, so this is an estimate.
 - The monitor's figure is one capture with one sampler seed.
-- The bench takes 350 to 450 s of CPU a corner on this machine, which is about what it took before
-  its oscillator points were settled.
+- The bench takes 330 to 460 s of CPU a corner on this machine. The static runs (about 25 s) and
+  the runs with the spread on (about 14 s of Icarus) are new, and the charge curve runs two cycles
+  fewer.
+- The model's pump does not follow vcp inside the window, and the static phase is measured only
+  with this bench's drivers of the PFD.
