@@ -15,9 +15,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: plot_loop.py RUN_FOLDER   (the loop bench's folder, holding loop_trace.csv)")
-    folder = pathlib.Path(sys.argv[1])
+    arguments = sys.argv[1:]
+    run = ""
+    if len(arguments) == 3 and arguments[1] == "--run":
+        run = arguments[2]
+    elif len(arguments) != 1:
+        raise SystemExit("usage: plot_loop.py RUN_FOLDER [--run NAME]   (the loop bench's folder, holding loop_trace.csv)")
+    folder = pathlib.Path(arguments[0])
     trace = np.genfromtxt(folder / "loop_trace.csv", delimiter=",", names=True)
     summary = json.loads((folder / "loop.json").read_text())
     time_us = trace["time_s"] * 1e6
@@ -47,7 +51,8 @@ def main():
                   f" oscillator and divider fitted in band {summary['band']}")
     else:
         source = "whole transistor loop"
-    upper.set_title(f"HYDEX lock transient, {summary['corner']}, schematic\n{source}", fontsize=9)
+    upper.set_title(f"HYDEX lock transient, {summary['corner']}, schematic{', ' + run if run else ''}\n{source}",
+                    fontsize=9)
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
     figure.tight_layout()

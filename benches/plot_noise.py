@@ -26,6 +26,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("summary", nargs="?", default=str(DEFAULT_SUMMARY))
     parser.add_argument("--out", default=str(ROOT / "doc/plots/phase_noise.png"))
+    parser.add_argument("--run", default="", help="the run that made the summary, for the title")
     args = parser.parse_args()
     summary = json.loads(pathlib.Path(args.summary).read_text())
     frequency = np.array(summary["frequency_hz"])
@@ -45,7 +46,8 @@ def main():
     axes.set_ylim(-170, -60)
     axes.set_xlabel("offset from 3.117 GHz (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, noise bench at {summary['corner']} (schematic, estimate)", fontsize=9)
+    run = f", {args.run}" if args.run else ""
+    axes.set_title(f"Phase noise by source, noise bench at {summary['corner']} (schematic, estimate){run}", fontsize=9)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=6.5, ncol=2, loc="upper right")
     figure.tight_layout()

@@ -30,7 +30,7 @@ def load(folder):
     return curves, summary
 
 
-def plot(curves, summary, output):
+def plot(curves, summary, output, run=""):
     figure, (tuning, gain) = plt.subplots(1, 2, figsize=(10, 4.2), dpi=90, gridspec_kw={"width_ratios": [3, 2]})
     kept = set(summary["kept"])
     detailed = set(summary["curve_bands"])
@@ -75,7 +75,8 @@ def plot(curves, summary, output):
     gain.grid(True, linewidth=0.3)
     gain.legend(loc="lower left", fontsize=7)
 
-    figure.suptitle(f"hydex_vco first cut, schematic, signoff sim vco at {summary['corner']}", fontsize=10)
+    figure.suptitle(f"hydex_vco first cut, schematic, vco bench at {summary['corner']}{', ' + run if run else ''}",
+                    fontsize=10)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)
@@ -86,13 +87,14 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the vco bench's tuning curves and local gain.")
     parser.add_argument("run_folder", type=pathlib.Path, help="folder where the vco bench wrote vco_tuning.csv")
     parser.add_argument("--output", type=pathlib.Path, default=ROOT / "doc/plots/vco_tuning.png")
+    parser.add_argument("--run", default="", help="the run that made the folder, for the title")
     arguments = parser.parse_args()
     try:
         curves, summary = load(arguments.run_folder)
     except (OSError, ValueError, KeyError) as failure:
         print(f"plot_vco: {failure}", file=sys.stderr)
         sys.exit(1)
-    plot(curves, summary, arguments.output)
+    plot(curves, summary, arguments.output, arguments.run)
 
 
 if __name__ == "__main__":

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any design work by readers who had only the specification and the plan, each
 working concrete cases through it with numbers and no circuit simulation. A second reading of the plan added six more cases (R2-1 to R2-6), and a
-review of the revised plan after the first loop added DR-11 to DR-16. A third review, of the built design at three corners,
-found R3-1 to R3-8. R3-8 is fixed and has its row below. R3-1 to R3-7 are not fixed yet and stand together in
-``signoff/pending``. The table keeps each finding that held, its severity, the fix now in the design, and the test or run that covers it.
-Where that test is not built yet, the row says so, and the item stands in ``signoff/pending``.
+review of the revised plan after the first loop added DR-11 to DR-16. A third review, of the built design at three
+corners, found R3-1 to R3-8, and a fourth, of the pump before it is drawn and of the two-run form's checks, found R4-1
+to R4-5. The table keeps each finding that held, its severity, the fix now in the design, and the test or run that
+covers it. Figures called hand runs come from ``signoff sim`` of one bench at one corner on the schematic. Where a
+row is not met yet, the item stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +265,63 @@ Where that test is not built yet, the row says so, and the item stands in ``sign
        once at three corners.
      - loop_fit_offset in CI. ``runs/loop_creep_*.txt``: against each window's mean vctrl the held deck moves from
        -0.09, -0.10 and -0.12 MHz at 4 to 16 ns to -0.23, -0.29 and -0.17 MHz at 150 to 200 ns at tt, ss and ff.
+   * - R3-2
+     - The gain step took its taps as 0.5 V apart while the ladder's taps were fractions of vdd less the switches'
+       drops (0.489, 0.463 and 0.516 V at tt, ss and ff), and aimed the product at the top of the window
+       (bandwidth 1.46 and 1.59 MHz worst over the reach at tt and ss).
+     - Costs the bandwidth row
+     - The taps come from a mirror of the pump's reference through a string of rppd units of R1's kind, so the span
+       over Icp·R1 is fixed by device ratios (hydex_preset). gain_code aims (20 + 2 icp) times the count difference
+       at 434, which puts the lock point near 1.13 MHz at typical.
+     - The model bench prints the span and its ratio to Icp·R1 (0.516, 0.516 and 0.520 at tt, ss and ff) and the
+       project row bandwidth_margin_pct, at least 15 over the lock point's reach: 12.2, 22.4 and 6.3 in the hand
+       runs, so the row stands in ``signoff/pending`` (the trim's 2-unit step at tt, Kvco 1.6 times over the reach
+       at ff).
+   * - R3-4
+     - The cp bench put the pump's static phase at -30.3 ps at ss, beyond the trim's 25 ps, while the model bench's
+       pump curve gave almost no charge at zero phase.
+     - Can void the monitor row
+     - The model bench's curve read its zero point after its 1.3 ns points, before the replica amplifier had
+       recovered (+0.81 against +1.09 fC settled at tt), and the two benches' drivers and loads differ. The static
+       phase now comes from one period at zero phase started from the operating point, at the lock point and at the
+       reach's ends, with the step shown converged. The sampler's trim reaches at least 40.4 ps each side.
+     - trim_spare_ps from the model bench at every corner, at least 5 ps. No figure yet, because the static phase
+       at the foot of the reach fails the bench's settling check through the UP hold switch, so the row stands in
+       ``signoff/pending`` (the late side keeps 24 ps or more).
+   * - R3-6
+     - Lock and relock were judged with the spread off only.
+     - Can cost lock_time and relock_time
+     - The model testbench runs lock and relock with the spread on and off at every band position and the bench
+       prints the worse.
+     - lock_us and relock_us: 33.56, 33.56 and 33.62 µs, and 3.60 µs at every corner in the hand runs, the same
+       with the spread on, because the sequencer starts the spread once lock is set.
+   * - R3-7
+     - At ff the wide delay (1.42 ns) sat about 0.1 ns over the largest normal PFD pulse with the spread on.
+     - Can cost lock
+     - A longer delay chain (2.39, 3.27 and 1.77 ns at tt, ss and ff), with the wide register moved to about 1.3 ns
+       after ref, because at 0.85 ns a DN pulse just over the delay was never flagged.
+     - wide_margin_ns from the widest PFD pulse in a locked model run with the spread on, at least 0.3 ns: 1.22,
+       1.94 and 0.57 ns in the hand runs. The pfd bench checks pulses 0.15 ns either side of the delay.
+   * - R4-1
+     - The preset ladder, its end switches and its tap gates sat inside the pump, which is the drawn block, so the
+       span's repair would have redrawn it.
+     - Forces a redraw
+     - hydex_preset holds the taps, their switches and the preset path beside the pump, and carries no current
+       outside preset.
+     - The preset bench prints each tap's settling to 2 mV against the 63 cycles that the sequencer gives it, and
+       the idle current, at three corners by ``make blocks`` (``runs/blocks.txt``).
+   * - R4-2
+     - The cp bench read the static phase at 0.6 V only and with the other sign from a 20 ps run, and the whole
+       deck settled 27.7 ps from ref_d where the settling run reads 5.3 ps.
+     - Costs the monitor's trim and the stretch row
+     - The cp bench prints the static phase at five control voltages with the step halved until it moves under
+       0.5 ps. The 22 ps is traced to the settling run: its 100 ps step cap (about 22 ps), its fb edge (about
+       18 ps) and the ref_d wiring it leaves out (about -5 ps).
+     - ``runs/blocks.txt`` at three corners. The settling run's own error stands in ``signoff/pending``.
+   * - R4-5
+     - The DN sources lost 7 to 11% of their current from 0.6 to 0.3 V, and the model took Icp at the lock voltage
+       over the whole reach.
+     - Costs bandwidth margin
+     - DN sources with their headroom, and the model takes Icp at each point's voltage.
+     - icp_window_low_pct at least 95 at every corner: 96.5, 92.5 and 99.4 in the hand runs, so the row stands in
+       ``signoff/pending`` (ss).

@@ -690,3 +690,22 @@ Loop bench, fourth review
   6.4 ps step), about 18 ps on its fb edge (a buf_4 rising in 44 ps against the TSPC divider's 85 ps) and about
   -5 ps on the 8 fF of ref_d wiring that hydex_pll carries and the deck leaves out. A 25 ps cap would cost about
   1.35 times the CPU, so the deck is unchanged for now and the difference stands in ``signoff/pending``.
+
+Model bench, before the drawn pump
+----------------------------------
+
+- **Pump curve's zero point unsettled.** The charge curve read +0.81 fC at zero phase at tt_1v20_27C right after
+  its 1.3 ns points, against +1.09 fC started from the operating point, because the replica amplifier takes more
+  than ten cycles to recover. The static phase now comes from a zero-phase period started from the operating
+  point, at the lock point and at the ends of the lock point's reach, with the step halved from 10 to 5 ps.
+- **Band and trim bits floating in the filter deck.** A static level written as ``{vdd}`` in a node's place made a
+  floating node named after the supply, so the filter deck's band and trim bits were never tied high. Static
+  levels now tie to vdd. The filter's fit moved very little.
+- **UP hold switch near the window's foot.** The UP path's hold switch is a PMOS alone, which conducts weakly near
+  0.37 V. At tt_1v20_27C and 0.368 V the node between the UP switches was still 9 mV above vcp 7.4 ns after the
+  edge, and 30 nA still flowed into vcp at the end of the period, so the static phase at the foot of the reach
+  fails the bench's settling check and trim_spare_ps has no figure. Open.
+- **Gain step aimed by a quantised trim.** Aimed at 1.13 MHz, the count difference at tt reads 19 for 18.3, and the
+  trim's 2-unit step then leaves the lock point 7% under the aim (bandwidth_margin_pct 12.2). A product of 441 took
+  code 2 and gave 20.2% on the same cells, by the luck of the quantisation, so the aim stays at 434 and the row
+  stands open.

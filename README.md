@@ -71,7 +71,9 @@ for each simulated nanosecond (the loop bench's slice in CI runs on the schemati
   the varactor gates held against the kick's offset, and three windows from 4 to 16 ns must agree within
   0.25 MHz. The band is chosen by the search's own rule.
 - A pre-run of the whole transistor deck, pump held, reads the tank at the fit's lock voltage and prints the
-  fit's offset from it (row loop_fit_offset, within 0.5 MHz).
+  fit's offset from it, each read at the mean vctrl of its own window (row loop_fit_offset, within 0.5 MHz). The
+  same pre-run held for 200 ns, recorded by `make loop-creep` in `runs/`, shows how far the held tank creeps after
+  the windows that CI reads.
 - The settling run has the transistor bias, delay line, sampler, PFD, charge pump and filter around an oscillator
   and a counting divider, both fitted at the same corner. The oscillator's phase is a clock at the nominal
   frequency plus a slip node that integrates the fitted frequency's offset from it. It starts with fb
@@ -80,7 +82,10 @@ for each simulated nanosecond (the loop bench's slice in CI runs on the schemati
 - The transistor run starts where the whole deck itself runs at the lock frequency and runs ten reference cycles
   with every analog block as transistors and the modulator acting through d_cosim, fb 0.1 ns late over the first
   five periods and 0.1 ns early over the last five. It checks the count of VCO cycles in each fb period against
-  the modulator's ratios, and that the pump's charge into the filter moves the way that removes each phase error.
+  the modulator's ratios, and the sign and gain of the PFD and pump, not the oscillator, because ten cycles move
+  the filter by under 1 mV. Each half's change of filter charge is judged against the pump current times that
+  half's measured phase error over the filter's capacitance, within ±50% once the charge common to both halves
+  (short_offset_mv) is taken out.
 
 Rows that are not met yet, and parts not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -99,6 +104,10 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice, Icarus and `signoff`
   pending list. CI runs `bash .ci/run`, which installs the Python packages first and then calls `make check`.
 
 `make loop-whole` runs the whole transistor deck for 2 µs. It needs hours of CPU a corner, so it stays out of CI.
+`make loop-creep` holds the whole deck's pre-run for 200 ns at one corner (`CORNER=...`). `make -j5 blocks` runs the
+pump, preset, PFD, sampler and start-up benches at the three corners and records their figures in
+`runs/blocks.txt`. They stay out of CI for their cost (the start-up bench of bias, VCO and divider from en rising
+takes about 250 s of CPU a corner).
 `make ci-cost`, run by hand after `make check`, prints every bench's CPU at every corner and each fault's reruns
 from that run's logs, in seconds and in deck-ns (the CPU of one nanosecond of the whole transistor deck at
 typical in the same run, the loop bench's slice), against the budget of 2,000 deck-ns. It gates nothing.
@@ -117,6 +126,6 @@ source from a noise run at typical.
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | block notes, design review, design failures, plots |
-| `runs/` | recorded results of runs outside CI (the whole transistor deck, CI's cost) |
+| `runs/` | recorded results of runs outside CI (the whole transistor deck, its held creep, the block benches at three corners, CI's cost) |
 
 Python packages: numpy, scipy, matplotlib and pytest, installed by `.ci/run` from PyPI.
