@@ -54,10 +54,10 @@ let levels[4] = supply - 0.3
 let half = supply / 2
 
 * CURRENT SWEEP
-* Each run settles two cycles in step, then shifts the cycle at 26 ns by 1 ns. Iup and
+* Each run settles three cycles in step, then shifts the cycle at 26 ns by 1 ns. Iup and
 * Idn come from the extra charge of that cycle, so the minimum pulses cancel. Charge is
 * taken between cycles, 4 ns from the edges, so that a shifted pulse stays inside. A
-* 50 ps step moved the mismatch at ff_1v26_m40C by 1.5 points against 10 ps.
+* 50 ps step moved the mismatch at ff_1v26_m40C by 1.5 points or more against 10 ps.
 let iup = vector(5)
 let idn = vector(5)
 let qzero = vector(5)

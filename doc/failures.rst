@@ -709,3 +709,17 @@ Model bench, before the drawn pump
   trim's 2-unit step then leaves the lock point 7% under the aim (bandwidth_margin_pct 12.2). A product of 441 took
   code 2 and gave 20.2% on the same cells, by the luck of the quantisation, so the aim stays at 434 and the row
   stands open.
+
+Pump and preset, before the drawn pump
+--------------------------------------
+
+- **Preset taps as ratios of vdd.** The ladder's span was 0.489, 0.463 and 0.516 V at tt, ss and ff, so the gain
+  step read Kvco 7.5% low at ss, and from a rail the mid tap took over 1 µs at ss. hydex_preset now feeds an rppd
+  string of R1's kind from a mirror of the pump's reference and regulates its middle to vdd/2, so the span over
+  Icp·R1 is 0.538 within 0.23% at three corners and every tap settles within 385 ns of the 504 allowed.
+- **DN droop at the bottom of the window.** Idn lost 7.6 to 10.3% at 0.3 V because the units' current follows their
+  drain voltage (about 2% per 50 mV), not because they left saturation, so wider units did not help. A shared
+  cascode, with a matched cascode on the reference diode, holds 97 to 98.4% in the cp bench.
+- **First preset regulator.** With diode loads alone the high tap saw about 1 kΩ and took 504 ns at ss. The gain was
+  raised, which left 30° of margin at ff with ringing near 125 MHz, and a 1 kΩ and 2 pF network on the sink's gate
+  restored at least 69° at every tap and corner.

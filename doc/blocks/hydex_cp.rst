@@ -24,30 +24,24 @@ pulses pull the dummy and shift Iup for a few hundred nanoseconds in the directi
 the correction.
 
 The 20 uA that hydex_bias sinks from i_cp flows in a diode of 7 PMOS units (2.86 uA
-each). A 7-unit copy feeds an NMOS diode that sets vbn for the DN sources. Each side
+each). A 7-unit copy feeds the NMOS reference, which sets vbn for the DN sources. Each side
 has a base of 20 units and three trim groups of 2, 4 and 8 units, switched at the gate.
 Every switch path has two devices in series (the hold switch, or an always-on match
 on the dummy side), so a source sees the same drop whichever way it is steered.
 
+The DN units (2 um by 1 um) share one cascode, and the reference diode has its own cascode
+at the same current density, with vbn taken above it. Both cascode gates sit on vcas, which a
+long diode (1 um by 8 um) fed by one PMOS unit sets so that the units' drains sit at 0.15 to
+0.19 V. The units and the reference therefore sit within 15 mV of each other wherever vcp is,
+and Idn keeps the mirror's ratio over the window. The cascode is narrow (15 um by 0.5 um), because its
+drain is the node that the DN switches share, and charge held there moves between the dummy
+and vcp at every switch. The DN switches are 8 um wide.
+
 hold opens the series switches to vcp and closes a parallel path to the dummy, so both
 currents go to the dummy and vcp only holds.
 
-Preset
-------
-
-preset connects vcp through a transmission gate to one tap of a 2.4 kOhm rppd ladder
-(7:5:5:7 units of 100 Ohm), and hydex_lf shorts R1 at the same time. C1 therefore sees
-the tap through about 0.5 kOhm of ladder (0.6 kOhm at vdd/2) and two switches, and a tap
-change settles within 0.5 us. The gain step reads Kvco between the high and the low tap,
-so we hold each tap to 2 mV of its final value, which is 0.8% of the 0.5 V span and a
-tenth of one pump trim step. The largest step is the 0.5 V from the high to the low tap.
-
-The ladder takes 0.4 mA to 0.6 mA while preset is high, so its top switch (64 um PMOS) opens
-outside preset and the idle ladder rests at vss through the bottom switch (32 um NMOS),
-which is always on. The end switches are wide because they sit in series with the
-ladder and shrink the span between the taps. Each tap switch is wide on the side that
-conducts at its own tap: a 48 um PMOS at the high tap, a 32 um NMOS at the low tap, and
-8 um with 16 um at vdd/2, where neither side has much overdrive.
+The preset taps are a cell of their own, hydex_preset, placed beside the pump on the same i_cp
+and vcp nets.
 
 Trim code
 ---------
@@ -67,9 +61,9 @@ icp   Icp (uA)   ratio to 75 uA
 7     97.1       1.30
 ====  =========  ================
 
-The figures above are the mirror ratios. The measured current at code 3 is higher
-(78.5 uA at vcp = 0.6 V) because the DN sources sit at a larger drain voltage than
-their diode.
+The figures above are the mirror ratios. The measured current at code 3 is 77.8 uA
+at vcp = 0.6 V at tt_1v20_27C. Note that the reference's PMOS copy works at 0.87 V from
+source to drain, against 0.53 V on the diode that it mirrors.
 
 Ports
 -----
@@ -79,66 +73,63 @@ Port     Direction  Function
 =======  =========  ==========================================================
 vdd      supply     1.2 V
 vss      supply     ground
-i_cp     input      20 uA sunk by hydex_bias, into a diode-connected PMOS
+i_cp     input      20 uA sunk by hydex_bias, into a diode-connected PMOS whose gate
+                    also sets hydex_preset's source
 up upb   input      UP steering pair from hydex_pfd
 dn dnb   input      DN steering pair from hydex_pfd
 vcp      output     pump output into hydex_lf
 hold     input      high steers both currents to the dummy
-preset   input      high ties vcp to the selected ladder tap
-tap0     input      tap select, with tap1: 00 vdd/2, 01 vdd/2 + 0.25 V,
-tap1     input      10 vdd/2 - 0.25 V, 11 vdd/2
 icp0-2   input      trim code, icp2 is the MSB
 =======  =========  ==========================================================
 
 Results
 -------
 
-From the schematic, testbench ``cp`` (signoff sim), trim code 3, pump driven by
-hydex_pfd. Up and down currents come from the extra charge of one cycle shifted by
-1 ns, with vcp held by a source behind 200 Ohm of rppd. A second pump drives a
-hydex_lf with preset high. The preset voltages are its operating points at vctrl,
-and the tap run steps the select through kit buffers from vdd/2 to the high tap at
-0.1 us and to the low tap at 1.1 us, with the clocks at rest. The settling time is
-the last crossing of the operating point less 2 mV (high) or plus 2 mV (low).
+From the schematic, testbench ``cp`` (signoff sim), trim code 3, pump driven by hydex_pfd, vcp
+held by a source behind 200 Ohm of rppd. Up and down currents come from the extra charge of one
+cycle shifted by 1 ns, late or early, at a 10 ps step. The window figures are the mean of Iup
+and Idn at 0.3 V and at vdd - 0.3 V over the same mean at 0.6 V, as the model bench takes them
+against its lock voltage. The mismatch is the largest |Iup - Idn| over their mean across the
+five levels.
 
-==========================================  ====================  ====================  ====================
-Figure                                      tt_1v20_27C           ss_1v14_105C          ff_1v26_m40C
-==========================================  ====================  ====================  ====================
-Tap settling, vdd/2 to high (0.25 V)        0.326 us              0.428 us              0.248 us
-Tap settling, high to low (0.5 V)           0.353 us              0.457 us              0.275 us
-Preset 00, 01, 10 (V)                       0.597, 0.842, 0.353   0.567, 0.798, 0.336   0.629, 0.886, 0.371
-Span between the taps over vdd              0.4077                0.4059                0.4092
-Ladder current while preset is high         left out              425 uA                572 uA
-Mismatch, worst over 0.3 V to vdd - 0.3 V   1.27%                 1.64%                 2.97%
-Iup, Idn at vcp = 0.6 V                     78.7, 79.3 uA         60.3, 60.8 uA         104.4, 103.6 uA
-Iup over the window                         71.3 to 79.2 uA       55.5 to 60.5 uA       93.3 to 106.2 uA
-Idn over the window                         71.8 to 79.3 uA       56.4 to 60.8 uA       92.3 to 104.9 uA
-Charge at zero phase error, 0.6 V           -1.30 fC              -1.83 fC              -0.78 fC
-static_phase_ps                             -16.5 ps              -30.3 ps              -7.5 ps
-Leakage into vcp in hold, worst of 3        0.31 nA               1.42 nA               3.28 nA
-CPU time of the testbench                   12 min 46 s           13 min 53 s           12 min 22 s
-==========================================  ====================  ====================  ====================
+The static phase is the offset of fb from ref, read at the PFD's inputs, at which the pump's
+charge in a cycle is zero. fb keeps the same offset in every cycle, as in a settled loop, and the
+zero comes from two offsets, none and one guessed from the charge. It is found at a 10 ps step,
+and the step is halved until the figure moves by less than 0.5 ps. Every level kept 5 ps. A
+positive figure means that the loop settles with fb late. With the sources aligned, the ref input
+lags the fb input by 13 ps at tt_1v20_27C (20 ps at ss_1v14_105C, 9 ps at ff_1v26_m40C) because
+of its extra load, and the figures include that.
 
-The figures at the three corners come from three separate runs. The run at
-tt_1v20_27C came before C2 in hydex_lf was drawn 75 fF smaller, and with an earlier
-form of the testbench whose ladder current compared two operating points in which the
-floating vcp moved the pump as well, so that figure is left out.
+=========================================  ================  ================  ================
+Figure                                     tt_1v20_27C       ss_1v14_105C      ff_1v26_m40C
+=========================================  ================  ================  ================
+Iup, Idn at 0.3 V (uA)                     75.44, 76.99      58.48, 59.71      97.98, 99.81
+Iup, Idn at 0.45 V (uA)                    77.11, 77.96      60.32, 61.10      99.81, 100.72
+Iup, Idn at 0.6 V (uA)                     77.73, 77.89      60.79, 61.08      100.49, 100.52
+Iup, Idn at 0.75 V (uA)                    77.92, 77.41      60.87, 60.64      101.14, 100.06
+Iup, Idn at vdd - 0.3 V (uA)               77.78, 77.12      60.82, 60.48      100.90, 99.59
+icp_window_low_pct                         97.95             96.98             98.40
+icp_window_high_pct                        99.54             99.54             99.74
+mismatch_pct                               2.04              2.07              1.85
+static_phase_ps at 0.3, 0.45, 0.6 V        +2.8, +5.1, +5.2  -0.6, +2.5, +2.9  +4.6, +4.5, +3.8
+static_phase_ps at 0.75 V, vdd - 0.3 V     +0.3, -2.5        -2.6, -5.6        -0.5, -3.1
+Leakage into vcp in hold, worst of 3       0.84 nA           3.14 nA           3.26 nA
+Wall time of the testbench                 486 s             511 s             398 s
+=========================================  ================  ================  ================
+
+The three corners come from three separate runs, each beside one other simulation on the
+machine. After the one shifted cycle, the dummy less vcp (read once a cycle) settles within four
+cycles at the three corners, as it did before the DN change, with one overshoot of up to 22 mV
+at ff_1v26_m40C after a 28 mV step (hand runs).
 
 Not done
 --------
 
 - Mismatch samples have not been run.
-- The ladder taps are ratios of vdd, so the +-0.25 V steps scale with the supply. The
-  end switches shrink the span between the taps by about 2% at every corner, so the
-  gain step must take the span from this testbench rather than from the unit count.
-- The static phase at 0.6 V is -16.5 ps at tt_1v20_27C and -30.3 ps at ss_1v14_105C, over
-  the specification's stretch row of 10 ps. It has not been traced yet.
-- The mismatch reaches 2.97% at ff_1v26_m40C, just inside the 3% of cp_mismatch.
-- The testbench takes 13 to 14 minutes, far over the 1 minute planned for it. The
-  operating point of the full deck needs gmin and source stepping at most levels.
-- The loop stability of the replica amplifier has been seen only through the settled
-  charge figures, with no step or AC check.
-- The charge that preset's falling edge leaves on C1 has not been measured on its own.
+- The testbench takes 7 to 9 minutes, over the 1 minute planned for it, because the static phase
+  needs a 5 ps step at five levels.
+- The loop stability of the replica amplifier has been seen only through pulsed runs, with no AC
+  check.
 
 Failures met
 ------------
@@ -151,10 +142,20 @@ Failures met
   and a load of one UP unit keep the mirror level near vgp over the whole window.
 - With 4 um PMOS steering switches, sp rose to within 0.1 V of vdd at vcp = 0.9 V.
   The switches are now 12 um wide.
-- The ladder left floating outside preset made the operating point singular. Its
-  bottom switch is now always on.
-- Through a 24 kOhm ladder and R1 a tap crept in with a time constant of 1.7 us. R1 is
-  now shorted during preset. A first ladder of 100 Ohm units with 8/16 um tap switches
-  and a 16/32 um switch across R1 still took 0.57 us at ss_1v14_105C (hand run), because
-  the body effect leaves the NMOS weak above 0.3 V. Each switch is now wide on the side
-  that conducts at its tap.
+- The first DN units (1 um by 1 um behind two 4 um switches) gave 90.9, 92.4 and 89.7% of
+  their 0.6 V current at 0.3 V at tt, ss and ff in this testbench. The units were still in
+  saturation. Their current falls about 2% for every 50 mV of drain voltage, as DC sweeps of
+  single units showed, and units twice as wide, or 2 um by 2 um, did no better. A shared cascode
+  over 2 um by 1 um units, with a matching cascode over the reference, holds Idn within 2% over
+  the window.
+- A first cascode of 60 um put enough capacitance on the switches' shared node to shift Iup
+  against Idn by 3.1% at 0.3 V at tt_1v20_27C (sweep at 50 ps). At 15 um the same run read 1.8%.
+- With the current sweep at a 50 ps step, the mismatch at ff_1v26_m40C read 4.2% against 1.9%
+  at 10 ps, so the sweep runs at 10 ps.
+- With the 8 um DN switches and the present DN drivers in hydex_pfd, dn crosses dnb 18, 28 and
+  11 ps after up crosses upb at the reset edge at tt, ss and ff (hand runs, vcp at 0.6 V), against
+  4, 10 and 1 ps with the 4 um switches. DN drivers 1.5 times the present size bring that within
+  1.3 ps at the three corners, but the static phase then reads +9.4 to +16.0 ps at
+  tt_1v20_27C and +12.5 to +20.7 ps at ss_1v14_105C (hand runs of this testbench). Drivers twice
+  the present size gave +7.7 to +12.9 ps at ff_1v26_m40C. The present drivers are kept, because
+  they give the smallest static phase.
