@@ -27,9 +27,9 @@ monitor's correlator and fit.
 
 No block is drawn yet, so every transistor figure comes from the schematic. Model figures come from the real-number
 model with its parameters measured on the schematic at the same corner. Every figure below comes from the clean-clone
-CI run of f517ee3 (`bash .ci/run`, which runs the same benches that `signoff sim signoff/hydex.toml BENCH --corner
-CORNER` runs one at a time), and the clean-clone CI of 462f5d4, on the same benches, printed the same figures.
-Every oscillator point is read from a settled tank.
+CI run of 6dac3d6 (`bash .ci/run`, which runs the same benches that `signoff sim signoff/hydex.toml BENCH --corner
+CORNER` runs one at a time), and the plots in `doc/plots` are drawn from that run. Every oscillator point is read from
+a settled tank.
 
 | Figure | tt_1v20_27C | ss_1v14_105C | ff_1v26_m40C | Limit | Bench (source) |
 |---|---|---|---|---|---|
@@ -39,20 +39,24 @@ Every oscillator point is read from a settled tank.
 | kvco_spread_pct, local Kvco against the gain step's mean over the lock point's reach | 15.7 (unmet) | no figure (drift's cold point does not run) | 27.7 (unmet) | at most 15 | vco (schematic) |
 | dead_extremes, temperature and supply extremes where the tank does not run | 0 | 1 (unmet, -40 °C and 1.14 V) | 0 | 0 | vco (schematic) |
 | divider miscounts, every ratio and every change of word of a MASH sequence at the highest band's top, the search, monitor and modulator ratios at the other two frequencies | 0 of 31 | 0 of 31 | 0 of 31 | 0 | divider (schematic) |
-| jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.57 | 1.46 | 2.00 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
-| lock_us, enable to lock, worst of the measured band table and five band positions across one step | 33.56 | 33.56 | 33.56 | at most 40 | model |
-| relock_us after 2 µs without reference, worst of 8 return phases and 2 at each band position | 3.60 | 3.60 | 3.60 | at most 5 | model |
-| bandwidth_mhz, worst over the lock point's reach | 1.46 | 1.59 | 0.91 | 0.8 to 1.6 | model |
-| peaking_db, worst over the reach | 1.18 | 0.92 | 1.61 | at most 2 | model |
-| monitor_error_db | 0.93 | 0.87 | 0.82 | at most 1.5 | model with the schematic sampler, delay line and pump charge curve |
+| jitter_ps, 100 kHz to 50 MHz, MASH at 24.9375 (an estimate) | 1.61 | 1.50 | 2.08 | at most 2.5 | noise (schematic .noise and impulse sensitivity, through the model) |
+| lock_us, enable to lock, worse of spread on and off, worst of the measured band table and five band positions | 33.56 | 33.56 | 33.62 | at most 40 | model |
+| relock_us after 2 µs without reference, worse of spread on and off, 8 return phases and 2 at each band position | 3.60 | 3.60 | 3.60 | at most 5 | model |
+| bandwidth_mhz, worst over the lock point's reach (at the lock point) | 0.90 (1.05) | 0.98 (1.03) | 1.50 (0.93) | 0.8 to 1.6 | model |
+| bandwidth_margin_pct, to the nearer edge of 0.8 to 1.6 MHz over the reach | 12.2 (unmet) | 22.4 | 6.3 (unmet) | at least 15 | model |
+| icp_window_low_pct, pulsed Icp at 0.3 V against the lock voltage's | 96.5 | 92.5 (unmet) | 99.4 | at least 95 | model |
+| wide_margin_ns, wide delay less the widest PFD pulse in lock, spread on | 1.22 | 1.94 | 0.57 | at least 0.3 | model with the schematic PFD |
+| trim_spare_ps, sampler trim left after the static phase and offset | no figure (unmet) | no figure | no figure | at least 5 | model |
+| peaking_db, worst over the reach | 1.37 | 1.12 | 1.60 | at most 2 | model |
+| monitor_error_db, third-order fit | 0.11 | 0.24 | 0.29 | at most 1.5 | model with the schematic sampler, delay line and pump |
 | spread_peak_pct (stretch) | 0.503 | 0.503 | 0.503 | 0.45 to 0.55 | model |
-| fit_offset_mhz, the loop's fitted oscillator against the whole transistor deck at the lock voltage | 0.086 (band 17) | 0.103 (band 22) | 0.117 (band 10) | within 0.5 | loop, pre-run on transistors |
+| fit_offset_mhz, whole transistor deck less the fitted oscillator, each at its window's mean vctrl | -0.086 (band 17) | -0.103 (band 22) | -0.117 (band 10) | within 0.5 | loop, pre-run on transistors |
 | count_error | 0 | 0 | 0 | at most 1 | loop, settling run |
-| phase_error_ps | 5.3 | 10.4 | 8.5 | at most 100 | loop, settling run |
-| phase_drift_ps | 4.3 | 1.5 | 2.2 | at most 10 | loop, settling run |
-| step_error_pct, model against the settling run | 8.9 | 28.2 (unmet) | 19.2 | at most 20 | loop |
+| phase_error_ps | 20.5 | 19.1 | 3.6 | at most 100 | loop, settling run |
+| phase_drift_ps | 6.0 | 1.0 | 3.8 | at most 10 | loop, settling run |
+| step_error_pct, model against the settling run | 10.5 | 18.0 | 19.8 | at most 20 | loop |
 | short_miscounts, ten cycles on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
-| correction_mv on the filter's charge, fb 0.1 ns late then early | +0.89, -0.50 | +0.34, -0.17 | +0.69, -0.15 | of the error's sign | loop, transistor run |
+| correction_mv on the filter's charge, fb late then early, and late less early against Icp times the measured phase errors | +0.48, -0.42 (1.07) | +0.48, -0.32 (1.11) | +0.52, -0.46 (0.99) | ratio within 0.5 to 1.5 | loop, transistor run |
 | logic_bench failures | 0 | | | 0 | logic (RTL with the model, no corner) |
 | reset_unknowns | 0 | | | 0 | reset (Icarus, no corner) |
 
@@ -60,9 +64,9 @@ The loop bench chooses band 17 at tt_1v20_27C where the vco and model benches ch
 tank carries the 12 fF of wiring that hydex_pll puts on each tank node. That difference stands in `signoff/pending`.
 The whole transistor deck run for 2 µs by `make loop-whole` at tt_1v20_27C is recorded in `runs/`: from the loop
 bench's presets it counted every fb period right, settled 27.7 ps from ref_d and drifted 3.7 ps over the last two
-patterns (schematic, 7628 s of CPU on a shared machine). CI's CPU by bench and corner is in `runs/ci_cost.txt`:
-1994.4 deck-ns against the budget of 2,000 in the clean-clone CI of 462f5d4, which took 1287 s. The same benches have read 1835 to 2065 deck-ns from run to run,
-because the unit is taken from a slice that runs beside the other benches.
+patterns (schematic, 7628 s of CPU on a shared machine), on the earlier pump and preset. CI's CPU by bench and corner is in `runs/ci_cost.txt`:
+1945.4 deck-ns against the budget of 2,000 in the clean-clone CI of 6dac3d6, which took 1749 s. Earlier benches
+read 1835 to 2065 deck-ns from run to run, because the unit is taken from a slice that runs beside the other benches.
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
 for each simulated nanosecond (the loop bench's slice in CI runs on the schematic), depending on the machine, so 2 µs would need hours a corner:
