@@ -57,7 +57,7 @@ loop-creep: build
 # BLOCK BENCHES AT THE THREE CORNERS
 # The pump, preset, PFD, sampler and start-up benches are not in CI. Their figures are recorded in runs/, pass or
 # fail. Each bench runs its corners one after another, because signoff sim empties the bench's folder; make -j5 runs
-# the benches side by side.
+# the benches side by side. The summary line of signoff sim leaves figures out, so every printed figure follows it.
 BLOCKS ?= cp preset pfd sampler startup
 CORNERS := tt_1v20_27C ss_1v14_105C ff_1v26_m40C
 blocks: $(addprefix build/blocks/,$(addsuffix .txt,$(BLOCKS)))
@@ -68,6 +68,7 @@ build/blocks/%.txt: build FORCE
 	@mkdir -p build/blocks
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/hydex.toml $* --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
+	  grep -h '^[a-z_0-9]* = ' build/signoff/hydex.sim.$*/spec/$*/$$corner/*.log | sed "s/^/  $$corner /" || true; \
 	done > $@
 
 FORCE:
