@@ -20,7 +20,7 @@ module hydex_ctrl (
   output logic        preset,       // ladder on vcp and R1 shorted
   output logic [1:0]  tap,          // 2'b00 vdd/2, 2'b01 vdd/2 + 0.25 V, 2'b10 vdd/2 - 0.25 V
   output logic [5:0]  code,         // delay-line code, rests at 32
-  output logic [4:0]  trim,         // sampler trim, 16 is zero offset, each step delays fb by about 1.5 ps
+  output logic [4:0]  trim,         // sampler trim, 16 is zero offset, each step delays fb by about 2.7 ps
   output logic [3:0]  p,            // divider ratio less 16 (16 to 31), changes within the first half of the fb period
   output logic        div_rst,      // restarts every divider cell together, held through the start
   output logic        lock          // lock flag, gated by ref_lost directly

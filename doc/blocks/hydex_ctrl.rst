@@ -282,7 +282,7 @@ hold           out     pump currents to the dummy node
 preset         out     ladder on vcp and R1 shorted
 tap[1:0]       out     00 vdd/2, 01 vdd/2 + 0.25 V, 10 vdd/2 - 0.25 V
 code[5:0]      out     delay-line code, 32 at rest
-trim[4:0]      out     sampler trim, 16 at rest, each step delays fb by about 1.5 ps
+trim[4:0]      out     sampler trim, 16 at rest, each step delays fb by about 2.7 ps
 p[3:0]         out     divider ratio less 16, registered on fb
 div_rst        out     restarts every divider cell: from reset to 250 cycles after en rises,
                        then one ref_d cycle at the loop close and at a returning reference
