@@ -136,30 +136,32 @@ reference cycles and 798 in 512.
 
 This is the rule of hydex/bandsearch.py, which the vco bench uses to choose its band.
 
-The gain step follows in the chosen band. Tap 01 (vdd/2 + 0.25 V) and then tap 10 (vdd/2 -
-0.25 V) are preset, each for 63 cycles before a 512-cycle count. The difference D of the two
-counts is Kvco in units of 7.8125 MHz/V, so the nominal 150 MHz/V reads 19.2. The pump gives
-(20 + 2 icp) / 26.25 of 75 µA, and the code that brings (20 + 2 icp) D nearest 504 is taken,
-the lower code on a tie.
+The gain step follows in the chosen band. Tap 01 and then tap 10 are preset, each for 63 cycles
+before a 512-cycle count. Their span is a copy of the pump's current through rppd matched to R1
+(see hydex_preset), so the difference D of the two counts reads Icp R1 Kvco. The code that brings
+(20 + 2 icp) D nearest 434 is taken, the lower code on a tie. The aim puts the loop near 1.13 MHz
+at typical.
 
-==========  ====  ==========  ===============================
-D (counts)  icp   Icp (µA)    Kvco (MHz/V) read
-==========  ====  ==========  ===============================
-14, 15      7     97.1        109, 117
-16          6     91.4        125
-17          5     85.7        133
-18          4     80.0        141
-19, 20      3     74.3        148, 156
-21          2     68.6        164
-22, 23      1     62.9        172, 180
-24 to 26    0     57.1        188 to 203
-other       none  cal_fail    out of the trim's reach
-==========  ====  ==========  ===============================
+==========  ====  ==========
+D (counts)  icp   Icp (µA)
+==========  ====  ==========
+12, 13      7     97.1
+14          5     85.7
+15, 16      4     80.0
+17          3     74.3
+18          2     68.6
+19, 20      1     62.9
+21, 22      0     57.1
+other       none  cal_fail
+==========  ====  ==========
 
-The end codes match their own Kvco at 14.8 counts (icp 7) and 25.2 counts (icp 0), and a
-reading can be a count away from the true difference, so readings of 14 to 26 are within the
-trim's reach and any other raises cal_fail. One count of D is about 5% of Kvco. The taps are
-fractions of vdd, so the reading scales with the supply (5% low at 1.14 V).
+Icp is the pump's mirror ratio for the code, (20 + 2 icp) x 2.857 µA (hydex_cp, Trim code). No
+reading gives icp 6: at 13 counts icp 7 is nearer (442 against 416), and at 14 counts icp 5 and
+icp 6 are both 14 from 434 (420 and 448), so the lower code is taken. CTRL.icp can still set it.
+
+The end codes match 12.8 counts (icp 7) and 21.7 counts (icp 0), and a reading can be a count
+away from the true difference, so readings of 12 to 22 are within the trim's reach and any other
+raises cal_fail.
 
 CTRL.band_override_en takes CTRL.band and skips the band search. CTRL.icp_override_en takes
 CTRL.icp and skips the gain step. Overrides are read when calibration starts.
