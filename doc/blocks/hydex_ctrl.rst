@@ -155,9 +155,8 @@ D (counts)  icp   Icp (µA)
 other       none  cal_fail
 ==========  ====  ==========
 
-Icp is the pump's mirror ratio for the code, (20 + 2 icp) x 2.857 µA (hydex_cp, Trim code). No
-reading gives icp 6: at 13 counts icp 7 is nearer (442 against 416), and at 14 counts icp 5 and
-icp 6 are both 14 from 434 (420 and 448), so the lower code is taken. CTRL.icp can still set it.
+Icp is the pump's mirror ratio for the code (hydex_cp, Trim code). No reading gives icp 6,
+because icp 7 is nearer at 13 counts and icp 5 wins the tie at 14. CTRL.icp can still set it.
 
 The end codes match 12.8 counts (icp 7) and 21.7 counts (icp 0), and a reading can be a count
 away from the true difference, so readings of 12 to 22 are within the trim's reach and any other
