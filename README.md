@@ -65,8 +65,10 @@ tank carries the 12 fF of wiring that hydex_pll puts on each tank node. That dif
 The whole transistor deck run for 2 µs by `make loop-whole` at tt_1v20_27C is recorded in `runs/`: from the loop
 bench's presets it counted every fb period right, settled 27.7 ps from ref_d and drifted 3.7 ps over the last two
 patterns (schematic, 7628 s of CPU on a shared machine), on the earlier pump and preset. CI's CPU by bench and corner is in `runs/ci_cost.txt`:
-1945.4 deck-ns against the budget of 2,000 in the clean-clone CI of 6dac3d6, which took 1749 s. Earlier benches
-read 1835 to 2065 deck-ns from run to run, because the unit is taken from a slice that runs beside the other benches.
+1931.0 deck-ns against the budget of 2,000 in the clean-clone CI of da90c29, which took 2458 s. That machine ran at
+7.44 s of CPU a deck-ns, so make check took 4.0 CPU-hours, over the 3 it is held to, and this stands in
+`signoff/pending`. The same benches read 1835 to 2065 deck-ns from run to run, because the unit is taken from a
+slice that runs beside the other benches.
 
 The loop bench runs the specification's two-run form, because the whole transistor deck costs 2 to 10 s of CPU
 for each simulated nanosecond (the loop bench's slice in CI runs on the schematic), depending on the machine, so 2 µs would need hours a corner:
